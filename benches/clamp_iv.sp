@@ -1,0 +1,72 @@
+* clamp_iv: clamp current against the rail, biased (bias running, OK high) and unbiased (VBN and OK at 0).
+* The rail is the bench's own sweep: a slow ramp 0 -> 2.1 V in 210 us (10 mV/us, quasi-static; the
+* bias starts on its own on the way), so the corner's {vdd} is not used.
+* Divider (VCL tap) and bias as in the top level; OK of the biased copy follows the rail (stands for railok).
+.include $ROOT/ip/bias.spice
+vp rp 0 pwl(0 0 210u 2.1)
+rp rp rail 10
+vmb rail rb 0
+vmc rail rc 0
+vmu rail ru 0
+xb rb 0 vbp vbn bias
+xd rail vfb vcl 0 divider
+vr vr0 0 {vref}
+rr vr0 vref 10k
+eok ok 0 rail 0 1
+xc rc vcl vref vbn ok 0 clamp
+xu ru vcl vref 0 0 0 clamp
+.control
+save v(rail) i(vmc) i(vmu)
+tran 50n 210u
+let vr = v(rail)
+let ic = i(vmc)
+let iu = i(vmu)
+let targets = vector(3)
+let targets[0] = 1.6
+let targets[1] = 1.8
+let targets[2] = 2.0
+let icv = vector(3)
+let iuv = vector(3)
+let k = 0
+while k < 3
+  let j = 0
+  let jx = -1
+  while j < length(vr)
+    if vr[j] >= targets[k]
+      if jx < 0
+        let jx = j
+      end
+    end
+    let j = j + 1
+  end
+  let icv[k] = ic[jx]
+  let iuv[k] = iu[jx]
+  let k = k + 1
+end
+* trip: the first rail at which the biased clamp sinks 10 uA
+let j = 0
+let jt = -1
+while j < length(vr)
+  if ic[j] > 10u
+    if jt < 0
+      let jt = j
+    end
+  end
+  let j = j + 1
+end
+let trip_v = vr[jt]
+let i16_ua = 1e6*icv[0]
+let i18_ua = 1e6*icv[1]
+let i20_ua = 1e6*icv[2]
+let iu16_ua = 1e6*iuv[0]
+let iu18_ua = 1e6*iuv[1]
+let iu20_ua = 1e6*iuv[2]
+echo "i16_ua = $&i16_ua"
+echo "i18_ua = $&i18_ua"
+echo "i20_ua = $&i20_ua"
+echo "iu16_ua = $&iu16_ua"
+echo "iu18_ua = $&iu18_ua"
+echo "iu20_ua = $&iu20_ua"
+echo "trip_v = $&trip_v"
+.endc
+.end

@@ -1,0 +1,60 @@
+Boarec cold start: the control path while the rail rises from 0, VREF fixed and rising with the rail
+* The rail is ramped by the bench from 0 V to 1.6 V (the setpoint) in 2 us (about what the pump gives a
+* 10 pF store at -10 dBm) and in 20 us, with RF off: a 2.4 GHz transient over the whole charge-up would
+* take thousands of cycles, beyond the CI budget, so the pump is stood in for by the ramp. Two copies of
+* the IP share the rail: xa with VREF fixed at {vref}, xb with VREF rising with the rail (half the rail,
+* up to {vref}), each through 10 kOhm. Figures, worst over both ramps: the highest VT while OK is low
+* (VT must stay at its tuned 0 V until railok, DR9), the rails at which OK rises, and the highest level
+* of OPEN, FORCE and the four selects over the run (register and mux idle, test pins open).
+* This deck does not use {vdd}: the rail is the IP's own output, ramped here by the bench.
+.include $ROOT/ip/core.spice
+.include $ROOT/ip/bias.spice
+.include $ROOT/ip/boarec.spice
+.include $ROOT/benches/rfport.inc
+.param tr=2u
+Xport RFIN rfport on=0
+Vrail VS 0 PWL(0 0 {tr} 1.6)
+Rs VS VOUT 1
+Rload VOUT 0 100k
+Xa RFIN VOUT 0 VREFA TESTA SCKA SDIA SDOA VFA SENSEA boarec
+Vrefa VRA 0 {vref}
+Rrefa VRA VREFA 10k
+Xb RFIN VOUT 0 VREFB TESTB SCKB SDIB SDOB VFB_ SENSEB boarec
+Bvrefb VRB 0 V = min({vref}, 0.5*v(vout))
+Rrefb VRB VREFB 10k
+Bhalf HALF 0 V = 0.5*v(vout)
+.control
+set num_threads=1
+let res_vt = vector(2)
+let res_okmin = vector(2)
+let res_okmax = vector(2)
+let res_idle = vector(2)
+let k = 0
+foreach trv 2e-6 2e-5
+  alterparam tr = $trv
+  reset
+  let tstop = 1.25*$trv
+  save v(vout) v(half) v(xa.vt) v(xb.vt) v(xa.ok) v(xb.ok) v(xa.open) v(xa.force) v(xa.sel_vt) v(xa.sel_vfb) v(xa.sel_vbn) v(xa.sel_va) v(xb.open) v(xb.force) v(xb.sel_vt) v(xb.sel_vfb) v(xb.sel_vbn) v(xb.sel_va)
+  tran 2n $&tstop 0 10n
+  let lowa = v(xa.ok) < v(half)
+  let lowb = v(xb.ok) < v(half)
+  let res_vt[k] = max(vecmax(v(xa.vt)*lowa), vecmax(v(xb.vt)*lowb))
+  meas tran oka find v(vout) when v(xa.ok)=v(half) rise=1
+  meas tran okb find v(vout) when v(xb.ok)=v(half) rise=1
+  let res_okmin[k] = min(oka, okb)
+  let res_okmax[k] = max(oka, okb)
+  let ia = max(max(vecmax(v(xa.open)), vecmax(v(xa.force))), max(max(vecmax(v(xa.sel_vt)), vecmax(v(xa.sel_vfb))), max(vecmax(v(xa.sel_vbn)), vecmax(v(xa.sel_va)))))
+  let ib = max(max(vecmax(v(xb.open)), vecmax(v(xb.force))), max(max(vecmax(v(xb.sel_vt)), vecmax(v(xb.sel_vfb))), max(vecmax(v(xb.sel_vbn)), vecmax(v(xb.sel_va)))))
+  let res_idle[k] = max(ia, ib)
+  let k = k + 1
+end
+let vt_cold_mv = 1000*vecmax(res_vt)
+let ok_rise_min_v = vecmin(res_okmin)
+let ok_rise_max_v = vecmax(res_okmax)
+let idle_max_v = vecmax(res_idle)
+echo "vt_cold_mv = $&vt_cold_mv"
+echo "ok_rise_min_v = $&ok_rise_min_v"
+echo "ok_rise_max_v = $&ok_rise_max_v"
+echo "idle_max_v = $&idle_max_v"
+.endc
+.end

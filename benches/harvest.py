@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""Bench `harvest`: the whole Boarec circuit on transistors at one input power (pin_dbm), loop closed.
+
+At each precharged rail V (a stiff bench source through 1 Ohm, with the 100 kOhm load beside it):
+  1. settle: RF off, the rail ramped from 0 to V and held, so the bias starts by itself, railok and the
+     amplifier wake as they would, and VT reaches its own value; the control current is read at the end;
+  2. RF: the control nodes preset to the values of step 1, the pump's stage nodes precharged to their
+     steady-state levels, then at most 300 RF cycles; the rail source's current averaged over the last
+     100 cycles is the margin: pump output current less load and control current.
+Margins at 0.2 to 1.0 V in 0.2 V steps at -10 dBm and below (1.0 V alone above); then the equilibrium
+rail, where the margin falls through zero, by a regula-falsi search of at most four more rails that the
+bench brackets itself (upward over 1.6, 1.8 and 2.2 V). Prints margin_ua (worst rail up to 1.0 V),
+rail_v, eff_pct (DC power into 100 kOhm over the available power, at rail_v), and per rail the margin,
+control current, VT and VA (names ending in the rail, 1p00 for 1.00 V).
+"""
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import spicerun as sr  # noqa: E402
+
+F_RF = 2.4e9
+PERIOD = 1.0 / F_RF
+CYCLES = 300          # RF cycles a run (DR7)
+AVG_CYCLES = 100      # averaged at the end of the run
+R_LOAD = 100e3
+GRID = [0.2, 0.4, 0.6, 0.8, 1.0]
+UPWARD = [1.6, 1.8, 2.2]
+MAX_SEARCH = 4
+T_RAMP = 5e-6         # settle: rail ramp from 0 to V
+T_HOLD = 15e-6        # settle: end of the hold
+
+# Nodes of the top level preset in the RF run from the settled control path.
+CONTROL_NODES = ["vt", "va", "vfb", "vcl", "vbp", "vbn", "ok"]
+# The pump's stage nodes (anode side of diode k+1) and their share of the rail in steady state.
+PUMP_NODES = ["xdut.xcore.xpump.n%d" % k for k in range(1, 8)]
+
+
+def pump_precharge(v):
+    """Steady-state DC of the Dickson stage nodes: equal steps of V/8 up the chain."""
+    return {n: v * (k + 1) / 8.0 for k, n in enumerate(PUMP_NODES)}
+
+
+def harness(rail_src, rf_scale):
+    return """
+Xdut RFIN VOUT 0 VREFP TEST SCK SDI SDO VFORCE SENSE boarec
+* reference 0.6 V through 10 kOhm (a bench reference, fixed)
+Vref VR 0 {vref}
+Rref VR VREFP 10k
+* RF port: 50 Ohm source, series inductor of Q 10, 50 fF pad; on=0 turns its source off
+Xport RFIN rfport on=%g
+* rail: stiff bench source through 1 Ohm, the 100 kOhm load
+%s
+Rs VS VOUT 1
+Rload VOUT 0 %g
+""" % (rf_scale, rail_src, R_LOAD)
+
+
+def settle(v, tag):
+    text = sr.head("harvest settle, rail %.4f V" % v) + harness(
+        "Vrail VS 0 PWL(0 0 %g %.6f)" % (T_RAMP, v), 0.0)
+    saves = " ".join(["v(vout)", "i(vrail)"] + ["v(xdut.%s)" % n for n in CONTROL_NODES])
+    text += """
+.control
+set num_threads=1
+save %s
+tran 20n %g 0 50n
+meas tran iavg avg i(vrail) from=%g to=%g
+let vals = vector(%d)
+""" % (saves, T_HOLD, T_HOLD - 1e-6, T_HOLD, len(CONTROL_NODES))
+    for k, n in enumerate(CONTROL_NODES):
+        text += "let vals[%d] = v(xdut.%s)[length(v(vout))-1]\n" % (k, n)
+    text += """echo "$&iavg" > settle_%s.txt
+echo "$&vals" >> settle_%s.txt
+.endc
+.end
+""" % (tag, tag)
+    sr.run("settle_" + tag, text)
+    path = os.path.join(sr.env("SIGNOFF_DIR"), "settle_%s.txt" % tag)
+    lines = open(path).read().replace('"', " ").split("\n")
+    try:
+        iavg = float(lines[0].split()[0])
+        vals = [float(x) for x in lines[1].split()]
+    except (ValueError, IndexError):
+        raise sr.SimError("settle %s: unreadable result %r" % (tag, lines[:2]))
+    if len(vals) != len(CONTROL_NODES):
+        raise sr.SimError("settle %s: %d node values, expected %d" % (tag, len(vals), len(CONTROL_NODES)))
+    node = dict(zip(CONTROL_NODES, vals))
+    # the source supplies -i(vrail); less the load, the rest is the control current
+    ictrl = -iavg - v / R_LOAD
+    return node, ictrl
+
+
+def rf_run(v, node, tag):
+    ics = ["v(xdut.%s)=%.6f" % (n, x) for n, x in node.items()]
+    ics += ["v(%s)=%.6f" % (n, x) for n, x in pump_precharge(v).items()]
+    text = sr.head("harvest RF, rail %.4f V" % v) + harness("Vrail VS 0 DC %.6f" % v, 1.0)
+    text += ".ic " + " ".join(ics) + "\n"
+    tstop = CYCLES * PERIOD
+    text += """
+.control
+set num_threads=1
+save i(vrail) v(rfin)
+tran %g %g 0 %g
+wrdata rf_%s.txt i(vrail) v(rfin)
+.endc
+.end
+""" % (PERIOD / 50, tstop, PERIOD / 25, tag)
+    sr.run("rf_" + tag, text)
+    d = measure.read_columns(os.path.join(sr.env("SIGNOFF_DIR"), "rf_%s.txt" % tag), 4)
+    t, i = d[:, 0], d[:, 1]
+    margin = measure.cycle_average(t, i, PERIOD, AVG_CYCLES)
+    # RFIN amplitude over the last 100 cycles (peak to peak / 2)
+    sel = t >= t[-1] - AVG_CYCLES * PERIOD
+    vamp = 0.5 * (d[sel, 3].max() - d[sel, 3].min())
+    return margin, vamp
+
+
+def tag_of(v):
+    return ("%.3f" % v).replace(".", "p")
+
+
+def main():
+    pin = float(sr.env("SIGNOFF_PIN_DBM"))
+    results = {}
+
+    def evaluate(v):
+        tag = tag_of(v)
+        node, ictrl = settle(v, tag)
+        margin, vamp = rf_run(v, node, tag)
+        results[v] = dict(margin=margin, ictrl=ictrl, vamp=vamp, **node)
+        sr.log("rail %.4f V: margin %.3f uA, control %.3f uA, VT %.4f V, VA %.4f V, RFIN %.3f V"
+               % (v, margin * 1e6, ictrl * 1e6, node["vt"], node["va"], vamp))
+        return margin
+
+    grid = GRID if pin <= -10 else [1.0]
+    pts = [(v, evaluate(v)) for v in grid]
+    v_eq, pts, state = measure.equilibrium(evaluate, pts, UPWARD, max_new=MAX_SEARCH)
+    sr.log("equilibrium: %s at %.4f V after %d rails" % (state, v_eq, len(pts)))
+    if state == "below":
+        sr.log("the margin is negative at every rail tried: rail_v is an upper bound")
+    elif state == "above":
+        sr.log("the margin is positive at every rail tried: rail_v is a lower bound")
+
+    for v in sorted(results):
+        r = results[v]
+        t = tag_of(v)
+        print("margin_ua_%s = %.4f" % (t, r["margin"] * 1e6))
+        print("ictrl_ua_%s = %.4f" % (t, r["ictrl"] * 1e6))
+        print("vt_v_%s = %.4f" % (t, r["vt"]))
+        print("va_v_%s = %.4f" % (t, r["va"]))
+        print("rfin_amp_v_%s = %.4f" % (t, r["vamp"]))
+    if pin <= -10:
+        print("margin_ua = %.4f" % (min(results[v]["margin"] for v in GRID) * 1e6))
+    print("rail_v = %.4f" % v_eq)
+    print("eff_pct = %.3f" % measure.efficiency_pct(v_eq, R_LOAD, pin))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sr.SimError, measure.MeasureError) as e:
+        print("harvest: %s" % e, file=sys.stderr)
+        sys.exit(1)

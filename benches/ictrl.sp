@@ -1,0 +1,25 @@
+Boarec control current: whole IP on transistors, RF off, rail at {vdd}
+* The rail rises from 0 to {vdd} in 5 us (the bias starts by itself, no .op state is trusted) and holds
+* for 25 us; the control current is the rail source's current averaged over the last 2 us. The RF port
+* stays connected with its source at zero, so RFIN sits at 0 V DC through the inductor; VREF is the 0.6 V
+* bench reference through 10 kOhm. The test pins and SENSE are left open (normal mode). No load: the
+* 100 kOhm load is the user's, not control current.
+.include $ROOT/ip/core.spice
+.include $ROOT/ip/bias.spice
+.include $ROOT/ip/boarec.spice
+.include $ROOT/benches/rfport.inc
+Xdut RFIN VOUT 0 VREFP TEST SCK SDI SDO VFORCE SENSE boarec
+Xport RFIN rfport on=0
+Vref VR 0 {vref}
+Rref VR VREFP 10k
+Vrail VS 0 PWL(0 0 5u {vdd})
+Rs VS VOUT 1
+.control
+set num_threads=1
+save i(vrail) v(vout) v(xdut.vbn) v(xdut.ok) v(xdut.vt)
+tran 20n 30u 0 50n
+meas tran iavg avg i(vrail) from=28u to=30u
+let ictrl_ua = -iavg*1e6
+echo "ictrl_ua = $&ictrl_ua"
+.endc
+.end

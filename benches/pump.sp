@@ -1,0 +1,76 @@
+pump: Boarec core at -10 dBm, rail forced from 0.2 to 1.2 V, pump output current and equilibrium
+* Reads pin_dbm (from `at`). Never uses {vdd}: the rail is forced here, and the pump has no supply.
+* Harness: rfport (50 Ohm port, series L of Q 10, 50 fF pad), core (pump + varbank + RFIN wiring), VT held
+* at 0 V (the tuned state) through 100 kOhm, the rail forced through 10 Ohm onto the 10 pF store.
+* Each rail: pump nodes precharged to k*VR/8, 300 RF cycles (125 ns), averages over the last 100 cycles
+* (83.333 to 125 ns, an exact multiple of the 416.667 ps period).
+* Figures: iout_ua_R (pump current into the rail, uA), prf_uw_R (RF power into RFIN, uW), vrfin_v_R (RFIN
+* peak, V) at each rail R; rail_eq_v (where the pump current equals 100 kOhm + 2.5 uA of control current,
+* linear between the bracketing rails), eff_pct there (DC power into 100 kOhm over the available power),
+* vrfin_v_eq (RFIN peak there). No equilibrium between 0.2 and 1.2 V prints no rail_eq_v.
+.param vr=1.2
+.param pdbm={pin_dbm}
+.csparam pav_w={1e-3*pwr(10, pdbm/10)}
+.include $ROOT/benches/rfport.inc
+.include $ROOT/ip/core.spice
+xport rfin rfport
+xdut rfin vt vout 0 core
+rvt vt 0 100k
+vrail vs 0 {vr}
+rrail vs vout 10
+cst vout 0 10p
+.ic v(vt)=0 v(vout)={vr}
++ v(xdut.xpump.n1)={vr/8} v(xdut.xpump.n2)={2*vr/8} v(xdut.xpump.n3)={3*vr/8} v(xdut.xpump.n4)={4*vr/8}
++ v(xdut.xpump.n5)={5*vr/8} v(xdut.xpump.n6)={6*vr/8} v(xdut.xpump.n7)={7*vr/8}
+.control
+set num_threads=1
+save i(vrail) v(rfin) i(v.xport.vin)
+let rails = vector(6)*0.2 + 0.2
+let iout = vector(6)*0
+let prf = vector(6)*0
+let vrf = vector(6)*0
+let k = 0
+foreach r 0p2 0p4 0p6 0p8 1p0 1p2
+  let vrk = rails[k]
+  alterparam vr = $&vrk
+  reset
+  * 300 cycles; output kept from cycle 200 only, on a uniform 100-points-a-cycle grid
+  tran 4.16667p 125n 83.3333n 10p
+  linearize i(vrail) v(rfin) i(v.xport.vin)
+  let iout[k] = mean(i(vrail))
+  let prf[k] = mean(v(rfin)*i(v.xport.vin))
+  let vrf[k] = vecmax(v(rfin))
+  let iu = iout[k]*1e6
+  let pu = prf[k]*1e6
+  let vu = vrf[k]
+  echo "iout_ua_$r = $&iu"
+  echo "prf_uw_$r = $&pu"
+  echo "vrfin_v_$r = $&vu"
+  let k = k + 1
+end
+* equilibrium: first fall of (pump current - load - control) through zero, scanning up
+let f = iout - rails/100e3 - 2.5e-6
+let k = 0
+let found = 0
+while k < 5
+  if found = 0
+    if f[k] >= 0
+      if f[k+1] < 0
+        let a = f[k]/(f[k] - f[k+1])
+        let veq = rails[k] + a*(rails[k+1] - rails[k])
+        let vrq = vrf[k] + a*(vrf[k+1] - vrf[k])
+        let eff = 100*veq*veq/100e3/pav_w
+        echo "rail_eq_v = $&veq"
+        echo "eff_pct = $&eff"
+        echo "vrfin_v_eq = $&vrq"
+        let found = 1
+      end
+    end
+  end
+  let k = k + 1
+end
+if found = 0
+  echo "no equilibrium between 0.2 and 1.2 V"
+end
+.endc
+.end

@@ -1,0 +1,34 @@
+* bias_core: weak-inversion beta multiplier on lvt devices (the bias without its start-up).
+* I = n*UT*ln(K)/R with K = 8: about 70 mV over 0.7 MOhm, about 100 nA a branch at tt.
+* Headroom: VSG(MPB) + VDS(M2) + I*R, about 0.55 + 0.1 + 0.07 V, so it closes by a 1.0 V rail at ss_cold.
+* VBP: PMOS mirror gate (referenced to VOUT); VBN: NMOS mirror gate. A unit mirror of either gives the branch current.
+.subckt bias_core VOUT GND VBP VBN
+* PMOS mirror: L 4 for output resistance (the A branch sees VOUT - VBN, which moves with the rail);
+* W/L 1 puts 100 nA at about 100 nA/sq, weak to moderate inversion at every corner.
+xmpa VBN VBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpb VBP VBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS: M1 diode, W/L 4 (25 nA/sq, weak inversion); M2 = 8 unit copies of M1 (K = 8), separate instances
+* so that mismatch draws per unit as in the layout.
+xm1 VBN VBN GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2a VBP VBN S GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b VBP VBN S GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2c VBP VBN S GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2d VBP VBN S GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2e VBP VBN S GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2f VBP VBN S GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2g VBP VBN S GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2h VBP VBN S GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* R: res_high_po 0.35 um wide, 8 segments of 90 um, about 88 kOhm each (rsheet 317 Ohm/sq plus heads): 0.71 MOhm.
+xr1 S r1 GND sky130_fd_pr__res_high_po w=0.35 l=90
+xr2 r1 r2 GND sky130_fd_pr__res_high_po w=0.35 l=90
+xr3 r2 r3 GND sky130_fd_pr__res_high_po w=0.35 l=90
+xr4 r3 r4 GND sky130_fd_pr__res_high_po w=0.35 l=90
+xr5 r4 r5 GND sky130_fd_pr__res_high_po w=0.35 l=90
+xr6 r5 r6 GND sky130_fd_pr__res_high_po w=0.35 l=90
+xr7 r6 r7 GND sky130_fd_pr__res_high_po w=0.35 l=90
+xr8 r7 GND GND sky130_fd_pr__res_high_po w=0.35 l=90
+* Decoupling of the mirror gates (MIM, about 100 fF each): holds VBP on VOUT while the rail ramps,
+* and keeps both gates quiet against the RF ripple on the rail.
+xcp VOUT VBP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcn VBN GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+.ends bias_core

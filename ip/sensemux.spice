@@ -1,0 +1,54 @@
+* sensemux: brings one of VT, VFB, VBN (as a replica) or VA to the SENSE pin (tester, 10 MOhm) in test
+* mode; all four gates off in normal mode (every SEL_* low from the test register).
+* TGs: nfet_01v8_lvt W 2 L 0.15 with pfet_01v8_lvt W 6 L 1. lvt so that one of the pair conducts at
+* every level 0..1.8 V at 70 C (DR10: a regular pfet leaves a gap near 1.2 V). Scratch sweep of the pair
+* at 1.8 V, 70 C: at most 5.0 kOhm (ss), 3.8 (tt), 3.0 (ff), peak near 1.2 V; 6.3 kOhm at ss 0 C; under
+* the 10 kOhm budget. Sense error of an on TG into 10 MOhm: at most 1.8 V / 10 MOhm x 5 kOhm = 0.9 mV,
+* against 2.5 mV of the budget.
+* pfet L 1, not the lvt minimum 0.35: an off lvt pfet with its gate at its source leaks 160 nA/um at
+* L 0.35, 24 at L 0.5, 2.3 at L 1 (ff, 70 C, 1 V across; nfet_01v8_lvt L 0.15: 0.04 nA/um). At L 0.35
+* the three off TGs put about 1 uA into the sensed path at ff_hot, and in normal mode leak between VT,
+* VA and the divider's VFB through the floating SENSE node (VFB moves the regulated rail).
+* Selecting VBN: the bias's VBN node (about 100 nA) would lose about 40 nA into 10 MOhm, so a replica
+* stands in for it. A PMOS mirror from VBP (referenced to VOUT) drives 10 copies of the bias's VBN
+* device (diode-connected) at about 1 uA: same current density, same VGS, and the tester's 40 nA moves
+* it by about n Ut ln(1.04) = 1.5 mV. The mirror's gate is switched onto VBP only while SEL_VBN is high
+* (no current in the switch, so no mirror error) and held at VOUT otherwise: no current in normal mode.
+* Replica units equal ip/bias_core.spice's: PMOS mirror lvt W 4 L 4 (xmpa/xmpb), VBN diode lvt W 8 L 2
+* (xm1); change both replica lines if those change.
+.subckt sensemux VT VFB VBN VA VBP SEL_VT SEL_VFB SEL_VBN SEL_VA SENSE VOUT GND
+
+* ---- local inverters, SEL_x -> SELB_x (PMOS gates of the TGs); regular devices, lowest leakage ----
+XIP1 SELB_VT  SEL_VT  VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIN1 SELB_VT  SEL_VT  GND  GND  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIP2 SELB_VFB SEL_VFB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIN2 SELB_VFB SEL_VFB GND  GND  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIP3 SELB_VBN SEL_VBN VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIN3 SELB_VBN SEL_VBN GND  GND  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIP4 SELB_VA  SEL_VA  VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIN4 SELB_VA  SEL_VA  GND  GND  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- sense TGs (drain on the sensed node, source on SENSE) ----
+XTN1 VT   SEL_VT   SENSE GND  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP1 VT   SELB_VT  SENSE VOUT sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XTN2 VFB  SEL_VFB  SENSE GND  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP2 VFB  SELB_VFB SENSE VOUT sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XTN3 VBNR SEL_VBN  SENSE GND  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP3 VBNR SELB_VBN SENSE VOUT sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XTN4 VA   SEL_VA   SENSE GND  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP4 VA   SELB_VA  SENSE VOUT sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* ---- VBN replica, on only while SEL_VBN is high ----
+* Gate switch VBP -> GR: carries no DC current, so a lone PMOS suffices (VBP sits about 0.5 V under
+* VOUT, so its VSG is at least VBP, about 1.3 V in test). Regular pfet at L 1, not lvt: off, with GR at
+* VOUT, it must not leak into the bias's VBP (an lvt W 0.42 L 0.35 leaked 21 nA there at ff 27 C).
+XGP VBP SELB_VBN GR VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Holds the mirror's gate at VOUT (mirror off) while SEL_VBN is low; L 1: low leakage into GR and VBP
+* while VBN is selected.
+XGU GR SEL_VBN VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Mirror: 10 copies of the bias's VBP unit, about 1 uA (m: one shared mismatch draw is fine here, the
+* copy only has to track the bias, not mismatch within itself).
+XRM VBNR GR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Diode: 10 copies of the bias's VBN unit, at 10x its current: same VGS as VBN.
+XRD VBNR VBNR GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends sensemux

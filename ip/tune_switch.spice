@@ -1,0 +1,64 @@
+* tune_switch: the network between the error amplifier's output VA and the varactor node VT.
+*   VA --Riso-- VT --Rpd-- GND; an NMOS shorts VT to GND while OK is low (cold start: VT held at the
+*   tuned 0 V whatever the half-powered amplifier does); a force TG puts the tester's VFORCE on VT while
+*   FORCE is high (test mode; the amplifier's output stage is then off through OPEN).
+*   No switch sits in series in the loop path VA-Riso-VT (a series TG has a conduction gap at mid-rail).
+* Resistors: one res_high_po unit, W 0.35 um, L 250 um: 250 kOhm at tt, 235 kOhm at ff 0 C, 304 kOhm at
+* ss 70 C (scratch run of one unit). Riso is one unit, Rpd 25 units in series from the same unit, so
+* Rpd/Riso = 25 at every corner (at least 20 needed) and Rpd is at least 5.9 MOhm at the low-resistance
+* corner (at least 5 MOhm needed). Units in one array for matching of the ratio. About 0.3 uA in Rpd
+* at VT = 1.5 V; 0 in the tuned state.
+* All devices from VOUT; every MOSFET with junction areas (diffusion 0.29 um long).
+.subckt tune_switch VA VFORCE VT FORCE OK VOUT GND
+
+* ---- Riso: VA to VT, one unit ----
+XRISO VA VT GND sky130_fd_pr__res_high_po w=0.35 l=250
+
+* ---- Rpd: VT to GND, 25 units in series ----
+XRP1  VT  p1  GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP2  p1  p2  GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP3  p2  p3  GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP4  p3  p4  GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP5  p4  p5  GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP6  p5  p6  GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP7  p6  p7  GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP8  p7  p8  GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP9  p8  p9  GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP10 p9  p10 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP11 p10 p11 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP12 p11 p12 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP13 p12 p13 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP14 p13 p14 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP15 p14 p15 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP16 p15 p16 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP17 p16 p17 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP18 p17 p18 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP19 p18 p19 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP20 p19 p20 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP21 p20 p21 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP22 p21 p22 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP23 p22 p23 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP24 p23 p24 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRP25 p24 GND GND sky130_fd_pr__res_high_po w=0.35 l=250
+
+* ---- VT short while OK is low ----
+* Inverter OK -> OKB. Regular devices: an lvt PMOS here leaked 47 nA (off, OK high) at ff 27 C. During
+* cold start OK is low, the NMOS is off at VGS 0, and the PMOS at VSG = VOUT (even below its threshold)
+* out-leaks it by decades, so OKB follows VOUT from a low rail; minimum width: it drives one gate.
+XOKP OKB OK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XOKN OKB OK GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Short: lvt so that it conducts from a low rail; a few kOhm on against Riso's 250 kOhm, so VT stays
+* within a few per cent of VA's pull (tsw bench). L 0.5 um cuts its off leakage out of VT in regulation.
+XSH VT OKB GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- Force TG: VFORCE to VT while FORCE is high ----
+* lvt pair: no conduction gap over 0..1.8 V at 70 C. Same devices as the sense TG (at most 5.0 kOhm at
+* ss 70 C, pfet L 1 for low leakage out of VT when off): its on-resistance only sets how fast and how
+* closely VT follows VFORCE against Rpd and a VA still pulling (tsw bench), not the sense error (VT is
+* sensed where it is forced).
+XFN VFORCE FORCE  VT GND  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFP VFORCE FORCEB VT VOUT sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Inverter FORCE -> FORCEB (PMOS gate); regular devices, lowest leakage.
+XFIP FORCEB FORCE VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XFIN FORCEB FORCE GND  GND  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends tune_switch
