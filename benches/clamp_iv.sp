@@ -9,7 +9,7 @@ vmb rail rb 0
 vmc rail rc 0
 vmu rail ru 0
 xb rb 0 vbp vbn bias
-xd rail vfb vcl 0 divider
+xd rail vfb vcl vok 0 divider
 vr vr0 0 {vref}
 rr vr0 vref 10k
 eok ok 0 rail 0 1

@@ -2,16 +2,20 @@
 """Bench `harvest`: the whole Boarec circuit on transistors at one input power (pin_dbm), loop closed.
 
 At each precharged rail V (a stiff bench source through 1 Ohm, with the 100 kOhm load beside it):
-  1. settle: RF off, the rail ramped from 0 to V and held, so the bias starts by itself, railok and the
-     amplifier wake as they would, and VT reaches its own value; the control current is read at the end;
+  1. settle: RF off, the rail ramped from 0 to V and held, so the bias starts by itself and railok and
+     the amplifier wake as they would; the control current is read at the end. Near the setpoint the
+     amplifier, open-loop against a forced rail, integrates on its 40 Hz pole and would take
+     milliseconds to reach its DC output (DR7), so the DC state is then solved by an operating point
+     with every control node set to its ramped value (.nodeset): the bias and railok keep the state
+     they reached by themselves (checked), and VT and VA take their DC values;
   2. RF: the control nodes preset to the values of step 1, the pump's stage nodes precharged to their
-     steady-state levels, then at most 300 RF cycles; the rail source's current averaged over the last
-     100 cycles is the margin: pump output current less load and control current.
+     steady-state levels, then 200 RF cycles (time step at most 1/16 of a period); the rail source's
+     current averaged over the last 100 cycles is the margin: pump output current less load and control current.
 Margins at 0.2 to 1.0 V in 0.2 V steps at -10 dBm and below (1.0 V alone above); then the equilibrium
 rail, where the margin falls through zero, by a regula-falsi search of at most four more rails that the
 bench brackets itself (upward over 1.6, 1.8 and 2.2 V). Prints margin_ua (worst rail up to 1.0 V),
 rail_v, eff_pct (DC power into 100 kOhm over the available power, at rail_v), and per rail the margin,
-control current, VT and VA (names ending in the rail, 1p00 for 1.00 V).
+control current, VT and VA (names ending in the rail, 1p0000 for 1.0 V).
 """
 import math
 import os
@@ -23,14 +27,14 @@ import spicerun as sr  # noqa: E402
 
 F_RF = 2.4e9
 PERIOD = 1.0 / F_RF
-CYCLES = 300          # RF cycles a run (DR7)
+CYCLES = 200          # RF cycles a run (DR7 allows 300; the precharge settles in far fewer)
 AVG_CYCLES = 100      # averaged at the end of the run
 R_LOAD = 100e3
 GRID = [0.2, 0.4, 0.6, 0.8, 1.0]
 UPWARD = [1.6, 1.8, 2.2]
 MAX_SEARCH = 4
 T_RAMP = 5e-6         # settle: rail ramp from 0 to V
-T_HOLD = 15e-6        # settle: end of the hold
+T_HOLD = 25e-6        # settle: end of the hold (the bias runs within 9 us of a ramp to 1.0 V at every corner)
 
 # Nodes of the top level preset in the RF run from the settled control path.
 CONTROL_NODES = ["vt", "va", "vfb", "vcl", "vbp", "vbn", "ok"]
@@ -66,7 +70,7 @@ def settle(v, tag):
 .control
 set num_threads=1
 save %s
-tran 20n %g 0 50n
+tran 20n %g 0 100n
 meas tran iavg avg i(vrail) from=%g to=%g
 let vals = vector(%d)
 """ % (saves, T_HOLD, T_HOLD - 1e-6, T_HOLD, len(CONTROL_NODES))
@@ -90,7 +94,43 @@ echo "$&vals" >> settle_%s.txt
     node = dict(zip(CONTROL_NODES, vals))
     # the source supplies -i(vrail); less the load, the rest is the control current
     ictrl = -iavg - v / R_LOAD
-    return node, ictrl
+    return dc_state(v, node, tag), ictrl
+
+
+def dc_state(v, ramped, tag):
+    """DC state of the control path at rail v, started from the ramped transient's node values."""
+    text = sr.head("harvest DC state, rail %.4f V" % v) + harness("Vrail VS 0 DC %.6f" % v, 0.0)
+    text += ".nodeset " + " ".join("v(xdut.%s)=%.6f" % (n, x) for n, x in ramped.items()) + "\n"
+    text += """.control
+set num_threads=1
+op
+let vals = vector(%d)
+""" % len(CONTROL_NODES)
+    for k, n in enumerate(CONTROL_NODES):
+        text += "let vals[%d] = v(xdut.%s)\n" % (k, n)
+    text += """echo "$&vals" > dc_%s.txt
+.endc
+.end
+""" % tag
+    sr.run("dc_" + tag, text)
+    raw = open(os.path.join(sr.env("SIGNOFF_DIR"), "dc_%s.txt" % tag)).read().replace('"', " ").split()
+    try:
+        vals = [float(x) for x in raw]
+    except ValueError:
+        raise sr.SimError("DC state %s: unreadable result %r" % (tag, raw[:3]))
+    if len(vals) != len(CONTROL_NODES):
+        raise sr.SimError("DC state %s: %d node values, expected %d" % (tag, len(vals), len(CONTROL_NODES)))
+    node = dict(zip(CONTROL_NODES, vals))
+    # the operating point must keep the state that the ramp reached: the bias running as it was, and
+    # railok on the same side
+    if abs(node["vbn"] - ramped["vbn"]) > 0.03:
+        raise sr.SimError("DC state %s: VBN %.3f V against %.3f V after the ramp: the bias moved"
+                          % (tag, node["vbn"], ramped["vbn"]))
+    if (node["ok"] > v / 2) != (ramped["ok"] > v / 2):
+        raise sr.SimError("DC state %s: OK %.3f V against %.3f V after the ramp" % (tag, node["ok"], ramped["ok"]))
+    sr.log("rail %.4f V: ramped VT %.4f V, VA %.4f V; DC VT %.4f V, VA %.4f V"
+           % (v, ramped["vt"], ramped["va"], node["vt"], node["va"]))
+    return node
 
 
 def rf_run(v, node, tag):
@@ -107,7 +147,7 @@ tran %g %g 0 %g
 wrdata rf_%s.txt i(vrail) v(rfin)
 .endc
 .end
-""" % (PERIOD / 50, tstop, PERIOD / 25, tag)
+""" % (PERIOD / 32, tstop, PERIOD / 16, tag)
     sr.run("rf_" + tag, text)
     d = measure.read_columns(os.path.join(sr.env("SIGNOFF_DIR"), "rf_%s.txt" % tag), 4)
     t, i = d[:, 0], d[:, 1]
@@ -119,7 +159,7 @@ wrdata rf_%s.txt i(vrail) v(rfin)
 
 
 def tag_of(v):
-    return ("%.3f" % v).replace(".", "p")
+    return ("%.4f" % v).replace(".", "p")
 
 
 def main():

@@ -8,6 +8,8 @@ Boarec control current: whole IP on transistors, RF off, rail at {vdd}
 .include $ROOT/ip/bias.spice
 .include $ROOT/ip/boarec.spice
 .include $ROOT/benches/rfport.inc
+* the port's source is off (on=0); pin_dbm only completes its parameters
+.param pin_dbm=-10
 Xdut RFIN VOUT 0 VREFP TEST SCK SDI SDO VFORCE SENSE boarec
 Xport RFIN rfport on=0
 Vref VR 0 {vref}

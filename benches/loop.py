@@ -163,6 +163,9 @@ def main():
     g = -(i_v - i0) / DV
     cout = rail_capacitance(v_eq, node)
     sr.log("plant: K %.3f uA/V, G %.3f uA/V, Cout %.3f pF" % (k * 1e6, g * 1e6, cout * 1e12))
+    if k <= 0:
+        raise sr.SimError("plant gain not positive (%.3g A/V): raising VT does not lower the pump current "
+                          "at the operating point (DR2)" % k)
     if g <= 0:
         raise sr.SimError("rail conductance not positive (%.3g A/V): the operating point is not stable" % g)
 

@@ -5,54 +5,27 @@ sense: test-mode sense error, VT forced from VFORCE and sensed through the mux i
 * being the forced varactor node. If VT does not follow VFORCE within 20 mV in those windows, the
 * register or the force path failed and err_mv is set to 999 (a sense error is then not measurable).
 * Tester drivers: ideal sources behind 50 Ohm with 1 ns (logic) and 20 ns (VFORCE) edges; supply
-* behind 1 Ohm; SENSE into 10 MOhm with a 10 pF probe.
-*
-* Stand-in for the top level, with the port order of boarec (RFIN VOUT GND VREF TEST SCK SDI SDO
-* VFORCE SENSE): the blocks of the test path as they are (testreg, pin_pulldown, tune_switch,
-* sensemux) and, for the rest, what they present in test mode:
-*   erramp: output stage off (OPEN high), so VA is driven only through Riso: nothing on VA;
-*   railok: OK high with VOUT at 1.8 V: tune_switch's OK on VOUT;
-*   divider: 5 + 3 res_high_po units of 250 kOhm (ratio 3/8, 2 MOhm);
-*   varbank: its VT-GND bypass, one cap_mim_m3_1 20 x 20 um (about 0.8 pF);
-*   bias: a bench diode pair, the bias's lvt units (PMOS W 4 L 4, NMOS W 8 L 2) at 100 nA each (ideal
-*   bench current sources);
-*   pump, clamp: left out (RFIN floats inside; no current at 1.8 V worth counting here).
-* To move to the whole top, replace the .subckt below by the include of ip/boarec.spice and keep
-* the xdut line; the probes use xdut.vt, so the top must name its varactor node vt.
-.subckt sense_standin RFIN VOUT GND VREF TEST SCK SDI SDO VFORCE SENSE
-xreg  TEST SCK SDI SDO OPEN FORCE SEL_VT SEL_VFB SEL_VBN SEL_VA VOUT GND testreg
-xpd   TEST SCK SDI VFORCE VOUT GND pin_pulldown
-xtsw  VA VFORCE VT FORCE VOUT VOUT GND tune_switch
-xmux  VT VFB VBN VA VBP SEL_VT SEL_VFB SEL_VBN SEL_VA SENSE VOUT GND sensemux
-* divider stand-in
-xdv1 VOUT dv1 GND sky130_fd_pr__res_high_po w=0.35 l=250
-xdv2 dv1  dv2 GND sky130_fd_pr__res_high_po w=0.35 l=250
-xdv3 dv2  dv3 GND sky130_fd_pr__res_high_po w=0.35 l=250
-xdv4 dv3  dv4 GND sky130_fd_pr__res_high_po w=0.35 l=250
-xdv5 dv4  VFB GND sky130_fd_pr__res_high_po w=0.35 l=250
-xdv6 VFB  dv6 GND sky130_fd_pr__res_high_po w=0.35 l=250
-xdv7 dv6  dv7 GND sky130_fd_pr__res_high_po w=0.35 l=250
-xdv8 dv7  GND GND sky130_fd_pr__res_high_po w=0.35 l=250
-* varbank stand-in: VT bypass
-xcvt VT GND sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* bias stand-in: bench diode pair
-ibn VOUT VBN 100n
-xbn VBN VBN GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-ibp VBP GND 100n
-xbp VBP VBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* RFIN: nothing at DC in test mode
-rrf RFIN GND 1meg
-.ends sense_standin
+* behind 1 Ohm; SENSE into 10 MOhm with a 10 pF probe. After the sweep, VBN is selected: vbn_shift_mv is
+* how far the bias's VBN moves when the tester's load is switched on (the mux senses a replica), and
+* sense_vbn_err_mv how far SENSE lies from the bias's VBN.
+* The whole IP on transistors: every block, the register as kit cells; the erramp's output stage is off
+* in test mode (OPEN), the force TG drives VT, the mux brings VT to SENSE.
+.include $ROOT/ip/core.spice
+.include $ROOT/ip/bias.spice
+.include $ROOT/ip/boarec.spice
+.include $ROOT/benches/rfport.inc
+* the port's source is off (on=0); pin_dbm only completes its parameters
+.param pin_dbm=-10
 
-xdut rfin vout 0 vref test sck sdi sdo vforce sense sense_standin
+xdut rfin vout 0 vref test sck sdi sdo vforce sense boarec
 
 * tester supply and reference
 vsup vs 0 {vdd}
 rsup vs vout 1
 vvref vr 0 {vref}
 rvref vr vref 10k
-* RF port off: 50 Ohm to ground
-rport rfin 0 50
+* RF port with its source off (wafer sort runs without RF)
+xport rfin rfport on=0
 
 * TEST high at 1 us
 vtest test_s 0 pwl(0 0 1u 0 1.001u {vdd})
@@ -60,10 +33,14 @@ rtest test_s test 50
 * SCK: rising edges at 2.5, 3.5, 4.5, 5.5, 6.5 us
 vsck sck_s 0 pwl(0 0 2.5u 0 2.501u {vdd} 3u {vdd} 3.001u 0 3.5u 0 3.501u {vdd} 4u {vdd} 4.001u 0
 + 4.5u 0 4.501u {vdd} 5u {vdd} 5.001u 0 5.5u 0 5.501u {vdd} 6u {vdd} 6.001u 0
-+ 6.5u 0 6.501u {vdd} 7u {vdd} 7.001u 0)
++ 6.5u 0 6.501u {vdd} 7u {vdd} 7.001u 0
++ 84.5u 0 84.501u {vdd} 85u {vdd} 85.001u 0 85.5u 0 85.501u {vdd} 86u {vdd} 86.001u 0
++ 86.5u 0 86.501u {vdd} 87u {vdd} 87.001u 0 87.5u 0 87.501u {vdd} 88u {vdd} 88.001u 0
++ 88.5u 0 88.501u {vdd} 89u {vdd} 89.001u 0)
 rsck sck_s sck 50
-* SDI: 1, 1, 1, 0, 0 (open, force, sense, sel1, sel0), changed half a period before each edge
-vsdi sdi_s 0 pwl(0 0 2u 0 2.001u {vdd} 5u {vdd} 5.001u 0)
+* SDI: 1, 1, 1, 0, 0 (open, force, sense, sel1, sel0), changed half a period before each edge;
+* then, from 84 us, 1, 1, 1, 1, 0: VBN selected (edges at 84.5 to 88.5 us)
+vsdi sdi_s 0 pwl(0 0 2u 0 2.001u {vdd} 5u {vdd} 5.001u 0 84u 0 84.001u {vdd} 88u {vdd} 88.001u 0)
 rsdi sdi_s sdi 50
 * VFORCE staircase: 0 V until 10 us, then +50 mV every 2 us, 1.80 V from 80.02 to 82 us
 vvf vf_s 0 pwl(
@@ -86,11 +63,11 @@ csense sense 0 10p
 * step limit; with gear the same run loads 11100.
 .option method=gear
 .control
-save v(sense) v(xdut.vt) v(vforce)
-tran 10n 82u 0 20n
+save v(sense) v(xdut.vt) v(vforce) v(xdut.vbn)
+tran 10n 96u 0 20n
 * windows: the last quarter of each 2 us step, steps starting at 8 us
 let ph = (time - 8u) / 2u
-let win = (ph gt 0) * ((ph - floor(ph)) gt 0.75)
+let win = (ph gt 0) * ((ph - floor(ph)) gt 0.75) * (time lt 82u)
 let esense = vecmax(abs(v(sense) - v(xdut.vt)) * win) * 1000
 let eforce = vecmax(abs(v(xdut.vt) - v(vforce)) * win) * 1000
 if eforce gt 20
@@ -98,5 +75,15 @@ if eforce gt 20
   let esense = 999
 end
 echo "err_mv = $&esense"
+* VBN selected: the bias's own VBN before (80.5 to 82 us, VT selected) and after (94 to 96 us); the
+* tester's 10 MOhm load must be carried by the mux's replica, not by the bias (a weak-inversion diode:
+* 1 mV of VBN is about 3% of its current)
+meas tran vbn0 avg v(xdut.vbn) from=80.5u to=82u
+meas tran vbn1 avg v(xdut.vbn) from=94u to=96u
+meas tran sns1 avg v(sense) from=94u to=96u
+let vbn_shift_mv = 1000*abs(vbn1 - vbn0)
+let sense_vbn_err_mv = 1000*abs(sns1 - vbn1)
+echo "vbn_shift_mv = $&vbn_shift_mv"
+echo "sense_vbn_err_mv = $&sense_vbn_err_mv"
 .endc
 .end

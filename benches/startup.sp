@@ -6,7 +6,8 @@
 *   xr: bias_core alone (start-up removed), rail ramped in 1 us, forced on by a 2 us, 100 nA kick
 *       into VBN through the bench (the reference).
 * Both leaf cells are instanced directly (as the parent bias does) so that 0 V sources can sit in the
-* start-up's rail and VBP pins (the VBP pin carries the injection). The bias current is the core's whole rail current, taken at 200 us.
+* start-up's rail, VBP and VBN pins. The start-up injects into VBN; the VBP pin carries only the gate
+* current of its detector, so the injection peak is taken at the VBN pin. The bias current is the core's whole rail current, taken at 200 us.
 * Rails through 100 Ohm (a real source impedance).
 vf pf 0 pwl(0 0 1u {vdd})
 vs ps 0 pwl(0 0 100u {vdd})
@@ -17,15 +18,15 @@ rr pr rlr 100
 * fast ramp
 vcf rlf cf 0
 vsf rlf sf 0
-vjf bpf jf 0
+vjf bnf jf 0
 xcf cf 0 bpf bnf bias_core
-xsf sf 0 jf bnf bias_start
+xsf sf 0 bpf jf bias_start
 * slow ramp
 vcs rls cs 0
 vss rls ss 0
-vjs bps js 0
+vjs bns js 0
 xcs cs 0 bps bns bias_core
-xss ss 0 js bns bias_start
+xss ss 0 bps js bias_start
 * reference: core alone, kicked
 vcr rlr cr 0
 xcr cr 0 bpr bnr bias_core
@@ -40,8 +41,8 @@ let ics = i(vcs)[n]
 let icr = i(vcr)[n]
 let isf = i(vsf)[n]
 let iss = i(vss)[n]
-let ijf = vecmax(i(vjf))
-let ijs = vecmax(i(vjs))
+let ijf = vecmax(abs(i(vjf)))
+let ijs = vecmax(abs(i(vjs)))
 let rf = icf/icr
 let rs = ics/icr
 let ibias_ratio = rf

@@ -27,8 +27,9 @@ xr5 r4 r5 GND sky130_fd_pr__res_high_po w=0.35 l=90
 xr6 r5 r6 GND sky130_fd_pr__res_high_po w=0.35 l=90
 xr7 r6 r7 GND sky130_fd_pr__res_high_po w=0.35 l=90
 xr8 r7 GND GND sky130_fd_pr__res_high_po w=0.35 l=90
-* Decoupling of the mirror gates (MIM, about 100 fF each): holds VBP on VOUT while the rail ramps,
-* and keeps both gates quiet against the RF ripple on the rail.
+* Decoupling of VBP (MIM, about 100 fF to VOUT): holds VBP on VOUT while the rail ramps (the start-up's
+* W detector copies what the PMOS diode carries) and keeps the PMOS gates quiet against rail ripple.
+* VBN has no MIM: its 100 fF slowed the start (every fF of VBN is charged by the start-up's injection);
+* the NMOS gates of M1, M2 and the mirrors outside (about 0.4 pF to GND) hold it instead.
 xcp VOUT VBP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcn VBN GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ends bias_core

@@ -14,11 +14,11 @@ XCS4 VOUT GND sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 * RF core: Dickson pump and varactor bank on RFIN (the drawn cell)
 Xcore RFIN VT VOUT GND core
 * Control path
-Xdiv VOUT VFB VCL GND divider
+Xdiv VOUT VFB VCL VOK GND divider
 Xbias VOUT GND VBP VBN bias
 Xamp VFB VREF VA OK OPEN VBP VBN VOUT GND erramp
 Xtsw VA VFORCE VT FORCE OK VOUT GND tune_switch
-Xrok VOUT GND OK railok
+Xrok VOUT VOK VREF VBP VBN GND OK railok
 Xclamp VOUT VCL VREF VBN OK GND clamp
 * Test path
 Xmux VT VFB VBN VA VBP SEL_VT SEL_VFB SEL_VBN SEL_VA SENSE VOUT GND sensemux

@@ -1,8 +1,9 @@
 * divider: res_high_po string on the rail, 32 equal units of about 62.5 kOhm (2.0 MOhm, 0.6 uA at 1.2 V).
 * VFB = 12/32 = 3/8 VOUT (1.6 V setpoint against VREF 0.6 V); VCL = 11/32 VOUT, the clamp's tap
-* (VCL = VREF at VOUT = 1.745 V). Equal units as separate instances: the taps are ratios of counts, and
-* each unit draws its own mismatch. Unit: 0.35 um x 63.3 um, 972 Ohm/um of body plus a 0.7 kOhm head.
-.subckt divider VOUT VFB VCL GND
+* (VCL = VREF at VOUT = 1.745 V); VOK = 14/32 VOUT, railok's tap (VOK = VREF at VOUT = 1.371 V; railok
+* puts about 100 fF from VOUT onto it as a speed-up, a zero near 1.4 MHz here). Equal units as separate
+* instances: the taps are ratios of counts, and each unit draws its own mismatch. Unit: 0.35 um x 63.3 um, 972 Ohm/um of body plus a 0.7 kOhm head.
+.subckt divider VOUT VFB VCL VOK GND
 xr1 VOUT t1 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr2 t1 t2 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr3 t2 t3 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
@@ -20,8 +21,8 @@ xr14 t13 t14 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr15 t14 t15 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr16 t15 t16 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr17 t16 t17 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
-xr18 t17 t18 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
-xr19 t18 t19 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
+xr18 t17 VOK GND sky130_fd_pr__res_high_po w=0.35 l=63.3
+xr19 VOK t19 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr20 t19 VFB GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr21 VFB VCL GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr22 VCL b1 GND sky130_fd_pr__res_high_po w=0.35 l=63.3

@@ -30,9 +30,12 @@ xml5 VA VBP PS VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 xmpsw PS ENB VOUT VOUT sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * holds N (and so M6) at ground while disabled
 xmnsw N ENB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
-* Miller compensation: MIM 50 x 50 um (about 5 pF), nulling resistor res_high_po about 100 kOhm
-* (above 1/gm6, about 65 kOhm at 0.45 uA), which moves the right-half-plane zero to the left
-xcc VA Z sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* Miller compensation: MIM 86.5 x 86.5 um (about 15 pF), nulling resistor res_high_po about 100 kOhm
+* (above 1/gm6, about 65 kOhm at 0.45 uA), which moves the right-half-plane zero to the left.
+* 15 pF, not 5: with 5 pF the loop crossed over at 88 kHz, beside the plant pole (G/Cout, about
+* 250 kHz) and the Riso-Cbyp pole (about 240 kHz), for 33 deg of phase margin (loop bench, tt, 0 dBm);
+* a third of the amplifier's bandwidth puts the crossover near 30 to 40 kHz.
+xcc VA Z sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 xrz Z N GND sky130_fd_pr__res_high_po w=0.35 l=102
 * ENB = NAND(OK, not OPEN): static CMOS, no static current; lvt pfets and regular nfets so that
 * it switches from a 1.0 V rail at ss_cold
