@@ -5,9 +5,10 @@ At each precharged rail V (a stiff bench source through 1 Ohm, with the 100 kOhm
   1. settle: RF off, the rail ramped from 0 to V and held, so the bias starts by itself and railok and
      the amplifier wake as they would; the control current is read at the end. Near the setpoint the
      amplifier, open-loop against a forced rail, integrates on its 40 Hz pole and would take
-     milliseconds to reach its DC output (DR7), so the DC state is then solved by an operating point
-     with every control node set to its ramped value (.nodeset): the bias and railok keep the state
-     they reached by themselves (checked), and VT and VA take their DC values;
+     milliseconds to reach its DC output (DR7), so once railok is high the DC state is solved by an
+     operating point with every control node set to its ramped value (.nodeset): the bias and railok
+     keep the state they reached by themselves (checked), and VT and VA take their DC values (with
+     railok low, VT is held at 0 V and the ramped state stands);
   2. RF: the control nodes preset to the values of step 1, the pump's stage nodes precharged to their
      steady-state levels, then 200 RF cycles (time step at most 1/16 of a period); the rail source's
      current averaged over the last 100 cycles is the margin: pump output current less load and control current.
@@ -94,6 +95,12 @@ echo "$&vals" >> settle_%s.txt
     node = dict(zip(CONTROL_NODES, vals))
     # the source supplies -i(vrail); less the load, the rest is the control current
     ictrl = -iavg - v / R_LOAD
+    if node["ok"] < v / 2:
+        # railok low: the amplifier's output stage is off and VT is held at 0 V; the ramp's state is
+        # the DC state (below about 1.4 V the bias may not have settled, and an operating point could
+        # land in a state that the circuit never reaches by itself)
+        sr.log("rail %.4f V: OK low, VT %.4f V held; the ramped state stands" % (v, node["vt"]))
+        return node, ictrl
     return dc_state(v, node, tag), ictrl
 
 
