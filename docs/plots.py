@@ -2,7 +2,8 @@
 """Writes the datasheet's plots (docs/*.png) from a finished `signoff run signoff/boarec.toml`.
 
 Reads the figures that the harvest and varbank benches printed in each run's command.log or run.log
-under build/signoff/boarec/spec/ and fails if a run it needs is missing. The PNGs it writes are generated
+under build/signoff/boarec/spec/ (or the folder given as its argument) and fails if a run it needs is
+missing. The PNGs it writes are generated
 files: rerun `python3 docs/plots.py` after a sign-off run to renew them.
 """
 import os
@@ -45,6 +46,9 @@ def margin_curve(figs):
 
 
 def main():
+    global RUNS
+    if len(sys.argv) > 1:
+        RUNS = sys.argv[1]
     fig, axes = plt.subplots(1, 2, figsize=(9, 3.6))
     for ax, pin in zip(axes, (-10, 0)):
         for c in CORNERS:

@@ -4,10 +4,11 @@
 * VBP: PMOS mirror gate (referenced to VOUT); VBN: NMOS mirror gate. A unit mirror of either gives the branch current.
 .subckt bias_core VOUT GND VBP VBN
 * PMOS mirror: L 4 for output resistance (the A branch sees VOUT - VBN, which moves with the rail);
+* at 173 nA (tt): 43 nA/um, gm/ID 14, gm/gds 201, VSG 0.48 V (gmid table pfet_01v8_lvt, L 4);
 * W/L 1 puts 100 nA at about 100 nA/sq, weak to moderate inversion at every corner.
 xmpa VBN VBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpb VBP VBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* NMOS: M1 diode, W/L 4 (25 nA/sq, weak inversion); M2 = 8 unit copies of M1 (K = 8), separate instances
+* NMOS: M1 diode, W/L 4 (173 nA at tt: 21.6 nA/um, gm/ID 25.5, VGS 0.38 V, gmid table nfet_01v8_lvt, L 2); M2 = 8 unit copies of M1 (K = 8), separate instances
 * so that mismatch draws per unit as in the layout.
 xm1 VBN VBN GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm2a VBP VBN S GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

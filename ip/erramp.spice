@@ -11,10 +11,12 @@ xmt1 T VBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58
 xmt2 T VBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt3 T VBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input pair: pfet_01v8_lvt, well on the common source T (no body effect; T = 0.6 V + VSG, about 1.0 V);
-* W/L 5 puts 135 nA at 27 nA/sq, weak inversion (gm/ID near 25): VSG about 0.4 V at tt.
+* W/L 5 puts 135 nA at 13.5 nA/um, weak inversion: gm/ID 18, gm/gds 82, VSG 0.36 V (gmid table
+* pfet_01v8_lvt, L 2, tt 27 C, |VDS| 0.6 V).
 xm1 D1 VREF T T sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2 N VFB T T sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* mirror load: L 4 for output resistance; W/L 0.375
+* mirror load: L 4 for output resistance; W/L 0.375: 135 nA at 90 nA/um, gm/ID 21, gm/gds 133 (gmid
+* table nfet_01v8_lvt, L 4)
 xm3 D1 D1 GND GND sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xm4 N D1 GND GND sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * second stage: W/L 1.25 = 3.33 x M3, so that 0.45 uA (5 units) sits at M3's VGS: no systematic offset

@@ -17,6 +17,8 @@
 * Sizes (pump bench and scratch sweeps of W, L and the inductor at tt, -10 dBm, docs/rf_budget.md):
 *   L = 0.25 um: constant-current Vt 0.515 V (tt) against 0.539 V at 0.15 um (reverse short-channel
 *   effect); 0.4 um gave less current at the same RFIN load (Vt falls, but current per capacitance falls).
+*   Vth at |VDS| 0.6 V: 0.619 / 0.584 / 0.531 V at L 0.15 / 0.25 / 0.5 um, 27 C; 0.645 / 0.608 / 0.555 V
+*   at 0 C (gmid table nfet_01v8_lvt, tt).
 *   W = 3.5 um: 3.0 and 5 um gave less; 8 um clearly less (its capacitance detunes more than it adds current).
 *   Coupling MIM 12 x 12 um (about 295 fF): 15 to 20x an odd node's device, well and plate load; 10 x 10 um
 *   gave less current (a lower coupling ratio costs more than its smaller bottom plate saves).

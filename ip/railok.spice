@@ -20,7 +20,8 @@ xmt TS VBN GND GND sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 p
 * railok, tt); with 100 fF and MNX, 1.72 to 1.80 V (unmet: the comparator's lag). It adds a zero near
 * 1.4 MHz to the divider's VFB tap, far above the loop's crossover.
 xcff VOUT VOK sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* pair: W/L 2 at about 22 nA a side, weak inversion; L 1 for matching (separate instances)
+* pair: W/L 2 at about 22 nA a side (11 nA/um: gm/ID 26.5, weak inversion, gmid table nfet_01v8_lvt,
+* L 1); L 1 for matching (separate instances)
 xm1 O1 VOK TS GND sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2 D2 VREF TS GND sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * hysteresis: half of M1 in parallel while OK is high

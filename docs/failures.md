@@ -60,7 +60,8 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
     bias-free backstop passes nA at 2.0 V. Open: signoff/pending (overdrive_peak, overdrive_peak_cold).
 14. **The loop had 33 deg of phase margin** (loop bench, tt, 0 dBm, Miller C 5 pF: crossover 88 kHz).
     Cause: the crossover sat beside the plant pole (G/Cout, about 250 kHz) and the Riso-Cbyp pole (about
-    240 kHz). Fix: Miller C 15 pF (see the README's table for the margin it gives).
+    240 kHz). Fix: Miller C 15 pF: 59.2 deg at tt and 0 dBm, 60.3 and 64.7 deg at ff_hot and ss_cold
+    (loop bench in `.ci/run` on a clean clone of commit 0787fb2).
 15. **A first attempt at a stronger pump lost the 0 dBm detune** (RF attempt 2: 32, 22 and 40 uA left at
     VT 1.45 V against 18.5 uA). Cause: a stronger pump and a larger capacitance at RFIN outran the
     varactor. Fix: 24 varactor fingers and the inductor held at 25 nH (docs/rf_budget.md).

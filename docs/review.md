@@ -15,7 +15,7 @@ limit is in signoff/pending and the README's results table. Figures quoted here 
 | DR4 | Body effect in the pump. | ip/pump.spice: every diode in its own p-well in a deep n-well on VOUT, wells on the storage nodes; the tie comparison (body on source, on gate-drain, substrate, the chosen tie) is recorded in docs/rf_budget.md. LVS of the body nets comes with the drawn core. | Covered on the schematic; the layout part waits for the drawn core (signoff/pending: core_layout). |
 | DR5 | Amplifier headroom at a 0.6 V input. | ip/erramp.spice (pfet_01v8_lvt pair, well on the common source); `erramp_dc` bench (gain and swing at 1.2 and 1.6 V rails, every corner); control_current row. | Covered. |
 | DR6 | Pump allowance at ss_cold. | function and pump_margin rows at ss_cold (`harvest`). | Covered; unmet (signoff/pending). |
-| DR7 | CI time. | Equilibrium by regula falsi of at most four rails that the bench brackets itself (benches/measure.py, tested); RF runs of 300 cycles; the RF-off settle is a ramped transient whose VT, VA and bias nodes are preset in the RF run. CI prints its wall time. | Covered. |
+| DR7 | CI time. | Equilibrium by regula falsi of at most four rails that the bench brackets itself (benches/measure.py, tested); RF runs of 200 cycles (time step at most 1/16 of a period, KLU); the RF-off settle is a ramped transient, then (once railok is high) an operating point from the ramped node values, which gives the amplifier's DC output without waiting on its 40 Hz pole; VT, VA and the bias nodes are preset in the RF run. CI prints its wall time: 922 s for `.ci/run` on a clean clone of commit 0787fb2 (8 cores), 56 whole-circuit RF runs in the harvest bench and 48 in the loop bench, counted from the RF data files in that run's folders. | Covered. |
 | DR8 | Overdrive: no limit on VOUT. | ip/clamp.spice (active shunt set by VREF and a divider tap, with a bias-free backstop); `clamp_iv` bench at every corner; `clamp_fast` bench (peak rail under 0.2 and 0.5 mA of pump current into the store). The transistor 0 dBm cold-start transient is a make target not built yet. | Partly covered (signoff/pending: overdrive_transient). |
 | DR9 | Cold start pulls VT up. | ip/railok.spice and the OK terms in erramp, tune_switch and clamp; `coldstart` bench at every corner with VREF fixed and rising with the rail (highest VT while OK is low, the rail at which OK rises, the register's idle outputs). | Covered. |
 | DR10 | Transmission-gate gap. | No series switch in the loop (erramp's output stage is disabled instead); lvt TGs in tune_switch and sensemux; `sense` bench sweeps VFORCE 0 to 1.8 V in 50 mV steps at 70 C at every corner. | Covered. |
@@ -29,4 +29,4 @@ limit is in signoff/pending and the README's results table. Figures quoted here 
 |---|---|---|---|
 | C1 | A start or step to 0 dBm takes the rail above 1.8 V before the loop detunes; a bias-free clamp cannot both stay under 0.2 uA at 1.6 V (ff_hot) and sink 0.5 mA by 2.0 V (ss_cold). | The clamp's threshold is set by VREF and a divider tap (VCL = 11/32 VOUT: 1.745 V nominal), with the bias-free stack kept only as a backstop; `clamp_iv` and `clamp_fast` benches. The 0 dBm step on the whole circuit is not built yet. | Held for the plan. Still open: signoff/pending (overdrive_transient). |
 | C2 | A drop from 0 to -10 dBm collapses the rail before the match retunes: the amplifier slews VT at tens of mV/us while the rail falls at about 1.8 V/us. | Not built: needs a fast VT discharge that trips just below the setpoint, with a set delay, and a whole-circuit step bench. | Held for the plan. Still open: signoff/pending (power_drop_step). |
-| C3 | Selecting VBN in test mode loads the bias with the tester's 10 MOhm. | sensemux senses a replica of VBN (a 1 uA copy of the bias branch, on only while VBN is selected); the `sense` bench selects VBN after the VFORCE sweep and prints vbn_shift_mv (how far the bias's own VBN moves) and sense_vbn_err_mv; project row sense_vbn_load. | Held for the plan; fixed. |
+| C3 | Selecting VBN in test mode loads the bias with the tester's 10 MOhm. | sensemux senses a replica of VBN (a 1 uA copy of the bias branch, on only while VBN is selected); the `sense` bench selects VBN after the VFORCE sweep and prints vbn_shift_mv (how far the bias's own VBN moves) and sense_vbn_err_mv; project row sense_vbn_load. | Held for the plan; fixed by the replica. A residual shift of 2.98 mV at ss_cold (0.79 mV at tt) against the row's 1 mV stays listed in signoff/pending. |
