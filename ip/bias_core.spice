@@ -1,11 +1,14 @@
 * bias_core: weak-inversion beta multiplier on lvt devices (the bias without its start-up).
-* I = n*UT*ln(K)/R with K = 8: about 70 mV over 0.7 MOhm, about 100 nA a branch at tt.
+* I = n*UT*ln(K)/R with K = 8: about 70 mV over 0.7 MOhm was the hand estimate (about 100 nA a branch);
+* the startup bench reads 180 nA at tt, 142 nA at ss_cold, 251 nA at ff_hot (forced-start reference,
+* CI run of 07e2f80), larger than the hand estimate (the cause was not analysed); the control
+* current row still holds (1.08 uA at tt).
 * Headroom: VSG(MPB) + VDS(M2) + I*R, about 0.55 + 0.1 + 0.07 V, so it closes by a 1.0 V rail at ss_cold.
 * VBP: PMOS mirror gate (referenced to VOUT); VBN: NMOS mirror gate. A unit mirror of either gives the branch current.
 .subckt bias_core VOUT GND VBP VBN
 * PMOS mirror: L 4 for output resistance (the A branch sees VOUT - VBN, which moves with the rail);
 * at 173 nA (tt): 43 nA/um, gm/ID 14, gm/gds 201, VSG 0.48 V (gmid table pfet_01v8_lvt, L 4);
-* W/L 1 puts 100 nA at about 100 nA/sq, weak to moderate inversion at every corner.
+* W/L 1: 140 to 250 nA over the corners, weak to moderate inversion at every corner.
 xmpa VBN VBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpb VBP VBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * NMOS: M1 diode, W/L 4 (173 nA at tt: 21.6 nA/um, gm/ID 25.5, VGS 0.38 V, gmid table nfet_01v8_lvt, L 2); M2 = 8 unit copies of M1 (K = 8), separate instances
