@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all gmid testreg test signoff check harvest clean
+.PHONY: all gmid testreg test signoff check harvest clean crossings
 
 all: gmid testreg
 
@@ -38,6 +38,11 @@ check: all test signoff
 
 signoff:
 	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1;; esac; done
+
+# Outside CI: each block's shortest bench at the crossings of the specification's ranges; writes
+# docs/crossings.md (about 66 runs, four at once).
+crossings: all
+	$(PYTHON) crossings/run.py -j 4
 
 clean:
 	rm -rf build

@@ -5,6 +5,9 @@
 * current row still holds (1.08 uA at tt).
 * Headroom: VSG(MPB) + VDS(M2) + I*R, about 0.55 + 0.1 + 0.07 V, so it closes by a 1.0 V rail at ss_cold.
 * VBP: PMOS mirror gate (referenced to VOUT); VBN: NMOS mirror gate. A unit mirror of either gives the branch current.
+* Wire loads: R's body capacitance is in the kit's res_high_po model; the block is compact (about
+* 40 x 60 um); the VBP and VBN routes to the amplifier, railok, clamp and mux are estimated in
+* ip/boarec.spice.
 .subckt bias_core VOUT GND VBP VBN
 * PMOS mirror: L 4 for output resistance (the A branch sees VOUT - VBN, which moves with the rail);
 * at 173 nA (tt): 43 nA/um, gm/ID 14, gm/gds 201, VSG 0.48 V (gmid table pfet_01v8_lvt, L 4);

@@ -24,4 +24,31 @@ Xclamp VOUT VCL VREF VBN OK GND clamp
 Xmux VT VFB VBN VA VBP SEL_VT SEL_VFB SEL_VBN SEL_VA SENSE VOUT GND sensemux
 Xpd TEST SCK SDI VFORCE VOUT GND pin_pulldown
 Xreg TEST SCK SDI SDO OPEN FORCE SEL_VT SEL_VFB SEL_VBN SEL_VA VOUT GND testreg
+* Estimated wire loads of the nets between blocks (floor plan about 250 x 250 um: store, Miller C, core
+* and control blocks), each a metal2 line 0.3 um wide to substrate: 17.5 aF/um2 x 0.3 um + 37.76 aF/um x
+* 2 edges = 81 aF/um (the kit's Magic tech file). Drawn as kit MIMs of the same capacitance (2 fF/um2 +
+* 0.19 fF/um of perimeter): 100 um = 8 fF (1.82 um square), 150 um = 12 fF (2.27), 200 um = 16 fF
+* (2.65), 250 um = 20 fF (2.98). Replaced by extraction once the top is drawn.
+XWVT  VT   GND sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+XWVA  VA   GND sky130_fd_pr__cap_mim_m3_1 w=1.82 l=1.82
+XWVFB VFB  GND sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
+XWVCL VCL  GND sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
+XWVOK VOK  GND sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
+XWVBP VBP  GND sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
+XWVBN VBN  GND sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
+XWOK  OK   GND sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
+XWOP  OPEN GND sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
+XWFO  FORCE GND sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
+XWS1  SEL_VT  GND sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
+XWS2  SEL_VFB GND sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
+XWS3  SEL_VBN GND sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
+XWS4  SEL_VA  GND sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
+XWVR  VREF GND sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
+* pad nets, 100 um each from the pad ring to the block
+XWTE  TEST   GND sky130_fd_pr__cap_mim_m3_1 w=1.82 l=1.82
+XWSC  SCK    GND sky130_fd_pr__cap_mim_m3_1 w=1.82 l=1.82
+XWSD  SDI    GND sky130_fd_pr__cap_mim_m3_1 w=1.82 l=1.82
+XWSO  SDO    GND sky130_fd_pr__cap_mim_m3_1 w=1.82 l=1.82
+XWVF  VFORCE GND sky130_fd_pr__cap_mim_m3_1 w=1.82 l=1.82
+XWSE  SENSE  GND sky130_fd_pr__cap_mim_m3_1 w=1.82 l=1.82
 .ends boarec

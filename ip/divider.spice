@@ -3,6 +3,9 @@
 * (VCL = VREF at VOUT = 1.745 V); VOK = 14/32 VOUT, railok's tap (VOK = VREF at VOUT = 1.371 V; railok
 * puts about 100 fF from VOUT onto it as a speed-up, a zero near 1.4 MHz here). Equal units as separate
 * instances: the taps are ratios of counts, and each unit draws its own mismatch. Unit: 0.35 um x 63.3 um, 972 Ohm/um of body plus a 0.7 kOhm head.
+* Wire loads: the string's body capacitance to substrate is in the kit's res_high_po model; the units
+* join by short jumpers (a few um); the taps' routes to the amplifier, clamp and railok are estimated in
+* ip/boarec.spice.
 .subckt divider VOUT VFB VCL VOK GND
 xr1 VOUT t1 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr2 t1 t2 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
