@@ -1,27 +1,29 @@
 pump: Boarec core at -10 dBm, rail forced from 0.2 to 1.2 V, pump output current and equilibrium
 * Reads pin_dbm (from `at`). Never uses {vdd}: the rail is forced here, and the pump has no supply.
-* Harness: rfport (50 Ohm port, series L of Q 10, 50 fF pad), core (pump + varbank + RFIN wiring), VT held
-* at 0 V (the tuned state) through 100 kOhm, the rail forced through 10 Ohm onto the 10 pF store.
+* Harness: rfport (50 Ohm port, series L of Q 10, 50 fF pad), core (the drawn cell, extracted: signoff
+* supplies it), VT held at 0 V (the tuned state) through 100 kOhm, the rail forced through 10 Ohm onto the
+* 10 pF store. Pump nodes are the extracted net names (xpump_n1 .. xpump_n7); xw is the varactor's well.
 * Each rail: pump nodes precharged to k*VR/8, 300 RF cycles (125 ns), averages over the last 100 cycles
 * (83.333 to 125 ns, an exact multiple of the 416.667 ps period).
 * Figures: iout_ua_R (pump current into the rail, uA), prf_uw_R (RF power into RFIN, uW), vrfin_v_R (RFIN
 * peak, V) at each rail R; rail_eq_v (where the pump current equals 100 kOhm + 2.5 uA of control current,
 * linear between the bracketing rails), eff_pct there (DC power into 100 kOhm over the available power),
 * vrfin_v_eq (RFIN peak there). No equilibrium between 0.2 and 1.2 V prints no rail_eq_v.
+* margin_ua: the worst, over the precharged rails 0.2 to 1.0 V, of the pump current less the 100 kOhm load
+* and a 2.5 uA control allowance (the pump_margin row of the drawn core).
 .param vr=1.2
 .param pdbm={pin_dbm}
 .csparam pav_w={1e-3*pwr(10, pdbm/10)}
 .include $ROOT/benches/rfport.inc
-.include $ROOT/ip/core.spice
 xport rfin rfport
 xdut rfin vt vout 0 core
 rvt vt 0 100k
 vrail vs 0 {vr}
 rrail vs vout 10
 cst vout 0 10p
-.ic v(vt)=0 v(vout)={vr}
-+ v(xdut.xpump.n1)={vr/8} v(xdut.xpump.n2)={2*vr/8} v(xdut.xpump.n3)={3*vr/8} v(xdut.xpump.n4)={4*vr/8}
-+ v(xdut.xpump.n5)={5*vr/8} v(xdut.xpump.n6)={6*vr/8} v(xdut.xpump.n7)={7*vr/8}
+.ic v(vt)=0 v(vout)={vr} v(xdut.xw)={vr/2}
++ v(xdut.xpump_n1)={vr/8} v(xdut.xpump_n2)={2*vr/8} v(xdut.xpump_n3)={3*vr/8} v(xdut.xpump_n4)={4*vr/8}
++ v(xdut.xpump_n5)={5*vr/8} v(xdut.xpump_n6)={6*vr/8} v(xdut.xpump_n7)={7*vr/8}
 .control
 set num_threads=1
 save i(vrail) v(rfin) i(v.xport.vin)
@@ -48,6 +50,17 @@ foreach r 0p2 0p4 0p6 0p8 1p0 1p2
   echo "vrfin_v_$r = $&vu"
   let k = k + 1
 end
+let f = iout - rails/100e3 - 2.5e-6
+let mg = f[0]
+let k = 1
+while k < 5
+  if f[k] < mg
+    let mg = f[k]
+  end
+  let k = k + 1
+end
+let mg = mg*1e6
+echo "margin_ua = $&mg"
 * equilibrium: first fall of (pump current - load - control) through zero, scanning up
 let f = iout - rails/100e3 - 2.5e-6
 let k = 0

@@ -1,19 +1,33 @@
-varbank: large-signal C of the varactor bank against VT, and the detune of the core at 0 dBm
+varbank: large-signal C of the varactor bank against VT, the detune of the core at 0 dBm, peak device voltages
 * Never uses {vdd}: the rail is forced. Sets its own pin_dbm (no `at` parameter).
+* The core is the drawn cell's extracted netlist (signoff supplies it; pump nodes xpump_n1 .. xpump_n7, the
+* varactor's well xw); part 2's varactor alone is the schematic (ip/varbank.spice, included here).
 * Part 1 (harness: rfport, core, rail forced through 10 Ohm on 10 pF, VT through 100 kOhm, pump nodes
-* precharged to k*VR/8; 300 RF cycles, figures over the last 100):
+* precharged to k*VR/8, the varactor's well node XW to VR/2 (its DC, through the pump's bias resistor);
+* 300 RF cycles, figures over the last 100):
 *   RFIN peak at VT = 0 at -10 dBm (rail 1.0 V), -5 and 0 dBm (rail 1.6 V, the setpoint): vrf_v_m10,
 *   vrf_v_m5, vrf_v_0; at 0 dBm and 1.6 V, VT = 0 and VT = 1.45 V (the reach of the amplifier at the
 *   setpoint): RF power into RFIN prf_uw_vt0, prf_uw_vtr, pump current iout_ua_vt0, iout_ua_vtr, and
 *   detune_db = 10 log10(prf_uw_vt0 / prf_uw_vtr).
-* Part 2 (a second varbank, well on 1.6 V, driven at RFIN by those amplitudes through 1 Ohm; VT through
-* 100 kOhm, which the operating point charges; 20 cycles, C from the quadrature fundamental of the current over the last 10):
+*   Device voltages (design review L4) at 0 dBm, rail 1.6 V with VT 0, 0.7 and 1.45 V, and rail 1.8 V (forced)
+*   with VT 0, 0.85 and 1.7 V: the largest voltage over the last 100 cycles across any two terminals of any
+*   MOSFET and across any MIM of the core: vmax_var_v (varactor: gate VT to well XW, gate to source and
+*   drain on GND, well to source and drain), vmax_pump_v (each diode's drain-source, which with its gate on
+*   its drain and its body on its gate is also its Vgs, Vgb is 0 and Vsb = Vds), vmax_mim_v (coupling,
+*   storage, series and bypass MIMs), and vmax_dev_v, the largest of the three. vmax_well_v is the largest
+*   reverse voltage on a well junction (each p-well to the deep n-well on VOUT, the deep n-well to the
+*   substrate, the varactor's n-well XW to the substrate), which is a junction and not a gate oxide; it is
+*   printed, not held to 1.95 V.
+* Part 2 (a second varbank, well biased through the same resistor from a DC source at VR/2, driven at RFIN
+* by those amplitudes through 1 Ohm; VT through 100 kOhm, which the operating point charges; 20 cycles, C
+* from the quadrature fundamental of the current over the last 10):
 *   cV_ff_A at VT = V = 0p0, 0p4, 0p8, 1p2, 1p45; ratio_A = C(1.45)/C(0); dc_ff_A = C(1.45) - C(0);
 *   rev_A = slope reversals over VT = 0 .. 1.45 V in 0.1 V steps (a step counts with its sign once it
-*   exceeds 0.05 fF, the extraction's resolution). A = m10, m5, 0.
-.param pin_dbm=0 vr=1.6 vth=0 vaq=0.5 vtq=0
+*   exceeds 0.05 fF, the extraction's resolution). A = m10 (well bias 0.5 V, a 1.0 V rail), m5 and 0
+*   (0.8 V, a 1.6 V rail).
+.param pin_dbm=0 vr=1.6 vth=0 vaq=0.5 vtq=0 vbq=0.8
 .include $ROOT/benches/rfport.inc
-.include $ROOT/ip/core.spice
+.include $ROOT/ip/varbank.spice
 * part 1: harness
 xport rfin rfport
 xdut rfin vt vout 0 core
@@ -22,19 +36,22 @@ rvt vthf vt 100k
 vrail vs 0 {vr}
 rrail vs vout 10
 cst vout 0 10p
-* part 2: varactor under a forced RFIN amplitude
+* part 2: varactor under a forced RFIN amplitude, its well biased as the pump biases it
 vq sq 0 sin(0 {vaq} 2.4e9)
 rq sq rq 1
-xvq rq vtq voq 0 varbank
+xvq rq vtq xwq 0 varbank
+xrq xwq vbq 0 sky130_fd_pr__res_high_po w=0.35 l=300
+vbq vbq 0 {vbq}
 vtq vtqf 0 {vtq}
 rtq vtqf vtq 100k
-voq voq 0 1.6
-.ic v(vt)={vth} v(vout)={vr}
-+ v(xdut.xpump.n1)={vr/8} v(xdut.xpump.n2)={2*vr/8} v(xdut.xpump.n3)={3*vr/8} v(xdut.xpump.n4)={4*vr/8}
-+ v(xdut.xpump.n5)={5*vr/8} v(xdut.xpump.n6)={6*vr/8} v(xdut.xpump.n7)={7*vr/8}
+.ic v(vt)={vth} v(vout)={vr} v(xdut.xw)={vr/2}
++ v(xdut.xpump_n1)={vr/8} v(xdut.xpump_n2)={2*vr/8} v(xdut.xpump_n3)={3*vr/8} v(xdut.xpump_n4)={4*vr/8}
++ v(xdut.xpump_n5)={5*vr/8} v(xdut.xpump_n6)={6*vr/8} v(xdut.xpump_n7)={7*vr/8}
 .control
 set num_threads=1
-save i(vrail) v(rfin) i(v.xport.vin) i(vq)
+save i(vrail) v(rfin) i(v.xport.vin) i(vq) v(vt) v(vout) v(xdut.xw)
++ v(xdut.xpump_n1) v(xdut.xpump_n2) v(xdut.xpump_n3) v(xdut.xpump_n4) v(xdut.xpump_n5) v(xdut.xpump_n6)
++ v(xdut.xpump_n7)
 * every vector is made here, before the first analysis, so that it outlives each run's plot
 let amp = vector(3)*0
 let k = 0
@@ -56,6 +73,25 @@ let sgn = 0
 let cv = vector(16)*0
 let vts = vector(16)*0.1
 let vts[15] = 1.45
+let vmv = 0
+let vmp = 0
+let vmm = 0
+let vmw = 0
+let m = 0
+let st_vr = vector(6)
+let st_vt = vector(6)
+let st_vr[0] = 1.6
+let st_vr[1] = 1.6
+let st_vr[2] = 1.6
+let st_vr[3] = 1.8
+let st_vr[4] = 1.8
+let st_vr[5] = 1.8
+let st_vt[0] = 0
+let st_vt[1] = 0.7
+let st_vt[2] = 1.45
+let st_vt[3] = 0
+let st_vt[4] = 0.85
+let st_vt[5] = 1.7
 foreach p -10 -5 0
   alterparam pin_dbm = $p
   if k = 0
@@ -98,12 +134,133 @@ let x = iout1*1e6
 echo "iout_ua_vtr = $&x"
 let x = 10*log10(prf0/prf1)
 echo "detune_db = $&x"
+* device voltages at 0 dBm: rail 1.6 V and 1.8 V, VT over the range that each rail allows
+alterparam pin_dbm = 0
+let k = 0
+while k < 6
+  let x = st_vr[k]
+  alterparam vr = $&x
+  let x = st_vt[k]
+  alterparam vth = $&x
+  reset
+  tran 4.16667p 125n 83.3333n 10p
+  * varactor: gate VT, source and drain GND, well XW
+  let m = vecmax(abs(v(vt) - v(xdut.xw)))
+  if m > vmv
+    let vmv = m
+  end
+  let m = vecmax(abs(v(vt)))
+  if m > vmv
+    let vmv = m
+  end
+  let m = vecmax(abs(v(xdut.xw)))
+  if m > vmv
+    let vmv = m
+  end
+  * pump diodes: drain-source of each (gate on drain, body on gate)
+  let m = vecmax(abs(v(xdut.xpump_n1)))
+  if m > vmp
+    let vmp = m
+  end
+  let m = vecmax(abs(v(xdut.xpump_n2) - v(xdut.xpump_n1)))
+  if m > vmp
+    let vmp = m
+  end
+  let m = vecmax(abs(v(xdut.xpump_n3) - v(xdut.xpump_n2)))
+  if m > vmp
+    let vmp = m
+  end
+  let m = vecmax(abs(v(xdut.xpump_n4) - v(xdut.xpump_n3)))
+  if m > vmp
+    let vmp = m
+  end
+  let m = vecmax(abs(v(xdut.xpump_n5) - v(xdut.xpump_n4)))
+  if m > vmp
+    let vmp = m
+  end
+  let m = vecmax(abs(v(xdut.xpump_n6) - v(xdut.xpump_n5)))
+  if m > vmp
+    let vmp = m
+  end
+  let m = vecmax(abs(v(xdut.xpump_n7) - v(xdut.xpump_n6)))
+  if m > vmp
+    let vmp = m
+  end
+  let m = vecmax(abs(v(vout) - v(xdut.xpump_n7)))
+  if m > vmp
+    let vmp = m
+  end
+  * MIMs: coupling (RFIN to odd nodes), storage (even nodes to GND), series (RFIN to XW), bypass (VT)
+  let m = vecmax(abs(v(rfin) - v(xdut.xpump_n1)))
+  if m > vmm
+    let vmm = m
+  end
+  let m = vecmax(abs(v(rfin) - v(xdut.xpump_n3)))
+  if m > vmm
+    let vmm = m
+  end
+  let m = vecmax(abs(v(rfin) - v(xdut.xpump_n5)))
+  if m > vmm
+    let vmm = m
+  end
+  let m = vecmax(abs(v(rfin) - v(xdut.xpump_n7)))
+  if m > vmm
+    let vmm = m
+  end
+  let m = vecmax(abs(v(xdut.xpump_n6)))
+  if m > vmm
+    let vmm = m
+  end
+  let m = vecmax(abs(v(rfin) - v(xdut.xw)))
+  if m > vmm
+    let vmm = m
+  end
+  let m = vecmax(abs(v(vt)))
+  if m > vmm
+    let vmm = m
+  end
+  * well junctions (reverse voltage): p-wells (GND, n1 .. n7) to the deep n-well on VOUT, XW to GND
+  let m = vecmax(v(vout) - v(xdut.xpump_n1))
+  if m > vmw
+    let vmw = m
+  end
+  let m = vecmax(v(vout) - v(xdut.xpump_n3))
+  if m > vmw
+    let vmw = m
+  end
+  let m = vecmax(v(vout))
+  if m > vmw
+    let vmw = m
+  end
+  let m = vecmax(v(xdut.xw))
+  if m > vmw
+    let vmw = m
+  end
+  let k = k + 1
+end
+echo "vmax_var_v = $&vmv"
+echo "vmax_pump_v = $&vmp"
+echo "vmax_mim_v = $&vmm"
+let x = vmv
+if vmp > x
+  let x = vmp
+end
+if vmm > x
+  let x = vmm
+end
+echo "vmax_dev_v = $&x"
+echo "vmax_well_v = $&vmw"
 * part 2: the harness keeps its 0 dBm drive (an idle pump takes far smaller time steps) while the second
 * varbank is driven
 let k = 0
 foreach a m10 m5 0
   let aq = amp[k]
   alter @vq[sin] = [ 0 $&aq 2.4e9 ]
+  if k = 0
+    alter vbq dc = 0.5
+  else
+    alter vbq dc = 0.8
+  end
   let j = 0
   while j < 16
     let vtv = vts[j]

@@ -1,11 +1,12 @@
 * core: the drawn cell of Boarec, pump and varactor bank at RFIN (RFIN VT VOUT GND).
-* pump and varbank are leaf cells (ip/pump.spice, ip/varbank.spice); nothing else sits in the cell.
+* Drawn by layout/core.py and checked against this netlist (signoff/core.toml: DRC, LVS, extraction); every
+* simulation of the IP uses the extracted netlist (build/extracted/core.spice), where the well, plate and
+* RFIN wiring loads that this schematic once estimated are Magic's capacitances (RFIN to GND 10.6 fF).
+* pump and varbank are its two parts (pump.spice, varbank.spice beside this file); XW is the varactor's
+* well, biased by the pump from its mid node (VOUT/2). Nothing else sits in the cell.
+.include pump.spice
+.include varbank.spice
 .subckt core RFIN VT VOUT GND
-xpump RFIN VOUT GND pump
-xvar  RFIN VT VOUT GND varbank
-* estimated RFIN routing load: one metal5 trunk, 3 um wide and about 100 um long, from the pad over the
-* pump's four coupling units to the varactor (the layout puts the core beside the pad): 6.32 aF/um2 x
-* 300 um2 + 38.85 aF/um x 206 um (the kit's Magic tech file) = 9.9 fF, as one kit MIM (2.08 x 2.08 um).
-* Every fF here detunes the match and costs -10 dBm current (docs/rf_budget.md), so the trunk stays short.
-xcw   RFIN GND sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xpump RFIN VOUT GND XW pump
+xvar  RFIN VT XW GND varbank
 .ends core

@@ -1,4 +1,4 @@
-* pump: four-stage Dickson rectifier of Boarec (RFIN VOUT GND).
+* pump: four-stage Dickson rectifier of Boarec (RFIN VOUT GND XW); XW is the varactor well's bias output.
 * Eight diode-connected sky130_fd_pr__nfet_01v8_lvt, gate and drain on the anode. Chain GND -> n1 -> ... -> n7
 * -> VOUT; odd nodes n1 n3 n5 n7 are coupled to RFIN, even nodes n2 n4 n6 are held to GND (MIM units).
 * Precharge for benches: in steady state every diode carries the same average current and drop, so
@@ -25,7 +25,7 @@
 *   Storage MIM 16 x 16 um (about 530 fF): a little more current than 12 x 12 um at low rails (less
 *   ripple on the even nodes); charge per RF cycle at 15 uA is 6 fC: 12 mV of ripple.
 * Junction areas: nf = 1, contacted diffusion 0.29 um long.
-.subckt pump RFIN VOUT GND
+.subckt pump RFIN VOUT GND XW
 * stage 1 (n1 coupled, n2 stored)
 xd1 GND  GND  n1   GND  sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xd2 n1   n1   n2   n1   sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -38,27 +38,14 @@ xd6 n5   n5   n6   n5   sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.25 nf=1 ad=1.015 a
 * stage 4
 xd7 n6   n6   n7   n6   sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xd8 n7   n7   VOUT n7   sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* Well junctions, counted as estimated loads (dropped once the core is drawn and extracted): the kit's
-* pw2dn and ps2dn diode cards carry rs = 900e-12 against an area in um2 (about 6e-11 Ohm), which stalls
-* ngspice's transient on an idle pump ("timestep too small"), so each junction is drawn as a kit MIM of its
-* capacitance. p-well to DNW: (W + 2 x 0.34) x (L + 2 x 0.5 + 0.56 + 2 x 0.34) = 4.18 x 2.49 um, 10.4 um2
-* and 13.3 um: 0.389 fF/um2 x 10.4 + 0.374 fF/um x 13.3 = 9.1 fF at zero bias.
-*   Wells on DC nodes (diodes 1 3 5 7, on GND n2 n4 n6): 9.1 fF each, a 1.98 x 1.98 um MIM.
-*   Wells on RF nodes (diodes 2 4 6 8, on n1 n3 n5 n7): reverse-biased by VOUT less the node's mean
-*   (7/8 to 1/8 of the rail), about 0.85 of the zero-bias value on average at a 1.0 V rail: 7.7 fF each,
-*   a 1.81 x 1.81 um MIM. At large amplitude the n7 well's junction forward-biases into the DNW at the RF
-*   peaks; it then conducts from n7 to VOUT, in the pump's own direction, and is not modelled.
-* DNW to substrate: 60 x 6 um, 360 um2 and 132 um: 0.077 x 360 + 0.817 x 132 = 136 fF, on the rail:
-*   an 8.1 x 8.1 um MIM.
-xw1 GND VOUT sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
-xw2 n1  VOUT sky130_fd_pr__cap_mim_m3_1 w=1.81 l=1.81
-xw3 n2  VOUT sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
-xw4 n3  VOUT sky130_fd_pr__cap_mim_m3_1 w=1.81 l=1.81
-xw5 n4  VOUT sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
-xw6 n5  VOUT sky130_fd_pr__cap_mim_m3_1 w=1.81 l=1.81
-xw7 n6  VOUT sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
-xw8 n7  VOUT sky130_fd_pr__cap_mim_m3_1 w=1.81 l=1.81
-xdnw GND VOUT sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
+* Well junctions and plate loads: no longer estimated here. The core is drawn (layout/core.py) and every
+* simulation of the IP uses its extracted netlist, where Magic gives each p-well to the deep n-well as a
+* capacitance (2.5 to 3.0 fF a tub, against the 9.1 fF hand estimate of the first cut), the deep n-well to
+* the substrate as 45 fF on VOUT, and each coupling unit's bottom plate as 3.7 to 4.8 fF to GND (signoff
+* extract signoff/core.toml core). Magic writes no well diode, so the kit's pw2dn and ps2dn cards (rs =
+* 900e-12 against areas in um2, which stall ngspice's transient on a pump) are not simulated; the wells
+* are linear capacitances, and a well junction that forward-biases at the RF peaks (the n7 tub into the
+* deep n-well, in the pump's own direction) is not modelled.
 * coupling (odd nodes to RFIN, 12 x 12 um) and storage (even nodes to GND, 16 x 16 um) MIM units.
 xc1 RFIN n1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xc2 GND  n2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -67,11 +54,11 @@ xc4 GND  n4 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xc5 RFIN n5 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xc6 GND  n6 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xc7 RFIN n7 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* Estimated bottom-plate load of each coupling unit (metal3 plate on the odd node, about 12.4 x 12.4 um, to
-* substrate: 12.37 aF/um2 x 154 um2 + 40.99 aF/um x 49.6 um, the kit's Magic tech file) = 3.9 fF, an RF
-* load that the kit's MIM model leaves out: a 1.25 x 1.25 um MIM to GND. Dropped once extracted.
-xb1 n1 GND sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
-xb3 n3 GND sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
-xb5 n5 GND sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
-xb7 n7 GND sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
+* Bias of the varactor's well node XW (varbank): the mid node n4 sits at VOUT/2 with little ripple and
+* carries no DC current into XW (only the junction leakage of the varactor well), so XW sits at VOUT/2.
+* 300 um of res_high_po (about 280 kOhm at 325 Ohm/sq): at the -10 dBm swing (about 0.45 V peak on XW) it
+* takes about 0.4 uW, under 1% of the 100 uW available but a tenth of the 3.7 uW that reaches RFIN at tt
+* with the detuned -10 dBm match (docs/rf_budget.md, the stress fix); XW follows n4 in about 0.15 us
+* (R x 0.5 pF).
+xrb XW n4 GND sky130_fd_pr__res_high_po w=0.35 l=300
 .ends pump

@@ -10,13 +10,15 @@ were run. The main function needs 12.5 uA at a 1.0 V rail (100 kOhm plus about 2
 
 The main function at -10 dBm is out of reach with the specification's fixed choices: a four-stage Dickson of
 diode-connected nfet_01v8_lvt, the 50 Ohm port, a Q 10 series inductor, the 50 fF pad and the varactor
-that the 0 dBm detune needs. The kept design (attempt 3) gives 4.46 uA at a 1.0 V rail at tt and 2.33 uA at
-ss_cold, against 12.5 uA. It has no equilibrium at or above 0.2 V at tt or ss_cold; at ff_hot the equilibrium
-is 0.478 V (2.3%). Without the 0 dBm constraint, the best equilibrium found was 0.40 V at tt (attempt 2). The
-bound analysis below shows why no sizing reaches 1.0 V. It also gives the specification changes that would:
-an inductor Q near 55 to 100, or a rectifier with at most 0.41 V of drop at 12.5 uA.
+that the 0 dBm detune needs. Attempt 3 (below) gave 4.46 uA at a 1.0 V rail at tt and 2.33 uA at ss_cold,
+against 12.5 uA, with a varactor whose gate oxide was overstressed (design review L4). The varactor that
+keeps every device within 1.95 V (attempt 4, drawn and extracted, the design now) gives 0.06, -0.01 and
+0.53 uA at a 1.0 V rail (tt, ss_cold, ff_hot): the stress rule costs the -10 dBm current (section "The
+stress fix"). The bound below shows why no sizing of this pump reaches 1.0 V: an idealised pump with ideal
+capacitors reaches 8.7 uA at tt. It also gives the specification changes that would: an inductor Q near
+55 to 100, or a rectifier with at most 0.41 V of drop at 12.5 uA.
 
-## Derivation table (kept design, attempt 3; pump bench, tt and ss_cold)
+## Derivation table (attempt 3, schematic; pump bench, tt and ss_cold)
 
 Columns: Vp is the RFIN peak (vrfin_v), Vd = Vp - V/8 is the peak forward drop per diode, P is the RF power
 into RFIN (prf_uw), Rp = Vp^2/(2P) is the pump's large-signal input resistance, Q = sqrt(Rp/50 - 1) is the
@@ -57,7 +59,7 @@ below 0.2 V at tt and ss_cold (no equilibrium in the bench's range).
 Figures are from the pump bench (Iout at each rail, equilibrium rail and efficiency, RFIN peak and RF power at a
 1.0 V rail) and the varbank bench (pump current at 0 dBm, a 1.6 V rail and VT = 1.45 V; it must be below 18.5 uA).
 
-| | attempt 1 (first cut) | attempt 2 | attempt 3 (kept) |
+| | attempt 1 (first cut) | attempt 2 | attempt 3 (overstressed varactor, replaced by attempt 4) |
 |---|---|---|---|
 | diodes | W 5 / L 0.25, mixed tie (odd: body on anode; even: body two nodes below) | W 3.5 / L 0.25, every body on gate-drain | as 2 |
 | RF well loads | none (no well on an RF node) | 4 x 7.7 fF (even diodes' wells on n1 n3 n5 n7) | as 2 |
@@ -144,13 +146,28 @@ It predicts 4.66 uA for attempt 3 at tt and a 1.0 V rail (X = 377 Ohm for 25 nH,
 - The kept pump, driven by an ideal sine through 1 Ohm at a 1.0 V rail (scratch), gives 12.5 uA only at
   Vp 0.84 V (tt) and 0.875 V (ss_cold). It takes 75 to 78 uW and shows 66 to 72 fF at RFIN (tt) and 77 to
   82 fF (ss_cold).
-- At Vp 0.84 V the load line's best over any X is 4.98 uA with Q 10. That best needs a 91 fF node, less than
-  the pump and pad alone.
-- So with the fixed choices the ceiling at a 1.0 V rail is about 5 uA at tt (40% of the need), and less at
-  ss_cold.
-- Sizing cannot move the diode's requirement. In subthreshold the drop falls only 60 to 90 mV per decade of
-  width, and each decade of width adds a decade of RFIN capacitance, which lowers X. The attempts above land
-  at 4.2 to 4.5 uA at tt.
+- At Vp 0.84 V the load line's best over any X is 4.98 uA with Q 10. That is the load line at the landed
+  pump's own amplitude, not a ceiling for any sizing: a pump with less drop at the same current runs at a
+  lower Vp, where the load line gives more.
+- The bound, from the project's idealised-pump bench (benches/bound.sp, `make bound`, not in CI; a bound
+  study, so its capacitors are ideal): eight nfet_01v8_lvt diodes W 20 / L 0.25 um with the body on the
+  gate-drain and no wells, 10 pF ideal coupling and storage capacitors, no pad and no varactor, the 50 Ohm
+  port and a Q 10 inductor swept in 1 nH steps; rail forced at 1.0 V, 300 cycles, the last 100 averaged.
+
+  | run (make bound) | tt, 27 C | ss, 0 C |
+  |---|---|---|
+  | bare, best inductor | 8.70 uA (29 nH) | 7.49 uA (28 nH) |
+  | bare, 30 nH, rails 0.6 / 0.8 / 1.0 / 1.2 V | 9.78 / 9.23 / 8.64 / 8.01 uA | 7.61 / 7.22 / 6.80 / 6.36 uA |
+  | with 94 fF at RFIN (pad 50, varactor 34, wiring 10 fF), W 20, best of 16 to 21 nH | 5.36 uA (18 nH) | 3.28 uA (17 nH) |
+  | with 94 fF, W 10, best of 24 to 30 nH | 7.65 uA (25 nH) | 6.47 uA (25 nH) |
+
+  The bound at a 1.0 V rail is therefore about 8.7 uA at tt and 7.5 uA at ss, 0 C, for any sizing of this
+  rectifier behind a Q 10 inductor (70% and 60% of the 12.5 uA needed), and about 7.7 uA with the first
+  cut's 94 fF of pad, varactor and wiring. The RFIN peak at the bound is 0.64 V (tt): the ideal pump's
+  diodes pass 8.6 uA with about 0.5 V of peak drop, above the 0.41 V that 12.5 uA would allow.
+- The landed pumps sit well below the bound (4.2 to 4.5 uA at tt for attempts 1 to 3): their MIM coupling
+  (about 300 fF against 10 pF ideal), the well and plate loads on the odd nodes and the 0 dBm varactor's
+  capacitance take the rest. Closing that gap is still short of 12.5 uA.
 
 Changes of the specification that would reach 1.0 V (hand estimates from the same load line, tt unless said):
 
@@ -162,9 +179,63 @@ Changes of the specification that would reach 1.0 V (hand estimates from the sam
 | fewer stages | No help: with N = 2 each diode still needs about 0.72 V of drop at 12.5 uA, so Vp would be 0.97 V, and the port's load line gives no current there with Q 10. |
 | more available power | About -7 dBm for this pump at the present node with Q 10 (Vs 0.27 V instead of 0.2 V). This is outside the specification. |
 
+## The stress fix (design review L4) and its cost: attempt 4
+
+The varactor of attempts 1 to 3 (pfet_01v8, gate on RFIN, source and drain on VT, n-well on VOUT) put
+2.7 V between gate and well at VT = 0 with the tuned 0 dBm swing of RFIN (peak 1.1 V) on a 1.6 V rail,
+and 2.27 to 2.52 V between gate and channel in regulation: over the 1.95 V rating. Every terminal pair of
+every device of the core now stays within it (varbank bench, vmax_dev_v, on the extracted core: 1.853,
+1.891 and 1.795 V at tt, ss_cold and ff_hot, over VT 0 to 1.45 V at a 1.6 V rail and 0 to 1.7 V at 1.8 V,
+0 dBm; the largest is the varactor's gate to well at VT = 0 and 1.8 V).
+
+The connection (ip/varbank.spice): a series MIM from RFIN to the varactor's n-well XW, the well held at
+VOUT/2 by 280 kOhm of res_high_po from the pump's mid node (no DC current), the gate on VT, source and
+drain on GND. The gate is never below its source and drain, so the channel never inverts, and C rises
+from depletion to accumulation as VT rises: 0 slope reversals at every amplitude and corner. Ruled out on
+the way (scratch runs of the varbank harness): the gate on the series MIM with its DC from a pump node and
+the well on VOUT or on n6 (the onset of inversion moves up by the gate's DC, and at 0 dBm, VT 1.45 V the
+bank then gives only 54 fF of change; with a 1.1 V swing and a 1.8 V rail no gate bias keeps both gate to
+well and gate to channel within 1.95 V); the well on VT (the accumulation branch of DR2 returns); a VT
+ceiling alone (the gate-to-well voltage at VT = 0 is the overstress, whatever VT reaches).
+
+The cost. A gate that may not sit more than about 1.95 V less the RF swing from its well cannot be in deep
+depletion at VT = 0: the C ratio over the VT range falls from 4.1 to 2.5, and C at VT = 0 rises from 34 to
+54 to 68 fF (part 2 of the varbank bench: the varactor alone at the 0 and -10 dBm amplitudes). The ff_hot 0 dBm detune sets the
+inductor at 25 nH as before, so the -10 dBm match moves far off: RFIN peak 0.57 V at a 1.0 V rail at tt
+(0.74 V in attempt 3), 3.7 uW into RFIN (27 uW).
+
+Sizing, on the extracted core at 25 nH (varbank and pump benches, three corners; each size redrawn and
+re-extracted): pump current left at 0 dBm, VT 1.45 V, 1.6 V rail (must be under 18.5 uA), the largest
+device voltage, and the -10 dBm pump current at a 1.0 V rail.
+
+| varactor gate, series MIM | 0 dBm current at VT 1.45 V, tt / ss_cold / ff_hot | largest voltage | -10 dBm at 1.0 V, tt / ss_cold / ff_hot |
+|---|---|---|---|
+| 4 x 8 / 1 um, 16 um (a p+ guard ring on GND, which Magic folds into the varactor's source junction) | 0.11 / 0.00 / 1.36 uA | 1.77 V | -0.01 / -0.01 / 0.00 uA |
+| 2 x 5 / 2 um, 16 um (n-tap guard ring, as drawn now) | 17.5 / 9.7 / 27.8 uA (fails) | 1.98 V (fails) | 0.96 / 0.21 / 2.63 uA |
+| 2 x 6 / 2 um, 13 um | 17.3 / 8.8 / 28.4 uA (fails) | 1.91 V | 0.74 / 0.13 / 2.38 uA |
+| 2 x 7 / 2 um, 15 um | 3.6 / 0.6 / 11.6 uA | 1.93 V | 0.13 / 0.01 / 0.87 uA |
+| 2 x 8 / 2 um, 14 um (kept) | 2.4 / 0.3 / 9.5 uA | 1.89 V | 0.06 / -0.01 / 0.53 uA |
+
+The kept size has 9 uA of margin on the 0 dBm detune at ff_hot and 60 mV on the stress rating; the smaller
+ones that pass the detune give at most 0.9 uA at -10 dBm, so the margin was preferred. detune_0dbm reads
+10.67, 12.29 and 7.41 dB (the 9 dB budget is still missed at ff_hot, as in attempt 3, while the current left
+there is half of attempt 3's).
+
+The loop still regulates at 0 dBm with the drawn core: the harvest bench's equilibrium rail is 1.604,
+1.601 and 1.601 V at tt, ss_cold and ff_hot (extracted core, the other blocks schematic; a scratch copy of
+the harvest bench whose pump precharge uses the extracted core's node names, xpump_n1 .. xpump_n7). VT
+at the rail just above the setpoint is 1.47 to 1.52 V there: above the 1.45 V that the varbank bench
+assumes at a 1.6 V rail, but its gate-to-well DC (VT - VOUT/2, 0.71 V) is below that of the bench's
+1.8 V case (VT 1.7 V, 0.8 V), which the stress figure covers.
+
 ## What was not run
-- No extracted layout, no mismatch, and none of the crossings.
+- Attempts 1 to 3 are schematic figures; attempt 4 is on the extracted core. No mismatch and none of the
+  crossings were run.
 - The 0 dBm detune of attempt 1 with MIM wells was not rerun.
 - Attempt 2 was not run on the varbank bench at 24 nH.
-- The whole-circuit harvest bench was not run (not my block group).
+- The whole-circuit harvest bench was run with the drawn core at 0 dBm only (three corners, a scratch copy
+  with the extracted node names), not at -10 dBm; the loop bench was not run with it.
+- With a 24 nH inductor (scratch reruns of the kept core's decks) the -10 dBm current at a 1.0 V rail is
+  0.19, 0.02 and 1.18 uA and the ff_hot 0 dBm current at VT 1.45 V 15.7 uA; 23 nH leaves 22.9 uA there
+  (fails). The inductor stays at 25 nH.
 - The ideal-drive and inductor sweeps are scratch runs of the same harness and are not committed.
