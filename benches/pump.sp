@@ -3,7 +3,8 @@ pump: Boarec core at -10 dBm, rail forced from 0.2 to 1.2 V, pump output current
 * Harness: rfport (50 Ohm port, series L of Q 10, 50 fF pad), core (the drawn cell, extracted: signoff
 * supplies it), VT held at 0 V (the tuned state) through 100 kOhm, the rail forced through 10 Ohm onto the
 * 10 pF store. Pump nodes are the extracted net names (xpump_n1 .. xpump_n7); xw is the varactor's well.
-* Each rail: pump nodes precharged to k*VR/8, 300 RF cycles (125 ns), averages over the last 100 cycles
+* Each rail: pump nodes precharged to k*VR/8 and xw to 3*VR/4 (n6, its DC: the pump's bias resistor ties it
+* there, and the well clamp stays off at -10 dBm), 300 RF cycles (125 ns), averages over the last 100 cycles
 * (83.333 to 125 ns, an exact multiple of the 416.667 ps period).
 * Figures: iout_ua_R (pump current into the rail, uA), prf_uw_R (RF power into RFIN, uW), vrfin_v_R (RFIN
 * peak, V) at each rail R; rail_eq_v (where the pump current equals 100 kOhm + 2.5 uA of control current,
@@ -21,7 +22,7 @@ rvt vt 0 100k
 vrail vs 0 {vr}
 rrail vs vout 10
 cst vout 0 10p
-.ic v(vt)=0 v(vout)={vr} v(xdut.xw)={vr/2}
+.ic v(vt)=0 v(vout)={vr} v(xdut.xw)={3*vr/4}
 + v(xdut.xpump_n1)={vr/8} v(xdut.xpump_n2)={2*vr/8} v(xdut.xpump_n3)={3*vr/8} v(xdut.xpump_n4)={4*vr/8}
 + v(xdut.xpump_n5)={5*vr/8} v(xdut.xpump_n6)={6*vr/8} v(xdut.xpump_n7)={7*vr/8}
 .control

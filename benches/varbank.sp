@@ -3,7 +3,8 @@ varbank: large-signal C of the varactor bank against VT, the detune of the core 
 * The core is the drawn cell's extracted netlist (signoff supplies it; pump nodes xpump_n1 .. xpump_n7, the
 * varactor's well xw); part 2's varactor alone is the schematic (ip/varbank.spice, included here).
 * Part 1 (harness: rfport, core, rail forced through 10 Ohm on 10 pF, VT through 100 kOhm, pump nodes
-* precharged to k*VR/8, the varactor's well node XW to VR/2 (its DC, through the pump's bias resistor);
+* precharged to k*VR/8, the varactor's well node XW to 3*VR/4 (n6, its DC through the pump's bias resistor
+* while the peak clamp is off);
 * 300 RF cycles, figures over the last 100):
 *   RFIN peak at VT = 0 at -10 dBm (rail 1.0 V), -5 and 0 dBm (rail 1.6 V, the setpoint): vrf_v_m10,
 *   vrf_v_m5, vrf_v_0; at 0 dBm and 1.6 V, VT = 0 and VT = 1.45 V (the reach of the amplifier at the
@@ -13,19 +14,22 @@ varbank: large-signal C of the varactor bank against VT, the detune of the core 
 *   with VT 0, 0.85 and 1.7 V: the largest voltage over the last 100 cycles across any two terminals of any
 *   MOSFET and across any MIM of the core: vmax_var_v (varactor: gate VT to well XW, gate to source and
 *   drain on GND, well to source and drain), vmax_pump_v (each diode's drain-source, which with its gate on
-*   its drain and its body on its gate is also its Vgs, Vgb is 0 and Vsb = Vds), vmax_mim_v (coupling,
-*   storage, series and bypass MIMs), and vmax_dev_v, the largest of the three. vmax_well_v is the largest
+*   its drain and its body on its gate is also its Vgs, Vgb is 0 and Vsb = Vds; the well clamp's n6 - XW,
+*   its Vds and Vgs, with Vgb 0), vmax_mim_v (coupling, storage, series and bypass MIMs), and vmax_dev_v,
+*   the largest of the three. The same at the overdrive limit, rail 1.95 V (forced) with VT 0, 0.925 and
+*   1.85 V: vmax_dev_v_od (not part of vmax_dev_v). vmax_well_v is the largest
 *   reverse voltage on a well junction (each p-well to the deep n-well on VOUT, the deep n-well to the
 *   substrate, the varactor's n-well XW to the substrate), which is a junction and not a gate oxide; it is
 *   printed, not held to 1.95 V.
-* Part 2 (a second varbank, well biased through the same resistor from a DC source at VR/2, driven at RFIN
+* Part 2 (a second varbank, well biased through the same resistor and peak clamp from a DC source at 3*VR/4
+* (n6), driven at RFIN
 * by those amplitudes through 1 Ohm; VT through 100 kOhm, which the operating point charges; 20 cycles, C
 * from the quadrature fundamental of the current over the last 10):
 *   cV_ff_A at VT = V = 0p0, 0p4, 0p8, 1p2, 1p45; ratio_A = C(1.45)/C(0); dc_ff_A = C(1.45) - C(0);
 *   rev_A = slope reversals over VT = 0 .. 1.45 V in 0.1 V steps (a step counts with its sign once it
-*   exceeds 0.05 fF, the extraction's resolution). A = m10 (well bias 0.5 V, a 1.0 V rail), m5 and 0
-*   (0.8 V, a 1.6 V rail).
-.param pin_dbm=0 vr=1.6 vth=0 vaq=0.5 vtq=0 vbq=0.8
+*   exceeds 0.05 fF, the extraction's resolution). A = m10 (well bias source 0.75 V, a 1.0 V rail), m5 and
+*   0 (1.2 V, a 1.6 V rail).
+.param pin_dbm=0 vr=1.6 vth=0 vaq=0.5 vtq=0 vbq=1.2
 .include $ROOT/benches/rfport.inc
 .include $ROOT/ip/varbank.spice
 * part 1: harness
@@ -41,10 +45,11 @@ vq sq 0 sin(0 {vaq} 2.4e9)
 rq sq rq 1
 xvq rq vtq xwq 0 varbank
 xrq xwq vbq 0 sky130_fd_pr__res_high_po w=0.35 l=300
+xclq vbq vbq xwq vbq sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=12.0 as=6.0 pd=42.4 ps=21.2
 vbq vbq 0 {vbq}
 vtq vtqf 0 {vtq}
 rtq vtqf vtq 100k
-.ic v(vt)={vth} v(vout)={vr} v(xdut.xw)={vr/2}
+.ic v(vt)={vth} v(vout)={vr} v(xdut.xw)={3*vr/4}
 + v(xdut.xpump_n1)={vr/8} v(xdut.xpump_n2)={2*vr/8} v(xdut.xpump_n3)={3*vr/8} v(xdut.xpump_n4)={4*vr/8}
 + v(xdut.xpump_n5)={5*vr/8} v(xdut.xpump_n6)={6*vr/8} v(xdut.xpump_n7)={7*vr/8}
 .control
@@ -78,8 +83,11 @@ let vmp = 0
 let vmm = 0
 let vmw = 0
 let m = 0
-let st_vr = vector(6)
-let st_vt = vector(6)
+let st_vr = vector(9)
+let st_vt = vector(9)
+let svmv = 0
+let svmp = 0
+let svmm = 0
 let st_vr[0] = 1.6
 let st_vr[1] = 1.6
 let st_vr[2] = 1.6
@@ -92,6 +100,12 @@ let st_vt[2] = 1.45
 let st_vt[3] = 0
 let st_vt[4] = 0.85
 let st_vt[5] = 1.7
+let st_vr[6] = 1.95
+let st_vr[7] = 1.95
+let st_vr[8] = 1.95
+let st_vt[6] = 0
+let st_vt[7] = 0.925
+let st_vt[8] = 1.85
 foreach p -10 -5 0
   alterparam pin_dbm = $p
   if k = 0
@@ -137,7 +151,16 @@ echo "detune_db = $&x"
 * device voltages at 0 dBm: rail 1.6 V and 1.8 V, VT over the range that each rail allows
 alterparam pin_dbm = 0
 let k = 0
-while k < 6
+while k < 9
+  * the overdrive cases (rail 1.95 V) are kept apart: the 1.6 and 1.8 V maxima are saved first
+  if k = 6
+    let svmv = vmv
+    let svmp = vmp
+    let svmm = vmm
+    let vmv = 0
+    let vmp = 0
+    let vmm = 0
+  end
   let x = st_vr[k]
   alterparam vr = $&x
   let x = st_vt[k]
@@ -190,6 +213,11 @@ while k < 6
   if m > vmp
     let vmp = m
   end
+  * well clamp: n6 - XW (its drain-source and gate-source; gate and body both on n6)
+  let m = vecmax(abs(v(xdut.xpump_n6) - v(xdut.xw)))
+  if m > vmp
+    let vmp = m
+  end
   * MIMs: coupling (RFIN to odd nodes), storage (even nodes to GND), series (RFIN to XW), bypass (VT)
   let m = vecmax(abs(v(rfin) - v(xdut.xpump_n1)))
   if m > vmm
@@ -238,6 +266,17 @@ while k < 6
   end
   let k = k + 1
 end
+let x = vmv
+if vmp > x
+  let x = vmp
+end
+if vmm > x
+  let x = vmm
+end
+echo "vmax_dev_v_od = $&x"
+let vmv = svmv
+let vmp = svmp
+let vmm = svmm
 echo "vmax_var_v = $&vmv"
 echo "vmax_pump_v = $&vmp"
 echo "vmax_mim_v = $&vmm"
@@ -257,9 +296,9 @@ foreach a m10 m5 0
   let aq = amp[k]
   alter @vq[sin] = [ 0 $&aq 2.4e9 ]
   if k = 0
-    alter vbq dc = 0.5
+    alter vbq dc = 0.75
   else
-    alter vbq dc = 0.8
+    alter vbq dc = 1.2
   end
   let j = 0
   while j < 16

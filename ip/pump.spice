@@ -54,11 +54,38 @@ xc4 GND  n4 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xc5 RFIN n5 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xc6 GND  n6 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xc7 RFIN n7 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* Bias of the varactor's well node XW (varbank): the mid node n4 sits at VOUT/2 with little ripple and
-* carries no DC current into XW (only the junction leakage of the varactor well), so XW sits at VOUT/2.
-* 300 um of res_high_po (about 280 kOhm at 325 Ohm/sq): at the -10 dBm swing (about 0.45 V peak on XW) it
-* takes about 0.4 uW, under 1% of the 100 uW available but a tenth of the 3.7 uW that reaches RFIN at tt
-* with the detuned -10 dBm match (docs/rf_budget.md, the stress fix); XW follows n4 in about 0.15 us
+* Bias of the varactor's well node XW (varbank): 300 um of res_high_po (about 280 kOhm at 325 Ohm/sq) from
+* the storage node n6 (3/4 of VOUT, little ripple), and a peak clamp from XW back into n6. No DC current
+* flows but the clamp's rectified current, which returns through the resistor (nothing leaves n6).
+*   Small RF swing a on XW (the -10 dBm match, or 0 dBm detuned at VT 1.45 V): the clamp stays off and XW
+*   sits at n6, 3/4 of VOUT (0.75 V at a 1.0 V rail against 0.5 V from n4 before): the varactor sits in
+*   deeper depletion at VT = 0, but the clamp's junction and overlap on XW add about as much C (the bank
+*   at VT 0 and the -10 dBm amplitude, with the clamp: 63.4 against 63.7 fF at tt). The -10 dBm current
+*   still rises (0.136 against 0.058 uA at a 1.0 V rail, tt) for about the same RF power into RFIN (3.82
+*   against 3.71 uW): more of it reaches the pump; where less is lost was not isolated.
+*   Large swing (0 dBm, VT near 0, the tuned match): the clamp conducts at each peak of XW and holds the
+*   peak at n6 + Vf (Vf about 0.4 to 0.5 V), so XW's DC falls to n6 + Vf - a: the gate-to-well peak at
+*   VT = 0 is n6 + Vf (1.73 to 1.83 V at a 1.8 V rail) however far a grows, where from n4 it was VOUT/2 + a.
+*   Why not simply a higher tap: from n6 with no clamp, XW's peak at VT 0, 0 dBm, 1.8 V is 1.35 + 1.0 V.
+*   Any tap but a storage node (n2, n4, n6) or a divider draws DC current from the pump, which at -10 dBm
+*   has none to spare (0.06 uA at a 1.0 V rail, tt, extracted core).
+* The resistor takes about 0.4 uW at the -10 dBm swing (about 0.45 V peak on XW; doubling it changed the
+* -10 dBm current by under 1 nA, scratch run of the pump bench, tt); XW follows n6 in about 0.15 us
 * (R x 0.5 pF).
-xrb XW n4 GND sky130_fd_pr__res_high_po w=0.35 l=300
+xrb XW n6 GND sky130_fd_pr__res_high_po w=0.35 l=300
+* Clamp: pfet_01v8_lvt (|Vt| lowest of the kit's pfets, so the clamped peak sits lowest), source on XW,
+* gate, drain and its own n-well on n6: it conducts once XW rises |Vt| above n6; its source junction (p+ in
+* the n6 well) conducts in the same direction. Drain-source and gate-source are n6 - XW, from -Vf to
+* n6 - (XW's trough), under 1.95 V (varbank bench, vmax_pump_v); gate to body 0.
+* W 20 um (2 fingers of 10, L 0.35, the source strip shared): the width sets the clamped peak, and so the
+* gate-to-well voltage at VT = 0 with the 0 dBm swing. At ss_cold (the coldest, the highest Vt) with a
+* 1.95 V rail (the overdrive limit), with attempt 4's gate and series MIM, it is 1.965 V at W 10 um (over
+* the rating), 1.946 V at 16 um and 1.937 V at 20 um (the baseline, no clamp and the tap on n4: 1.988 V).
+* Each um of W adds junction and overlap C on XW: with the gate and series MIM of attempt 4 the -10 dBm
+* pump current at a 1.0 V rail, tt, is 0.133 uA at W 10 um and 0.098 uA at 16 um (baseline 0.058). With
+* the kept gate (2 x 7 / 2 um) and series MIM (16 um) the peak at ss_cold and 1.95 V is 1.956 V at W 16
+* and 1.948 V at W 20 (kept: 0.136 uA at -10 dBm, tt). Varbank and pump benches on the extracted core
+* (W 10, 16 and the kept W 20 drawn, the rest the extraction edited by hand; docs/rf_budget.md, attempt 5).
+* Junction areas: drains 2 strips 0.6 x 10 um, source 1 strip 0.6 x 10 um.
+xcl n6 n6 XW n6 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=12.0 as=6.0 pd=42.4 ps=21.2
 .ends pump

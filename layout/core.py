@@ -14,9 +14,11 @@ Floorplan (x to the right, y up, um):
   top) and over it the storage row (16 x 16 um, n2 n4 n6 below, GND on top); node straps on metal2 with
   metal1 jogs;
 - right of the pump, the varactor well's bias resistor (res_high_po, 0.35 um wide, ten 30 um segments in
-  series) from n4 to XW, then the varactor: two pfet_01v8 fingers (8 / 2 um) in their own n-well (XW)
-  inside an n-tap guard ring (the well's contact all round), one p+ substrate tap on GND beside it, the
-  series MIM (RFIN to XW) at the end of the RFIN trunk and the VT bypass MIM (35 x 35 um) beside;
+  series) from n6 to XW, and right of it the well's peak clamp (pfet_01v8_lvt, 2 fingers 10 / 0.35 um,
+  source on XW in the middle, drains, gates and its own n-well on n6), then the varactor: two pfet_01v8
+  fingers (7 / 2 um) in their own n-well (XW) inside an n-tap guard ring (the well's contact all round),
+  one p+ substrate tap on GND beside it, the series MIM (16 x 16 um, RFIN to XW) at the end of the RFIN
+  trunk and the VT bypass MIM (35 x 35 um) beside;
 - RFIN: one metal4 trunk, 2 um wide, between the two MIM rows from the coupling units to the series MIM.
 Every dimension is on the 5 nm grid; the kit rules behind the main spacings are named beside them. Checked by
 `signoff run signoff/core.toml` (Magic and KLayout DRC, LVS against ip/core.spice, C-only extraction).
@@ -93,8 +95,8 @@ class Cell:
 
 # ---- pump diode: nfet_01v8_lvt W 3.5 / L 0.25, gate, drain and p-well tap tied on li ----
 W_D, L_D = 3.5, 0.25
-VAR_NF, VAR_WF, VAR_L = 2, 8.0, 2.0  # varactor fingers, finger width and length (um)
-SER_W = 14.0                     # series MIM (RFIN to XW), um a side
+VAR_NF, VAR_WF, VAR_L = 2, 7.0, 2.0  # varactor fingers, finger width and length (um)
+SER_W = 16.0                     # series MIM (RFIN to XW), um a side
 TUB_W, TUB_H = 3.3, 5.1          # p-well hole in the n-well ring
 PITCH = TUB_W + 1.0              # nwell strip between tubs: 1.0 um (nwell.1 0.84)
 
@@ -235,6 +237,48 @@ def varactor(c, vx, vy):
     return taps, (xg1 - 0.3, yb + 0.25), gnd, nw
 
 
+CL_WF, CL_L = 10.0, 0.35            # well clamp: finger width and length (um), two fingers
+
+
+def clamp(c, x, y):
+    """Peak clamp of XW: pfet_01v8_lvt, two fingers CL_WF / CL_L, drain (n6) | gate | source (XW) | gate |
+    drain (n6), gates and drains tied on li over the top, an n-tap column (n6) on the left; its own n-well
+    from (x, y). Returns the n6 point (li column of the n-tap, metal1) and the XW point (metal1)."""
+    yd0, yd1 = y + 1.0, y + 1.0 + CL_WF
+    xt = x + 0.4                                   # n-tap 0.41 wide, 0.4 inside the well (0.18)
+    c.rect(TAP, xt, yd0, xt + 0.41, yd1)
+    c.rect(NSDM, xt - 0.125, yd0 - 0.125, xt + 0.535, yd1 + 0.125)
+    c.licons(xt + 0.205, yd0 + 0.1, yd1 - 0.1)
+    xd1 = xt + 0.41 + 0.54                         # p+ 0.54 from the n-tap (difftap.3 0.27)
+    xg1 = xd1 + 0.6
+    xsrc = xg1 + CL_L
+    xg2 = xsrc + 0.6
+    xd2 = xg2 + CL_L
+    xe = xd2 + 0.6
+    c.rect(DIFF, xd1, yd0, xe, yd1)
+    c.rect(PSDM, xd1 - 0.125, yd0 - 0.125, xe + 0.125, yd1 + 0.125)
+    c.rect(LVTN, xd1 - 0.18, yd0 - 0.18, xe + 0.18, yd1 + 0.18)
+    for xx in (xd1, xsrc, xd2):
+        c.licons(xx + 0.3, yd0 + 0.1, yd1 - 0.1)
+    top = yd1 + 0.55
+    for xg in (xg1, xg2):
+        c.rect(POLY, xg, yd0 - 0.13, xg + CL_L, top)
+        xc = xg + CL_L / 2
+        c.rect(LICON, xc - 0.085, yd1 + 0.3, xc + 0.085, yd1 + 0.47)
+        c.rect(NPC, xc - 0.185, yd1 + 0.2, xc + 0.185, yd1 + 0.57)
+        c.rect(LI, xc - 0.165, yd1 + 0.22, xc + 0.165, top)
+    # li: n-tap and drain columns up to the top bar (n6); the source column (XW) down below the diffusion
+    c.rect(LI, xt + 0.12, yd0 + 0.02, xt + 0.29, top)
+    for xx in (xd1, xd2):
+        c.rect(LI, xx + 0.215, yd0 + 0.02, xx + 0.385, top)
+    c.rect(LI, xt + 0.12, yd1 + 0.22, xd2 + 0.385, top)
+    c.rect(LI, xsrc + 0.215, yd0 - 0.9, xsrc + 0.385, yd1 - 0.02)
+    c.mcon(xsrc + 0.3, yd0 - 0.6)
+    c.mcon(xt + 0.205, yd0 + 0.3)
+    c.rect(NWELL, x, y, xe + 0.4, top + 0.4)
+    return (xt + 0.205, yd0 + 0.3), (xsrc + 0.3, yd0 - 0.6)
+
+
 def subtap(c, x, y):
     """p+ tap on the substrate (GND), 1.0 x 0.29 um, li, mcon to the metal1 bus below it."""
     c.rect(TAP, x, y, x + 1.0, y + 0.29)
@@ -342,19 +386,24 @@ def build():
     c.rect(MET4, -0.5, ys + SW + 0.5, sx[0] + 1.0, ys + SW + 2.5)
     stack(c, 0.5, -1.5)
 
-    # ---------------- varactor well bias resistor: XW to n4 ----------------
+    # ---------------- varactor well bias resistor: XW to n6; the well's peak clamp ----------------
     xr0, yr0, seg, nseg = 41.0, 3.0, 30.0, 10
     ends = resistor(c, xr0, yr0, seg, nseg)
-    # left end to n4: metal2 under the pump's ring and up to the n4 node bar
+    # clamp right of the resistor: its n-well 1.5 from the resistor's implants, 2 from the varactor's well
+    # (nwell.2a 1.27)
+    cl_n6, cl_xw = clamp(c, 77.0, 1.5)
+    # left end to n6: metal2 under the pump's ring and up to the n6 node bar, and on to the clamp's n-tap
     xl, yl = ends[0]
     c.mcon(xl, yl)
     c.via(xl, yl)
-    xn4 = nodes["n4"]
-    c.rect(MET2, xn4 - 0.15, 0.0, xl + 0.15, 0.3)
+    xn6 = nodes["n6"]
+    c.rect(MET2, xn6 - 0.15, 0.0, cl_n6[0] + 0.15, 0.3)
     c.rect(MET2, xl - 0.15, 0.0, xl + 0.15, yl)
-    c.rect(MET2, xn4 - 0.15, 0.0, xn4 + 0.15, ymid)
+    c.rect(MET2, xn6 - 0.15, 0.0, xn6 + 0.15, ymid)
+    c.via(cl_n6[0], 0.15)
+    c.rect(MET1, cl_n6[0] - 0.16, 0.15, cl_n6[0] + 0.16, cl_n6[1])
 
-    # ---------------- varactor: pfet_01v8, 4 fingers 8 / 1 um, in its n-well XW ----------------
+    # ---------------- varactor: pfet_01v8, VAR_NF fingers VAR_WF / VAR_L, in its n-well XW ----------------
     vx, vy = 84.0, 4.0
     xw_pts, vt_pt, gnd_pts, nw = varactor(c, vx, vy)
     g = (nw[0] - 0.6, nw[1] - 0.6, nw[2] + 0.6, nw[3] + 0.6)
@@ -371,6 +420,9 @@ def build():
         c.via(x, y)
         c.rect(MET2, x - 0.15, y, x + 0.15, yx + 0.3)
     c.rect(MET2, xr - 0.15, yr - 0.15, xw_pts[0][0] + 0.15, yr + 0.15)
+    # the clamp's source (XW) up to that line on metal2
+    c.via(*cl_xw)
+    c.rect(MET2, cl_xw[0] - 0.15, cl_xw[1], cl_xw[0] + 0.15, yr)
     c.rect(MET2, xw_pts[0][0] - 0.15, min(yr, xw_pts[0][1]) - 0.15, xw_pts[0][0] + 0.15, yx + 0.3)
     # series MIM (RFIN top, XW bottom) at the end of the RFIN trunk
     xsm = cx[3] + CW + 4.0

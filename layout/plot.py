@@ -41,7 +41,7 @@ def main():
     ax.set_ylim(y0 - 2, y1 + 2)
     ax.set_aspect("equal")
     ax.set_xlabel("um")
-    ax.set_title("Boarec core (layout/core.py): pump diodes, MIM rows, bias resistor, varactor, VT bypass")
+    ax.set_title("Boarec core (layout/core.py): pump diodes, MIM rows, bias resistor, well clamp, varactor, VT bypass")
     ax.legend(handles=handles, fontsize=6, loc="upper right", ncol=2)
     fig.tight_layout()
     fig.savefig(out)

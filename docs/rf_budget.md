@@ -12,9 +12,10 @@ The main function at -10 dBm is out of reach with the specification's fixed choi
 diode-connected nfet_01v8_lvt, the 50 Ohm port, a Q 10 series inductor, the 50 fF pad and the varactor
 that the 0 dBm detune needs. Attempt 3 (below) gave 4.46 uA at a 1.0 V rail at tt and 2.33 uA at ss_cold,
 against 12.5 uA, with a varactor whose gate oxide was overstressed (design review L4). The varactor that
-keeps every device within 1.95 V (attempt 4, drawn and extracted, the design now) gives 0.06, -0.01 and
-0.53 uA at a 1.0 V rail (tt, ss_cold, ff_hot): the stress rule costs the -10 dBm current (section "The
-stress fix"). The bound below shows why no sizing of this pump reaches 1.0 V: an idealised pump with ideal
+keeps every device within 1.95 V (attempt 4, drawn and extracted) gives 0.06, -0.01 and 0.53 uA at a
+1.0 V rail (tt, ss_cold, ff_hot): the stress rule costs the -10 dBm current (section "The stress fix").
+Attempt 5 (the design now: the varactor's well biased from n6 with a peak clamp, a smaller gate behind a
+larger series MIM) gives 0.14, 0.00 and 0.63 uA there, still about 1% of the need. The bound below shows why no sizing of this pump reaches 1.0 V: an idealised pump with ideal
 capacitors reaches 8.7 uA at tt. It also gives the specification changes that would: an inductor Q near
 55 to 100, or a rectifier with at most 0.41 V of drop at 12.5 uA.
 
@@ -228,6 +229,71 @@ at the rail just above the setpoint is 1.47 to 1.52 V there: above the 1.45 V th
 assumes at a 1.6 V rail, but its gate-to-well DC (VT - VOUT/2, 0.71 V) is below that of the bench's
 1.8 V case (VT 1.7 V, 0.8 V), which the stress figure covers.
 
+## Attempt 5: the varactor's well from n6, its peak clamped
+
+Aim: less C at RFIN at VT = 0 at the -10 dBm amplitude, so more -10 dBm current, with every device within
+1.95 V, 0 slope reversals and the 0 dBm current at VT 1.45 V and a 1.6 V rail under 18.5 uA with margin.
+
+Why the well bias. The gate-to-well window is VT - XW -/+ a (a, the RF swing on XW). At VT = 0 the peak is
+XW + a, and at 0 dBm with a 1.8 V rail a is about 1.0 V, so from a fixed fraction of the rail XW may not
+exceed about VOUT/2: attempt 4's tap on n4 is the highest fraction that a plain tap allows. At -10 dBm (a
+about 0.45 V, rail 1.0 V or less) that rule is far from binding, and a higher XW puts the varactor in
+deeper depletion. A divider or a clamp to GND draws DC current from the pump, which at -10 dBm has none (a
+diode-connected nfet_01v8 from a 1 MOhm feed holds 0.70 V at a 1.0 V rail and 0.84 V at 1.8 V, but takes
+0.3 uA at 1.0 V: scratch DC sweep, three corners). So the tap is the storage node n6 (3/4 of VOUT, no DC
+current drawn), and a pfet_01v8_lvt from XW into n6 (gate, drain and its own n-well on n6) clamps XW's
+peak at n6 + Vf once the swing is large: then the gate-to-well peak at VT = 0 is n6 + Vf whatever the
+swing, and the clamp's rectified current returns through the bias resistor. At small swing (-10 dBm, or
+0 dBm detuned at VT 1.45 V) the clamp is off and XW sits at n6.
+
+Upper bounds first (scratch, the extracted core of attempt 4 edited by hand, pump bench at tt, 1.0 V
+rail, the well precharged to its DC): the resistor from VOUT instead of n4, 0.39 uA; from n6 with no
+clamp, 0.18 uA (0.06 uA from n4); the resistor doubled to 560 kOhm, no change (0.058 uA).
+
+Steps (extracted core; "drawn" = redrawn, signoff/core.toml DRC 0, LVS match, extracted by signoff;
+"edited" = the previous extraction edited by hand, scratch deck of the same bench). Figures: the -10 dBm
+pump current at a 1.0 V rail (pump bench), the largest device voltage (varbank.vmax_dev_v; 1.6 and 1.8 V
+rails), the same at a 1.95 V rail (vmax_dev_v_od, VT 0, 0.925 and 1.85 V), the 0 dBm current at VT 1.45 V
+and 1.6 V (iout_ua_vtr) and detune_db.
+
+| gate, series MIM, clamp W | -10 dBm at 1.0 V, uA, tt / ss_cold / ff_hot | vmax_dev_v, V, tt / ss_cold / ff_hot | at 1.95 V rail, ss_cold | 0 dBm at VT 1.45 V, uA, tt / ss_cold / ff_hot | detune dB, tt / ff_hot |
+|---|---|---|---|---|---|
+| attempt 4: 2 x 8, 14 um, no clamp, tap n4 | 0.058 / -0.01 / 0.53 | 1.853 / 1.891 / 1.795 | 1.988 (fails; edited: attempt 4's core under this bench) | 2.43 / 0.33 / 9.50 | 10.67 / 7.41 |
+| 2 x 8, 14 um, 1 um (edited) | 0.198 tt | 2.04 at ss_cold (fails) | - | 15.8 at ff_hot | - / 5.5 |
+| 2 x 8, 14 um, 4 um (edited) | 0.186 tt | 1.903 at ss_cold | - | 1.88 at ss_cold | - |
+| 2 x 8, 14 um, 6 um (edited) | 0.170 tt | 1.879 at ss_cold | - | 5.18 / 1.71 / 12.2 | 8.79 (fails) / 6.35 |
+| 2 x 7.5, 14 um, 6 um (edited) | 0.255 tt | 1.880 at ss_cold | - | 6.93 / 2.66 / 14.5 | 8.02 (fails) / 5.77 |
+| 2 x 7, 14 um, 6 um (edited) | 0.367 tt | - | - | 17.2 at ff_hot (no margin) | - / 5.20 |
+| 2 x 8, 14 um, 10 um (drawn) | 0.133 / 0.003 / 0.642 | 1.747 / 1.849 / 1.728 | 1.965 (fails) | 4.50 / 1.46 / 10.95 | 9.09 / 6.64 |
+| 2 x 8, 14 um, 16 um (drawn) | 0.098 / -0.001 / 0.557 | 1.729 / 1.831 / 1.727 | 1.946 | 3.99 / 1.23 / 10.19 | 9.34 / 6.83 |
+| 2 x 7, 16 um, 16 um (edited) | 0.171 tt | 1.737 / 1.842 / 1.726 | 1.956 (fails) | 3.26 / 1.17 / 8.22 | 9.86 / 7.58 |
+| 2 x 7, 16 um, 20 um (drawn, kept) | 0.136 / 0.001 / 0.631 | 1.729 / 1.833 / 1.726 | 1.948 | 2.90 / 1.05 / 7.40 | 10.07 / 7.85 |
+
+(The edited rows with a 1 to 6 um clamp used a single-finger clamp; "-" is not run. The 2 x 8, 14 um, 20 um
+point, edited: 1.937 V at a 1.95 V rail, ss_cold.)
+
+Kept: gate 2 x 7 / 2 um, series MIM 16 x 16 um, clamp pfet_01v8_lvt 2 x 10 / 0.35 um, bias resistor from
+n6. Against attempt 4, on the extracted core (signoff sim signoff/boarec.toml pump --at pin_dbm=-10 and
+varbank, --samples 0, each corner): the -10 dBm current at a 1.0 V rail 0.136 / 0.001 / 0.631 uA (from
+0.058 / -0.01 / 0.53); every device within 1.95 V with more margin (1.729 / 1.833 / 1.726 V, from 1.853 /
+1.891 / 1.795), now also at a 1.95 V rail (1.878 / 1.948 / 1.877 V, where attempt 4 gives 1.988 V at
+ss_cold: 2 mV of margin at ss_cold, none to spare); 0 slope reversals at every amplitude and corner; the
+0 dBm current at VT 1.45 V 2.90 / 1.05 / 7.40 uA (from 2.43 / 0.33 / 9.50), under 18.5 uA with 11 uA of
+margin; detune 10.07 / 11.36 / 7.85 dB (from 10.67 / 12.29 / 7.41: ff_hot still under the 9 dB budget,
+less so). The pump's own peak (vmax_pump_v) rises from 1.30 to 1.45 V: the clamp's n6 - XW at XW's
+trough. The gain is real but small: 1% of the 12.5 uA that the main function needs, the -10 dBm match
+still far off at 25 nH (RFIN peak 0.558 V at tt). C at VT 0 at the -10 dBm amplitude (varbank part 2,
+with the clamp on the well) is 63.4 / 64.9 / 62.2 fF, about as before: the deeper depletion is offset by
+the clamp's junction and overlap on XW. The RF power into RFIN at a 1.0 V rail, tt, is 3.82 uW against
+3.71 (3.60 with the 2 x 8 / 14 um / 16 um core, whose current also rose, to 0.098 uA): more of the power
+reaches the pump than before; where less is lost was not isolated.
+
+The loop at 0 dBm still regulates with this core (whole circuit, drawn core extracted, the other blocks
+schematic; signoff sim signoff/boarec.toml harvest --corner C --at pin_dbm=0 -j 2 --samples 0): rail
+1.602, 1.600 and 1.600 V at tt, ss_cold and ff_hot (1.604, 1.601 and 1.601 V with attempt 4); VT at the
+first rail above the setpoint 1.50 V (tt, 1.605 V), 1.44 V (ss_cold, 1.602 V) and 1.51 V (ff_hot,
+1.608 V). About 2 min a corner.
+
 ## What was not run
 - Attempts 1 to 3 are schematic figures; attempt 4 is on the extracted core. No mismatch and none of the
   crossings were run.
@@ -239,3 +305,10 @@ assumes at a 1.6 V rail, but its gate-to-well DC (VT - VOUT/2, 0.71 V) is below 
   0.19, 0.02 and 1.18 uA and the ff_hot 0 dBm current at VT 1.45 V 15.7 uA; 23 nH leaves 22.9 uA there
   (fails). The inductor stays at 25 nH.
 - The ideal-drive and inductor sweeps are scratch runs of the same harness and are not committed.
+- Attempt 5: the "edited" rows are scratch decks of the pump and varbank benches on a hand-edited copy of
+  the extracted netlist (device widths, the bias tap, the clamp added), not redrawn; only the rows marked
+  drawn went through DRC, LVS and extraction. The clamp's well junctions (n6 well to substrate, the source
+  junction) are Magic capacitances, not diodes, as the pump's wells are. The 1.95 V rail case covers VT 0,
+  0.925 and 1.85 V only; its 2 mV of margin at ss_cold was not checked against mismatch. The inductor was
+  not changed (25 nH; the RF port is a shared bench file); 24 nH with this core was not run. The loop
+  bench and the -10 dBm harvest were not run with this core.
