@@ -3,9 +3,14 @@
 * The bias (parent bias: core + start-up) feeds VBP; the load is the tune_switch network: Riso 250 kOhm
 * into VT with a 3 pF bypass, Rpd 5 MOhm to GND (ideal R and C here stand for that block).
 * VREF 0.6 V through the top level's 10 kOhm. OK tied to the rail, OPEN low, except in the leakage step.
-* Per rail: a DC sweep of VFB about VREF gives the peak gain, the output swing (VA at VFB = VREF -/+ 20 mV)
-* and the offset (VFB - VREF where VA = rail/2); then .ac at that point gives unity-gain frequency and
+* Per rail: a DC sweep of VFB from VREF - 60 mV to VREF + 60 mV gives the peak gain, the output swing (VA at
+* VFB = VREF -/+ 20 mV), the polarity (1 when VA rises with VFB by more than half the rail over those
+* 40 mV, -1 when it falls as much, 0 otherwise: the loop's sign) and the offset (VFB - VREF where VA
+* first rises through rail/2; 999 when it does not inside the sweep, so that a lost crossing fails the
+* row instead of printing the sweep's end); then .ac at that point gives unity-gain frequency and
 * phase margin (VA/VFB, non-inverting); then OK low and OPEN high, VA's leakage current.
+* Mismatch: the offset at 1.6 V is a row over five fixed seeds (erramp_offset; the architecture budgets
+* 10 mV of 3-sigma offset at the input).
 .include $ROOT/ip/bias.spice
 vp rail 0 1.2
 vmb rail rb 0
@@ -30,6 +35,7 @@ let vlo = vector(2)
 let vhi = vector(2)
 let ugfs = vector(2)
 let pms = vector(2)
+let pols = vector(2)
 let leaks = vector(2)
 let iamps = vector(2)
 let ibs = vector(2)
@@ -42,24 +48,37 @@ while k < 2
   alter vp dc = $&r
   alter vok dc = $&r
   alter vop dc = 0
-  dc vfb 0.58 0.62 20u
-  let g = deriv(v(va))
+  dc vfb 0.54 0.66 20u
+  let g = abs(deriv(v(va)))
   let gains[k] = 20*log10(vecmax(g))
-  let vlo[k] = v(va)[0]
-  let vhi[k] = v(va)[length(v(va))-1]
+  let vlo[k] = v(va)[2000]
+  let vhi[k] = v(va)[4000]
+  let pols[k] = 0
+  if vhi[k] - vlo[k] > r/2
+    let pols[k] = 1
+  end
+  if vlo[k] - vhi[k] > r/2
+    let pols[k] = -1
+  end
   let half = r/2
-  let j = 0
+  let j = 1
   let jx = -1
   while j < length(v(va))
     if v(va)[j] > half
-      if jx < 0
-        let jx = j
+      if v(va)[j-1] <= half
+        if jx < 0
+          let jx = j
+        end
       end
     end
     let j = j + 1
   end
-  let vx = 0.58 + 20u*jx
-  let offs[k] = 1000*(vx - 0.6)
+  let vx = 0.6
+  let offs[k] = 999
+  if jx > 0
+    let vx = 0.54 + 20u*(jx - 1) + 20u*(half - v(va)[jx-1])/(v(va)[jx] - v(va)[jx-1])
+    let offs[k] = 1000*(vx - 0.6)
+  end
   alter vfb dc = $&vx
   op
   let iamps[k] = i(vma)
@@ -89,6 +108,10 @@ let gain12_db = gains[0]
 let gain16_db = gains[1]
 let offset12_mv = offs[0]
 let offset16_mv = offs[1]
+let polarity = pols[1]
+if pols[0] < pols[1]
+  let polarity = pols[0]
+end
 let va_lo12_v = vlo[0]
 let va_hi12_v = vhi[0]
 let va_lo16_v = vlo[1]
@@ -108,6 +131,7 @@ echo "gain12_db = $&gain12_db"
 echo "gain16_db = $&gain16_db"
 echo "offset12_mv = $&offset12_mv"
 echo "offset16_mv = $&offset16_mv"
+echo "polarity = $&polarity"
 echo "va_lo12_v = $&va_lo12_v"
 echo "va_hi12_v = $&va_hi12_v"
 echo "va_lo16_v = $&va_lo16_v"

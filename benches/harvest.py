@@ -12,11 +12,17 @@ At each precharged rail V (a stiff bench source through 1 Ohm, with the 100 kOhm
   2. RF: the control nodes preset to the values of step 1, the pump's stage nodes precharged to their
      steady-state levels, then 200 RF cycles (time step at most 1/16 of a period); the rail source's
      current averaged over the last 100 cycles is the margin: pump output current less load and control current.
-Margins at 0.2 to 1.0 V in 0.2 V steps at -10 dBm and below (1.0 V alone above); then the equilibrium
-rail, where the margin falls through zero, by a regula-falsi search of at most four more rails that the
-bench brackets itself (upward over 1.6, 1.8 and 2.2 V). Prints margin_ua (worst rail up to 1.0 V),
-rail_v, eff_pct (DC power into 100 kOhm over the available power, at rail_v), and per rail the margin,
-control current, VT and VA (names ending in the rail, 1p0000 for 1.0 V).
+Margins at 0.2 to 1.0 V in 0.2 V steps at -10 dBm and below; above -10 dBm the search starts from 1.58
+and 1.62 V, either side of the 1.6 V setpoint. Then the equilibrium rail, where the margin falls
+through zero: the bench brackets it itself (upward over 1.65, 1.8 and 2.2 V; downward over 1.55, 1.0
+and 0.6 V, and under 0.2 V to 0.1, 0.05, 0.02, 0.01, 0.005, 0.002 and 0.001 V), then a safeguarded
+regula falsi (bisection within 40 mV) of at most eight new rails in all. The search
+converges (bracket at most 10 mV, the rail interpolated inside it, or a rail whose net current is under
+0.2 uA, which may be the lowest rail allowed, 1 mV, when the pump gives almost nothing) or the bench
+fails: a bound is never printed as the rail. Prints margin_ua (worst rail up to
+1.0 V, at -10 dBm and below), rail_v, eff_pct (DC power into 100 kOhm over the available power, at
+rail_v), rf_runs (RF transients run), and per rail the margin, control current, VT and VA (names ending
+in the rail, 1p0000 for 1.0 V).
 """
 import math
 import os
@@ -24,6 +30,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import netlist  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 F_RF = 2.4e9
@@ -32,25 +39,60 @@ CYCLES = 200          # RF cycles a run (DR7 allows 300; the precharge settles i
 AVG_CYCLES = 100      # averaged at the end of the run
 R_LOAD = 100e3
 GRID = [0.2, 0.4, 0.6, 0.8, 1.0]
-UPWARD = [1.6, 1.8, 2.2]
-MAX_SEARCH = 4
+START_HIGH = [1.58, 1.62]   # first rails above -10 dBm: 7.5 mV of VFB either side of VREF (the
+                            # architecture's 3-sigma offset is 27 mV at the rail); two halvings close it
+UPWARD = [1.6, 1.65, 1.8, 2.2]
+DOWNWARD = [1.55, 1.0, 0.6, 0.2, 0.1, 0.05, 0.02, 0.01, 0.005, 0.002, 0.001]
+MAX_SEARCH = 8
+VTOL = 0.010          # converged: bracket at most 10 mV wide ...
+FTOL = 0.2e-6         # ... or a rail whose net current is under 0.2 uA
+RF_RUNS = [0]         # RF transients run by this process (printed as rf_runs)
+OK_MIN_RAIL = 0.6     # below this rail the control path is off whatever OK's level (railok rises at 1.0 V or more)
 T_RAMP = 5e-6         # settle: rail ramp from 0 to V
 T_HOLD = 25e-6        # settle: end of the hold (the bias runs within 9 us of a ramp to 1.0 V at every corner)
 
 # Nodes of the top level preset in the RF run from the settled control path.
 CONTROL_NODES = ["vt", "va", "vfb", "vcl", "vbp", "vbn", "ok"]
-# The pump's stage nodes (anode side of diode k+1) and their share of the rail in steady state.
-PUMP_NODES = ["xdut.xcore.xpump.n%d" % k for k in range(1, 8)]
+# The pump's stage nodes (anode side of diode k+1) and their share of the rail in steady state. Their
+# names depend on the netlist: xdut.xcore.xpump.n1 in the schematic core, xdut.xcore.xpump_n1 in the
+# extracted (flat) core; pump_nodes() reads them from the sign-off netlist.
+PUMP_NODE_FORMS = ["xdut.xcore.xpump.n%d", "xdut.xcore.xpump_n%d"]
+_PUMP_NODES = []
+
+
+def pump_nodes():
+    """The seven stage nodes as ngspice names them in this run's netlist (every one must be found)."""
+    if _PUMP_NODES:
+        return _PUMP_NODES
+    path = sr.env("SIGNOFF_NETLIST")
+    try:
+        text = open(path).read()
+    except OSError as e:
+        raise sr.SimError("cannot read %s: %s" % (path, e))
+    files = [text] + [open(os.path.join(sr.ROOT, p)).read() for p in sr.PARENTS]
+    try:
+        nets = set(netlist.nets_of(netlist.flatten(netlist.parse_subckts(files), TOP),
+                                   kinds=("mos", "mim", "est", "res")))
+    except netlist.NetlistError as e:
+        raise sr.SimError("pump nodes: %s" % e)
+    for form in PUMP_NODE_FORMS:
+        names = [form % k for k in range(1, 8)]
+        if all(n in nets for n in names):
+            _PUMP_NODES.extend(names)
+            return _PUMP_NODES
+    raise sr.SimError("the pump's stage nodes are not in the netlist under any of %s" % PUMP_NODE_FORMS)
 
 
 def pump_precharge(v):
     """Steady-state DC of the Dickson stage nodes: equal steps of V/8 up the chain."""
-    return {n: v * (k + 1) / 8.0 for k, n in enumerate(PUMP_NODES)}
+    return {n: v * (k + 1) / 8.0 for k, n in enumerate(pump_nodes())}
+
+
+TOP = "Xdut RFIN VOUT 0 VREFP TEST SCK SDI SDO VFORCE SENSE boarec"
 
 
 def harness(rail_src, rf_scale):
-    return """
-Xdut RFIN VOUT 0 VREFP TEST SCK SDI SDO VFORCE SENSE boarec
+    return ("\n" + TOP + """
 * reference 0.6 V through 10 kOhm (a bench reference, fixed)
 Vref VR 0 {vref}
 Rref VR VREFP 10k
@@ -60,7 +102,7 @@ Xport RFIN rfport on=%g
 %s
 Rs VS VOUT 1
 Rload VOUT 0 %g
-""" % (rf_scale, rail_src, R_LOAD)
+""" % (rf_scale, rail_src, R_LOAD))
 
 
 def settle(v, tag):
@@ -95,10 +137,12 @@ echo "$&vals" >> settle_%s.txt
     node = dict(zip(CONTROL_NODES, vals))
     # the source supplies -i(vrail); less the load, the rest is the control current
     ictrl = -iavg - v / R_LOAD
-    if node["ok"] < v / 2:
+    if node["ok"] < v / 2 or v < OK_MIN_RAIL:
         # railok low: the amplifier's output stage is off and VT is held at 0 V; the ramp's state is
         # the DC state (below about 1.4 V the bias may not have settled, and an operating point could
-        # land in a state that the circuit never reaches by itself)
+        # land in a state that the circuit never reaches by itself). Under OK_MIN_RAIL no block of the
+        # control path runs and OK's level is that of a floating node (0.062 V of a 0.1 V rail at
+        # ff_hot): the ramped state stands there too.
         sr.log("rail %.4f V: OK low, VT %.4f V held; the ramped state stands" % (v, node["vt"]))
         return node, ictrl
     return dc_state(v, node, tag), ictrl
@@ -156,6 +200,7 @@ wrdata rf_%s.txt i(vrail) v(rfin)
 .end
 """ % (PERIOD / 32, tstop, PERIOD / 16, tag)
     sr.run("rf_" + tag, text)
+    RF_RUNS[0] += 1
     d = measure.read_columns(os.path.join(sr.env("SIGNOFF_DIR"), "rf_%s.txt" % tag), 4)
     t, i = d[:, 0], d[:, 1]
     margin = measure.cycle_average(t, i, PERIOD, AVG_CYCLES)
@@ -167,6 +212,25 @@ wrdata rf_%s.txt i(vrail) v(rfin)
 
 def tag_of(v):
     return ("%.4f" % v).replace(".", "p")
+
+
+def search(pin, evaluate):
+    """The equilibrium rail at input power pin: margins on the start rails, then the converged search.
+    Returns (v_eq, points, how); raises measure.MeasureError if it does not converge."""
+    grid = GRID if pin <= -10 else START_HIGH
+    pts = [(v, evaluate(v)) for v in grid]
+    v_eq, pts, how = measure.equilibrium(evaluate, pts, UPWARD, DOWNWARD, max_new=MAX_SEARCH,
+                                         vtol=VTOL, ftol=FTOL)
+    br = measure.bracket_falling(pts)
+    if br is None:
+        f_eq = dict(pts)[v_eq]
+        sr.log("equilibrium %.4f V (%s, no bracket): net current %+.3f uA there, %d rails"
+               % (v_eq, how, f_eq * 1e6, len(pts)))
+    else:
+        (va, fa), (vb, fb) = br
+        sr.log("equilibrium %.4f V (%s): bracket %.4f V (%+.3f uA) to %.4f V (%+.3f uA), %d rails"
+               % (v_eq, how, va, fa * 1e6, vb, fb * 1e6, len(pts)))
+    return v_eq, pts, how
 
 
 def main():
@@ -182,15 +246,7 @@ def main():
                % (v, margin * 1e6, ictrl * 1e6, node["vt"], node["va"], vamp))
         return margin
 
-    grid = GRID if pin <= -10 else [1.0]
-    pts = [(v, evaluate(v)) for v in grid]
-    v_eq, pts, state = measure.equilibrium(evaluate, pts, UPWARD, max_new=MAX_SEARCH)
-    sr.log("equilibrium: %s at %.4f V after %d rails" % (state, v_eq, len(pts)))
-    if state == "below":
-        sr.log("the margin is negative at every rail tried: rail_v is an upper bound")
-    elif state == "above":
-        sr.log("the margin is positive at every rail tried: rail_v is a lower bound")
-
+    v_eq, pts, how = search(pin, evaluate)
     for v in sorted(results):
         r = results[v]
         t = tag_of(v)
@@ -203,6 +259,7 @@ def main():
         print("margin_ua = %.4f" % (min(results[v]["margin"] for v in GRID) * 1e6))
     print("rail_v = %.4f" % v_eq)
     print("eff_pct = %.3f" % measure.efficiency_pct(v_eq, R_LOAD, pin))
+    print("rf_runs = %d" % RF_RUNS[0])
 
 
 if __name__ == "__main__":

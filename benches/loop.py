@@ -1,18 +1,30 @@
 #!/usr/bin/env python3
 """Bench `loop`: the regulation loop's phase margin at one input power (pin_dbm), on transistors.
 
-1. Operating point: as `harvest` finds it (settled control path, RF runs at precharged rails, an
-   equilibrium search that brackets itself), with VT and VA at equilibrium interpolated between the
-   two rails around the crossing.
-2. Plant, measured on transistors with RF on: the pump's output current at the operating point, with VT
-   stepped by +dVT (K = -dI/dVT) and with the rail stepped by +dV (G = -dI/dV). The plant from VT to the
-   rail is -K / (G + s Cout), with Cout the rail's capacitance from an .ac run (RF off).
+1. Operating point (design review L2). The rail as `harvest` finds it (settled control path, RF runs at
+   precharged rails, the converged equilibrium search of harvest.search). At that rail, with RF on, VT
+   is solved: VT forced as the run's state (.ic on VT, VA set to keep Riso and Rpd at the DC ratio the
+   settled state shows), the rest of the control path at the rail's own DC state, and a root search
+   on VT (measure.find_root, started from VT interpolated on the bracket's margins, with the bracket's
+   secant as a slope hint) until the net current into the rail is under 0.5 uA. Over a run of 200
+   cycles (83 ns) VT moves by well under a millivolt: Riso and the 2.5 pF bypass hold it for microseconds.
+2. Plant on transistors, RF on, at that rail: net current at VT_op -40, -20, +20 and +40 mV; K = -dI/dVT
+   by central difference (20 mV either side) at VT_op - 20 mV, VT_op and VT_op + 20 mV. The margin is
+   judged at the lowest of the three margins (the steepest K, in practice): C(VT) bends quickly past the
+   varactor's onset, and +-40 mV is two to six times the VT that the operating point itself is uncertain
+   by (0.5 uA of residual over K of 25 to 80 uA/V is 6 to 20 mV; the rail's 3-sigma offset of 27 mV moves
+   the net current by about G x 27 mV, 0.5 uA, so VT by a few mV more). G = -dI/dV by central
+   difference over 30 mV either side of the rail, at VT_op (a single 20 mV step read 0.5 uA, within the
+   runs' scatter). The plant from VT to the rail is -K / (G + s Cout), Cout the rail's capacitance (.ac,
+   RF off). A G that is not positive (the rail unstable at fixed VT) fails: this margin assumes a
+   stable plant.
 3. Amplifier with its real load (divider on the rail, Riso, the VT node with its bypass, varactors and
-   Rpd), RF off: the reference input is servoed (bisection of .op runs) until VT equals the operating
-   VT, the bias and VA are checked, then an .ac run gives A(f) = v(VT)/v(VOUT) with the rail as input.
+   Rpd), RF off: the reference input is servoed (bisection of .op runs) until VT equals VT_op, the bias
+   and VA are checked, then an .ac run gives A(f) = v(VT)/v(VOUT) with the rail as input.
 Loop gain L(f) = A(f) K / (G + j 2 pi f Cout) (negative feedback: raising VT lowers the pump current).
-Prints pm_deg and the figures it rests on. No crossover, a saturated amplifier or an unbracketed
-operating point is a failure, not a figure.
+Prints pm_deg (the lowest margin over the three K), the residual, K and VT it rests on, and rf_runs. No
+crossover, a saturated amplifier, an unconverged rail or VT, or a plant of the wrong sign is a failure,
+not a figure.
 """
 import math
 import os
@@ -25,14 +37,10 @@ import harvest as hv  # noqa: E402
 import measure  # noqa: E402
 import spicerun as sr  # noqa: E402
 
-DVT = 0.02     # VT step for the plant gain (V)
-DV = 0.02      # rail step for the rail conductance (V)
-
-
-def interp_nodes(lo, hi, v):
-    (va, na), (vb, nb) = lo, hi
-    x = (v - va) / (vb - va)
-    return {k: na[k] + x * (nb[k] - na[k]) for k in na}
+DVT = 0.02     # VT step for the plant gain (V): central differences at VT_op and VT_op -/+ DVT
+DV = 0.03      # rail step for the rail conductance (V), central difference
+ITOL = 0.5e-6  # VT is solved until the net current into the rail is under this (A)
+VT_EVALS = 9   # RF runs allowed for the VT root (a cap: three to five in the runs so far)
 
 
 def rail_capacitance(v, node):
@@ -129,8 +137,12 @@ wrdata amp.txt v(xdut.vt)
     return a[:, 0], a[:, 1] + 1j * a[:, 2], info
 
 
-def main():
-    pin = float(sr.env("SIGNOFF_PIN_DBM"))
+def operating_point(pin, evaluate_log=None):
+    """Rail and VT where the loop holds the circuit at input power pin (design review L2).
+
+    Returns dict(v, node, i_op, evals, pts) where node holds the control path's state (VT solved), i_op
+    the net current into the rail there (the residual), evals the (VT, I) points of the VT search.
+    """
     seen = {}
 
     def evaluate(v):
@@ -138,51 +150,110 @@ def main():
         node, ictrl = hv.settle(v, tag)
         margin, _ = hv.rf_run(v, node, tag)
         seen[v] = node
-        sr.log("rail %.4f V: margin %.3f uA, VT %.4f V" % (v, margin * 1e6, node["vt"]))
+        sr.log("rail %.4f V: margin %.3f uA, control %.3f uA, VT %.4f V, VA %.4f V"
+               % (v, margin * 1e6, ictrl * 1e6, node["vt"], node["va"]))
         return margin
 
-    pts = [(1.0, evaluate(1.0))]
-    v_eq, pts, state = measure.equilibrium(evaluate, pts, hv.UPWARD, max_new=hv.MAX_SEARCH)
-    if state != "bracketed":
-        raise sr.SimError("no operating point: the margin does not fall through zero (%s %.3f V)"
-                          % (state, v_eq))
-    (va, _), (vb, _) = measure.bracket_falling(sorted(pts))
-    # the closest pair around the crossing
-    below = max(v for v, f in pts if v <= v_eq and f > 0)
-    above = min(v for v, f in pts if v >= v_eq and f <= 0)
-    node = interp_nodes((below, seen[below]), (above, seen[above]), v_eq)
-    sr.log("operating point %.4f V, VT %.4f V, VA %.4f V" % (v_eq, node["vt"], node["va"]))
+    v_eq, pts, how = hv.search(pin, evaluate)
+    (va, fa), (vb, fb) = measure.bracket_falling(pts)
+    na, nb = seen[va], seen[vb]
+    if v_eq in seen:
+        base = dict(seen[v_eq])
+    else:
+        base, _ = hv.settle(v_eq, "op")
+    if base["ok"] < v_eq / 2:
+        raise sr.SimError("railok low at the operating rail %.4f V: the loop is not closed" % v_eq)
+    # VA consistent with VT: Riso and Rpd divide VA, at the ratio of the settled state with VT high
+    hi_node = max((na, nb, base), key=lambda n: n["vt"])
+    if hi_node["vt"] < 0.1:
+        raise sr.SimError("VT stays under 0.1 V at every rail of the bracket: no regulation at %.4f V" % v_eq)
+    ratio = hi_node["va"] / hi_node["vt"]
+    vt_hi = hi_node["vt"]
+    # first guess: VT interpolated on the bracket's margins
+    x0 = na["vt"] + fa * (nb["vt"] - na["vt"]) / (fa - fb)
+    x0 = min(max(x0, 0.0), vt_hi - 0.05)
+    evals = {}
 
-    i0, _ = hv.rf_run(v_eq, node, "op")
-    step = dict(node)
-    step["vt"] = node["vt"] + DVT
-    step["va"] = node["va"] + DVT * (node["va"] / node["vt"] if node["vt"] > 1e-3 else 1.0)
-    i_vt, _ = hv.rf_run(v_eq, step, "opvt")
-    i_v, _ = hv.rf_run(v_eq + DV, node, "opv")
-    k = -(i_vt - i0) / DVT
-    g = -(i_v - i0) / DV
+    def state(vt):
+        n = dict(base)
+        n["vt"] = vt
+        n["va"] = vt * ratio
+        return n
+
+    def current(vt):
+        i, _ = hv.rf_run(v_eq, state(vt), "vt%s" % hv.tag_of(vt))
+        evals[vt] = i
+        sr.log("rail %.4f V, VT %.4f V forced: net current %.3f uA" % (v_eq, vt, i * 1e6))
+        return i
+
+    # slope hint: the secant between the bracket's ends (their rails differ by at most 10 mV)
+    slope = (fb - fa) / (nb["vt"] - na["vt"]) if abs(nb["vt"] - na["vt"]) > 0.05 else None
+    vt_op, i_op, _ = measure.find_root(current, x0, x0 + 0.03, ITOL, 0.0, vt_hi, max_eval=VT_EVALS,
+                                       step_max=0.3, slope=slope)
+    sr.log("operating point: rail %.4f V (%s), VT %.4f V, VA %.4f V, residual %.3f uA"
+           % (v_eq, how, vt_op, vt_op * ratio, i_op * 1e6))
+    return dict(v=v_eq, node=state(vt_op), i_op=i_op, evals=evals, state=state, current=current,
+                vt_hi=vt_hi)
+
+
+def main():
+    pin = float(sr.env("SIGNOFF_PIN_DBM"))
+    op = operating_point(pin)
+    v_eq, node, i_op = op["v"], op["node"], op["i_op"]
+    vt_op = node["vt"]
+    # net current at VT_op + k DVT, k = -2..2 (k = 0 is the root's own run)
+    cur = {0: i_op}
+    for k in (-2, -1, 1, 2):
+        x = vt_op + k * DVT
+        if x < 0.0:
+            continue
+        cur[k] = op["current"](x)
+    ks = {}
+    for c in (-1, 0, 1):
+        if c - 1 in cur and c + 1 in cur:
+            ks[c] = -(cur[c + 1] - cur[c - 1]) / (2 * DVT)
+    if 0 not in ks:
+        raise sr.SimError("no central difference at VT_op %.4f V" % vt_op)
+    for c, kc in sorted(ks.items()):
+        sr.log("plant: K %.3f uA/V at VT %.4f V" % (kc * 1e6, vt_op + c * DVT))
+    i_vp, _ = hv.rf_run(v_eq + DV, node, "opvp")
+    i_vm, _ = hv.rf_run(v_eq - DV, node, "opvm")
+    g = -(i_vp - i_vm) / (2 * DV)
+    sr.log("rail %.4f V -/+ %.0f mV at VT %.4f V: net current %.3f / %.3f uA"
+           % (v_eq, DV * 1e3, vt_op, i_vm * 1e6, i_vp * 1e6))
     cout = rail_capacitance(v_eq, node)
-    sr.log("plant: K %.3f uA/V, G %.3f uA/V, Cout %.3f pF" % (k * 1e6, g * 1e6, cout * 1e12))
-    if k <= 0:
-        raise sr.SimError("plant gain not positive (%.3g A/V): raising VT does not lower the pump current "
-                          "at the operating point (DR2)" % k)
+    sr.log("plant: G %.3f uA/V, Cout %.3f pF" % (g * 1e6, cout * 1e12))
+    if min(ks.values()) <= 0:
+        raise sr.SimError("plant gain not positive (%s uA/V): raising VT does not lower the pump current "
+                          "near the operating point (DR2)" % ", ".join("%.3g" % (k * 1e6) for k in ks.values()))
     if g <= 0:
         raise sr.SimError("rail conductance not positive (%.3g A/V): the operating point is not stable" % g)
 
     f, a, info = amplifier_response(v_eq, node)
     s = 2j * math.pi * f
-    loop = a * k / (g + s * cout)
-    pm, fc = measure.phase_margin(f, loop)
-    print("pm_deg = %.2f" % pm)
-    print("fc_khz = %.3f" % (fc / 1e3))
+    pms = {}
+    for c, kc in ks.items():
+        pms[c] = measure.phase_margin(f, a * kc / (g + s * cout))
+        sr.log("phase margin %.2f deg at crossover %.3f kHz with K at VT %.4f V"
+               % (pms[c][0], pms[c][1] / 1e3, vt_op + c * DVT))
+    c_worst = min(pms, key=lambda c: pms[c][0])
+    c_steep = max(ks, key=lambda c: ks[c])
+    print("pm_deg = %.2f" % pms[c_worst][0])
+    print("pm_op_deg = %.2f" % pms[0][0])
+    print("pm_steep_deg = %.2f" % pms[c_steep][0])
+    print("fc_khz = %.3f" % (pms[c_worst][1] / 1e3))
     print("rail_op_v = %.4f" % v_eq)
-    print("vt_op_v = %.4f" % info["vt_op"])
+    print("vt_op_v = %.4f" % vt_op)
+    print("residual_ua = %.4f" % (i_op * 1e6))
     print("va_op_v = %.4f" % info["va_op"])
     print("vbn_op_v = %.4f" % info["vbn_op"])
-    print("plant_k_ua_per_v = %.4f" % (k * 1e6))
+    print("plant_k_ua_per_v = %.4f" % (ks[0] * 1e6))
+    print("plant_kmax_ua_per_v = %.4f" % (ks[c_steep] * 1e6))
+    print("vt_kmax_v = %.4f" % (vt_op + c_steep * DVT))
     print("rail_g_ua_per_v = %.4f" % (g * 1e6))
     print("cout_pf = %.4f" % (cout * 1e12))
     print("amp_dc_gain_db = %.2f" % (20 * math.log10(abs(a[0]))))
+    print("rf_runs = %d" % hv.RF_RUNS[0])
 
 
 if __name__ == "__main__":

@@ -100,53 +100,199 @@ def bracket_falling(points):
     return None
 
 
-def equilibrium(evaluate, points, upward, max_new=4, tol=2e-3, ftol=2e-8):
+def _next_in_bracket(a, b, run, last, shrank):
+    """Next abscissa inside the bracket (a, fa), (b, fb) of opposite signs: regula falsi (Illinois: the
+    end kept twice running has its weight halved), pulled at least a tenth of the width off either end;
+    the midpoint instead when the ends' |f| differ by more than ten times (a clamp's milliamperes
+    against a few microamperes: regula falsi would crawl from the small end) or when the last step
+    failed to halve the bracket (so the width at least halves every second step)."""
+    (xa, fa), (xb, fb) = a, b
+    w = xb - xa
+    r = abs(fa) / max(abs(fb), 1e-30)
+    if not shrank or not (0.1 <= r <= 10.0):
+        return xa + 0.5 * w
+    ga, gb = fa, fb
+    if run >= 2:
+        if last == "a":
+            gb = fb / 2.0
+        else:
+            ga = fa / 2.0
+    x = xa + ga * w / (ga - gb)
+    return min(max(x, xa + 0.1 * w), xb - 0.1 * w)
+
+
+def equilibrium(evaluate, points, upward, downward=(), max_new=6, vtol=0.010, ftol=0.2e-6):
     """Rail where the net current f(v) = pump current - load - control falls through zero.
 
-    points: (v, f) already measured (the margin grid). upward: rails to try, in order, while no sign
-    change is seen above the highest point (the bench brackets the crossing itself). Then regula falsi
-    (Illinois variant) inside the bracket, until the bracket is narrower than tol or an end of it is
-    within ftol of zero. At most max_new new evaluations in all. Returns
-    (v_eq, points, state) with state 'bracketed' or 'above' / 'below' when the crossing lies outside the
-    rails that were tried (v_eq is then the outermost rail tried, which is a bound, not a root).
+    points: (v, f) already measured (the margin grid). While no falling sign change is seen, the
+    bench brackets the crossing itself: downward (rails tried in order below the lowest point) while
+    f at the lowest rail is negative, for the equilibrium is the lowest falling crossing, the one a
+    store charging from empty stops at; upward (rails tried in order above the highest point) while
+    every f is positive. Then a safeguarded regula falsi inside the bracket. Converged means: the bracket is at
+    most vtol wide (the rail is then interpolated inside it), or an end of it carries |f| < ftol (that
+    rail is returned); with no bracket, the last rail allowed on the side searched is returned only if
+    its own |f| is under ftol (in balance within the tolerance: a pump that gives almost nothing). At most max_new new evaluations in all. Returns (v_eq, points, how), how being
+    'bracket' or 'residual'. Raises MeasureError when it cannot converge (no falling crossing among the
+    rails allowed, or the budget spent): a bound or a wide bracket is never a rail.
     """
     pts = [(float(v), float(f)) for v, f in points]
-    used = 0
-    while bracket_falling(pts) is None:
-        top = max(pts)
-        if top[1] <= 0:
-            # below the lowest rail measured: the crossing lies under it
-            low = min(pts)
-            if low[1] <= 0:
-                return low[0], pts, "below"
-        cand = [u for u in upward if u > max(pts)[0] + 1e-9]
-        if not cand or used >= max_new:
-            return max(pts)[0], pts, "above"
-        v = cand[0]
-        pts.append((v, float(evaluate(v))))
-        used += 1
-    last, run = 0, 0
-    while used < max_new:
-        (va, fa), (vb, fb) = bracket_falling(pts)
-        if vb - va <= tol or min(abs(fa), abs(fb)) <= ftol:
-            break
-        ga, gb = fa, fb
-        # Illinois: when the same end was replaced twice running, halve the weight of the kept end
-        if run >= 2:
-            if last > 0:
-                gb = fb / 2.0
-            else:
-                ga = fa / 2.0
-        v = va + ga * (vb - va) / (ga - gb)
-        # keep the new rail inside the bracket, off its ends
-        v = min(max(v, va + 0.05 * (vb - va)), vb - 0.05 * (vb - va))
+    if not pts:
+        raise MeasureError("no rail measured to start the search from")
+    for v, f in pts:
+        if not (math.isfinite(v) and math.isfinite(f)):
+            raise MeasureError("a point is not finite")
+    used = [0]
+
+    def new(v):
+        if used[0] >= max_new:
+            raise MeasureError("equilibrium not converged: the budget of %d new rails is spent (%s)"
+                               % (max_new, _describe(pts)))
         f = float(evaluate(v))
+        if not math.isfinite(f):
+            raise MeasureError("net current at %.4f V is not finite" % v)
         pts.append((v, f))
-        used += 1
-        side = 1 if f > 0 else -1
+        used[0] += 1
+
+    while bracket_falling(pts) is None:
+        if min(pts)[1] <= 0:
+            # negative at the lowest rail: the rail that a store charging from empty stops at lies lower
+            # (above it the net current is negative everywhere, or only rises through zero)
+            cand = [u for u in downward if u < min(pts)[0] - 1e-9]
+            if not cand:
+                if abs(min(pts)[1]) < ftol:
+                    # the lowest rail allowed is itself in balance within ftol (a pump that gives
+                    # almost nothing): an equilibrium within the tolerance, not a bound
+                    return min(pts)[0], pts, "residual"
+                raise MeasureError("the net current is negative at the lowest rail allowed (%s): the "
+                                   "equilibrium lies below it" % _describe(pts))
+            new(cand[0])
+        else:
+            # positive at the lowest rail and no falling change: positive at every rail tried
+            cand = [u for u in upward if u > max(pts)[0] + 1e-9]
+            if not cand:
+                if abs(max(pts)[1]) < ftol:
+                    return max(pts)[0], pts, "residual"
+                raise MeasureError("the net current is positive at every rail tried (%s): the "
+                                   "equilibrium lies above the highest rail allowed" % _describe(pts))
+            new(cand[0])
+    last, run, width_before = None, 0, None
+    shrank = True
+    while True:
+        (va, fa), (vb, fb) = bracket_falling(pts)
+        if vb - va <= vtol + 1e-12:
+            return va + fa * (vb - va) / (fa - fb), pts, "bracket"
+        if min(abs(fa), abs(fb)) < ftol:
+            return (va if abs(fa) < abs(fb) else vb), pts, "residual"
+        if width_before is not None:
+            shrank = (vb - va) <= 0.5 * width_before * (1 + 1e-9)
+        # within four tolerances of the end, two halvings are sure to close it: bisect
+        x = _next_in_bracket((va, fa), (vb, fb), run, last, shrank and (vb - va) > 4 * vtol)
+        width_before = vb - va
+        new(x)
+        side = "a" if pts[-1][1] > 0 else "b"
         run = run + 1 if side == last else 1
         last = side
-    return interpolate_root(pts), pts, "bracketed"
+
+
+def _describe(pts):
+    return ", ".join("%.4f V: %+.3f uA" % (v, 1e6 * f) for v, f in sorted(pts))
+
+
+def find_root(fn, x0, x1, ftol, lo, hi, max_eval=8, step_max=None, slope=None):
+    """Root of fn (rising or falling) near x0 and x1, inside [lo, hi], to |fn| < ftol.
+
+    Evaluates fn at x0 and x1 (x0 != x1; with a slope estimate, x1 is instead a Newton step from x0 on
+    that slope, at least 5 mV and at most step_max away); while no two points differ in sign, steps from
+    the point nearest zero by one and a half times the secant's estimate (at most step_max), never past
+    lo or hi. Then a safeguarded regula falsi inside the bracket. Returns (x, f, points) where x is an
+    evaluated abscissa with |f| < ftol: a residual, never an interpolation. Raises MeasureError when it
+    cannot bracket inside [lo, hi], when the budget of max_eval evaluations is spent, or when the
+    bracket has shrunk to nothing with |f| still above ftol (a jump, not a root).
+    """
+    if not (lo < hi and lo <= x0 <= hi and lo <= x1 <= hi and x0 != x1 and ftol > 0):
+        raise MeasureError("root search: bad start (%g, %g) or range [%g, %g]" % (x0, x1, lo, hi))
+    pts = []
+
+    def ev(x):
+        if len(pts) >= max_eval:
+            raise MeasureError("root search not converged after %d evaluations (%s)"
+                               % (max_eval, ", ".join("%.4f: %+.3g" % p for p in sorted(pts))))
+        f = float(fn(x))
+        if not math.isfinite(f):
+            raise MeasureError("root search: the function is not finite at %g" % x)
+        pts.append((float(x), f))
+        return f
+
+    def done():
+        best = min(pts, key=lambda p: abs(p[1]))
+        return best if abs(best[1]) < ftol else None
+
+    f0 = ev(x0)
+    if done():
+        return done() + (pts,)
+    if slope:
+        d = -f0 / slope
+        d = math.copysign(max(abs(d), 0.005), d)
+        if step_max is not None:
+            d = math.copysign(min(abs(d), step_max), d)
+        x1 = min(max(x0 + d, lo), hi)
+        if x1 == x0:
+            x1 = min(max(x0 - d, lo), hi)
+    ev(x1)
+    if done():
+        return done() + (pts,)
+    span = abs(x1 - x0)
+    while True:
+        s = sorted(pts)
+        pair = None
+        for (xa, fa), (xb, fb) in zip(s, s[1:]):
+            if (fa > 0) != (fb > 0):
+                pair = ((xa, fa), (xb, fb))
+                break
+        if pair is not None:
+            break
+        # no sign change yet: step outward from the end nearer zero, towards the root
+        (xa, fa), (xb, fb) = s[0], s[-1]
+        near = min(s, key=lambda p: abs(p[1]))
+        slope = (fb - fa) / (xb - xa)
+        if slope == 0:
+            raise MeasureError("root search: the function is flat between %g and %g" % (xa, xb))
+        step = -near[1] / slope
+        if (near[0] == xa and step > 0) or (near[0] == xb and step < 0):
+            # the secant points back inside the points tried: the function is not monotonic here
+            step = -span if near[0] == xa else span
+        # past the secant's root by half as much again, so that the next point brackets it
+        step = math.copysign(max(abs(step) * 1.5, 0.01 * span, 1e-9), step)
+        if step_max is not None:
+            step = math.copysign(min(abs(step), step_max), step)
+        x = min(max(near[0] + step, lo), hi)
+        if any(abs(x - p[0]) < 1e-12 for p in pts):
+            raise MeasureError("root search: no sign change inside [%g, %g] (%s)"
+                               % (lo, hi, ", ".join("%.4f: %+.3g" % p for p in s)))
+        ev(x)
+        if done():
+            return done() + (pts,)
+    # inside the bracket: a the lower end, b the upper end, Illinois on the end kept twice running
+    last, run, width_before, shrank = None, 0, None, True
+    while True:
+        s = sorted(pts)
+        for (xa, fa), (xb, fb) in zip(s, s[1:]):
+            if (fa > 0) != (fb > 0):
+                break
+        w = xb - xa
+        if w <= 1e-9 * max(1.0, abs(xa)):
+            raise MeasureError("root search: the bracket [%g, %g] closed with f %+.3g and %+.3g: a jump, "
+                               "not a root" % (xa, xb, fa, fb))
+        if width_before is not None:
+            shrank = w <= 0.5 * width_before * (1 + 1e-9)
+        x = _next_in_bracket((xa, fa), (xb, fb), run, last, shrank)
+        width_before = w
+        f = ev(x)
+        if done():
+            return done() + (pts,)
+        side = "a" if (f > 0) == (fa > 0) else "b"
+        run = run + 1 if side == last else 1
+        last = side
 
 
 def phase_margin(freq, h):
@@ -205,3 +351,62 @@ def read_columns(path, ncols):
     if not rows:
         raise MeasureError("%s holds no data" % path)
     return np.array(rows)
+
+
+def device_peaks(devices, waves):
+    """Peak voltages across devices over a run.
+
+    devices: dicts with name, kind ('mos' or 'mim') and nets (terminal -> net), as netlist.flatten
+    gives them; waves: {net: samples}, every series of one length (node 0 may be left out: it is 0 V).
+    For a MOSFET the peak of |Vgs|, |Vgd|, |Vgb| and |Vds| over the run; for a MIM the peak of |V(c0) -
+    V(c1)|. Returns {name: (peak, pair)} with pair such as 'gs' or 'c'. A net with no samples, samples of
+    unequal length or a value that is not finite raises MeasureError.
+    """
+    n = None
+    for k, w in waves.items():
+        a = np.asarray(w, dtype=float)
+        if a.ndim != 1 or a.size == 0:
+            raise MeasureError("net %s: no samples" % k)
+        if n is None:
+            n = a.size
+        elif a.size != n:
+            raise MeasureError("net %s: %d samples, others %d" % (k, a.size, n))
+        if not np.all(np.isfinite(a)):
+            raise MeasureError("net %s: a value that is not finite" % k)
+    if n is None:
+        raise MeasureError("no waveforms")
+
+    def v(net):
+        if net == "0":
+            return np.zeros(n)
+        if net not in waves:
+            raise MeasureError("net %s was not saved" % net)
+        return np.asarray(waves[net], dtype=float)
+
+    out = {}
+    for d in devices:
+        t = d["nets"]
+        if d["kind"] == "mos":
+            g = v(t["g"])
+            pairs = {"gs": g - v(t["s"]), "gd": g - v(t["d"]), "gb": g - v(t["b"]),
+                     "ds": v(t["d"]) - v(t["s"])}
+        elif d["kind"] == "mim":
+            pairs = {"c": v(t["c0"]) - v(t["c1"])}
+        else:
+            continue
+        best = max(((float(np.max(np.abs(x))), p) for p, x in pairs.items()), key=lambda q: q[0])
+        out[d["name"]] = best
+    if not out:
+        raise MeasureError("no device to judge")
+    return out
+
+
+def worst(peaks, names):
+    """(name, peak, pair) of the highest peak among names (all of which must be in peaks)."""
+    if not names:
+        raise MeasureError("no device of this class")
+    missing = [k for k in names if k not in peaks]
+    if missing:
+        raise MeasureError("no peak for %s" % ", ".join(missing[:3]))
+    k = max(names, key=lambda k: peaks[k][0])
+    return k, peaks[k][0], peaks[k][1]

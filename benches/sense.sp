@@ -1,15 +1,26 @@
-sense: test-mode sense error, VT forced from VFORCE and sensed through the mux into 10 MOhm
-* The tester supplies VOUT = {vdd} (1.8 V in the row, at 70 C), raises TEST, shifts in
-* open, force, sense, sel = 1, 1, 1, 00 (VT) through SCK and SDI, then steps VFORCE from 0 to 1.8 V in
-* 50 mV steps (2 us each). err_mv is the worst |SENSE - VT| over the last quarter of every step, VT
-* being the forced varactor node. If VT does not follow VFORCE within 20 mV in those windows, the
-* register or the force path failed and err_mv is set to 999 (a sense error is then not measurable).
-* Tester drivers: ideal sources behind 50 Ohm with 1 ns (logic) and 20 ns (VFORCE) edges; supply
-* behind 1 Ohm; SENSE into 10 MOhm with a 10 pF probe. After the sweep, VBN is selected: vbn_shift_mv is
-* how far the bias's VBN moves when the tester's load is switched on (the mux senses a replica), and
-* sense_vbn_err_mv how far SENSE lies from the bias's VBN.
+sense: test mode through the register: sense error, VBN replica load, and the register read back
+* The tester supplies VOUT = {vdd} (1.8 V in the rows, at 70 C) and raises TEST; the register is loaded
+* and read back through SCK, SDI and SDO four times, with 5 ns and 1 ns edges in turn:
+*   A (5 ns edges, 2 to 6.5 us): open, force, sense, sel = 1, 1, 1, 00: VT forced from VFORCE and sensed;
+*   staircase (8 to 45 us): VFORCE from 0 to 1.8 V in 50 mV steps of 1 us; err_mv is the worst
+*     |SENSE - VT| over the last quarter of every step (VT the forced varactor node); if VT does not
+*     follow VFORCE within 20 mV there, the register or the force path failed and err_mv is set to 999;
+*   B (1 ns edges, 49 to 53.5 us): 1, 1, 1, 10: VBN selected (the mux senses a replica); A's bits are
+*     read on SDO before each rising edge;
+*   C (5 ns edges, 74 to 78.5 us): back to VT selected; B's bits read back;
+*   D (1 ns edges, 88 to 92.5 us): the same bits again; C's bits read back.
+* readback_errors counts the bits read on SDO that differ from the bits loaded (15 bits).
+* vbn_shift_mv: how far the bias's own VBN moves when the tester's load is switched onto the replica,
+* read after settling (8 to 10 us after the change) with VT forced at 1.75 V (47-49 us against 62-64 us)
+* and at 0.05 V (72-74 us against 86-88 us), the worse of the two; vbn_drift_mv is how much VBN still
+* moved over the last 2 us of those windows (settling); sense_vbn_err_mv how far SENSE lies from VBN.
+* Tester drivers: ideal sources behind 50 Ohm, logic edges of 5 ns or 1 ns, VFORCE edges of 20 ns;
+* supply behind 1 Ohm; SENSE into 10 MOhm with a 10 pF probe; SDO into a 5 pF probe.
+* Time step: at most 20 ns, and at most 0.1 ns from 0.5 ns before to 7.5 ns after every SCK edge (the
+* breakpoint source vbk, below); a longer step hides the edges (a 20 ns step loaded the register wrongly
+* with 5 ns edges that load correctly at 0.1 ns).
 * The whole IP on transistors: every block, the register as kit cells; the erramp's output stage is off
-* in test mode (OPEN), the force TG drives VT, the mux brings VT to SENSE.
+* in test mode (OPEN), the force TG drives VT, the mux brings the selected node to SENSE.
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/bias.spice
 .include $ROOT/ip/boarec.spice
@@ -27,47 +38,85 @@ rvref vr vref 10k
 * RF port with its source off (wafer sort runs without RF)
 xport rfin rfport on=0
 
-* TEST high at 1 us
-vtest test_s 0 pwl(0 0 1u 0 1.001u {vdd})
+* TEST high at 1 us (5 ns edge)
+vtest test_s 0 pwl(0 0 1u 0 1.005u {vdd})
 rtest test_s test 50
-* SCK: rising edges at 2.5, 3.5, 4.5, 5.5, 6.5 us
-vsck sck_s 0 pwl(0 0 2.5u 0 2.501u {vdd} 3u {vdd} 3.001u 0 3.5u 0 3.501u {vdd} 4u {vdd} 4.001u 0
-+ 4.5u 0 4.501u {vdd} 5u {vdd} 5.001u 0 5.5u 0 5.501u {vdd} 6u {vdd} 6.001u 0
-+ 6.5u 0 6.501u {vdd} 7u {vdd} 7.001u 0
-+ 84.5u 0 84.501u {vdd} 85u {vdd} 85.001u 0 85.5u 0 85.501u {vdd} 86u {vdd} 86.001u 0
-+ 86.5u 0 86.501u {vdd} 87u {vdd} 87.001u 0 87.5u 0 87.501u {vdd} 88u {vdd} 88.001u 0
-+ 88.5u 0 88.501u {vdd} 89u {vdd} 89.001u 0)
+* SCK: rising edges at n + 0.25 us, falling at n + 0.75 us; A and C with 5 ns edges, B and D with 1 ns
+vsck sck_s 0 pwl(0 0
++ 2.25u 0 2.2550u {vdd} 2.75u {vdd} 2.7550u 0 3.25u 0 3.2550u {vdd} 3.75u {vdd} 3.7550u 0
++ 4.25u 0 4.2550u {vdd} 4.75u {vdd} 4.7550u 0 5.25u 0 5.2550u {vdd} 5.75u {vdd} 5.7550u 0
++ 6.25u 0 6.2550u {vdd} 6.75u {vdd} 6.7550u 0 49.25u 0 49.2510u {vdd} 49.75u {vdd} 49.7510u 0
++ 50.25u 0 50.2510u {vdd} 50.75u {vdd} 50.7510u 0 51.25u 0 51.2510u {vdd} 51.75u {vdd} 51.7510u 0
++ 52.25u 0 52.2510u {vdd} 52.75u {vdd} 52.7510u 0 53.25u 0 53.2510u {vdd} 53.75u {vdd} 53.7510u 0
++ 74.25u 0 74.2550u {vdd} 74.75u {vdd} 74.7550u 0 75.25u 0 75.2550u {vdd} 75.75u {vdd} 75.7550u 0
++ 76.25u 0 76.2550u {vdd} 76.75u {vdd} 76.7550u 0 77.25u 0 77.2550u {vdd} 77.75u {vdd} 77.7550u 0
++ 78.25u 0 78.2550u {vdd} 78.75u {vdd} 78.7550u 0 88.25u 0 88.2510u {vdd} 88.75u {vdd} 88.7510u 0
++ 89.25u 0 89.2510u {vdd} 89.75u {vdd} 89.7510u 0 90.25u 0 90.2510u {vdd} 90.75u {vdd} 90.7510u 0
++ 91.25u 0 91.2510u {vdd} 91.75u {vdd} 91.7510u 0 92.25u 0 92.2510u {vdd} 92.75u {vdd} 92.7510u 0)
 rsck sck_s sck 50
-* SDI: 1, 1, 1, 0, 0 (open, force, sense, sel1, sel0), changed half a period before each edge;
-* then, from 84 us, 1, 1, 1, 1, 0: VBN selected (edges at 84.5 to 88.5 us)
-vsdi sdi_s 0 pwl(0 0 2u 0 2.001u {vdd} 5u {vdd} 5.001u 0 84u 0 84.001u {vdd} 88u {vdd} 88.001u 0)
+* SDI: each bit set at n + 0.0 us, a quarter period before its rising edge, with the phase's edge time
+*   A 1,1,1,0,0 (2 to 6 us); B 1,1,1,1,0 (49 to 53 us); C 1,1,1,0,0 (74 to 78 us); D as C (88 to 92 us)
+vsdi sdi_s 0 pwl(0 0 2u 0 2.005u {vdd} 5u {vdd} 5.005u 0
++ 49u 0 49.001u {vdd} 53u {vdd} 53.001u 0
++ 74u 0 74.005u {vdd} 77u {vdd} 77.005u 0
++ 88u 0 88.001u {vdd} 91u {vdd} 91.001u 0)
 rsdi sdi_s sdi 50
-* VFORCE staircase: 0 V until 10 us, then +50 mV every 2 us, 1.80 V from 80.02 to 82 us
-vvf vf_s 0 pwl(
-+ 0 0 8u 0 10u 0.00 10.02u 0.05 12u 0.05 12.02u 0.10 14u 0.10 14.02u 0.15 16u 0.15 16.02u 0.20
-+ 18u 0.20 18.02u 0.25 20u 0.25 20.02u 0.30 22u 0.30 22.02u 0.35 24u 0.35 24.02u 0.40 26u 0.40
-+ 26.02u 0.45 28u 0.45 28.02u 0.50 30u 0.50 30.02u 0.55 32u 0.55 32.02u 0.60 34u 0.60 34.02u 0.65
-+ 36u 0.65 36.02u 0.70 38u 0.70 38.02u 0.75 40u 0.75 40.02u 0.80 42u 0.80 42.02u 0.85 44u 0.85
-+ 44.02u 0.90 46u 0.90 46.02u 0.95 48u 0.95 48.02u 1.00 50u 1.00 50.02u 1.05 52u 1.05 52.02u 1.10
-+ 54u 1.10 54.02u 1.15 56u 1.15 56.02u 1.20 58u 1.20 58.02u 1.25 60u 1.25 60.02u 1.30 62u 1.30
-+ 62.02u 1.35 64u 1.35 64.02u 1.40 66u 1.40 66.02u 1.45 68u 1.45 68.02u 1.50 70u 1.50 70.02u 1.55
-+ 72u 1.55 72.02u 1.60 74u 1.60 74.02u 1.65 76u 1.65 76.02u 1.70 78u 1.70 78.02u 1.75 80u 1.75
-+ 80.02u 1.80 )
+* SDO: the tester's input
+csdo sdo 0 5p
+* VFORCE: 0 V until 9 us, then +50 mV every 1 us to 1.80 V (44 to 45 us); 1.75 V from 45 us, 0.05 V
+* from 64 us
+vvf vf_s 0 pwl(0 0 8u 0 9u 0.00 9.02u 0.05 10u 0.05 10.02u 0.10 11u 0.10 11.02u 0.15 
++ 12u 0.15 12.02u 0.20 13u 0.20 13.02u 0.25 14u 0.25 14.02u 0.30 15u 0.30 15.02u 0.35 
++ 16u 0.35 16.02u 0.40 17u 0.40 17.02u 0.45 18u 0.45 18.02u 0.50 19u 0.50 19.02u 0.55 
++ 20u 0.55 20.02u 0.60 21u 0.60 21.02u 0.65 22u 0.65 22.02u 0.70 23u 0.70 23.02u 0.75 
++ 24u 0.75 24.02u 0.80 25u 0.80 25.02u 0.85 26u 0.85 26.02u 0.90 27u 0.90 27.02u 0.95 
++ 28u 0.95 28.02u 1.00 29u 1.00 29.02u 1.05 30u 1.05 30.02u 1.10 31u 1.10 31.02u 1.15 
++ 32u 1.15 32.02u 1.20 33u 1.20 33.02u 1.25 34u 1.25 34.02u 1.30 35u 1.30 35.02u 1.35 
++ 36u 1.35 36.02u 1.40 37u 1.40 37.02u 1.45 38u 1.45 38.02u 1.50 39u 1.50 39.02u 1.55 
++ 40u 1.55 40.02u 1.60 41u 1.60 41.02u 1.65 42u 1.65 42.02u 1.70 43u 1.70 43.02u 1.75 
++ 44u 1.75 44.02u 1.80 45u 1.80 45.02u 1.75 64u 1.75 64.02u 0.05)
 rvf vf_s vforce 50
 * tester's sense input
 rsense sense 0 10meg
 csense sense 0 10p
+* Breakpoints (bench only, on a node of its own): a vertex every 0.1 ns from 249.5 to 257.5 ns and from
+* 749.5 to 757.5 ns of every 1 us period, around every SCK edge
+vbk bk 0 pwl(0n 0 249.5n 0 249.6n 1 249.7n 0 249.8n 1 249.9n 0 250.0n 1 250.1n 0 250.2n 1 250.3n 0 
++ 250.4n 1 250.5n 0 250.6n 1 250.7n 0 250.8n 1 250.9n 0 251.0n 1 251.1n 0 251.2n 1 251.3n 0 251.4n 1 
++ 251.5n 0 251.6n 1 251.7n 0 251.8n 1 251.9n 0 252.0n 1 252.1n 0 252.2n 1 252.3n 0 252.4n 1 252.5n 0 
++ 252.6n 1 252.7n 0 252.8n 1 252.9n 0 253.0n 1 253.1n 0 253.2n 1 253.3n 0 253.4n 1 253.5n 0 253.6n 1 
++ 253.7n 0 253.8n 1 253.9n 0 254.0n 1 254.1n 0 254.2n 1 254.3n 0 254.4n 1 254.5n 0 254.6n 1 254.7n 0 
++ 254.8n 1 254.9n 0 255.0n 1 255.1n 0 255.2n 1 255.3n 0 255.4n 1 255.5n 0 255.6n 1 255.7n 0 255.8n 1 
++ 255.9n 0 256.0n 1 256.1n 0 256.2n 1 256.3n 0 256.4n 1 256.5n 0 256.6n 1 256.7n 0 256.8n 1 256.9n 0 
++ 257.0n 1 257.1n 0 257.2n 1 257.3n 0 257.4n 1 257.5n 0 749.5n 0 749.6n 1 749.7n 0 749.8n 1 749.9n 0 
++ 750.0n 1 750.1n 0 750.2n 1 750.3n 0 750.4n 1 750.5n 0 750.6n 1 750.7n 0 750.8n 1 750.9n 0 751.0n 1 
++ 751.1n 0 751.2n 1 751.3n 0 751.4n 1 751.5n 0 751.6n 1 751.7n 0 751.8n 1 751.9n 0 752.0n 1 752.1n 0 
++ 752.2n 1 752.3n 0 752.4n 1 752.5n 0 752.6n 1 752.7n 0 752.8n 1 752.9n 0 753.0n 1 753.1n 0 753.2n 1 
++ 753.3n 0 753.4n 1 753.5n 0 753.6n 1 753.7n 0 753.8n 1 753.9n 0 754.0n 1 754.1n 0 754.2n 1 754.3n 0 
++ 754.4n 1 754.5n 0 754.6n 1 754.7n 0 754.8n 1 754.9n 0 755.0n 1 755.1n 0 755.2n 1 755.3n 0 755.4n 1 
++ 755.5n 0 755.6n 1 755.7n 0 755.8n 1 755.9n 0 756.0n 1 756.1n 0 756.2n 1 756.3n 0 756.4n 1 756.5n 0 
++ 756.6n 1 756.7n 0 756.8n 1 756.9n 0 757.0n 1 757.1n 0 757.2n 1 757.3n 0 757.4n 1 757.5n 0 1000n 0) r=0
+rbk bk 0 1meg
 
 * Gear integration: with the default trapezoidal rule the kit flip-flops ring (+-10 mV on Q) and one
 * flipped back after a clock edge at tt 70 C (register loaded 11110, VBN sensed), also with a 2 ns
 * step limit; with gear the same run loads 11100.
 .option method=gear
 .control
-save v(sense) v(xdut.vt) v(vforce) v(xdut.vbn)
-tran 10n 96u 0 20n
-* windows: the last quarter of each 2 us step, steps starting at 8 us
-let ph = (time - 8u) / 2u
-let win = (ph gt 0) * ((ph - floor(ph)) gt 0.75) * (time lt 82u)
+save v(sense) v(xdut.vt) v(vforce) v(xdut.vbn) v(sdo) v(sck)
+tran 10n 93u 0 20n
+* the step around the SCK edges (checked, not assumed): worst step that starts inside 0.5 ns before to
+* 7.45 ns after each edge
+let nt = length(time)
+let dt = time[1,nt-1] - time[0,nt-2]
+let t0 = time[0,nt-2]
+let ph4 = (t0 - 0.2495u) / 0.5u
+let inwin = ((ph4 - floor(ph4)) lt 0.0159) * (t0 gt 1u)
+let step_edge_ns = vecmax(dt * inwin) * 1e9
+echo "step_edge_ns = $&step_edge_ns"
+* sense error: the last quarter of each 1 us step of the staircase, steps starting at 8 us
+let ph = (time - 8u) / 1u
+let win = (ph gt 0) * ((ph - floor(ph)) gt 0.75) * (time lt 45u)
 let esense = vecmax(abs(v(sense) - v(xdut.vt)) * win) * 1000
 let eforce = vecmax(abs(v(xdut.vt) - v(vforce)) * win) * 1000
 if eforce gt 20
@@ -75,15 +124,54 @@ if eforce gt 20
   let esense = 999
 end
 echo "err_mv = $&esense"
-* VBN selected: the bias's own VBN before (80.5 to 82 us, VT selected) and after (94 to 96 us); the
-* tester's 10 MOhm load must be carried by the mux's replica, not by the bias (a weak-inversion diode:
-* 1 mV of VBN is about 3% of its current)
-meas tran vbn0 avg v(xdut.vbn) from=80.5u to=82u
-meas tran vbn1 avg v(xdut.vbn) from=94u to=96u
-meas tran sns1 avg v(sense) from=94u to=96u
-let vbn_shift_mv = 1000*abs(vbn1 - vbn0)
-let sense_vbn_err_mv = 1000*abs(sns1 - vbn1)
+* read back: SDO 50 ns before each rising SCK edge of B, C and D, against the bits loaded in A, B and C
+let tread = vector(15)
+let expect = vector(15)
+let k = 0
+while k < 5
+  let tread[k] = 49.2u + k*1u
+  let tread[k+5] = 74.2u + k*1u
+  let tread[k+10] = 88.2u + k*1u
+  let expect[k] = (k lt 3)
+  let expect[k+5] = (k lt 4)
+  let expect[k+10] = (k lt 3)
+  let k = k + 1
+end
+* logic threshold: half the tester's logic level (the highest SCK level)
+let vhalf = vecmax(v(sck))/2
+let readback_errors = 0
+let k = 0
+while k < 15
+  let tk = tread[k]
+  meas tran sdok find v(sdo) at=$&tk
+  let bit = sdok gt vhalf
+  if bit ne expect[k]
+    let readback_errors = readback_errors + 1
+    echo "read back bit $&k wrong: SDO $&sdok V at $&tk s"
+  end
+  let k = k + 1
+end
+echo "readback_errors = $&readback_errors"
+* VBN: the bias's own VBN with VT selected (b) and with VBN selected (s), VT forced high then low
+meas tran bhi avg v(xdut.vbn) from=47u to=49u
+meas tran shi avg v(xdut.vbn) from=62u to=64u
+meas tran slo avg v(xdut.vbn) from=72u to=74u
+meas tran blo avg v(xdut.vbn) from=86u to=88u
+meas tran shi0 avg v(xdut.vbn) from=60u to=62u
+meas tran slo0 avg v(xdut.vbn) from=70u to=72u
+meas tran blo0 avg v(xdut.vbn) from=84u to=86u
+meas tran bhi0 avg v(xdut.vbn) from=45u to=47u
+meas tran snshi avg v(sense) from=62u to=64u
+meas tran snslo avg v(sense) from=72u to=74u
+let vbn_shift_mv = 1000*max(abs(shi - bhi), abs(slo - blo))
+let vbn_shift_hi_mv = 1000*abs(shi - bhi)
+let vbn_shift_lo_mv = 1000*abs(slo - blo)
+let vbn_drift_mv = 1000*max(max(abs(shi - shi0), abs(slo - slo0)), max(abs(blo - blo0), abs(bhi - bhi0)))
+let sense_vbn_err_mv = 1000*max(abs(snshi - shi), abs(snslo - slo))
 echo "vbn_shift_mv = $&vbn_shift_mv"
+echo "vbn_shift_hi_mv = $&vbn_shift_hi_mv"
+echo "vbn_shift_lo_mv = $&vbn_shift_lo_mv"
+echo "vbn_drift_mv = $&vbn_drift_mv"
 echo "sense_vbn_err_mv = $&sense_vbn_err_mv"
 .endc
 .end

@@ -8,7 +8,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
 # Parent levels that the benches include (the leaf blocks come from the sign-off netlist), and the
 # bench's RF port.
-PARENTS = ["ip/core.spice", "ip/bias.spice", "ip/boarec.spice", "benches/rfport.inc"]
+PARENTS = ["ip/bias.spice", "ip/boarec.spice", "benches/rfport.inc"]
 
 
 class SimError(RuntimeError):
@@ -52,9 +52,11 @@ def run(name, text, timeout=1200):
     out = r.stdout + r.stderr
     with open(os.path.join(d, name + ".log"), "w") as f:
         f.write(out)
+    # an .ic or .nodeset on a node that does not exist is only a warning in ngspice, and the preset is
+    # silently lost (the extracted core renames its nodes): a failure here
     bad = [l for l in out.splitlines()
            if l.lower().startswith("error") or "fatal" in l.lower() or "timestep too small" in l.lower()
-           or "simulation(s) aborted" in l.lower()]
+           or "simulation(s) aborted" in l.lower() or "non-existent node" in l.lower()]
     if r.returncode != 0 or bad:
         raise SimError("%s: ngspice failed (exit %d): %s" % (name, r.returncode, "; ".join(bad[:3])))
     return out

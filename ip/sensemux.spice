@@ -12,10 +12,18 @@
 * Selecting VBN: the bias's VBN node (about 100 nA) would lose about 40 nA into 10 MOhm, so a replica
 * stands in for it. A PMOS mirror from VBP (referenced to VOUT) drives 10 copies of the bias's VBN
 * device (diode-connected) at about 1 uA: same current density, same VGS, and the tester's 40 nA moves
-* it by about n Ut ln(1.04) = 1.5 mV. The mirror's gate is switched onto VBP only while SEL_VBN is high
-* (no current in the switch, so no mirror error) and held at VOUT otherwise: no current in normal mode.
+* it by about n Ut ln(1.04) = 1.5 mV. The mirror's gate stays on VBP at all times and a PMOS switch in
+* its drain turns the replica on only while SEL_VBN is high: no current in normal mode, and nothing on
+* VBP moves when the replica is switched (a gate parked at VOUT and switched onto VBP kicked VBP by
+* 159 mV and VBN by 61 mV; with the gate held on VBP only the drain swings, through the mirror's
+* gate-drain overlap of about 12 fF against the 2 pF or so on VBP).
 * Replica units equal ip/bias_core.spice's: PMOS mirror lvt W 4 L 4 (xmpa/xmpb), VBN diode lvt W 8 L 2
 * (xm1); change both replica lines if those change.
+* Estimated wire loads (metal2, 0.3 um wide: 17.5 aF/um2 and 37.76 aF/um of edge from the kit's Magic tech
+* file, 5.25 + 75.5 = 80.8 aF/um; each as one kit MIM to GND, C = 2 fF/um2 x (w + 0.15)(l + 0.15)):
+*   SENSE, the trunk from the four TGs to the pad, about 200 um: 16.2 fF (MIM 2.70 x 2.70 um);
+*   VT, VFB, VBN, VA, the branches from their blocks to the mux, about 100 um each: 8.1 fF (MIM 1.86 x
+*   1.86 um); the replica's VBNR is local (under 30 um) and carries no estimate.
 .subckt sensemux VT VFB VBN VA VBP SEL_VT SEL_VFB SEL_VBN SEL_VA SENSE VOUT GND
 
 * ---- local inverters, SEL_x -> SELB_x (PMOS gates of the TGs); regular devices, lowest leakage ----
@@ -39,16 +47,20 @@ XTN4 VA   SEL_VA   SENSE GND  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=
 XTP4 VA   SELB_VA  SENSE VOUT sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ---- VBN replica, on only while SEL_VBN is high ----
-* Gate switch VBP -> GR: carries no DC current, so a lone PMOS suffices (VBP sits about 0.5 V under
-* VOUT, so its VSG is at least VBP, about 1.3 V in test). Regular pfet at L 1, not lvt: off, with GR at
-* VOUT, it must not leak into the bias's VBP (an lvt W 0.42 L 0.35 leaked 21 nA there at ff 27 C).
-XGP VBP SELB_VBN GR VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Holds the mirror's gate at VOUT (mirror off) while SEL_VBN is low; L 1: low leakage into GR and VBP
-* while VBN is selected.
-XGU GR SEL_VBN VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Mirror: 10 copies of the bias's VBP unit, about 1 uA (m: one shared mismatch draw is fine here, the
-* copy only has to track the bias, not mismatch within itself).
-XRM VBNR GR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Mirror: 10 copies of the bias's VBP unit, about 1 uA, gate on VBP always (m: one shared mismatch draw
+* is fine here, the copy only has to track the bias, not mismatch within itself).
+XRM RD VBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Drain switch RD -> VBNR, on while SELB_VBN is low: regular pfet at L 0.5 (off, it must not leak into
+* VBNR and SENSE in normal mode; on, it carries 1 uA at a few mV). With the switch off RD rises to
+* VOUT and the mirror carries no current.
+XDS VBNR SELB_VBN RD VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Diode: 10 copies of the bias's VBN unit, at 10x its current: same VGS as VBN.
 XRD VBNR VBNR GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ---- estimated wire loads (see the head of the file) ----
+XWS  SENSE GND sky130_fd_pr__cap_mim_m3_1 w=2.70 l=2.70
+XWT  VT    GND sky130_fd_pr__cap_mim_m3_1 w=1.86 l=1.86
+XWF  VFB   GND sky130_fd_pr__cap_mim_m3_1 w=1.86 l=1.86
+XWN  VBN   GND sky130_fd_pr__cap_mim_m3_1 w=1.86 l=1.86
+XWA  VA    GND sky130_fd_pr__cap_mim_m3_1 w=1.86 l=1.86
 .ends sensemux

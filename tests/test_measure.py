@@ -93,7 +93,7 @@ def test_interpolate_root_refuses_no_sign_change_and_a_rising_one():
         m.interpolate_root([(0.2, 1.0)])
 
 
-def test_equilibrium_brackets_upward_and_converges_in_four():
+def test_equilibrium_brackets_upward_and_converges():
     calls = []
 
     def f(v):
@@ -102,26 +102,151 @@ def test_equilibrium_brackets_upward_and_converges_in_four():
 
     grid = [(v, f(v)) for v in (0.2, 0.4, 0.6, 0.8, 1.0)]
     calls.clear()
-    v, pts, state = m.equilibrium(f, grid, upward=[1.6, 1.8, 2.2], max_new=4)
-    assert state == "bracketed"
-    assert len(calls) <= 4
+    v, pts, how = m.equilibrium(f, grid, upward=[1.6, 1.8, 2.2], max_new=6)
+    assert len(calls) <= 6
     assert v == pytest.approx(1.38, abs=5e-3)
+    # converged: a bracket of at most 10 mV around the rail, or a residual under 0.2 uA there
+    assert how in ("bracket", "residual")
+    assert abs(f(v)) < 0.2e-6 or how == "bracket"
 
 
-def test_equilibrium_below_the_grid_and_above_the_rails():
+def test_equilibrium_searches_down_below_the_grid():
+    # negative at every grid rail (the -10 dBm case): the root at 0.137 V is found, never 0.2 V
+    f = lambda v: 4e-6 * (0.137 - v) / (0.05 + v)
+    grid = [(v, f(v)) for v in (0.2, 0.4, 0.6, 0.8, 1.0)]
+    v, pts, how = m.equilibrium(f, grid, upward=[1.6], downward=[0.1, 0.05, 0.02], max_new=6)
+    assert v == pytest.approx(0.137, abs=5e-3)
+    assert v != 0.2
+
+
+def test_equilibrium_never_prints_a_bound():
+    # negative everywhere and no lower rail allowed, positive everywhere and no higher rail: no figure
     neg = lambda v: -1e-6
-    v, _, state = m.equilibrium(neg, [(0.2, -1e-6), (1.0, -2e-6)], upward=[1.6])
-    assert state == "below" and v == 0.2
+    with pytest.raises(m.MeasureError):
+        m.equilibrium(neg, [(0.2, -1e-6), (1.0, -2e-6)], upward=[1.6], downward=[])
+    with pytest.raises(m.MeasureError):
+        m.equilibrium(neg, [(0.2, -1e-6)], upward=[1.6], downward=[0.1, 0.05], max_new=4)
     pos = lambda v: 1e-6
-    v, pts, state = m.equilibrium(pos, [(0.2, 1e-6), (1.0, 1e-6)], upward=[1.6, 1.8], max_new=4)
-    assert state == "above" and v == 1.8 and len(pts) == 4
+    with pytest.raises(m.MeasureError):
+        m.equilibrium(pos, [(0.2, 1e-6), (1.0, 1e-6)], upward=[1.6, 1.8], max_new=4)
+
+
+def test_equilibrium_at_the_lowest_rail_only_in_balance():
+    # a dead pump (the -10 dBm case at ss_cold): the net current is the load's alone, under 0.2 uA at
+    # 1 mV: that rail is in balance within the tolerance and is printed; 0.3 uA short there is not
+    dead = lambda v: -v / 100e3
+    grid = [(v, dead(v)) for v in (0.2, 0.4, 0.6, 0.8, 1.0)]
+    down = [0.1, 0.05, 0.02, 0.01, 0.005, 0.002, 0.001]
+    v, pts, how = m.equilibrium(dead, grid, upward=[1.6], downward=down, max_new=8)
+    assert v == 0.001 and how == "residual" and abs(dead(v)) < 0.2e-6
+    short = lambda v: -0.3e-6 - v / 100e3
+    with pytest.raises(m.MeasureError):
+        m.equilibrium(short, [(0.2, short(0.2))], upward=[1.6], downward=down, max_new=8)
+
+
+def test_equilibrium_refuses_the_wide_clamp_bracket_with_the_budget_spent():
+    # the review's case (0 dBm, ff_hot, a mismatched source): +2.6 uA at 1.6195 V and -1922 uA at 1.8 V,
+    # no new rail left: interpolating would print about 1.6197 V across a 180 mV bracket
+    pts = [(1.6195, 2.6e-6), (1.8, -1922e-6)]
+    with pytest.raises(m.MeasureError):
+        m.equilibrium(lambda v: pytest.fail("no rail may be run"), pts, upward=[2.2], max_new=0)
+
+
+def test_equilibrium_converges_on_the_clamp_bracket_with_rails_left():
+    # the same shape with rails to spend: the root (1.670 V, where the clamp takes over) is found to
+    # 10 mV, although regula falsi alone would crawl from the 1.6195 V end
+    def f(v):
+        if v < 1.670:
+            return 2.6e-6 * (1.670 - v) / 0.0505
+        return -1922e-6 * ((v - 1.670) / 0.13) ** 2 - 1e-6 * (v - 1.670) / 0.01
+    v, pts, how = m.equilibrium(f, [(1.6195, f(1.6195)), (1.8, f(1.8))], upward=[2.2], max_new=6)
+    assert v == pytest.approx(1.670, abs=0.01)
+
+
+def test_equilibrium_refuses_a_rising_crossing():
+    f = lambda v: 1e-6 * (v - 1.0)
+    with pytest.raises(m.MeasureError):
+        m.equilibrium(f, [(0.5, f(0.5)), (1.5, f(1.5))], upward=[2.0], downward=[0.2])
+
+
+def test_equilibrium_below_a_rising_crossing_is_the_lower_falling_one():
+    # the loop's sign reversed: tuned (positive) below railok's threshold at 1.42 V, detuned (negative)
+    # from there to the setpoint, tuned again above 1.6 V, the clamp above 1.75 V: the store charging
+    # from empty stops near 1.42 V, not above the setpoint
+    def f(v):
+        if v < 1.42:
+            return 40e-6
+        if v < 1.6:
+            return -15e-6
+        return 50e-6 if v < 1.75 else -2e-3
+    v, pts, how = m.equilibrium(f, [(1.58, f(1.58)), (1.62, f(1.62))], upward=[1.65, 1.8, 2.2],
+                                downward=[1.55, 1.0, 0.6], max_new=8)
+    assert v == pytest.approx(1.42, abs=0.01)
 
 
 def test_equilibrium_inside_the_grid_needs_no_upward_rail():
     f = lambda v: 1e-5 * (0.7 - v)
     grid = [(v, f(v)) for v in (0.2, 0.4, 0.6, 0.8, 1.0)]
-    v, _, state = m.equilibrium(f, grid, upward=[1.6])
-    assert state == "bracketed" and v == pytest.approx(0.7, abs=1e-6)
+    v, _, how = m.equilibrium(f, grid, upward=[1.6])
+    assert v == pytest.approx(0.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_find_root_known_root_both_slopes(sign):
+    # a curved current against VT, root at 0.8731 V; falling (sign 1) and rising (sign -1)
+    calls = []
+
+    def g(x):
+        calls.append(x)
+        return sign * 30e-6 * math.tanh(4 * (0.8731 - x))
+
+    x, f, pts = m.find_root(g, 0.5, 0.6, 0.5e-6, 0.0, 1.8, max_eval=10)
+    assert abs(f) < 0.5e-6 and f == g(x)
+    assert x == pytest.approx(0.8731, abs=0.5e-6 / (30e-6 * 4) * 1.01)
+    assert len(pts) <= 10
+
+
+def test_find_root_with_a_slope_hint_takes_fewer_runs():
+    g = lambda x: 78e-6 * (1.2574 - x) + 20e-6 * (1.2574 - x) ** 2
+    x, f, pts = m.find_root(g, 1.29, 1.32, 0.5e-6, 0.0, 1.7, slope=-68e-6, max_eval=3)
+    assert abs(f) < 0.5e-6 and x == pytest.approx(1.2574, abs=0.01) and len(pts) <= 3
+    # a hint of the wrong sign still ends in the root (it steps out, then brackets)
+    x, f, pts = m.find_root(g, 1.29, 1.32, 0.5e-6, 0.0, 1.7, slope=+68e-6, max_eval=8)
+    assert abs(f) < 0.5e-6
+
+
+def test_find_root_on_the_curved_current_of_a_run():
+    # net current against VT at a 1.6005 V rail, tt, 0 dBm (stress bench's run of the accumulation
+    # varactor): a first cut of the search spent seven runs on it without reaching 0.5 uA
+    xs = [0.2183, 0.3683, 0.4433, 0.4743, 0.5053, 0.5183, 0.8183]
+    ys = [15.4, 7.774, 3.188, 1.103, -0.735, -1.329, -15.964]
+    g = lambda x: float(np.interp(x, xs, ys)) * 1e-6
+    x, f, pts = m.find_root(g, 0.8183, 0.8483, 0.5e-6, 0.0, 1.52, max_eval=9, step_max=0.3, slope=-28.7e-6)
+    assert abs(f) < 0.5e-6 and 0.47 < x < 0.51 and len(pts) <= 5
+
+
+def test_find_root_steps_outward_both_ways():
+    g = lambda x: 1e-5 * (0.3 - x)
+    x, f, _ = m.find_root(g, 1.0, 1.1, 0.1e-6, 0.0, 1.8)  # root below both starts
+    assert x == pytest.approx(0.3, abs=0.02)
+    g = lambda x: 1e-5 * (1.5 - x)
+    x, f, _ = m.find_root(g, 0.2, 0.3, 0.1e-6, 0.0, 1.8)  # root above both starts
+    assert x == pytest.approx(1.5, abs=0.02)
+
+
+def test_find_root_refuses_what_cannot_converge():
+    # no root inside the range
+    with pytest.raises(m.MeasureError):
+        m.find_root(lambda x: 1e-6 + x * 1e-6, 0.2, 0.3, 0.5e-6, 0.0, 1.8, max_eval=10)
+    # a jump through zero: no point ever lands under the tolerance
+    with pytest.raises(m.MeasureError):
+        m.find_root(lambda x: 5e-6 if x < 0.7 else -5e-6, 0.2, 1.2, 0.5e-6, 0.0, 1.8, max_eval=60)
+    # a budget too small for the tolerance
+    with pytest.raises(m.MeasureError):
+        m.find_root(lambda x: 1e-4 * math.tanh(10 * (0.61 - x)), 0.0, 1.8, 1e-9, 0.0, 1.8, max_eval=4)
+    # a function that is not finite
+    with pytest.raises(m.MeasureError):
+        m.find_root(lambda x: float("nan"), 0.2, 0.3, 0.5e-6, 0.0, 1.8)
 
 
 def two_pole(f, a0, p1, p2):
@@ -193,6 +318,6 @@ def test_equilibrium_stops_once_a_rail_lands_on_the_crossing():
 
     grid = [(0.4, f(0.4)), (0.6, f(0.6))]
     calls.clear()
-    v, _, state = m.equilibrium(f, grid, upward=[1.6], max_new=4)
-    # a straight line: the first interpolated rail is the root, and the search stops there
-    assert state == "bracketed" and len(calls) == 1 and v == pytest.approx(0.5, abs=1e-9)
+    v, _, how = m.equilibrium(f, grid, upward=[1.6], max_new=4)
+    # a straight line: the first interpolated rail is the root, its residual is under 0.2 uA
+    assert how == "residual" and len(calls) == 1 and v == pytest.approx(0.5, abs=1e-9)

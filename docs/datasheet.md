@@ -26,8 +26,7 @@ README's results table; nothing here is from an extracted layout or from the mod
 Five bits shifted in on SCK's rising edge, first bit first: open, force, sense, sel1, sel0 (sel 0 VT,
 1 VFB, 2 VBN, 3 VA). Cleared while TEST is low; every output low unless TEST. OPEN disables the error
 amplifier's output stage; FORCE (with OPEN) connects VFORCE to VT; sense with sel selects one node for
-SENSE. With TEST low the loop is closed whatever the register holds. SCK needs edges of 3 ns or faster
-(5 ns edges failed at tt and 70 C: signoff/pending, sck_edge).
+SENSE. With TEST low the loop is closed whatever the register holds.
 
 ## Performance
 
