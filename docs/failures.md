@@ -22,6 +22,62 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
    about 6e-11 Ohm in series. Fix: the junctions, all reverse-biased on DC nodes, are counted as their
    zero-bias capacitance in estimated MIM loads, which go once the core is drawn and extracted.
 
+## RF core, second round (stress, drawn core)
+
+17. **The varactor's gate oxide saw 2.3 to 2.7 V** (design review L4; the first cut's varactor, pfet_01v8
+    with its gate on RFIN, source and drain on VT, n-well on VOUT: 2.7 V gate to well at VT 0 with the
+    tuned 0 dBm swing on a 1.6 V rail, 2.27 to 2.52 V gate to channel in regulation). Cause: an
+    inversion-mode varactor needs more than |Vth| of gate bias plus the RF swing. Fix: an accumulation-
+    mode varactor (gate on VT, source and drain on GND) whose n-well is driven from RFIN through a series
+    MIM and biased from the pump's node n6, its peak held by an lvt clamp: largest device voltage 1.73 to
+    1.83 V (varbank bench, extracted core, three corners), 1.88 to 1.948 V with the rail at 1.95 V. Cost:
+    C at VT 0 rises from 34 to about 63 fF and the -10 dBm pump current at a 1.0 V rail falls from 4.46
+    to 0.14 uA at tt (docs/rf_budget.md, attempts 4 and 5).
+18. **LVS short between pump nodes n4 and n5** (signoff run signoff/core.toml). Cause: a MIM strap column
+    of the layout script landed on another node's metal2. Fix: the script searches for a clear column.
+19. **Magic folded a p+ guard ring on GND into the varactor's source** (extraction: 37.7 um2 of source
+    area, ps 168 um, about 30 fF of false load on the well XW). Fix: an n-tap guard ring on XW and one
+    small substrate tap.
+20. **Gate to well reached 1.98 V at ss_cold once the well's loads shrank** (varbank bench, extracted
+    core, attempt 4). Cause: with less load on XW the series MIM coupled more of the RF swing. Fix: series
+    MIM from 16 to 14 um (attempt 4); in attempt 5 the peak clamp holds it instead.
+21. **Too narrow a well clamp overstressed the varactor** (scratch varbank, ss_cold: 2.04 V with a 1 um
+    clamp; drawn, 1.965 V at a 1.95 V rail with 10 um). Cause: the clamp's forward drop at 0 C on ss
+    devices puts n6 plus Vf too high. Fix: a 20 um clamp (1.948 V at a 1.95 V rail, ss_cold).
+22. **A stale well precharge read as a negative pump current** (scratch pump deck: -0.68 uA against
+    +0.39 uA). Cause: with the well bias moved to n6, an .ic of XW at VR/2 left XW charging through
+    280 kOhm for the whole 125 ns window. Fix: the benches precharge XW to its DC, 3 VR/4.
+23. **A precharge on a node that the extracted core no longer has is silently dropped** (ngspice warns
+    "IC on non-existent node ... ignored"). Cause: the extracted core is flat, so xpump.n1 became xpump_n1.
+    Fix: the benches use the extracted names.
+
+## Figures and the loop, second round
+
+24. **The loop's phase margin was read at a point the loop never holds** (design review L2: +1.9 to
+    +7.1 uA of net current at the interpolated VT). Fix: the loop bench solves VT at the operating rail
+    with RF on until the net current is under 0.5 uA, takes K by central difference at that VT and 20 mV
+    either side, and judges the margin at the steepest.
+25. **The margin fell to 53.8 to 55.6 deg with the drawn core** (loop bench at 0 dBm; 15 pF / 100 kOhm at
+    ss_cold, 15 pF / 160 kOhm and 20 pF / 220 kOhm at tt). Cause: with the varactor's well following the
+    rail, the rail's own conductance G at fixed VT is small (1.6 uA/V at tt), so the plant is close to an
+    integrator. Fix: Miller C 30 pF and nulling resistor 220 kOhm (66.4, 85.1 and 92.1 deg at tt, ss_cold
+    and ff_hot; loop bench on a copy of the tree with the first drawn core).
+26. **The amplifier's offset spread was twice its budget** (erramp_dc, five seeds at tt: sigma 6.3 mV
+    against a 3-sigma budget of 10 mV). Fix: input pair W 20 / L 4 and mirror W 3 / L 8, four times the
+    area at the same W/L: sigma 3.2 mV.
+27. **The equilibrium search printed a bound, or a rail across a 180 mV bracket** (design review L9).
+    Fix: the search converges (bracket at most 10 mV or net current under 0.2 uA) or raises, and searches
+    downward when the net current is negative at the lowest rail; pytest holds the review's pattern.
+28. **The VBN replica was read inside its own switching kick** (design review L6: VBP jumped 159 mV when
+    the mirror's gate was switched onto it). Fix: the mirror's gate stays on VBP and a PMOS switch sits in
+    its drain; the shift is read 9 to 10 us after the change (0.06 to 0.36 mV, sense bench).
+29. **The harvest bench called railok high on a 0.1 V rail at ff_hot** (OK floated at 0.062 V, the
+    half-rail test read it as high and the operating point then failed). Fix: below a 0.6 V rail the
+    ramped state stands.
+30. **Swapped amplifier inputs pass rail_0dbm** (planted fault on a copy, harvest at tt: 1.480 V, held
+    below the setpoint by positive feedback and railok's threshold). Cause: the row only bounds the rail
+    from above. Fix: the fault is aimed at erramp_polarity, the sign of dVA/dVFB on the erramp_dc bench.
+
 ## Control path
 
 4. **Bias start-up latch stuck off on a slow ramp** (startup bench, tt: ratio 0.008). Cause: the latch's
