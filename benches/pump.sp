@@ -1,15 +1,17 @@
-pump: Boarec core at -10 dBm, rail forced from 0.2 to 1.2 V, pump output current and equilibrium
+pump: Boarec core at -10 dBm (or -5 dBm), rail forced from 0.2 to 1.6 V, pump output current and equilibrium
 * Reads pin_dbm (from `at`). Never uses {vdd}: the rail is forced here, and the pump has no supply.
 * Harness: rfport (50 Ohm port, series L of Q 10, 50 fF pad), core (the drawn cell, extracted: signoff
 * supplies it), VT held at 0 V (the tuned state) through 100 kOhm, the rail forced through 10 Ohm onto the
 * 10 pF store. Pump nodes are the extracted net names (xpump_n1 .. xpump_n7); xw is the varactor's well.
+* Rails 0.2 to 1.2 V for the -10 dBm rows; 1.4 and 1.6 V (the setpoint) for the -5 dBm current that the loop
+* needs to regulate there (load 16 uA + control 2 uA at 1.6 V).
 * Each rail: pump nodes precharged to k*VR/8 and xw to 3*VR/4 (n6, its DC: the pump's bias resistor ties it
 * there, and the well clamp stays off at -10 dBm), 300 RF cycles (125 ns), averages over the last 100 cycles
 * (83.333 to 125 ns, an exact multiple of the 416.667 ps period).
 * Figures: iout_ua_R (pump current into the rail, uA), prf_uw_R (RF power into RFIN, uW), vrfin_v_R (RFIN
 * peak, V) at each rail R; rail_eq_v (where the pump current equals 100 kOhm + 2.5 uA of control current,
 * linear between the bracketing rails), eff_pct there (DC power into 100 kOhm over the available power),
-* vrfin_v_eq (RFIN peak there). No equilibrium between 0.2 and 1.2 V prints no rail_eq_v.
+* vrfin_v_eq (RFIN peak there). No equilibrium between 0.2 and 1.6 V prints no rail_eq_v.
 * margin_ua: the worst, over the precharged rails 0.2 to 1.0 V, of the pump current less the 100 kOhm load
 * and a 2.5 uA control allowance (the pump_margin row of the drawn core).
 .param vr=1.2
@@ -28,12 +30,12 @@ cst vout 0 10p
 .control
 set num_threads=1
 save i(vrail) v(rfin) i(v.xport.vin)
-let rails = vector(6)*0.2 + 0.2
-let iout = vector(6)*0
-let prf = vector(6)*0
-let vrf = vector(6)*0
+let rails = vector(8)*0.2 + 0.2
+let iout = vector(8)*0
+let prf = vector(8)*0
+let vrf = vector(8)*0
 let k = 0
-foreach r 0p2 0p4 0p6 0p8 1p0 1p2
+foreach r 0p2 0p4 0p6 0p8 1p0 1p2 1p4 1p6
   let vrk = rails[k]
   alterparam vr = $&vrk
   reset
@@ -66,7 +68,7 @@ echo "margin_ua = $&mg"
 let f = iout - rails/100e3 - 2.5e-6
 let k = 0
 let found = 0
-while k < 5
+while k < 7
   if found = 0
     if f[k] >= 0
       if f[k+1] < 0
@@ -84,7 +86,7 @@ while k < 5
   let k = k + 1
 end
 if found = 0
-  echo "no equilibrium between 0.2 and 1.2 V"
+  echo "no equilibrium between 0.2 and 1.6 V"
 end
 .endc
 .end

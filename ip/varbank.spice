@@ -17,30 +17,32 @@
 * rises, so C rises monotonically over VT = 0 to 1.45 V at every amplitude (no accumulation-to-inversion
 * reversal, design review DR2).
 * The cost: at VT = 0 the depletion here is shallower than in the first cut (whose gate sat up to 2.7 V
-* below its well, the overstress itself), so C rises only about 2.5x over the VT range (first cut 4.1x)
-* and C(0) is 54 to 68 fF against 34 fF (varbank bench; 62 to 65 fF at the -10 dBm amplitude with the
-* sizes and well bias of attempt 5): at the 25 nH that the 0 dBm detune at ff_hot
-* needs, the -10 dBm match is far off (docs/rf_budget.md, the stress fix).
-* Sizes (varbank and pump benches on the extracted core, three corners, 25 nH; docs/rf_budget.md, attempts
-* 4 and 5):
-*   gate 28 um2, 2 fingers of 7 / 2 um, behind a 16 x 16 um series MIM (about 0.52 pF). With the well on n4
-*   (attempt 4) the 16 um MIM passed so much of the RFIN swing to XW that the gate-to-well voltage reached
-*   1.96 to 1.98 V at ss_cold (1.8 V rail, VT 0, 0 dBm), and 2 x 8 / 2 um behind 14 um was kept. With the
-*   well's peak clamp (ip/pump.spice) the peak no longer follows the swing, and the larger MIM gives more
-*   change of C at RFIN for less gate: -10 dBm current at a 1.0 V rail, tt, 0.136 uA (2 x 8 behind 14 um
-*   with the same clamp at W 16: 0.098 uA), 0 dBm current left at VT 1.45 V, 1.6 V rail, ff_hot 7.4 uA
-*   (9.5 uA before). With the 14 um MIM, 2 x 7.5 and 2 x 7 um of gate left the detune at tt at 8.0 dB or
-*   less and 14.5 and 17.2 uA at ff_hot (scratch runs, the extracted core edited by hand).
-*   Few, long fingers keep the p+ source/drain junction on XW small (3 strips of 7 x 0.5 um): it loads
+* below its well, the overstress itself), so C rises only 2.2 to 2.4x over the VT range (first cut 4.1x):
+* with the kept gate C is 90 to 94 fF at VT 0 and 198 to 224 fF at VT 1.45 V at the -10 dBm amplitude
+* (varbank bench, part 2, three corners), and the detune needs a larger gate and a smaller inductor than
+* the first cut's (docs/rf_budget.md, the stress fix and attempt 6).
+* Sizes (varbank and pump benches on the extracted core, three corners; docs/rf_budget.md, attempts 4 to 6):
+*   gate 48 um2, 2 fingers of 12 / 2 um, behind a 16 x 16 um series MIM (about 0.52 pF), with the 20 nH
+*   inductor (benches/rfport.inc). Attempt 5 had 2 x 7 um at 25 nH, where the match at VT 0 was far off
+*   (at -5 dBm the pump gave 7 uA at a 1.0 V rail, tt). The larger gate gives the change of C that lets the
+*   inductor fall to 20 nH and still leave the 0 dBm current at VT 1.45 V, 1.6 V rail under 18.5 uA (13.4 uA
+*   at ff_hot); -5 dBm current at a 1.6 V rail 13.6 uA at tt (still under the 18 uA the loop needs).
+*   The series MIM stays at 16 um: a larger one passes more of the varactor's change to RFIN (the best
+*   trade of the sweep) but more of the RFIN swing to XW, whose peak at VT 0 and the 1.95 V rail passes
+*   1.95 V at ss_cold above about 17 um (2.06 V at 32 um; scratch runs, the extracted core edited by hand).
+*   With the well on n4 (attempt 4) the 16 um MIM put 1.96 to 1.98 V from gate to well at ss_cold; the
+*   well's peak clamp (ip/pump.spice) holds it at n6 + Vf instead (1.942 V at ss_cold, 1.95 V rail, VT 0,
+*   with this gate).
+*   Few, long fingers keep the p+ source/drain junction on XW small (3 strips of 12 x 0.5 um): it loads
 *   RFIN like the gate does.
-* Loads on XW in the extracted core (signoff extract signoff/core.toml core): 22 fF to GND (the n-well and
+* Loads on XW in the extracted core (signoff extract signoff/core.toml core): 28 fF to GND (the n-well and
 * its n-tap ring to the substrate, the series MIM's bottom plate), 22 fF of wiring to RFIN beside the
 * series MIM and 2 fF to n6 (the clamp's wiring); the schematic carries none of them (only the extracted
 * core is simulated).
-* Bypass: MIM 35 x 35 um, about 2.5 pF, VT to GND, 15x the largest varactor C (165 fF).
-* Junction areas: 3 diffusion strips of 7 x 0.5 um on GND, split between ad and as.
+* Bypass: MIM 35 x 35 um, about 2.5 pF, VT to GND, 11x the largest varactor C (224 fF, ss_cold).
+* Junction areas: 3 diffusion strips of 12 x 0.5 um on GND, split between ad and as.
 .subckt varbank RFIN VT XW GND
 xcs  RFIN XW sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xv   GND VT GND XW sky130_fd_pr__pfet_01v8 w=14 l=2 nf=2 ad=5.25 as=5.25 pd=22.5 ps=22.5
+xv   GND VT GND XW sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=9 as=9 pd=37.5 ps=37.5
 xcb  VT GND sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 .ends varbank

@@ -16,7 +16,7 @@ Floorplan (x to the right, y up, um):
 - right of the pump, the varactor well's bias resistor (res_high_po, 0.35 um wide, ten 30 um segments in
   series) from n6 to XW, and right of it the well's peak clamp (pfet_01v8_lvt, 2 fingers 10 / 0.35 um,
   source on XW in the middle, drains, gates and its own n-well on n6), then the varactor: two pfet_01v8
-  fingers (7 / 2 um) in their own n-well (XW) inside an n-tap guard ring (the well's contact all round),
+  fingers (12 / 2 um) in their own n-well (XW) inside an n-tap guard ring (the well's contact all round),
   one p+ substrate tap on GND beside it, the series MIM (16 x 16 um, RFIN to XW) at the end of the RFIN
   trunk and the VT bypass MIM (35 x 35 um) beside;
 - RFIN: one metal4 trunk, 2 um wide, between the two MIM rows from the coupling units to the series MIM.
@@ -95,7 +95,7 @@ class Cell:
 
 # ---- pump diode: nfet_01v8_lvt W 3.5 / L 0.25, gate, drain and p-well tap tied on li ----
 W_D, L_D = 3.5, 0.25
-VAR_NF, VAR_WF, VAR_L = 2, 7.0, 2.0  # varactor fingers, finger width and length (um)
+VAR_NF, VAR_WF, VAR_L = 2, 12.0, 2.0  # varactor fingers, finger width and length (um)
 SER_W = 16.0                     # series MIM (RFIN to XW), um a side
 TUB_W, TUB_H = 3.3, 5.1          # p-well hole in the n-well ring
 PITCH = TUB_W + 1.0              # nwell strip between tubs: 1.0 um (nwell.1 0.84)

@@ -14,8 +14,9 @@ that the 0 dBm detune needs. Attempt 3 (below) gave 4.46 uA at a 1.0 V rail at t
 against 12.5 uA, with a varactor whose gate oxide was overstressed (design review L4). The varactor that
 keeps every device within 1.95 V (attempt 4, drawn and extracted) gives 0.06, -0.01 and 0.53 uA at a
 1.0 V rail (tt, ss_cold, ff_hot): the stress rule costs the -10 dBm current (section "The stress fix").
-Attempt 5 (the design now: the varactor's well biased from n6 with a peak clamp, a smaller gate behind a
-larger series MIM) gives 0.14, 0.00 and 0.63 uA there, still about 1% of the need. The bound below shows why no sizing of this pump reaches 1.0 V: an idealised pump with ideal
+Attempt 5 (the varactor's well biased from n6 with a peak clamp, a smaller gate behind a larger series
+MIM) gives 0.14, 0.00 and 0.63 uA there, still about 1% of the need. Attempt 6 (the design now: a 2 x 12 um
+gate and a 20 nH inductor, for the -5 dBm match) gives 0.39, 0.04 and 1.08 uA. The bound below shows why no sizing of this pump reaches 1.0 V: an idealised pump with ideal
 capacitors reaches 8.7 uA at tt. It also gives the specification changes that would: an inductor Q near
 55 to 100, or a rectifier with at most 0.41 V of drop at 12.5 uA.
 
@@ -294,6 +295,97 @@ schematic; signoff sim signoff/boarec.toml harvest --corner C --at pin_dbm=0 -j 
 first rail above the setpoint 1.50 V (tt, 1.605 V), 1.44 V (ss_cold, 1.602 V) and 1.51 V (ff_hot,
 1.608 V). About 2 min a corner.
 
+## Attempt 6: a larger gate and a 20 nH inductor, for the -5 dBm match
+
+Aim: with the accumulation-mode varactor of attempts 4 and 5 (C ratio about 2.2 to 2.5 over VT 0 to
+1.45 V, C(0) about 63 fF), the 25 nH inductor that the 0 dBm detune needed left the match far off at
+VT 0: at -5 dBm the whole circuit's rail settled at 0.69, 0.08 and 1.07 V (tt, ss_cold, ff_hot), so the
+loop never regulated there. Targets, each at tt, ss_cold and ff_hot on the extracted core: (1) at -5 dBm
+and VT 0 the pump alone gives at least the 16 uA load and 2 uA of control at a 1.6 V rail, with margin;
+(2) the 0 dBm pump current at VT 1.45 V and a 1.6 V rail (iout_ua_vtr) stays under 18.5 uA with margin;
+(3) every device within 1.95 V (vmax_dev_v, and vmax_dev_v_od at the 1.95 V rail), 0 slope reversals;
+(4) the -10 dBm current does not fall. One inductor for every corner.
+
+The trade. A smaller inductor tunes the node at VT 0 (more -5 dBm current) and also brings VT 1.45 V
+closer to tune (less detune); a larger varactor gives more change of C (more detune) and more C at VT 0
+(the tuned inductor falls). The hard corners pull apart: the -5 dBm current is lowest at ss_cold (weak
+diodes, high capacitors) and the 0 dBm current left at VT 1.45 V is highest at ff_hot (strong diodes, low
+capacitors). A larger series MIM passes more of the varactor's change to RFIN (the best trade of the
+table), but also more of the RFIN swing to the well XW, whose peak (n6 plus the clamp's drop) is the
+gate-to-well and well-to-junction voltage at VT 0: at the 1.95 V rail, ss_cold, it passes 1.95 V for every
+series MIM above about 17 um at the inductor that suits it.
+
+Scratch sweep (the extracted core of attempt 5 edited by hand: varactor finger width W, series MIM side
+M, `lser` set in a scratch copy of each deck; pump bench with rails 1.0 to 1.6 V at -5 dBm, ss_cold;
+varbank bench, ff_hot; the XW peak from a scratch deck of the varbank harness at the 1.95 V rail, 0 dBm,
+VT 0, 0.925 and 1.85 V, ss_cold, the largest of the three). Figures: -5 dBm pump current at a 1.6 V rail,
+ss_cold (needs 18 uA) / iout_ua_vtr, ff_hot (under 18.5 uA) / XW peak at 1.95 V, ss_cold (at most 1.95 V).
+
+| gate W x 2 / 2 um, series MIM | 23 nH | 22 nH | 21 nH | 20 nH | 19 nH | 18 nH | 17 nH |
+|---|---|---|---|---|---|---|---|
+| 7, 16 um (attempt 5) | 11.9 / 18.3 | 14.7 / 25.5 / 1.946 | 17.0 / 33.5 | - | - | - | - |
+| 9, 16 um | 7.4 / 8.1 | 10.5 / 13.5 / 1.945 | 13.5 / 20.4 | - | - | - | - |
+| 10, 16 um | 5.5 / 5.2 | 8.5 / 9.4 | 11.6 / 15.4 | - | - | - | - |
+| 11, 16 um | 3.8 / 3.4 | 6.6 / 6.5 | 9.8 / 11.4 | 12.8 / 18.2 / 1.943 | - | - | - |
+| 12, 16 um (kept) | 2.5 / 2.3 | 4.9 / 4.5 | 7.9 / 8.4 | 11.1 / 14.3 / 1.942 | - | - | - |
+| 13, 16 um | - | - | - | 9.4 / 11.2 | - | - | - |
+| 12, 17 um | - | - | - | - | 13.1 / 16.6 / 1.946 | - | - |
+| 12, 18 um | - | - | - | - | 12.5 / 12.3 / 1.9505 (fails) | - | - |
+| 10, 20 um | - | - | - | 12.3 / 8.4 | 14.9 / 14.4 / 1.962 (fails) | - | - |
+| 12, 20 um | - | - | 5.5 / 1.8 | 8.4 / 3.4 | 11.4 / 6.7 | 14.0 / 12.1 / 1.960 (fails) | - |
+| 10, 24 um | - | - | - | - | 14.0 / 6.9 | 16.1 / 12.2 / 1.993 (fails) | - |
+| 10, 28 um | - | - | - | - | - | 16.1 / 7.7 | 17.4 / 13.3 / 2.018 (fails) |
+| 10, 32 um | - | - | - | - | - | 16.6 / 5.9 | 18.0 / 10.2 / 2.061 (fails) |
+
+At 16.5 nH the 10 um, 32 um point gives 18.3 / 13.2 uA: the only points that meet (1) at ss_cold with
+(2) at ff_hot are those with a series MIM of 28 to 32 um, and there the well's peak reaches 2.02 to
+2.06 V at ss_cold and the 1.95 V rail (the varbank bench's vmax_dev_v_od, 2.061 V; vmax_dev_v 1.932 V at
+the 1.8 V rail). Tried against that, on the 10 um, 32 um or 24 um point (same scratch harness): the clamp
+twice as wide (2.056 V: its drop hardly moves), three times as wide (1.99 V: at VT 1.85 V its rectified
+current lifts n6 to 1.56 V, and the peak with it), the bias resistor three times as long (1.985 V); the
+clamp's gate and drain on n4 with its well on n6 (XW's peak 1.67 to 1.92 V, but its trough falls to
+-0.56 V, which forward-biases the varactor's source and drain junctions, n6 - XW reaches 2.03 V, and the
+-5 dBm current at 17 nH falls from 18.0 to 15.3 uA): not pursued.
+
+Kept: gate 2 x 12 / 2 um (2 x 7 before) behind the same 16 x 16 um series MIM, inductor 20 nH (25 nH
+before); the clamp, the bias resistor and the pump are unchanged. Drawn (layout/core.py, finger width
+only), `signoff run signoff/core.toml`: DRC 0, LVS match, the layout fault caught; extracted by `signoff
+extract signoff/core.toml core` (XW to GND 27.6 fF, 21.6 before). On the drawn core (signoff sim
+signoff/boarec.toml BENCH --corner C -j 2 --samples 0):
+
+| figure (bench) | tt | ss_cold | ff_hot | attempt 5 (25 nH), tt / ss_cold / ff_hot |
+|---|---|---|---|---|
+| -5 dBm pump current at VT 0, 1.6 V rail, uA (pump --at pin_dbm=-5) | 13.61 | 10.39 | 17.21 | not run on the bench (scratch: 7.0 uA at 1.0 V, tt) |
+| the same at 1.0 V, uA | 11.67 | 8.28 | 16.04 | - |
+| harvest at -5 dBm, rail V (harvest --at pin_dbm=-5) | 0.929 | 0.10 | 1.098 | 0.69 / 0.08 / 1.07 |
+| harvest at 0 dBm, rail V (harvest --at pin_dbm=0) | 1.600 | 1.604 | 1.604 | 1.602 / 1.600 / 1.600 |
+| 0 dBm current at VT 1.45 V, 1.6 V rail, uA (varbank, iout_ua_vtr) | 5.51 | 1.76 | 13.45 | 2.90 / 1.05 / 7.40 |
+| detune_db (varbank) | 8.33 | 9.87 | 6.18 | 10.07 / 11.36 / 7.85 |
+| vmax_dev_v, V (varbank) | 1.741 | 1.827 | 1.739 | 1.729 / 1.833 / 1.726 |
+| vmax_dev_v_od (1.95 V rail), V (varbank) | 1.892 | 1.942 | 1.890 | 1.878 / 1.948 / 1.877 |
+| slope reversals, 0 and -10 dBm (varbank) | 0 | 0 | 0 | 0 |
+| C at VT 0 / 1.45 V, -10 dBm amplitude, fF (varbank part 2, schematic) | 92.0 / 211.2 | 94.3 / 224.4 | 89.6 / 197.8 | 63.4 / 64.9 / 62.2 at VT 0 |
+| -10 dBm pump current at a 1.0 V rail, uA (pump --at pin_dbm=-10) | 0.391 | 0.040 | 1.084 | 0.136 / 0.001 / 0.631 |
+
+Outcome. (2), (3) and (4) hold: the 0 dBm current left at VT 1.45 V is at most 13.4 uA (ff_hot, 5 uA of
+margin), every device stays within 1.95 V with a little more margin than attempt 5 (1.942 V at ss_cold and
+the 1.95 V rail), and the -10 dBm current rises at every corner. (1) is not met at any corner: the -5 dBm
+current at a 1.6 V rail is 13.61, 10.39 and 17.21 uA against 18 uA, and the whole circuit's rail at -5 dBm
+rises to 0.929 V at tt (from 0.69) and 1.098 V at ff_hot, but stays at 0.10 V at ss_cold, where the pump
+gives less than the load at every rail from 0.1 V up (harvest bench: margin -0.03 uA at 0.1 V, -3.3 uA
+at 1.0 V, -7.7 uA at 1.58 V). At ff_hot the whole circuit is short of the setpoint by only 1.3 to 1.7 uA
+(margin at 1.55 and 1.58 V, the control path up), but its rail stops at 1.098 V: with the rail-OK signal
+low the circuit's margin falls to -8.9 uA at 1.18 V and -194 uA at 1.37 V, far more than the pump bench's
+current changes there (16.9 and 17.2 uA at 1.2 and 1.4 V), so some block outside the core draws it in that
+state (not isolated here). The detune_0dbm row (9 dB budget) is now missed at tt as well as at
+ff_hot (8.33 and 6.18 dB): the current left at VT 1.45 V, which is what the loop needs, has margin.
+With this topology the 1.95 V rating of the varactor's well caps the series MIM near 17 um, and then the
+best -5 dBm current at ss_cold that keeps 4 uA of detune margin at ff_hot is 10.5 to 11.6 uA (table
+above; 10.4 uA drawn):
+the -5 dBm regulation at ss_cold needs either a well clamp that holds XW's peak well below n6 + 0.5 V
+without a forward junction at its trough, or a varactor with more C ratio than the accumulation-mode
+pfet gives within 1.95 V.
+
 ## What was not run
 - Attempts 1 to 3 are schematic figures; attempt 4 is on the extracted core. No mismatch and none of the
   crossings were run.
@@ -312,3 +404,7 @@ first rail above the setpoint 1.50 V (tt, 1.605 V), 1.44 V (ss_cold, 1.602 V) an
   0.925 and 1.85 V only; its 2 mV of margin at ss_cold was not checked against mismatch. The inductor was
   not changed (25 nH; the RF port is a shared bench file); 24 nH with this core was not run. The loop
   bench and the -10 dBm harvest were not run with this core.
+- Attempt 6: the sweep is scratch decks on the hand-edited extraction (only the kept point was drawn);
+  the XW peaks of the sweep are from a scratch deck, not the varbank bench (except the 10 um, 32 um point
+  at 17 nH, run as the varbank bench's scratch copy). The loop bench and the locked phase_margin row were
+  not run. The -5 and 0 dBm harvests were run once a corner, about 2 to 3 min each.
