@@ -386,6 +386,13 @@ the -5 dBm regulation at ss_cold needs either a well clamp that holds XW's peak 
 without a forward junction at its trough, or a varactor with more C ratio than the accumulation-mode
 pfet gives within 1.95 V.
 
+A lower inductor does not close it either (scratch copies of the tree with `lser` edited, attempt 6's core,
+`signoff sim ... pump --corner ss_cold --at pin_dbm=-5` and `varbank --corner ff_hot`): at 18 nH the
+-5 dBm current at a 1.6 V rail is 15.58 uA at ss_cold and the 0 dBm current left at VT 1.45 V is 30.2 uA
+at ff_hot; at 16 nH, 16.39 and 50.1 uA. The -5 dBm current at ss_cold stays under the 18 uA needed while
+the ff_hot detune is lost, so the inductor stays at 20 nH, and phase_margin at -5 dBm, which needs the
+rail at the setpoint, stays unmeasurable (signoff/pending).
+
 ## What was not run
 - Attempts 1 to 3 are schematic figures; attempt 4 is on the extracted core. No mismatch and none of the
   crossings were run.
