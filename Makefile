@@ -2,9 +2,9 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all gmid testreg test signoff check harvest clean crossings
+.PHONY: all gmid testreg test signoff check harvest clean bound layout core-plot crossings transients
 
-all: gmid testreg
+all: gmid testreg layout
 
 # ---- gm/ID tables of the kit's devices (gmid/) ----
 gmid: build/gmid/done
@@ -46,3 +46,53 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# ---- core: the drawn RF core (pump and varactor bank) ----
+# (section: core)
+# layout: the drawn core (layout/core.py, gdstk) as build/core.gds; docs/core_layout.png is redrawn from it by
+# `make core-plot` (committed, not rebuilt in CI).
+layout: build/core.gds
+build/core.gds: layout/core.py
+	mkdir -p build
+	$(PYTHON) layout/core.py $@
+core-plot: build/core.gds
+	$(PYTHON) layout/plot.py build/core.gds docs/core_layout.png
+# bound: the idealised-pump bound of the RF budget (a bound study with ideal capacitors; not in CI). Each
+# corner's deck is the bench with the kit's .lib line for that corner in front.
+BOUND_CORNERS = tt:tt:27 ss:ss:0
+bound:
+	mkdir -p build/bound
+	for c in $(BOUND_CORNERS); do \
+	  n=$${c%%:*}; r=$${c#*:}; lib=$${r%%:*}; t=$${r#*:}; \
+	  { echo "* bound at $$lib, $$t C"; echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$lib"; \
+	    echo ".temp $$t"; tail -n +2 benches/bound.sp; } > build/bound/bound_$$n.sp; \
+	  (cd build/bound && ngspice -b bound_$$n.sp > bound_$$n.log 2>&1) || exit 1; \
+	  grep -qi "error\|timestep too small" build/bound/bound_$$n.log && { echo "bound: ngspice failed at $$n" >&2; exit 1; }; \
+	  grep -q "^ibound94w10_ua = " build/bound/bound_$$n.log || { echo "bound: no figure at $$n" >&2; exit 1; }; \
+	  echo "== $$n ($$t C)"; grep "^i[a-z0-9_]* = \|^vrfin" build/bound/bound_$$n.log; \
+	done
+# (end section: core)
+
+# ---- transients: whole-circuit runs too long for CI ----
+# (section: transients)
+# transients: 0 dBm onto an empty store and a -10 to 0 dBm step (benches/overdrive.sp), and a power drop
+# from regulation at 0 dBm (benches/drop.py), at the three locked corners, two runs at a time (about 20
+# minutes each). Prints each run's figures; a failed run stops the target. Results: docs/transients.md.
+# DROP_DBM: corner:power, the lowest input power in 1 dB steps at which the rail settles at 1.0 V or
+# more (harvest bench): -3 dBm at tt (-4 dBm: 0.67 V); not yet searched at ss_cold and ff_hot.
+TRANSIENT_CORNERS = tt ss_cold ff_hot
+DROP_DBM ?= tt:-3
+TRANSIENT_OUT = build/sim/transients
+transients: all
+	mkdir -p $(TRANSIENT_OUT)
+	for c in $(TRANSIENT_CORNERS); do \
+	  signoff sim transients/boarec_transients.toml overdrive --corner $$c --at plo=0 -j 1 --samples 0 --out $(TRANSIENT_OUT)/cold_$$c > $(TRANSIENT_OUT)/cold_$$c.log 2>&1 & p1=$$!; \
+	  signoff sim transients/boarec_transients.toml overdrive --corner $$c --at plo=-10 -j 1 --samples 0 --out $(TRANSIENT_OUT)/step_$$c > $(TRANSIENT_OUT)/step_$$c.log 2>&1 & p2=$$!; \
+	  wait $$p1 || { cat $(TRANSIENT_OUT)/cold_$$c.log; exit 1; }; wait $$p2 || { cat $(TRANSIENT_OUT)/step_$$c.log; exit 1; }; \
+	  grep "^overdrive" $(TRANSIENT_OUT)/cold_$$c.log $(TRANSIENT_OUT)/step_$$c.log; \
+	done
+	for d in $(DROP_DBM); do c=$${d%%:*}; p=$${d#*:}; \
+	  signoff sim transients/boarec_transients.toml drop --corner $$c --at pdrop_dbm=$$p -j 1 --samples 0 --out $(TRANSIENT_OUT)/drop_$$c > $(TRANSIENT_OUT)/drop_$$c.log 2>&1 || { cat $(TRANSIENT_OUT)/drop_$$c.log; exit 1; }; \
+	  grep "^drop" $(TRANSIENT_OUT)/drop_$$c.log; \
+	done
+# (end section: transients)

@@ -23,7 +23,7 @@ xb rail 0 vbp vbn bias
 xd rail vfb vcl vok 0 divider
 xr rail vok vref vbp vbn 0 ok railok
 cok ok 0 20f
-xc rail vcl vref vbn ok 0 clamp
+xc rail vcl vref vbn ok 0 0 clamp
 .control
 save v(rail) v(ok)
 * warm, 0.5 mA

@@ -4,7 +4,7 @@
 * Divider (VCL tap) and bias as in the top level; OK of the biased copy follows the rail (stands for railok).
 .include $ROOT/ip/bias.spice
 vp rp 0 pwl(0 0 210u 2.1)
-rp rp rail 10
+rp rp rail 0.1
 vmb rail rb 0
 vmc rail rc 0
 vmu rail ru 0
@@ -13,8 +13,8 @@ xd rail vfb vcl vok 0 divider
 vr vr0 0 {vref}
 rr vr0 vref 10k
 eok ok 0 rail 0 1
-xc rc vcl vref vbn ok 0 clamp
-xu ru vcl vref 0 0 0 clamp
+xc rc vcl vref vbn ok 0 0 clamp
+xu ru vcl vref 0 0 0 0 clamp
 .control
 save v(rail) i(vmc) i(vmu)
 tran 50n 210u

@@ -3,7 +3,10 @@ Boarec control current: whole IP on transistors, RF off, rail at {vdd}
 * for 25 us; the control current is the rail source's current averaged over the last 2 us. The RF port
 * stays connected with its source at zero, so RFIN sits at 0 V DC through the inductor; VREF is the 0.6 V
 * bench reference through 10 kOhm. The test pins and SENSE are left open (normal mode). No load: the
-* 100 kOhm load is the user's, not control current.
+* 100 kOhm load is the user's, not control current. The whole control path must run at {vdd}: OK high
+* (railok's rising threshold lies between 1.0 and 1.2 V), so the amplifier's output stage and the clamp's
+* comparator draw their share; with OK low at the end of the run the bench prints no ictrl_ua (the row
+* then fails) and says so. ok_v and open_v: OK and OPEN at the end.
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/bias.spice
 .include $ROOT/ip/boarec.spice
@@ -18,10 +21,20 @@ Vrail VS 0 PWL(0 0 5u {vdd})
 Rs VS VOUT 1
 .control
 set num_threads=1
-save i(vrail) v(vout) v(xdut.vbn) v(xdut.ok) v(xdut.vt)
+save i(vrail) v(vout) v(xdut.vbn) v(xdut.ok) v(xdut.vt) v(xdut.open)
 tran 20n 30u 0 50n
 meas tran iavg avg i(vrail) from=28u to=30u
 let ictrl_ua = -iavg*1e6
-echo "ictrl_ua = $&ictrl_ua"
+let nlast = length(v(vout)) - 1
+let ok_v = v(xdut.ok)[nlast]
+let open_v = v(xdut.open)[nlast]
+echo "ok_v = $&ok_v"
+echo "open_v = $&open_v"
+let vend = v(vout)[nlast]
+if ok_v > 0.5*vend
+  echo "ictrl_ua = $&ictrl_ua"
+else
+  echo "ictrl: OK is low at the end of the run: the control path is not all running, no figure"
+end
 .endc
 .end

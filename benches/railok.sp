@@ -1,13 +1,14 @@
 railok: OK threshold, hysteresis, default states and idle current
 * Each copy has its own bias (ip/bias.spice) and divider, as in the top level; VREF {vref} through 10 kOhm.
 * One rail, three runs (alterparam): slow, 0 -> 1.2 V at 20 mV/us, held 30 us (the bias starts; at
-* ss_cold it takes about 10 us), then 1.2 -> 1.8 -> 0 V at 20 mV/us; fast, the rail held at 1.2 V
-* for 35 us, then 1.2 -> 1.8 V and 1.8 -> 0 V at 1.8 V/us (a 1 us full-scale ramp); cold,
+* ss_cold it takes about 10 us), then 1.2 -> 1.8 -> 0 V at 20 mV/us; fast, the rail held at 1.0 V
+* (under the falling threshold, OK low) for 35 us, then 1.0 -> 1.8 V and 1.8 -> 0 V at 1.8 V/us; cold,
 * 0 -> 1.8 V in 1 us from an empty rail (OK must wait for the bias, which then starts on the held rail).
 * xs: normal; xo: bias forced off (VBP = VOUT, VBN = 0); xv: VREF = min({vref}, VOUT/2), as in the
 * cold-start bench; xz: VREF absent (0 V), bias running. OK loaded by 20 fF (the gates it drives).
 * Thresholds: the rail where OK crosses half the rail (at least 0.1 V). Idle: railok's own supply current at the end of the
-* 1.2 V hold (bias settled, OK low).
+* 1.2 V hold (bias settled, OK high: railok's threshold lies under 1.2 V). ok_low_rail_max_v: highest OK
+* level with the rail under 1.0 V on the slow run (must stay near 0).
 * ok_*_max_v: highest OK level over the slow run (must stay near 0). ok_cold_us: time from the start of
 * the cold run to OK high. Every run starts from an empty rail with every node at 0 V (uic).
 * The rail is the bench's own ramp, so the corner's {vdd} is not used.
@@ -53,17 +54,17 @@ let m12 = (time gt 85u) * (time lt 90u)
 let iok12_na = 1e9*mean(i(vms)*m12)/mean(m12)
 let ok_off_max_v = vecmax(v(oko))
 let ok_noref_max_v = vecmax(v(okz))
-let ok_low_rail_max_v = vecmax(v(oks)*(v(rails) lt 1.2))
+let ok_low_rail_max_v = vecmax(v(oks)*(v(rails) lt 1.0))
 echo "hyst_mv = $&hyst_mv"
 echo "iok12_na = $&iok12_na"
 echo "ok_off_max_v = $&ok_off_max_v"
 echo "ok_noref_max_v = $&ok_noref_max_v"
 echo "ok_low_rail_max_v = $&ok_low_rail_max_v"
 * fast run
-alterparam va=1.2
+alterparam va=1.0
 alterparam ta=5u
 alterparam tb=40u
-alterparam tc=40.333u
+alterparam tc=40.444u
 alterparam td=60u
 alterparam te=61u
 reset

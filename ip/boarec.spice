@@ -17,9 +17,9 @@ Xcore RFIN VT VOUT GND core
 Xdiv VOUT VFB VCL VOK GND divider
 Xbias VOUT GND VBP VBN bias
 Xamp VFB VREF VA OK OPEN VBP VBN VOUT GND erramp
-Xtsw VA VFORCE VT FORCE OK VOUT GND tune_switch
+Xtsw VA VFORCE VT FORCE OK VFB VREF VBN VOUT GND tune_switch
 Xrok VOUT VOK VREF VBP VBN GND OK railok
-Xclamp VOUT VCL VREF VBN OK GND clamp
+Xclamp VOUT VCL VREF VBN OK TEST GND clamp
 * Test path
 Xmux VT VFB VBN VA VBP SEL_VT SEL_VFB SEL_VBN SEL_VA SENSE VOUT GND sensemux
 Xpd TEST SCK SDI VFORCE VOUT GND pin_pulldown

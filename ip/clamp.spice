@@ -1,30 +1,139 @@
-* clamp: shunt on the rail for overdrive. Active part: a comparator of the divider tap VCL against VREF
-* (biased from VBN, enabled by OK) turns on a wide NMOS shunt at VCL = VREF (VOUT about 1.745 V with the
-* divider's 11/32 tap). Backstop, bias-free, for the time before the bias and OK are up: two diode-
-* connected pfets from VOUT drive a second shunt's gate against a long pull-down.
-* Idle at 1.6 V: the comparator tail (half a bias unit, about 45 nA at tt) and leakage.
-.subckt clamp VOUT VCL VREF VBN OK GND
-* comparator tail: half of the bias NMOS unit; OK in series, so no current before OK
-xmt TS VBN TN GND sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* clamp: shunt on the rail for overdrive (0 dBm onto an empty store, or a -10 to 0 dBm step: the tuned
+* pump charges the 10 pF store at 20 to 50 V/us, faster than the loop detunes).
+* Three parts share two shunts (MNA, regular nfet W 4, on G; MSB, lvt nfet W 100, on B):
+*  1. Referenced shunt (once OK is high): a comparator of the divider tap VCL against VREF, tail from VBN
+*     (45 nA at tt), trips at VCL = VREF - 16 mV (VOUT about 1.70 V with the divider's 11/32 tap). Its
+*     output drives G, which turns on MNA at once and, through MNL, pulls the rate limiter's node NL down,
+*     so MSB takes the steady current over (integral action; the rate limiter damps it). Made fast enough
+*     for a rail jump by a compensated VCL tap (CFF) and a rail kick on the tail's gate (CK): no static cost.
+*  2. Rate limiter, bias-free: NL is VOUT through 1 MOhm onto 1 pF (tau about 1 us); a regular pfet on NL
+*     opens MSB once VOUT - NL passes its threshold (1.0 to 1.15 V), i.e. on a rail rising faster than
+*     about 1 V/us. At a steady rail NL = VOUT and it is off: it never holds a rail, it slows it. Regular
+*     Vt: an lvt pfet leaks 100 nA or more at VSG = 0 at ff_hot, against the 0.2 uA idle budget.
+*  3. Armed level shunt, bias-free, for the time before the bias and OK are up: while OK is low, the rate
+*     limiter's firing charges a hold node H, which lets a regular pfet diode (W 16) drive B: the rail is
+*     held near |VGS(pfet)| + VGS(MSB), 1.6 V (tt) to 1.7 V (ss_cold) at 0.5 mA (clamp_fast, cold), above
+*     railok's rising threshold (about 1.1 V), so the bias starts and OK rises on the held rail. OK then
+*     clears H over a few us and the referenced shunt takes over; if H decays first, the next jump re-arms
+*     it. Disarmed (H low, MH off) the path passes only leakage: no idle current in regulation.
+* Idle at 1.6 V, bias running, OK high, rail static: the comparator tail and leakage, 0.05 to 0.14 uA
+* (clamp_iv, tt, ss_cold, ff_hot). Figures of the sizes below: signoff sim signoff/boarec.toml clamp_fast
+* and clamp_iv, schematic, three corners (see the comments beside the devices).
+* Test mode: with TEST high the tester supplies the rail (1.8 V) and there is no RF, so the referenced
+* shunt is off (O held high by MPTB against the 45 nA tail): at its 1.70 V trip it would otherwise sink
+* tens of mA from the tester (27 to 28 mA at 1.77 V, stress bench with the rail source at 1.8 V through
+* 1 Ohm). The bias-free parts stay: the rate limiter never holds a steady rail, and the level shunt is
+* cleared once OK is high.
+.subckt clamp VOUT VCL VREF VBN OK TEST GND
+
+* ---- 1. referenced shunt ----
+* comparator tail: half of the bias NMOS unit; OK in series, so no static current before OK
+xmt TS VBK TN GND sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* rail kick: the tail's gate VBK is VBN through 500 kOhm (two res_high_po units), with about 0.3 pF (MIM
+* 12 x 12 um) from VOUT: a rail step of 0.1 V lifts VBK by about 80 mV for about 0.2 us, and the weak-
+* inversion tail by some 10 times, so the comparator decides in a few ns just when the rail jumps (with
+* 7 x 7 um the warm peak was 2.02 V, 12 x 12 um 1.99 V, before CFF; clamp_fast, tt); no DC current
+* (VBK sits at VBN)
+xrk1 VBN VBK1 GND sky130_fd_pr__res_high_po w=0.35 l=250
+xrk2 VBK1 VBK GND sky130_fd_pr__res_high_po w=0.35 l=250
+xck VOUT VBK sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xmok TN OK GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pair (lvt, inputs near 0.6 V, sources near 0.3 V); VCL above VREF pulls O down
-xmc1 O VCL TS GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* TB = not TEST (minimum regular devices: one gate and no static current). A switch in series with the
+* tail instead slowed the comparator: overdrive peak 1.863 V against 1.839 V (clamp_fast, tt)
+xtbp TB TEST VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
+xtbn TB TEST GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
+* boost tail: an lvt nfet on B, MSB's gate: uA while MSB conducts, so the comparator stays fast while
+* the rate limiter or the referenced path hold the rail (it then works from VREF alone)
+xmbt TS B GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* speed-up: the divider's VCL tap sits behind about 450 kOhm with some 70 fF on it (the pair's gate and
+* the wire): 30 ns, so at 50 V/us VCL lagged the rail by over 1 V and the comparator turned the shunt on
+* only at 1.95 to 2.0 V (clamp_fast, ss_cold, warm). CFF (MIM 5 x 5 um, about 54 fF) from the rail onto
+* VCL makes a compensated divider (11/21 of the tap's own capacitance; a little over, so on a fast edge VCL
+* leads its ratio, earlier not later); no DC current; a zero near 6 MHz, far above the loop's crossover.
+xcff VOUT VCL sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* pair (lvt, inputs near 0.6 V, sources near 0.3 V); VCL above VREF less about 16 mV pulls O down: the
+* VCL side is 1.5 times as wide (n UT ln 1.5, 15 to 18 mV from 0 to 70 C), so the trip lies near 1.70 V
+* instead of 1.745 V, 50 mV above the highest regulated rail (1.65 V with offset) and 100 mV under 1.8 V
+xmc1 O VCL TS GND sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmc2 DP VREF TS GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * PMOS mirror load
 xmp3 DP DP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp4 O DP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* O held high while OK is low (regular Vt: an lvt device here leaks tens of nA at ff_hot and holds O up)
+* O held high while OK is low (regular Vt: an lvt device here leaks tens of nA at ff_hot and holds O up);
+* a boosted comparator can override it (correctly: it then compares)
 xmpok O OK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
-* gate driver: regular-Vt pfet (off with O one lvt VSG below VOUT), strong once O falls
+* and while TEST is high (TB low): a regular pfet, microamps against the comparator's 45 nA tail
+xmptb O TB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
+* gate driver: regular-Vt pfet (off with O one lvt VSG below VOUT), strong once O falls; G pulled down
+* by a short-ish nfet on the rail (tens of uA while G is up, none while G is low), so G follows O within
+* a few ns both ways: with a long pull-down (W/L 0.04) G held the shunt on for 100 ns after the rail had
+* fallen to 1.08 V, then the rail ran to 2.2 V again (clamp_fast, tt, warm)
 xmpg G O VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* G pull-down: long nfet on the rail (no current while G is low; a few uA while clamping)
-xmng G VOUT GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.41 ps=1.41
-* active shunt: about 1.5 mA at VGS 1.7 V at ss_cold; regular Vt for little leakage at ff_hot
-xmna VOUT G GND GND sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* backstop: two diode-connected regular pfets (each in its own well on its source) drive B
-xmd1 K1 K1 VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd2 B K1 K1 K1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmng G VOUT GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.41 ps=1.41
+* boost tail on G: while the shunt conducts the comparator runs on tens of uA, so its output node (about
+* 10 fF) moves in ns and the shunt follows the rail proportionally (on its 45 nA tail alone O needs
+* about 200 ns per volt: the rail swung 1.05 to 2.5 V, clamp_fast, tt, warm)
+xmbg TS G GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* G integrates the comparator's verdict onto the rate limiter's node NL (part 2): while the rail is above
+* the trip, MNL pulls NL down at a few V/us, so the rate limiter's pfet opens the shunt MSB further until
+* the rail falls back; below the trip NL relaxes to VOUT through its 1 MOhm (tau 1 us) and MSB lets go
+* gradually. The rate limiter's own proportional action damps it. A separate shunt switched by G swung
+* the rail between 1.05 and 2.5 V (bang-bang on the comparator's delay, clamp_fast, tt, warm).
+xmnl NL G GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.41 ps=1.41
+* direct shunt on G for the first tens of ns of a jump, before NL has moved: regular nfet, about 1 mA at
+* VGS 1.8 V at ss_cold (not more: against a shunt of three times the overdrive the slow comparator
+* made the rail swing, see above)
+xmna VOUT G GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- 2. slew paths ----
+* Rate limiter: NL is VOUT through 1 MOhm (four res_high_po units of 250 kOhm) onto about 1 pF (MIM
+* 22 x 22 um): tau about 1 us. MTL (regular pfet, gate NL) lifts B once VOUT - NL passes its threshold,
+* i.e. at about 1 V/us: the lvt shunt MSB then sinks whatever keeps the slew there (proportional, no
+* comparator in the path). A start at -10 dBm rises at well under 1 V/us; a faster one is slowed, never
+* held (at a steady rail NL = VOUT and MTL is off).
+xrl1 VOUT NL1 GND sky130_fd_pr__res_high_po w=0.35 l=250
+xrl2 NL1 NL2 GND sky130_fd_pr__res_high_po w=0.35 l=250
+xrl3 NL2 NL3 GND sky130_fd_pr__res_high_po w=0.35 l=250
+xrl4 NL3 NL GND sky130_fd_pr__res_high_po w=0.35 l=250
+xcl NL GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xmtl B NL VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Arm: MTA copies MTL (gate NL) and charges the hold node H through MAOK, on only while OK is low: the
+* armed level shunt (part 3) takes over from the rate limiter whenever the rail slews past about 1 V/us
+* before OK. (A separate, faster sensor with tau 150 ns never fired: the rate limiter, with the same
+* threshold and the longer tau, had already slowed the rail to under 1 V/us; clamp_fast, ss_cold, cold:
+* the rail ran on at 0.7 V/us to 2.6 V before the bias ran.)
+xmta HA NL VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaok H OK HA VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- 3. armed level shunt ----
+* hold node: about 0.85 pF (MIM 20 x 20 um); cleared by OK through six long nfets in series (about
+* 0.2 uA: H falls over a few us, so the level shunt lets go gradually and the rail rises slowly enough
+* for the referenced shunt to take it over at its trip; with a reset of W/L 0.05 H fell in 40 ns and the
+* rail jumped to 2.02 V, and with two L 16 devices on 0.4 pF in 0.5 us, to 1.89 V: clamp_fast, cold, at
+* ss_cold and tt) and, slowly, by an off lvt leaker (pA to nA); a cleared H cuts MH
+xch H GND sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xmhr H OK HR1 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.41 ps=1.41
+xmhr2 HR1 OK HR2 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.41 ps=1.41
+xmhr3 HR2 OK HR3 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.41 ps=1.41
+xmhr4 HR3 OK HR4 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.41 ps=1.41
+xmhr5 HR4 OK HR5 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.41 ps=1.41
+xmhr6 HR5 OK GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.41 ps=1.41
+xmhl H GND GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.41 ps=1.41
+* level: a regular pfet diode from the rail (|VGS| 0.95 to 1.1 V at a few uA), MH (on while H is
+* high), B with a long nfet pull-down on the rail (a few uA while clamping)
+xmdp K K VOUT VOUT sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmh B H K GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnb B VOUT GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.41 ps=1.41
-* backstop shunt: lvt for a low knee at ss_cold
-xmsb VOUT B GND GND sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* level shunt: lvt for a low knee at ss_cold (0.5 mA at VGS about 0.65 V)
+xmsb VOUT B GND GND sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* Estimated wire loads (until the block is drawn): each long net a metal2 line 0.3 um wide, 17.5 aF/um2 x
+* 0.3 um + 37.76 aF/um x 2 edges = 81 aF/um to substrate (the kit's Magic tech file), drawn as a kit MIM of
+* the same capacitance (2 fF/um2 + 0.19 fF/um of perimeter): 35 um = 2.8 fF (1.0 um square), 50 um = 4 fF
+* (1.23 um), 75 um = 6 fF (1.56 um).
+* B spans the 100 um shunt's fingers and its drivers (75 um); G, NL, H (50 um); VBK (35 um).
+xwb B GND sky130_fd_pr__cap_mim_m3_1 w=1.56 l=1.56
+xwg G GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
+xwnl NL GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
+xwh H GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
+xwk VBK GND sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 .ends clamp

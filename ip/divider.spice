@@ -1,7 +1,8 @@
 * divider: res_high_po string on the rail, 32 equal units of about 62.5 kOhm (2.0 MOhm, 0.6 uA at 1.2 V).
 * VFB = 12/32 = 3/8 VOUT (1.6 V setpoint against VREF 0.6 V); VCL = 11/32 VOUT, the clamp's tap
-* (VCL = VREF at VOUT = 1.745 V); VOK = 14/32 VOUT, railok's tap (VOK = VREF at VOUT = 1.371 V; railok
-* puts about 100 fF from VOUT onto it as a speed-up, a zero near 1.4 MHz here). Equal units as separate
+* (VCL = VREF at VOUT = 1.745 V; the clamp trips 16 mV under it, near 1.70 V); VOK = 18/32 VOUT,
+* railok's tap (VOK = VREF at VOUT = 1.067 V, so that OK is high at every rail from 1.2 V and the bias
+* and amplifier regulate from a 1.2 V rail; railok puts about 100 fF from VOUT onto it as a speed-up). Equal units as separate
 * instances: the taps are ratios of counts, and each unit draws its own mismatch. Unit: 0.35 um x 63.3 um, 972 Ohm/um of body plus a 0.7 kOhm head.
 * Wire loads: the string's body capacitance to substrate is in the kit's res_high_po model; the units
 * join by short jumpers (a few um); the taps' routes to the amplifier, clamp and railok are estimated in
@@ -20,12 +21,12 @@ xr10 t9 t10 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr11 t10 t11 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr12 t11 t12 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr13 t12 t13 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
-xr14 t13 t14 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
-xr15 t14 t15 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
+xr14 t13 VOK GND sky130_fd_pr__res_high_po w=0.35 l=63.3
+xr15 VOK t15 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr16 t15 t16 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr17 t16 t17 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
-xr18 t17 VOK GND sky130_fd_pr__res_high_po w=0.35 l=63.3
-xr19 VOK t19 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
+xr18 t17 t18 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
+xr19 t18 t19 GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr20 t19 VFB GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr21 VFB VCL GND sky130_fd_pr__res_high_po w=0.35 l=63.3
 xr22 VCL b1 GND sky130_fd_pr__res_high_po w=0.35 l=63.3

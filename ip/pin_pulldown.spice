@@ -1,60 +1,89 @@
 * pin_pulldown: weak pull-downs on the test pads TEST, SCK, SDI and VFORCE (an unbonded sort pad must
 * read low in the field, so the test register stays cleared and the loop closed).
-* Each pull-down is a stack of ten nfet_01v8, W 0.42 um, L 16 um, gates on VOUT: W/L 0.42/160 in all.
-*   - at most 0.5 uA each with the pin and VOUT at 1.8 V: a 160 um stack drew 0.36 uA at ff_hot 70 C,
-*     0.46 uA at ff 0 C, 0.11 uA at tt (scratch run, pin = VOUT = 1.8 V; a 80 um stack drew 0.72 uA at
-*     ff_hot, too much).
-*   - L 16, not the kit's longest 20: nfet_01v8 at W 0.42, L near 20 um gives NaN at the ss corner at
-*     small drain voltage (scratch runs: L 20 and 19.9 fail, L 18 and 16 converge), which voids any
-*     whole-circuit run at ss.
-*   - against a pad's leakage (nA) the stack is a few MOhm in triode once VOUT passes the nfet threshold:
-*     a few mV on the pad. Below the threshold (VOUT under about 0.6 V) the pads are not held, but the
-*     register's flip-flops and gates are not running there either.
-*   - no current in normal mode: the pins sit at 0 V.
-* Regular nfet_01v8 (not lvt): lower leakage into the pad when VOUT is at 0; gate area 10 x 6.7 um2 a pin.
+* Each pull-down is a res_high_po string to GND, so it holds at any rail, from an empty store up (the
+* first cut's nfet stacks with their gates on the rail were barely on at 1.0 V, ss, 0 C: the register's
+* gate capacitance lifted TEST and OPEN reached 0.40 V, coldstart bench, ss_cold).
+*   - 17 units of W 0.35 um, L 250 um in series: 17 x 250 kOhm = 4.25 MOhm at tt; with the pin and the
+*     rail at 1.8 V, 0.42 uA at tt, 0.39 at ss_cold, 0.47 at ff_hot (pins bench; 16 units drew 0.499 uA at
+*     ff_hot, too close to the 0.5 uA limit).
+*   - against a pad's leakage (nA) a few mV on the pad; the register's input capacitance (a few fF) through
+*     4.25 MOhm is a time constant of tens of ns, far below any rail ramp.
+*   - no current in normal mode: the pins sit at 0 V. VOUT is kept as a port (the top level's wiring) but
+*     no longer used: the strings do not depend on the rail.
+*   - body terminal of each unit on GND (the kit's res_high_po third pin).
+* Estimated wire loads: none here beyond the pad nets (carried at the top level, 100 um each): the strings
+* sit beside their pads.
 .subckt pin_pulldown TEST SCK SDI VFORCE VOUT GND
-* TEST
-XT1 TEST VOUT t1 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XT2 t1 VOUT t2 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XT3 t2 VOUT t3 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XT4 t3 VOUT t4 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XT5 t4 VOUT t5 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XT6 t5 VOUT t6 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XT7 t6 VOUT t7 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XT8 t7 VOUT t8 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XT9 t8 VOUT t9 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XT10 t9 VOUT GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* SCK
-XC1 SCK VOUT c1 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC2 c1 VOUT c2 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC3 c2 VOUT c3 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC4 c3 VOUT c4 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC5 c4 VOUT c5 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC6 c5 VOUT c6 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC7 c6 VOUT c7 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC8 c7 VOUT c8 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC9 c8 VOUT c9 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC10 c9 VOUT GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* SDI
-XD1 SDI VOUT d1 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD2 d1 VOUT d2 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD3 d2 VOUT d3 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD4 d3 VOUT d4 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD5 d4 VOUT d5 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD6 d5 VOUT d6 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD7 d6 VOUT d7 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD8 d7 VOUT d8 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD9 d8 VOUT d9 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD10 d9 VOUT GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* VFORCE
-XF1 VFORCE VOUT f1 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF2 f1 VOUT f2 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF3 f2 VOUT f3 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF4 f3 VOUT f4 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF5 f4 VOUT f5 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF6 f5 VOUT f6 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF7 f6 VOUT f7 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF8 f7 VOUT f8 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF9 f8 VOUT f9 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XF10 f9 VOUT GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* TEST: 17 units
+XRT1 TEST t1 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRT2 t1 t2 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRT3 t2 t3 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRT4 t3 t4 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRT5 t4 t5 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRT6 t5 t6 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRT7 t6 t7 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRT8 t7 t8 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRT9 t8 t9 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRT10 t9 t10 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRT11 t10 t11 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRT12 t11 t12 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRT13 t12 t13 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRT14 t13 t14 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRT15 t14 t15 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRT16 t15 t16 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRT17 t16 GND GND sky130_fd_pr__res_high_po w=0.35 l=250
+* SCK: 17 units
+XRC1 SCK c1 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRC2 c1 c2 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRC3 c2 c3 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRC4 c3 c4 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRC5 c4 c5 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRC6 c5 c6 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRC7 c6 c7 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRC8 c7 c8 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRC9 c8 c9 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRC10 c9 c10 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRC11 c10 c11 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRC12 c11 c12 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRC13 c12 c13 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRC14 c13 c14 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRC15 c14 c15 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRC16 c15 c16 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRC17 c16 GND GND sky130_fd_pr__res_high_po w=0.35 l=250
+* SDI: 17 units
+XRD1 SDI d1 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRD2 d1 d2 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRD3 d2 d3 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRD4 d3 d4 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRD5 d4 d5 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRD6 d5 d6 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRD7 d6 d7 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRD8 d7 d8 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRD9 d8 d9 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRD10 d9 d10 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRD11 d10 d11 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRD12 d11 d12 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRD13 d12 d13 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRD14 d13 d14 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRD15 d14 d15 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRD16 d15 d16 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRD17 d16 GND GND sky130_fd_pr__res_high_po w=0.35 l=250
+* VFORCE: 17 units
+XRF1 VFORCE f1 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRF2 f1 f2 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRF3 f2 f3 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRF4 f3 f4 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRF5 f4 f5 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRF6 f5 f6 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRF7 f6 f7 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRF8 f7 f8 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRF9 f8 f9 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRF10 f9 f10 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRF11 f10 f11 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRF12 f11 f12 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRF13 f12 f13 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRF14 f13 f14 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRF15 f14 f15 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRF16 f15 f16 GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRF17 f16 GND GND sky130_fd_pr__res_high_po w=0.35 l=250
 .ends pin_pulldown

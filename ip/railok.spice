@@ -1,7 +1,10 @@
-* railok: referenced rail detector. OK is high while VOK (14/32 of the rail, from the divider) is above
-* VREF, the bias runs and VREF is there; low otherwise. Nominal rising threshold 0.6 V x 32/14 = 1.371 V
-* at every corner (a ratio of resistor counts against the reference, not a sum of thresholds); measured
-* 1.418 to 1.431 V on a 20 mV/us ramp (bench railok, tt, ss_cold, ff_hot): MNX and the lag add 50 mV.
+* railok: referenced rail detector. OK is high while VOK (a divider tap) is above VREF, the bias runs and
+* VREF is there; low otherwise. The tap sets the threshold as a ratio of resistor counts against the
+* reference, not a sum of thresholds. OK must be high at every rail from 1.2 V at every corner (the bias and
+* amplifier regulate from a 1.2 V rail), so the rising threshold lies between 1.0 and 1.2 V: with VOK at
+* 18/32 of the rail the nominal threshold is 0.6 V x 32/18 = 1.067 V, and MNX and the comparator's lag add
+* about 50 mV on a slow ramp (measured 1.418 to 1.431 V with the first cut's 14/32 tap, nominal 1.371 V;
+* bench railok, tt, ss_cold, ff_hot), so about 1.11 to 1.12 V. The falling threshold lies about 80 mV lower.
 * Stage 1: lvt NMOS pair (inputs near 0.6 V), tail from VBN, lvt PMOS mirror; O1 falls once VOK > VREF.
 * Hysteresis: while OK is high MH1 widens the VOK side by half: n*UT*ln(1.5), about 15 mV at the input,
 * 35 mV on the rail; 81 mV measured with the lag (bench railok, all three corners).
@@ -79,4 +82,12 @@ xnc NB GB GND GND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.25 
 * while OKB is high. The regular pfet still pulls OK to the rail from 1.25 V at ss_cold (20 fF of gates).
 xpo OK OKB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.25 ps=2.25
 xno OK OKB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.25 ps=2.25
+* Estimated wire loads (until the block is drawn): each long net a metal2 line 0.3 um wide, 17.5 aF/um2 x
+* 0.3 um + 37.76 aF/um x 2 edges = 81 aF/um to substrate (the kit's Magic tech file), drawn as a kit MIM of
+* the same capacitance (2 fF/um2 + 0.19 fF/um of perimeter): 35 um = 2.8 fF (1.0 um square), 50 um = 4 fF
+* (1.23 um), 75 um = 6 fF (1.56 um).
+* R (the bias-running flag, from its pull-up and pull-downs to the NAND, 35 um) and X (35 um); the other
+* nets are shorter than 20 um.
+xwr R GND sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xwx X GND sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 .ends railok

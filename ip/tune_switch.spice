@@ -3,13 +3,18 @@
 *   tuned 0 V whatever the half-powered amplifier does); a force TG puts the tester's VFORCE on VT while
 *   FORCE is high (test mode; the amplifier's output stage is then off through OPEN).
 *   No switch sits in series in the loop path VA-Riso-VT (a series TG has a conduction gap at mid-rail).
+*   Power drop: a comparator on the bias trips once VFB falls about 40 mV under VREF (the rail about
+*   0.1 V under the 1.6 V setpoint) while OK is high, and pulls VT and VA to GND in tens of ns, so the
+*   match retunes before the rail falls under 1.0 V (the amplifier alone slews VA at about 36 mV/us while
+*   the rail falls at about 1.6 V/us); pulling VA too resets the amplifier's Miller integrator, so VT does
+*   not return high once the comparator lets go.
 * Resistors: one res_high_po unit, W 0.35 um, L 250 um: 250 kOhm at tt, 235 kOhm at ff 0 C, 304 kOhm at
 * ss 70 C (scratch run of one unit). Riso is one unit, Rpd 25 units in series from the same unit, so
 * Rpd/Riso = 25 at every corner (at least 20 needed) and Rpd is at least 5.9 MOhm at the low-resistance
 * corner (at least 5 MOhm needed). Units in one array for matching of the ratio. About 0.3 uA in Rpd
 * at VT = 1.5 V; 0 in the tuned state.
 * All devices from VOUT; every MOSFET with junction areas (diffusion 0.29 um long).
-.subckt tune_switch VA VFORCE VT FORCE OK VOUT GND
+.subckt tune_switch VA VFORCE VT FORCE OK VFB VREF VBN VOUT GND
 
 * ---- Riso: VA to VT, one unit ----
 XRISO VA VT GND sky130_fd_pr__res_high_po w=0.35 l=250
@@ -61,4 +66,37 @@ XFP VFORCE FORCEB VT VOUT sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd
 * Inverter FORCE -> FORCEB (PMOS gate); regular devices, lowest leakage.
 XFIP FORCEB FORCE VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XFIN FORCEB FORCE GND  GND  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- Fast VT discharge on a power drop ----
+* Comparator: lvt NMOS pair, tail a quarter of the bias NMOS unit (w 8 l 2): about 22 nA at tt. The VFB
+* side is three times as wide as the VREF side (whose current the mirror copies onto DO), so DO rises
+* only once VFB < VREF - n UT ln 3,
+* about 40 mV at 27 C (36 mV at 0 C, 46 mV at 70 C): the rail 0.1 to 0.12 V under the setpoint, clear of
+* the regulated rail's offset (27 mV, 3 sigma) and its RF ripple. Separate L 1 devices for matching.
+XDT DTS VBN GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1 DO VFB DTS GND sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD2 DD VREF DTS GND sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP2 DD DD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP1 DO DD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DOB = not DO (regular devices, low leakage); DIS = NOR(DOB, OKB) = DO and OK: no discharge while OK is
+* low (the OK short holds VT then, and the bias may not run), none in regulation (DO sits low).
+XDIP DOB DO VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDIN DOB DO GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNP1 DN1 DOB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNP2 DIS OKB DN1 VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNN1 DIS DOB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNN2 DIS OKB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* discharge devices: VT (about 1 pF with the varactor's bypass) in a few ns; VA (the Miller C, 15 pF, and
+* the second stage's 0.5 uA) in some 100 ns. Regular Vt, L 0.5: off leakage out of VT and VA in
+* regulation far below Rpd's current.
+XDV VT DIS GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDA VA DIS GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Estimated wire loads (until the block is drawn): each long net a metal2 line 0.3 um wide, 17.5 aF/um2 x
+* 0.3 um + 37.76 aF/um x 2 edges = 81 aF/um to substrate (the kit's Magic tech file), drawn as a kit MIM of
+* the same capacitance (2 fF/um2 + 0.19 fF/um of perimeter): 35 um = 2.8 fF (1.0 um square), 50 um = 4 fF
+* (1.23 um), 75 um = 6 fF (1.56 um).
+* OKB (from its inverter to the VT short and the NOR, 50 um) and DIS (to the VT and VA discharge
+* devices, 50 um); VT and VA between blocks are carried at the top level.
+xwokb OKB GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
+xwdis DIS GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
 .ends tune_switch

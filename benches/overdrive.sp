@@ -1,0 +1,60 @@
+Boarec overdrive: whole circuit on transistors, real RF port, 0 dBm onto an empty store or a -10 to 0 dBm step
+* The port as in benches/rfport.inc (50 Ohm source, 20 nH series inductor of Q 10 at 2.4 GHz, 50 fF pad),
+* written out here so that its available power can step: {plo} dBm from t = 0 (raised-cosine turn-on
+* over 5 RF cycles), then {phi} dBm from {tstep} (raised-cosine over 5 cycles). Every node starts at 0 V
+* (uic): the store is empty, the bias, railok and the loop wake by themselves. VREF 0.6 V through 10 kOhm;
+* 100 kOhm load; test pins and SENSE open (normal mode).
+*   The run lasts 8 us: the bias starts some us after the rail rises, then OK and the loop.
+*   cold start: plo = phi = 0 dBm; step: plo = -10 dBm, phi = 0 dBm at tstep = 1 us (the -10 dBm state:
+*   the rail lies below 0.5 V there at every corner, design review L1, and is reached within 1 us).
+* Figures: peak_vout_v (whole run); the varactor's worst terminal pair (ip/varbank.spice: gate on VT,
+* source and drain on GND, well on XW, the core's net xw): var_gate_well_v = max |VT - XW|, var_well_v =
+* max |XW| (well to source and drain), var_gate_v = max |VT|; the clamp's worst (every clamp device sits
+* between VOUT and GND, so its worst is the peak rail); the rail's mean over the last 0.2 us (vout_end_v),
+* the highest rail over the last 1 us (vout_late_max_v), and t_ok_us, the first time OK is high (10 s if
+* never). The stress bench (benches/stress.py) judges every device; this bench prints these few.
+* Time step at most 1/16 of an RF period. The rail is the circuit's own output: {vdd} is not used.
+.include $ROOT/ip/core.spice
+.include $ROOT/ip/bias.spice
+.include $ROOT/ip/boarec.spice
+.param phi=0 tstep=1u
+* plo has no default here: the run names it (--at plo=0 for the cold start, --at plo=-10 for the step)
+.param plo_dbm={plo}
+.param frf=2.4e9 w0={6.283185307179586*frf} ton={5/frf}
+.param vlo={sqrt(8*50*1e-3*pwr(10, plo_dbm/10))} vhi={sqrt(8*50*1e-3*pwr(10, phi/10))}
+brf src 0 v = ({vlo}*(time < {ton} ? 0.5*(1 - cos(3.141592653589793*time/{ton})) : 1) + ({vhi} - {vlo})*(time < {tstep} ? 0 : (time < {tstep} + {ton} ? 0.5*(1 - cos(3.141592653589793*(time - {tstep})/{ton})) : 1))) * sin({w0}*time)
+rsrc src nl 50
+lser nl nr 20n
+rser nr npad {w0*20e-9/10}
+cpad npad 0 50f
+Xdut npad VOUT 0 VREFP TEST SCK SDI SDO VFORCE SENSE boarec
+Vref VR 0 {vref}
+Rref VR VREFP 10k
+Rload VOUT 0 100k
+.control
+set num_threads=1
+save v(vout) v(xdut.vt) v(xdut.ok) v(xdut.va) v(xdut.xcore.xw)
+let tstop = 8e-6
+tran 26p 8u 0 26p uic
+let peak_vout_v = vecmax(v(vout))
+let var_gate_well_v = vecmax(abs(v(xdut.vt) - v(xdut.xcore.xw)))
+let var_well_v = vecmax(abs(v(xdut.xcore.xw)))
+let var_gate_v = vecmax(abs(v(xdut.vt)))
+let clamp_worst_v = peak_vout_v
+meas tran vout_end_v avg v(vout) from=7.8u to=8u
+let late = time gt (tstop - 1u)
+let vout_late_max_v = vecmax(v(vout)*late)
+let okh = v(xdut.ok) gt 0.5*v(vout)
+let okh = okh * (v(vout) gt 0.5)
+echo "peak_vout_v = $&peak_vout_v"
+echo "var_gate_well_v = $&var_gate_well_v"
+echo "var_well_v = $&var_well_v"
+echo "var_gate_v = $&var_gate_v"
+echo "clamp_worst_v = $&clamp_worst_v"
+echo "vout_end_v = $&vout_end_v"
+echo "vout_late_max_v = $&vout_late_max_v"
+let t_ok_us = 1e6*vecmin(time + 10*(1 - okh))
+echo "t_ok_us = $&t_ok_us"
+wrdata overdrive.txt v(vout) v(xdut.vt) v(xdut.ok)
+.endc
+.end
