@@ -8,23 +8,29 @@ varactor bank at the rectifier input, the match moves off 2.4 GHz and the excess
 instead of being burnt. A test mode (TEST high, a serial register on SCK and SDI) opens the loop, forces
 VT from a tester pin and brings one of four internal nodes to a sense pin, so wafer sort runs without RF.
 
-This is the first cut: every block is a hand-written SPICE subcircuit on transistors, simulated as a
-schematic (no block is drawn yet). The main function at -10 dBm is not met: see "Status" below.
+Second round: the RF core (pump and varactor bank) is drawn by a short gdstk script (layout/core.py),
+passes DRC and LVS, and its extracted netlist is what every whole-circuit bench simulates; every other
+block is a hand-written schematic with estimated wire loads. No device sees more than 1.95 V in the
+sign-off benches (the crossings find 1.974 V on the varactor at sf and 0 C with the rail at its 1.95 V
+overdrive limit: signoff/pending). The main function at -10 dBm is out of reach with the specification's fixed rectifier
+and inductor, and with the stress-safe varactor the rail does not reach the setpoint at -5 dBm either:
+see "Status" below.
 
 ## Block diagram
 
 ```
- 50 Ohm port --L (Q 10, off chip)--+-- RFIN (pad 50 fF) ----------------+
-                                   |                                    |
-                          [varbank] pfet gates on RFIN            [pump] 4 stages, 8 lvt diodes, each in
-                                   | S/D on VT, well on VOUT            its own p-well in a deep n-well --> VOUT
- VA --Riso--+----------------------+ VT (MIM bypass)                                                    |
- VFORCE --[force TG]--+            |                   VOUT --+-- Cstore 10 pF (MIM), 100 kOhm load (user)
-            Rpd and the railok pull-down hold VT at 0 V       +-- [clamp] shunt set by VREF and a divider tap
-                                                              +-- [divider] res_high_po: VFB 3/8, VCL 11/32, VOK 14/32
- [erramp] VFB vs VREF -> VA; output stage off unless OK       +-- [bias] beta multiplier + start-up
-          and not OPEN                                        +-- [railok] VOK vs VREF, bias running, hysteresis
- [sensemux] VT | VFB | VBN (replica) | VA --> SENSE           +-- [testreg] kit cells; [pin_pulldown]
+ 50 Ohm port --L (20 nH, Q 10, off chip)--+-- RFIN (pad 50 fF) ------------------+
+                                          |                                      |
+          [varbank] series MIM -- XW (n-well of an accumulation   [pump] 4 stages, 8 lvt diodes, each in
+          pfet; gate on VT, S/D on GND; XW biased from the         its own p-well in a deep n-well --> VOUT
+          pump's node n6, peak clamped)                                                               |
+ VA --Riso--+--------------------------+ VT (MIM bypass)      VOUT --+-- Cstore 10 pF (MIM), 100 kOhm load (user)
+ VFORCE --[force TG]--+                |                             +-- [clamp] rate limiter, armed level shunt,
+            Rpd, the railok pull-down and the fast drop discharge    |   referenced shunt (off in test mode)
+            hold VT at 0 V                                           +-- [divider] res_high_po: VFB 3/8, VCL 11/32, VOK 18/32
+ [erramp] VFB vs VREF -> VA; output stage off unless OK              +-- [bias] beta multiplier + start-up
+          and not OPEN                                               +-- [railok] VOK vs VREF, bias running, hysteresis
+ [sensemux] VT | VFB | VBN (replica) | VA --> SENSE                  +-- [testreg] kit cells; [pin_pulldown] res_high_po
 ```
 
 Ports of the top subcircuit `boarec` (ip/boarec.spice): RFIN VOUT GND VREF TEST SCK SDI SDO VFORCE SENSE.
@@ -35,76 +41,102 @@ Ports of the top subcircuit `boarec` (ip/boarec.spice): RFIN VOUT GND VREF TEST 
     make check      # the tests: builds from source, runs pytest and `signoff run` on each configuration
 
 `make check` is what CI (`.ci/run`) calls, after installing the Python packages of requirements.txt.
+Outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's ranges,
+docs/crossings.md), `make transients` (whole-circuit cold start, power step and power drop,
+docs/transients.md), `make bound` (the idealised-pump bound of docs/rf_budget.md), `make core-plot`
+(docs/core_layout.png).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It judges
-the benches against the specification's locked limits (signoff/boarec.limits.toml, included by
-signoff/boarec.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the
-verdict is SIGNOFF OPEN: every item that fails stands in signoff/pending, with its figure and reason,
-and CI prints that list.
+the benches against the specification's locked limits: signoff/boarec.toml (kind models, every row of
+the specification and the project's own rows) and signoff/core.toml (kind analog: the drawn core's DRC,
+LVS, extraction and its one row). Its last line is the verdict, and only SIGNOFF PASS is signed off.
+Today both verdicts are SIGNOFF OPEN: every item that fails stands in signoff/pending, with its figure
+and reason, and CI prints that list.
 
 ## Status and results
 
-Figures from `.ci/run` on a clean clone of commit 0787fb2 (2026-12-20; `signoff run
-signoff/boarec.toml`, 15 min of CI wall time on 8 cores), all on the schematic: no block is drawn, so no
-figure is from an extracted layout, and none is from the model, which is not built yet. Worst value over
-the three corners (tt 27 C 1.2 V; ss_cold 0 C 1.0 V; ff_hot 70 C 1.8 V) unless a corner is named. Every
-figure of every run is in build/signoff/boarec/spec/values.csv after `make check`.
+Figures from `.ci/run` on a clean clone of commit ad3cda5 (2026-12-21, 826 s of CI wall time on 8 cores;
+about 160 whole-circuit RF runs: harvest 71, loop 40 at 0 dBm and 21 at -5 dBm, stress 28).
+The drawn core is simulated from its extracted netlist (C only) in every bench; every other block is a
+schematic. No figure is from the model, which is not built yet. Worst value over the three corners (tt
+27 C 1.2 V; ss_cold 0 C 1.0 V, res and cap high; ff_hot 70 C 1.8 V, res and cap low) unless a corner is
+named. Every figure of every run is in build/signoff/boarec/spec/values.csv after `make check`.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| function_typ: rail at -10 dBm, tt | at least 1.0 V | below 0.2 V (0.2 V printed as the bound) | unmet, out of reach |
-| function: rail at -10 dBm | at least 1.0 V | below 0.2 V at tt and ss_cold, 0.61 V at ff_hot | unmet, out of reach |
-| pump_margin (extracted core; schematic here) | at least 0 uA | -8.9 uA at ss_cold (-6.4 tt, -5.8 ff_hot) | unmet, out of reach |
-| efficiency at -10 dBm, tt (extracted core; schematic here) | at least 15% | 0.4% (at the 0.2 V bound) | unmet, out of reach |
-| efficiency_stretch | 25% (stretch) | 0.4% | printed |
-| rail_0dbm: rail at 0 dBm, loop closed | at most 1.8 V | 1.607 V (ff_hot); 1.606 tt, 1.605 ss_cold | met |
-| rail_0dbm_mismatch: five seeds, tt | at most 1.8 V | 1.624 V (1.591 to 1.624) | met |
-| phase_margin at -5 and 0 dBm | at least 55 deg | 59.2 deg at tt, 0 dBm (64.7 ss_cold, 60.3 ff_hot; 88.8 to 89.6 at -5 dBm) | met |
-| control_current, tt, 1.2 V | at most 4 uA | 1.08 uA | met |
-| sense_error, 70 C, 1.8 V | at most 5 mV | 0.57 mV (ss_cold) | met |
+| function_typ: rail at -10 dBm, tt | at least 1.0 V | 0.002 V | unmet, out of reach |
+| function: rail at -10 dBm | at least 1.0 V | 0.001 V (ss_cold); 0.002 tt, 0.020 ff_hot | unmet, out of reach |
+| pump_margin: -10 dBm, worst rail up to 1.0 V | at least 0 uA | -11.19 uA (ff_hot); -11.17 tt, -10.86 ss_cold | unmet, out of reach |
+| efficiency at -10 dBm, tt | at least 15% | 0.000% | unmet, out of reach |
+| efficiency_stretch | 25% (stretch) | 0.000% | printed |
+| rail_0dbm: rail at 0 dBm, loop closed | at most 1.8 V | 1.604 V (ss_cold, ff_hot); 1.600 tt | met |
+| rail_0dbm_mismatch: five seeds, tt | at most 1.8 V | 1.607 V (1.593 to 1.607) | met |
+| phase_margin at -5 and 0 dBm | at least 55 deg | 0 dBm: 88.8 (tt), 89.1 (ss_cold), 88.7 (ff_hot) deg; -5 dBm: not measurable, the rail settles at 0.93, 0.10 and 1.42 V, below the setpoint | open (pending) |
+| control_current, tt, 1.2 V, OK high | at most 4 uA | 1.59 uA | met |
+| sense_error, 70 C, 1.8 V | at most 5 mV | 0.59 mV (ss_cold) | met |
 | bias_startup | 0.9 to 1.1 | 1.0000 to 1.0017 | met |
+| core pump_margin (signoff/core.toml) | at least 0 uA | -12.46 uA (ss_cold) | unmet, out of reach |
+| core DRC, LVS, extraction (signoff/core.toml) | zero errors, match | 0 errors, match, 7274 um2 | met |
 | model_rail_min, model_rail_max, model_agreement, startup_stretch | | the model is not built | pending |
 | logic_bench, logic_slack_slow, logic_slack_fast, logic_route | | the logic bench and flow are not built | pending |
 
-The project's own rows (the review's findings and cases):
+The locked out_of_reach entries are prose, while signoff reads them as the paths of three attempt records,
+so the out-of-reach rows end in "can't run" rather than in an out-of-reach note (signoff/pending,
+lock_out_of_reach); the records are docs/rf_attempts/.
+
+The project's own rows (the reviews' findings and cases):
 
 | row | limit | figure | status |
 |---|---|---|---|
-| varactor_monotonic (0 and -10 dBm amplitudes) | 0 slope reversals | 0 at every corner | met |
-| detune_0dbm (architecture's budget) | at least 9 dB | 7.5 dB at ff_hot (10.3 tt, 15.5 ss_cold) | unmet |
-| erramp_gain at 1.6 V | at least 60 dB | 63.4 dB (ss_cold) | met |
-| railok_rise, slow ramp | 1.25 to 1.45 V | 1.418 to 1.431 V | met |
-| coldstart_vt: VT while OK is low | at most 50 mV | 11.6 mV (ss_cold) | met |
-| coldstart_idle: register outputs, pins open | at most 0.1 V | 0.40 V at ss_cold (0.0005 V tt) | unmet |
-| startup_release: start-up's settled current | at most 10 nA | 0.54 nA (ff_hot) | met |
-| clamp_idle at 1.6 V | at most 0.2 uA | 0.114 uA (ff_hot) | met |
-| clamp_sink at 2.0 V | at least 500 uA | 2744 uA (ff_hot) | met |
-| overdrive_peak: 0.5 mA into the store from 1.5 V | at most 1.8 V | 2.77 V (ss_cold) | unmet |
-| overdrive_peak_cold: 0.5 mA from an empty store | at most 1.8 V | 11.8 V (ss_cold) | unmet |
-| sense_vbn_load: VBN shift when VBN is sensed | at most 1 mV | 2.98 mV at ss_cold (0.79 tt) | unmet |
-| vt_hold: VT while OK is low | at most 50 mV | 14.8 mV (ff_hot) | met |
-| pump_current: pump alone at -10 dBm, 1.0 V | at least 12.5 uA | 2.3 uA at ss_cold (4.5 tt, 4.9 ff_hot) | unmet, out of reach |
+| varactor_monotonic, _m10 | 0 slope reversals | 0 at every corner | met |
+| core_stress: core at 0 dBm, rails 1.6 and 1.8 V | at most 1.95 V | 1.827 V (ss_cold) | met |
+| core_stress_od: core with the rail at 1.95 V | at most 1.95 V | 1.942 V (ss_cold) | met |
+| stress_mos, stress_mim: whole circuit, 0 dBm, regulation and 1.8 V | at most 1.95 V | 1.774 V, 1.773 V (ff_hot) | met |
+| detune_0dbm (architecture's budget) | at least 9 dB | 6.18 dB (ff_hot); 8.33 tt, 9.87 ss_cold | unmet |
+| erramp_gain at 1.6 V | at least 60 dB | 66.2 dB (ss_cold) | met |
+| erramp_offset, five seeds | -10 to 10 mV | -2.44 to 4.91 mV | met |
+| erramp_polarity | 1 | 1 | met |
+| railok_rise, slow ramp | 1.0 to 1.2 V | 1.097 to 1.107 V | met |
+| railok_rise_mismatch, five seeds | 1.0 to 1.2 V | 1.099 to 1.124 V | met |
+| coldstart_vt: VT while OK is low | at most 50 mV | 4.9 mV (ss_cold) | met |
+| coldstart_idle: register outputs, pins open | at most 0.1 V | 0.00003 V | met |
+| pin_pulldown_current | at most 0.5 uA | 0.469 uA (ff_hot) | met |
+| startup_release | at most 10 nA | 0.54 nA (ff_hot) | met |
+| clamp_idle at 1.6 V | at most 0.2 uA | 0.139 uA (ff_hot) | met |
+| clamp_sink at 2.0 V | at least 500 uA | 33379 uA (ff_hot) | met |
+| overdrive_peak: 0.5 mA into the store from 1.5 V | at most 1.8 V | 1.835 V (tt); 1.813 ss_cold, 1.778 ff_hot | unmet |
+| overdrive_peak_cold: 0.5 mA from an empty store | at most 1.8 V | 1.835 V (ss_cold); 1.780 tt, 1.689 ff_hot | unmet |
+| sense_vbn_load | at most 1 mV | 0.060 mV (tt) | met |
+| sense_readback: 5 ns and 1 ns SCK edges | 0 errors | 0 | met |
+| vt_drop_trip, vt_drop_time, vt_reg_ratio (power drop) | 20 to 80 mV; 500 ns; 0.9 | 47.6 to 62.9 mV; 293 ns (ss_cold); 0.962 | met |
+| vt_hold | at most 50 mV | 14.8 mV (ff_hot) | met |
+| pump_current: core alone at -10 dBm, 1.0 V | at least 12.5 uA | 0.040 uA (ss_cold); 0.39 tt, 1.08 ff_hot | unmet, out of reach |
 
-**The main function is out of reach with the specification's fixed choices.** A four-stage Dickson of
-diode-connected nfet_01v8_lvt behind a Q 10 series inductor and a 50 fF pad gives at most about 5 uA at a
-1.0 V rail at -10 dBm (tt), against the 12.5 uA that 100 kOhm and the control current need: the lvt
-diodes need 0.55 to 0.65 V of peak forward drop, and the lossy match cannot deliver the amplitude that
-implies. Three recorded attempts, the derivation table and the bound are in docs/rf_budget.md, with the
-changes of the specification that would reach 1.0 V (a threshold-compensated rectifier, or an inductor
-Q of about 55 to 100). At 0 dBm the loop regulates the rail at 1.605 to 1.607 V by detuning the match, as
-designed. What stays open is listed in signoff/pending; design failures met are in docs/failures.md and
-the review's findings in docs/review.md. The datasheet is docs/datasheet.md.
+Planted faults: the amplifier's inputs swapped (tests/faults/amp_inputs_swapped.patch) fails
+erramp_polarity; a pump diode's gate-drain tie left out of the layout script
+(tests/faults/pump_gate_drain.patch) fails LVS. Both are caught in the CI run above.
+
+**What the stress fix cost.** The first cut's varactor put 2.3 to 2.7 V on its gate oxide. The
+accumulation-mode varactor that replaced it stays within 1.95 V, but its capacitance ratio within that
+voltage is about 2.5 instead of 4, so the input match cannot be both tuned at VT 0 for low power and
+detuned enough at 0 dBm: -10 dBm gives almost nothing (out of reach already, design review L1) and
+-5 dBm no longer reaches the setpoint (docs/rf_budget.md, attempts 4 to 6). At 0 dBm the loop regulates
+the rail at 1.600 to 1.604 V by detuning, as designed. Whole-circuit transients (make targets) and the
+crossings are in docs/transients.md and docs/crossings.md; design failures in docs/failures.md; the
+reviews' findings and their status in docs/review.md; the datasheet is docs/datasheet.md.
 
 ## Repository
 
 | folder | what |
 |---|---|
-| ip/ | one block a file, hand-written SPICE; ip/boarec.spice is the top |
+| ip/ | one block a file, hand-written SPICE; ip/boarec.spice is the top, ip/core.spice the drawn cell |
+| layout/ | layout/core.py (gdstk) draws the core into build/core.gds; layout/plot.py draws docs/core_layout.png |
 | rtl/ | rtl/testreg.sv (the test register), its yosys script and the script that writes its SPICE |
-| benches/ | ngspice decks, the command benches (harvest, loop) and their measurement code |
+| benches/ | ngspice decks, the command benches (harvest, loop, stress, drop) and their measurement code |
 | gmid/ | gm/ID table generator (`make gmid`, tables in build/gmid/) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest cases of the measurement code |
-| docs/ | review table, failures, RF budget |
+| signoff/ | the sign-off configurations (boarec, core), the locked limits and the pending list |
+| crossings/, transients/ | configurations and runner of the records made outside CI |
+| tests/ | pytest cases of the measurement code; tests/faults/ the planted faults |
+| docs/ | datasheet, review table, failures, RF budget and attempt records, crossings, transients, plots |

@@ -1,21 +1,22 @@
-# Boarec datasheet (first cut, schematic)
+# Boarec datasheet (second round: drawn core extracted, other blocks schematic)
 
 2.4 GHz RF energy-harvesting front end on SKY130: a four-stage Dickson charge pump of diode-connected
 nfet_01v8_lvt devices into a 10 pF on-chip store, regulated by detuning its own input match with a shunt
 MOS varactor bank driven by an error amplifier, and a serial test mode for wafer sort without RF.
 
-Every figure below is from the schematic (no block is drawn yet), from the sign-off run named in the
-README's results table; nothing here is from an extracted layout or from the model, which is not built.
+Every figure below is from the sign-off run named under "Performance": the RF core (pump and varactor
+bank) is simulated from its extracted layout (C only), every other block from its schematic with
+estimated wire loads; nothing here is from the model, which is not built yet.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| RFIN | in | RF input, after the off-chip series inductor (25 nH, Q 10 in the benches) |
+| RFIN | in | RF input, after the off-chip series inductor (20 nH, Q 10 in the benches) |
 | VOUT | out / supply | the harvested rail: supply of every block; 100 kOhm user load |
 | GND | supply | ground |
 | VREF | in | 0.6 V reference, fed through about 10 kOhm |
-| TEST | in | test mode when high; on-chip pull-down |
+| TEST | in | test mode when high (the tester supplies VOUT; the clamp's referenced shunt is off); on-chip pull-down |
 | SCK, SDI | in | test register clock and data; on-chip pull-downs |
 | SDO | out | test register's last bit (low unless TEST) |
 | VFORCE | in | tester voltage forced onto the varactor bias VT in test mode; on-chip pull-down |
@@ -30,45 +31,64 @@ SENSE. With TEST low the loop is closed whatever the register holds.
 
 ## Performance
 
-Run: `.ci/run` on a clean clone of commit 0787fb2 (2026-12-20), schematic, three corners (tt 27 C;
-ss_cold 0 C, res and cap high; ff_hot 70 C, res and cap low).
+Run: `.ci/run` on a clean clone of commit ad3cda5 (2026-12-21), three corners (tt 27 C; ss_cold 0 C,
+res and cap high; ff_hot 70 C, res and cap low); drawn core extracted, other blocks schematic.
 
 | parameter | condition | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| equilibrium rail | -10 dBm, 100 kOhm | below 0.2 V | below 0.2 V | 0.61 V |
-| equilibrium rail | 0 dBm, 100 kOhm, loop closed | 1.606 V | 1.605 V | 1.607 V |
-| efficiency | 0 dBm | 2.58% | 2.58% | 2.58% |
-| loop phase margin | -5 / 0 dBm | 88.8 / 59.2 deg | 89.2 / 64.7 deg | 89.6 / 60.3 deg |
-| loop crossover | -5 / 0 dBm | 3.1 / 36.1 kHz | 2.1 / 23.5 kHz | 2.2 / 46.4 kHz |
-| control current | 1.2 V rail, RF off | 1.08 uA | | |
-| pump current alone | -10 dBm, 1.0 V rail, VT 0 | 4.46 uA | 2.33 uA | 4.92 uA |
-| detune | 0 dBm, 1.6 V rail, VT 0 to 1.45 V | 10.3 dB | 15.5 dB | 7.5 dB |
-| error amplifier DC gain | 1.6 V rail | 64.7 dB | 63.4 dB | 66.1 dB |
-| railok rising threshold | slow ramp | 1.420 V | 1.418 V | 1.431 V |
-| clamp current | 1.6 V, bias running | 0.043 uA | 0.033 uA | 0.114 uA |
-| clamp sink | 2.0 V, bias running | 2909 uA | 2984 uA | 2744 uA |
-| sense error | test mode, 70 C, 1.8 V, 10 MOhm | 0.46 mV | 0.57 mV | 0.38 mV |
+| equilibrium rail | -10 dBm, 100 kOhm | 0.002 V | 0.001 V | 0.020 V |
+| equilibrium rail | -5 dBm, 100 kOhm | 0.93 V | 0.10 V | 1.42 V |
+| equilibrium rail | 0 dBm, 100 kOhm, loop closed | 1.600 V | 1.604 V | 1.604 V |
+| efficiency | 0 dBm | 2.56% | 2.57% | 2.57% |
+| loop phase margin | 0 dBm | 88.8 deg | 89.1 deg | 88.7 deg |
+| loop crossover | 0 dBm | 30.3 kHz | 27.2 kHz | 28.2 kHz |
+| loop phase margin | -5 dBm | not measurable: the rail does not reach the setpoint | | |
+| control current | 1.2 V rail, RF off, OK high | 1.59 uA | | |
+| core alone, pump current | -10 dBm, 1.0 V rail, VT 0 | 0.39 uA | 0.04 uA | 1.08 uA |
+| detune | 0 dBm, 1.6 V rail, VT 0 to 1.45 V | 8.33 dB | 9.87 dB | 6.18 dB |
+| core, largest device voltage | 0 dBm, rails 1.6 and 1.8 V / rail at 1.95 V | 1.741 / 1.892 V | 1.827 / 1.942 V | 1.739 / 1.890 V |
+| whole circuit, largest MOSFET voltage | 0 dBm, regulation and rail forced at 1.8 V | 1.773 V | 1.772 V | 1.774 V |
+| error amplifier DC gain | 1.6 V rail | 67.5 dB | 66.2 dB | 68.9 dB |
+| error amplifier offset | five seeds, tt | -2.44 to 4.91 mV | | |
+| railok rising threshold | slow ramp | 1.099 V | 1.097 V | 1.107 V |
+| clamp current | 1.6 V, bias running | 0.060 uA | 0.052 uA | 0.139 uA |
+| clamp sink | 2.0 V, bias running | 35086 uA | 35597 uA | 33379 uA |
+| overdrive peak | 0.5 mA into 10 pF from 1.5 V / from 0 V | 1.835 / 1.780 V | 1.813 / 1.835 V | 1.778 / 1.689 V |
+| power-drop discharge | trip below VREF / time to VT under 0.1 V | 54.5 mV / 196 ns | 62.9 mV / 293 ns | 47.6 mV / 164 ns |
+| sense error | test mode, 70 C, 1.8 V, 10 MOhm | 0.46 mV | 0.59 mV | 0.38 mV |
+| test pad pull-down | pin and rail at 1.8 V | 0.42 uA | 0.39 uA | 0.47 uA |
 | bias start-up ratio | fast and slow ramps | 1.0000 | 1.0000 | 1.0017 |
 
-The equilibrium rail at 0 dBm is found by a regula-falsi search on precharged rails; near the setpoint
-the amplifier's DC output is a step a few mV wide, so the search resolves the rail to a few mV (the five
-mismatch seeds at tt read 1.591 to 1.624 V). Efficiency at 0 dBm is low by design: the excess power is
-reflected by the detuned match.
+The equilibrium rail is found by a search on precharged rails that converges (bracket at most 10 mV, or
+net current under 0.2 uA at the printed rail) or fails. The -10 dBm rows are out of reach with the
+fixed rectifier and inductor (docs/rf_budget.md); with the stress-safe varactor the -5 dBm match is off
+too (attempts 4 to 6 there). Efficiency at 0 dBm is low by design: the excess power is reflected by the
+detuned match.
+
+Lowest input power at which the rail settles at 1.0 V or more (harvest bench, `signoff sim
+signoff/boarec.toml harvest --corner C --at pin_dbm=P`, this design, run on 2026-12-21 beside the CI
+run): at tt between -5 dBm (0.93 V) and -4 dBm (1.597 V); at ss_cold between -5 dBm (0.10 V) and
+-3 dBm (1.598 V), -4 dBm not run; at ff_hot -5 dBm or lower (1.417 V at -5 dBm, 1.598 V at -4 dBm),
+lower powers not run.
+
+Area: the drawn core is 7274 um2 (signoff run signoff/core.toml); the whole IP is not drawn.
 
 ## Plots
 
-Generated by docs/plots.py from the sign-off run (schematic):
+Generated by docs/plots.py from the sign-off run named above:
 
 - docs/harvest_margin.png: pump current less load and control current against the precharged rail, at
-  -10 and 0 dBm, three corners. At -10 dBm the margin is negative at every rail; at 0 dBm it falls
-  through zero just above the 1.6 V setpoint, where the loop detunes the match.
-- docs/varactor_c.png: the varactor bank's large-signal capacitance against VT at the -10 and 0 dBm
-  amplitudes, three corners.
+  -10 and 0 dBm, three corners (core extracted). At -10 dBm the margin is negative at every rail; at
+  0 dBm it falls through zero just above the 1.6 V setpoint, where the loop detunes the match.
+- docs/varactor_c.png: the varactor bank alone (schematic, with its series MIM), large-signal
+  capacitance against VT at the -10 and 0 dBm amplitudes, three corners.
+- docs/core_layout.png: the drawn core (layout/plot.py from build/core.gds).
 
 ![harvest margin](harvest_margin.png)
 ![varactor C](varactor_c.png)
+![core layout](core_layout.png)
 
 ## Not characterised yet
 
-Area (the core is not drawn), the model's rail and start-up figures, the test register's timing
-through the flow, mismatch beyond five seeds at 0 dBm, the crossings, noise. See signoff/pending.
+The whole IP's area (only the core is drawn), the model's rail and start-up figures, the test register's
+timing through the flow, mismatch beyond five seeds, noise. See signoff/pending.

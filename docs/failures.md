@@ -78,6 +78,38 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
     below the setpoint by positive feedback and railok's threshold). Cause: the row only bounds the rail
     from above. Fix: the fault is aimed at erramp_polarity, the sign of dVA/dVFB on the erramp_dc bench.
 
+## Protection, second round (clamp, railok, power drop, test pads)
+
+31. **A strong shunt switched by the 45 nA comparator swung the rail between 1.05 and 2.5 V**
+    (clamp_fast, tt, from 1.5 V). Cause: bang-bang on the comparator's delay. Fix: the comparator
+    integrates onto the rate limiter's node and the direct shunt is small (W 4).
+32. **A weak pull-down on the shunt's gate (W/L 0.04) held the shunt on** (clamp_fast, tt: rail pinned at
+    1.08 V, then ran to 2.2 V). Fix: W/L 0.42.
+33. **A separate fast arm sensor never fired** (clamp_fast, ss_cold, from 0 V: 2.6 V before the bias
+    ran). Cause: the rate limiter had already slowed the rail under the sensor's rate. Fix: arm from the
+    rate limiter's own node.
+34. **The level shunt let go too fast when OK rose** (clamp_fast, from 0 V: 2.02 V at ss_cold, 1.89 V at
+    tt). Fix: a 0.85 pF hold node cleared through six L 16 devices.
+35. **The clamp's VCL tap lagged the rail by about 30 ns** (clamp_fast, ss_cold, from 1.5 V: 1.95 V).
+    Fix: a compensating MIM from VOUT onto VCL (1.81 V). overdrive_peak still misses 1.8 V by up to
+    35 mV after three recorded attempts (2.44, 2.02, 1.81 to 1.84 V); open in signoff/pending.
+36. **The clamp loaded the tester's 1.8 V supply in test mode** (stress bench with the rail source at
+    1.8 V through 1 Ohm: 27 to 28 mA; sense bench, rail 1.78 to 1.79 V). Cause: the referenced shunt
+    trips at 1.70 V, under the tester's 1.8 V. Fix: TEST high holds the comparator's output high (a
+    switch in series with its tail slowed it: 1.863 V against 1.835 V on clamp_fast, tt).
+37. **OK rose at 1.37 to 1.43 V, so the control path was off at 1.2 V** (design review L8). Fix: the
+    divider's VOK tap at 18/32 (threshold 1.067 V nominal): 1.097 to 1.107 V on a slow ramp. Open: on a
+    1.8 V/us ramp OK rises at 1.36 to 1.46 V (signoff/pending, railok_fast_ramp).
+38. **The power-drop trip was only 17 mV at ff_hot** (tsw). Cause: short-channel effects of the
+    comparator at 1.8 V. Fix: an L 2 pair at ratio 4 with an L 4 mirror (47.6 mV).
+39. **The whole-circuit power drop lost the rail** (make transients, drop from 0 to -3 dBm at tt, earlier
+    core: 0.087 V). Cause (inferred from VT, VA and the rail; the bias nodes were not saved): on a rail
+    falling at 1.2 V/us the bias's currents stop and the discharge, fed from the bias, acts only at
+    0.9 us. Open: a falling-rate trip that needs no bias (signoff/pending, power_drop_step).
+40. **Test-pad pull-downs of 16 units drew 0.499 uA at ff_hot** (pins). Fix: 17 units (0.469 uA).
+41. **A transient started with uic emptied the store** (drop bench: the clamp's nodes started at 0 V).
+    Fix: an operating point with the .ic values held.
+
 ## Control path
 
 4. **Bias start-up latch stuck off on a slow ramp** (startup bench, tt: ratio 0.008). Cause: the latch's
