@@ -68,7 +68,7 @@ detuned match.
 Lowest input power at which the rail settles at 1.0 V or more (harvest bench, `signoff sim
 signoff/boarec.toml harvest --corner C --at pin_dbm=P`, this design, run on 2026-12-21 beside the CI
 run): at tt between -5 dBm (0.93 V) and -4 dBm (1.597 V); at ss_cold between -5 dBm (0.10 V) and
--3 dBm (1.598 V), -4 dBm not run; at ff_hot -5 dBm or lower (1.417 V at -5 dBm, 1.598 V at -4 dBm),
+-4 dBm (1.251 V; 1.598 V at -3 dBm); at ff_hot -5 dBm or lower (1.417 V at -5 dBm, 1.598 V at -4 dBm),
 lower powers not run.
 
 Area: the drawn core is 7274 um2 (signoff run signoff/core.toml); the whole IP is not drawn.
