@@ -2,8 +2,30 @@
 
 `make transients` runs them (transients/boarec_transients.toml; benches/overdrive.sp and benches/drop.py):
 the whole circuit on transistors with the drawn core's extracted netlist, the RF port written out as in
-benches/rfport.inc (50 Ohm, 25 nH of Q 10, 50 fF pad), time step at most 1/16 of an RF period. Each run
-takes 15 to 30 minutes on one core, beyond CI's budget. Failures are recorded as figures too.
+benches/rfport.inc (50 Ohm, 20 nH of Q 10, 50 fF pad; the earlier runs below had 25 nH), time step at
+most 1/16 of an RF period. Each run takes 15 to 30 minutes on one core, beyond CI's budget. Failures are recorded as figures too.
+
+## Final design (attempt 6 core, 20 nH, clamp off in test mode)
+
+Runs of 2026-12-21 on the circuits of commit ad3cda5 (those of the CI run), `signoff sim transients/boarec_transients.toml overdrive --corner C
+--at plo=0` (cold start) and `--at plo=-10` (step at 1 us), -j 1, 8 us each, about 29 minutes a run on one
+core; figures as the bench prints them (peak_vout_v over the run, vout_late_max_v after OK, vout_end_v at
+7.8 to 8 us; var_gate_well_v the varactor's largest gate-to-well voltage).
+
+| run | peak VOUT | OK high at | largest VOUT after OK | rail at 8 us | varactor gate to well | clamp worst |
+|---|---|---|---|---|---|---|
+| 0 dBm cold start, tt | 1.773 V | 5.54 us | 1.746 V | 1.744 V | 1.668 V | 1.773 V |
+| 0 dBm cold start, ss_cold | 1.886 V | 7.42 us | 1.786 V | 1.742 V | 1.864 V | 1.886 V |
+| 0 dBm cold start, ff_hot | 1.903 V | 5.27 us | 1.903 V | 1.793 V | 1.542 V | 1.903 V |
+| -10 to 0 dBm step, tt | 1.773 V | 6.54 us | 1.773 V | 1.743 V | 1.666 V | 1.773 V |
+| step at ss_cold and ff_hot | not run | | | | | |
+
+Every peak is under 1.95 V and every device within it (the clamp's devices sit between VOUT and GND; the
+pump and the rest: the stress bench). The rail at 8 us is at 1.8 V or less at every corner, with the
+loop still raising VT; at ff_hot the rail rose to 1.903 V after OK (cause not analysed) and was
+1.793 V at 8 us, 7 mV under 1.8 V. Settling at the 1.6 V setpoint lies beyond the 8 us runs.
+
+## Earlier runs (attempt 4 and 5 core, 25 nH inductor)
 
 The runs below were made before the divider's VOK tap moved to 18/32 in ip/divider.spice: they used a
 copy of the divider with that tap (the one change), through a scratch configuration identical to
