@@ -27,9 +27,9 @@ limit is in signoff/pending and the README's results table. Figures quoted here 
 
 | id | case | covered by | status |
 |---|---|---|---|
-| C1 | A start or step to 0 dBm takes the rail above 1.8 V before the loop detunes; a bias-free clamp cannot both stay under 0.2 uA at 1.6 V (ff_hot) and sink 0.5 mA by 2.0 V (ss_cold). | The clamp's threshold is set by VREF and a divider tap (VCL = 11/32 VOUT: 1.745 V nominal), with the bias-free stack kept only as a backstop; `clamp_iv` and `clamp_fast` benches. The 0 dBm step on the whole circuit is not built yet. | Held for the plan. Still open: signoff/pending (overdrive_transient). |
-| C2 | A drop from 0 to -10 dBm collapses the rail before the match retunes: the amplifier slews VT at tens of mV/us while the rail falls at about 1.8 V/us. | Not built: needs a fast VT discharge that trips just below the setpoint, with a set delay, and a whole-circuit step bench. | Held for the plan. Still open: signoff/pending (power_drop_step). |
-| C3 | Selecting VBN in test mode loads the bias with the tester's 10 MOhm. | sensemux senses a replica of VBN (a 1 uA copy of the bias branch, on only while VBN is selected); the `sense` bench selects VBN after the VFORCE sweep and prints vbn_shift_mv (how far the bias's own VBN moves) and sense_vbn_err_mv; project row sense_vbn_load. | Held for the plan; fixed by the replica. A residual shift of 2.98 mV at ss_cold (0.79 mV at tt) against the row's 1 mV stays listed in signoff/pending. |
+| C1 | A start or step to 0 dBm takes the rail above 1.8 V before the loop detunes; a bias-free clamp cannot both stay under 0.2 uA at 1.6 V (ff_hot) and sink 0.5 mA by 2.0 V (ss_cold). | The clamp's threshold is set by VREF and a divider tap (VCL = 11/32 VOUT: 1.745 V nominal), with the bias-free stack kept only as a backstop; `clamp_iv` and `clamp_fast` benches. The 0 dBm step on the whole circuit is not built yet. | Held for the plan. Second round: see L3 below (clamp rebuilt; whole-circuit cold starts and the step recorded in docs/transients.md; clamp_fast rows still open). |
+| C2 | A drop from 0 to -10 dBm collapses the rail before the match retunes: the amplifier slews VT at tens of mV/us while the rail falls at about 1.8 V/us. | Not built: needs a fast VT discharge that trips just below the setpoint, with a set delay, and a whole-circuit step bench. | Held for the plan. Second round: see L10 below (discharge built and met on its bench; the whole-circuit drop still open). |
+| C3 | Selecting VBN in test mode loads the bias with the tester's 10 MOhm. | sensemux senses a replica of VBN (a 1 uA copy of the bias branch, on only while VBN is selected); the `sense` bench selects VBN after the VFORCE sweep and prints vbn_shift_mv (how far the bias's own VBN moves) and sense_vbn_err_mv; project row sense_vbn_load. | Held for the plan; fixed by the replica. Second round: the residual was the replica's switching kick (L6); 0.03 to 0.06 mV now, met. |
 
 ## Findings of the review of the first landing (L1 to L11)
 
