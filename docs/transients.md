@@ -20,8 +20,11 @@ core; figures as the bench prints them (peak_vout_v over the run, vout_late_max_
 | -10 to 0 dBm step, tt | 1.773 V | 6.54 us | 1.773 V | 1.743 V | 1.666 V | 1.773 V |
 | step at ss_cold and ff_hot | not run | | | | | |
 
-Every peak is under 1.95 V and every device within it (the clamp's devices sit between VOUT and GND; the
-pump and the rest: the stress bench). The rail at 8 us is at 1.8 V or less at every corner, with the
+Every peak is under 1.95 V. These runs save only VOUT, VT, VA, OK and the varactor's well, so they
+bound directly the varactor and the blocks whose devices sit between VOUT and GND (at most the peak
+rail). The pump's diodes were not probed here; the nearest run is the varbank bench's core_stress_od
+(the core at 0 dBm, tuned, with the rail forced at 1.95 V: 1.942 V at ss_cold), a steady state, not this
+transient. The rail at 8 us is at 1.8 V or less at every corner, with the
 loop still raising VT; at ff_hot the rail rose to 1.903 V after OK (cause not analysed) and was
 1.793 V at 8 us, 7 mV under 1.8 V. Settling at the 1.6 V setpoint lies beyond the 8 us runs.
 
