@@ -5,7 +5,7 @@
 Devices are enumerated from the netlists themselves (benches/netlist.py flattens the sign-off netlist
 of the leaf blocks, the parent levels and the register's kit cells under the bench's top instance):
 every MOSFET (Vgs, Vgd, Vgb, Vds) and every MIM (the voltage across it). Resistors are not judged, nor
-the small kit MIMs that stand for estimated wire and junction loads (printed apart, see mim_class).
+the small kit MIMs named xw* that stand for estimated wire loads (printed apart, see mim_class).
 Two states, each an RF run of 200 cycles as in `harvest` (control path preset, pump nodes precharged),
 of which the last 20 cycles are saved (only the nets the devices touch) at a step of at most 1/32 of a
 period (a peak read at most 0.5% low):
@@ -28,7 +28,6 @@ import netlist  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 SAVE_CYCLES = 20
-EST_AREA_UM2 = 100.0  # kit MIMs under this (w x l, um2) stand for estimated loads (mim_class)
 CHUNK = 80            # nets a wrdata file
 
 
@@ -59,15 +58,15 @@ def devices():
 def mim_class(d):
     """'mim' for a MIM capacitor of the design, 'est' for a kit MIM that stands for an estimated load.
 
-    The schematics carry their estimated loads (wires, well junctions, plate-to-substrate) as small kit
-    MIMs, each under 10 x 10 um; every MIM capacitor of the design is at least 12 x 12 um (pump coupling,
-    store, bypass, Miller). The voltage on an estimate is a wire's or a junction's, not across a MIM's
+    The schematics carry their estimated wire loads as small kit MIMs whose instance names start with
+    "xw" (ip/boarec.spice and the blocks' "wire loads" sections); every other MIM, however small (the
+    speed-up and preset capacitors of the clamp, railok and bias, 25 to 49 um2), is a capacitor of the
+    design and is judged. The voltage on an estimate is a wire's to substrate, not across a MIM's
     dielectric: it is printed (vmax_est_v) and not judged against the MIM rating."""
-    w = netlist.number(d["params"].get("w", ""))
-    l = netlist.number(d["params"].get("l", ""))
-    if w is None or l is None:
-        raise sr.SimError("stress: MIM %s without a readable w and l" % d["name"])
-    return "est" if w * l < EST_AREA_UM2 else "mim"
+    leaf = d["name"].split(".")[-1].lower()
+    if not leaf:
+        raise sr.SimError("stress: MIM without a name")
+    return "est" if leaf.startswith("xw") else "mim"
 
 
 def rf_stress(v, node, tag, nets):

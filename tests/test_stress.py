@@ -131,3 +131,14 @@ X1 n1 n2 GND sky130_fd_pr__res_high_po_0p35 l=30
     kinds = sorted((d["name"], d["kind"]) for d in devs)
     assert kinds == [("xdut.c0", "parasitic"), ("xdut.r1", "parasitic"), ("xdut.x0", "mos"), ("xdut.x1", "res")]
     assert [d for d in devs if d["kind"] == "mos"][0]["params"]["w"] == "3.5"
+
+
+def test_mim_class_judges_small_design_capacitors_and_only_skips_wire_estimates():
+    import stress as st
+    # a 5 x 5 um speed-up capacitor of the clamp is a design MIM: judged
+    assert st.mim_class({"name": "xdut.xclamp.xcff", "params": {"w": "5", "l": "5"}}) == "mim"
+    # a wire-load estimate (named xw...) is printed apart, whatever its size, at any level
+    assert st.mim_class({"name": "xdut.xwvfb", "params": {"w": "2.27", "l": "2.27"}}) == "est"
+    assert st.mim_class({"name": "xdut.xclamp.xwb", "params": {}}) == "est"
+    # the store is a design MIM
+    assert st.mim_class({"name": "xdut.xcs1", "params": {"w": "35.2", "l": "35.2"}}) == "mim"
