@@ -57,7 +57,7 @@ and reason, and CI prints that list.
 
 ## Status and results
 
-Figures from `.ci/run` on a clean clone of commit ad3cda5 (2026-12-21, 826 s of CI wall time on 8 cores;
+Figures from `.ci/run` on a clean clone of commit 944ac15 (2026-12-21, 891 s of CI wall time on 8 cores;
 about 160 whole-circuit RF runs: harvest 71, loop 40 at 0 dBm and 21 at -5 dBm, stress 28).
 The drawn core is simulated from its extracted netlist (C only) in every bench; every other block is a
 schematic. No figure is from the model, which is not built yet. Worst value over the three corners (tt

@@ -31,7 +31,7 @@ SENSE. With TEST low the loop is closed whatever the register holds.
 
 ## Performance
 
-Run: `.ci/run` on a clean clone of commit ad3cda5 (2026-12-21), three corners (tt 27 C; ss_cold 0 C,
+Run: `.ci/run` on a clean clone of commit 944ac15 (2026-12-21), three corners (tt 27 C; ss_cold 0 C,
 res and cap high; ff_hot 70 C, res and cap low); drawn core extracted, other blocks schematic.
 
 | parameter | condition | tt | ss_cold | ff_hot |
