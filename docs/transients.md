@@ -7,7 +7,7 @@ most 1/16 of an RF period. Each run takes 15 to 30 minutes on one core, beyond C
 
 ## Final design (attempt 6 core, 20 nH, clamp off in test mode)
 
-Runs of 2026-12-21 on the circuits of commit ad3cda5 (unchanged in 944ac15, the CI runs), `signoff sim transients/boarec_transients.toml overdrive --corner C
+Runs of 2026-12-21 on the circuits of commit ad3cda5 (unchanged in 944ac15, that of the CI run), `signoff sim transients/boarec_transients.toml overdrive --corner C
 --at plo=0` (cold start) and `--at plo=-10` (step at 1 us), -j 1, 8 us each, about 29 minutes a run on one
 core; figures as the bench prints them (peak_vout_v over the run, vout_late_max_v after OK, vout_end_v at
 7.8 to 8 us; var_gate_well_v the varactor's largest gate-to-well voltage).
