@@ -79,8 +79,11 @@ xnb NA R NB GND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.25 ps
 xnc NB GB GND GND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.25 ps=2.25
 * OK = not OKB. Regular-Vt pfet: an lvt pfet at VSG = 0 outleaks the nfet below a 0.35 V rail and
 * lifted OK to 60% of the rail there (bench railok, tt); lvt nfet, so that OK sits at 0 at any rail
-* while OKB is high. The regular pfet still pulls OK to the rail from 1.25 V at ss_cold (20 fF of gates).
-xpo OK OKB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.25 ps=2.25
+* while OKB is high. L 0.35: at L 0.15 the regular pfet's short-channel leakage still lifted OK to 77% of
+* a 0.13 V rail at fs, 70 C (0.23 V at a 0.3 V rail; make crossings); at L 0.35 OK stays under 8 mV
+* there (scratch run of the railok bench at x_fs_70c). It still pulls OK up from a 1.0 V rail at ss_cold
+* (20 fF of gates).
+xpo OK OKB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.25 ps=2.25
 xno OK OKB GND GND sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.25 ps=2.25
 * Estimated wire loads (until the block is drawn): each long net a metal2 line 0.3 um wide, 17.5 aF/um2 x
 * 0.3 um + 37.76 aF/um x 2 edges = 81 aF/um to substrate (the kit's Magic tech file), drawn as a kit MIM of

@@ -172,3 +172,12 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
 11. **SCK edges of 5 ns load the register wrongly** (sense, tt, 70 C). Cause not found: a flip-flop output
     moved at SCK's falling edge while its buffered clock was still high; a kit clock buffer on SCK did
     not help. Open: the bench uses 1 ns edges; the edge limit stands in signoff/pending (sck_edge).
+
+## Third round (crossings mended, power drop)
+
+42. **railok's OK followed a low rail at fs, 70 C** (make crossings, railok at x_fs_70c: OK at 77% of a
+    0.13 V rail, 0.23 V at a 0.3 V rail, so rise_slow_v read 0.131 V). Cause: the output inverter's
+    regular pfet at L 0.15, off with OKB at the rail, leaked as much as its lvt nfet passed at a Vgs of
+    0.3 V (fast pfet, slow nfet, 70 C). Fix: that pfet at L 0.35; OK stays under 8 mV below a 1.0 V rail
+    there and at tt, ss_cold, ff_hot (railok bench); rising threshold 1.097 to 1.125 V. The case is now
+    the row railok_low_rail.
