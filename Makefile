@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all gmid testreg test signoff check harvest clean bound layout core-plot crossings transients
+.PHONY: all gmid testreg test signoff check harvest clean bound layout core-plot crossings transients mismatch
 
 all: gmid testreg layout
 
@@ -43,6 +43,11 @@ signoff:
 # docs/crossings.md (about 66 runs, four at once).
 crossings: all
 	$(PYTHON) crossings/run.py -j 4
+
+# Outside CI: the whole circuit at tt and 0 dBm with 20 fixed mismatch seeds (harvest and loop), beyond
+# CI's five; writes docs/mismatch.md (about 150 core-minutes, four runs at once).
+mismatch: all
+	$(PYTHON) mismatch/run.py --samples 20 -j 4
 
 clean:
 	rm -rf build
