@@ -5,8 +5,9 @@ pump: Boarec core at -10 dBm (or -5 dBm), rail forced from 0.2 to 1.6 V, pump ou
 * 10 pF store. Pump nodes are the extracted net names (xpump_n1 .. xpump_n7); xw is the varactor's well.
 * Rails 0.2 to 1.2 V for the -10 dBm rows; 1.4 and 1.6 V (the setpoint) for the -5 dBm current that the loop
 * needs to regulate there (load 16 uA + control 2 uA at 1.6 V).
-* Each rail: pump nodes precharged to k*VR/8 and xw to 3*VR/4 (n6, its DC: the pump's bias resistor ties it
-* there, and the well clamp stays off at -10 dBm), 300 RF cycles (125 ns), averages over the last 100 cycles
+* Each rail: pump nodes precharged to k*VR/8 and xw to VR/2 (n4, the end of the pump's bias resistor: it ties it
+* there within about 20 ns; the well clamp into n6 conducts only a little at -10 dBm), 300 RF cycles (125 ns),
+* averages over the last 100 cycles
 * (83.333 to 125 ns, an exact multiple of the 416.667 ps period).
 * Figures: iout_ua_R (pump current into the rail, uA), prf_uw_R (RF power into RFIN, uW), vrfin_v_R (RFIN
 * peak, V) at each rail R; rail_eq_v (where the pump current equals 100 kOhm + 2.5 uA of control current,
@@ -24,7 +25,7 @@ rvt vt 0 100k
 vrail vs 0 {vr}
 rrail vs vout 10
 cst vout 0 10p
-.ic v(vt)=0 v(vout)={vr} v(xdut.xw)={3*vr/4}
+.ic v(vt)=0 v(vout)={vr} v(xdut.xw)={vr/2}
 + v(xdut.xpump_n1)={vr/8} v(xdut.xpump_n2)={2*vr/8} v(xdut.xpump_n3)={3*vr/8} v(xdut.xpump_n4)={4*vr/8}
 + v(xdut.xpump_n5)={5*vr/8} v(xdut.xpump_n6)={6*vr/8} v(xdut.xpump_n7)={7*vr/8}
 .control

@@ -3,8 +3,8 @@ varbank: large-signal C of the varactor bank against VT, the detune of the core 
 * The core is the drawn cell's extracted netlist (signoff supplies it; pump nodes xpump_n1 .. xpump_n7, the
 * varactor's well xw); part 2's varactor alone is the schematic (ip/varbank.spice, included here).
 * Part 1 (harness: rfport, core, rail forced through 10 Ohm on 10 pF, VT through 100 kOhm, pump nodes
-* precharged to k*VR/8, the varactor's well node XW to 3*VR/4 (n6, its DC through the pump's bias resistor
-* while the peak clamp is off);
+* precharged to k*VR/8, the varactor's well node XW to VR/2 (n4, the end of the pump's bias resistor; the
+* peak clamp into n6 takes it lower within a few ns at large swing);
 * 300 RF cycles, figures over the last 100):
 *   RFIN peak at VT = 0 at -10 dBm (rail 1.0 V), -5 and 0 dBm (rail 1.6 V, the setpoint): vrf_v_m10,
 *   vrf_v_m5, vrf_v_0; at 0 dBm and 1.6 V, VT = 0 and VT = 1.45 V (the reach of the amplifier at the
@@ -21,15 +21,15 @@ varbank: large-signal C of the varactor bank against VT, the detune of the core 
 *   reverse voltage on a well junction (each p-well to the deep n-well on VOUT, the deep n-well to the
 *   substrate, the varactor's n-well XW to the substrate), which is a junction and not a gate oxide; it is
 *   printed, not held to 1.95 V.
-* Part 2 (a second varbank, well biased through the same resistor and peak clamp from a DC source at 3*VR/4
-* (n6), driven at RFIN
+* Part 2 (a second varbank, well biased through the same resistor from a DC source at VR/2 (n4) and the
+* same peak clamp into a DC source at 3*VR/4 (n6), driven at RFIN
 * by those amplitudes through 1 Ohm; VT through 100 kOhm, which the operating point charges; 20 cycles, C
 * from the quadrature fundamental of the current over the last 10):
 *   cV_ff_A at VT = V = 0p0, 0p4, 0p8, 1p2, 1p45; ratio_A = C(1.45)/C(0); dc_ff_A = C(1.45) - C(0);
 *   rev_A = slope reversals over VT = 0 .. 1.45 V in 0.1 V steps (a step counts with its sign once it
-*   exceeds 0.05 fF, the extraction's resolution). A = m10 (well bias source 0.75 V, a 1.0 V rail), m5 and
-*   0 (1.2 V, a 1.6 V rail).
-.param pin_dbm=0 vr=1.6 vth=0 vaq=0.5 vtq=0 vbq=1.2
+*   exceeds 0.05 fF, the extraction's resolution). A = m10 (n4 and n6 sources 0.5 and 0.75 V, a 1.0 V rail),
+*   m5 and 0 (0.8 and 1.2 V, a 1.6 V rail).
+.param pin_dbm=0 vr=1.6 vth=0 vaq=0.5 vtq=0 vb4q=0.8 vb6q=1.2
 .include $ROOT/benches/rfport.inc
 .include $ROOT/ip/varbank.spice
 * part 1: harness
@@ -44,12 +44,13 @@ cst vout 0 10p
 vq sq 0 sin(0 {vaq} 2.4e9)
 rq sq rq 1
 xvq rq vtq xwq 0 varbank
-xrq xwq vbq 0 sky130_fd_pr__res_high_po w=0.35 l=300
-xclq vbq vbq xwq vbq sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=12.0 as=6.0 pd=42.4 ps=21.2
-vbq vbq 0 {vbq}
+xrq xwq vb4q 0 sky130_fd_pr__res_high_po w=0.35 l=40
+xclq vb6q vb6q xwq vb6q sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=12.0 as=6.0 pd=42.4 ps=21.2
+vb4q vb4q 0 {vb4q}
+vb6q vb6q 0 {vb6q}
 vtq vtqf 0 {vtq}
 rtq vtqf vtq 100k
-.ic v(vt)={vth} v(vout)={vr} v(xdut.xw)={3*vr/4}
+.ic v(vt)={vth} v(vout)={vr} v(xdut.xw)={vr/2}
 + v(xdut.xpump_n1)={vr/8} v(xdut.xpump_n2)={2*vr/8} v(xdut.xpump_n3)={3*vr/8} v(xdut.xpump_n4)={4*vr/8}
 + v(xdut.xpump_n5)={5*vr/8} v(xdut.xpump_n6)={6*vr/8} v(xdut.xpump_n7)={7*vr/8}
 .control
@@ -296,9 +297,11 @@ foreach a m10 m5 0
   let aq = amp[k]
   alter @vq[sin] = [ 0 $&aq 2.4e9 ]
   if k = 0
-    alter vbq dc = 0.75
+    alter vb4q dc = 0.5
+    alter vb6q dc = 0.75
   else
-    alter vbq dc = 1.2
+    alter vb4q dc = 0.8
+    alter vb6q dc = 1.2
   end
   let j = 0
   while j < 16

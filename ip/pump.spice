@@ -22,7 +22,7 @@
 *   W = 3.5 um: 3.0 and 5 um gave less; 8 um clearly less (its capacitance detunes more than it adds current).
 *   Coupling MIM 12 x 12 um (about 295 fF): 15 to 20x an odd node's device, well and plate load; 10 x 10 um
 *   gave less current (a lower coupling ratio costs more than its smaller bottom plate saves).
-*   Storage MIM 16 x 16 um (about 530 fF): a little more current than 12 x 12 um at low rails (less
+*   Storage MIM 16 x 16 um (about 530 fF; n6: 32 x 16 um, below): a little more current than 12 x 12 um at low rails (less
 *   ripple on the even nodes); charge per RF cycle at 15 uA is 6 fC: 12 mV of ripple.
 * Junction areas: nf = 1, contacted diffusion 0.29 um long.
 .subckt pump RFIN VOUT GND XW
@@ -46,33 +46,39 @@ xd8 n7   n7   VOUT n7   sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.25 nf=1 ad=1.015 a
 * 900e-12 against areas in um2, which stall ngspice's transient on a pump) are not simulated; the wells
 * are linear capacitances, and a well junction that forward-biases at the RF peaks (the n7 tub into the
 * deep n-well, in the pump's own direction) is not modelled.
-* coupling (odd nodes to RFIN, 12 x 12 um) and storage (even nodes to GND, 16 x 16 um) MIM units.
+* coupling (odd nodes to RFIN, 12 x 12 um) and storage (even nodes to GND, 16 x 16 um) MIM units; n6's is
+* 32 x 16 um (about 1.05 pF): n6 is the well clamp's reference, and its ripple at the 0 dBm peaks (the
+* pump's 60 uA there) adds to the clamped peak of XW: 44 mV above n6's mean with 16 x 16 um, sf, 0 C, a
+* 1.95 V rail; with a second 16 x 16 um unit the peak falls 27 mV (scratch, the extraction edited by hand).
 xc1 RFIN n1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xc2 GND  n2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xc3 RFIN n3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xc4 GND  n4 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xc5 RFIN n5 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xc6 GND  n6 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc6 GND  n6 sky130_fd_pr__cap_mim_m3_1 w=32 l=16
 xc7 RFIN n7 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* Bias of the varactor's well node XW (varbank): 300 um of res_high_po (about 280 kOhm at 325 Ohm/sq) from
-* the storage node n6 (3/4 of VOUT, little ripple), and a peak clamp from XW back into n6. No DC current
-* flows but the clamp's rectified current, which returns through the resistor (nothing leaves n6).
-*   Small RF swing a on XW (the -10 dBm match, or 0 dBm detuned at VT 1.45 V): the clamp stays off and XW
-*   sits at n6, 3/4 of VOUT (0.75 V at a 1.0 V rail against 0.5 V from n4 before): the varactor sits in
-*   deeper depletion at VT = 0, but the clamp's junction and overlap on XW add about as much C (the bank
-*   at VT 0 and the -10 dBm amplitude, with the clamp: 63.4 against 63.7 fF at tt). The -10 dBm current
-*   still rises (0.136 against 0.058 uA at a 1.0 V rail, tt) for about the same RF power into RFIN (3.82
-*   against 3.71 uW): more of it reaches the pump; where less is lost was not isolated.
-*   Large swing (0 dBm, VT near 0, the tuned match): the clamp conducts at each peak of XW and holds the
-*   peak at n6 + Vf (Vf about 0.4 to 0.5 V), so XW's DC falls to n6 + Vf - a: the gate-to-well peak at
-*   VT = 0 is n6 + Vf (1.73 to 1.83 V at a 1.8 V rail) however far a grows, where from n4 it was VOUT/2 + a.
-*   Why not simply a higher tap: from n6 with no clamp, XW's peak at VT 0, 0 dBm, 1.8 V is 1.35 + 1.0 V.
-*   Any tap but a storage node (n2, n4, n6) or a divider draws DC current from the pump, which at -10 dBm
-*   has none to spare (0.06 uA at a 1.0 V rail, tt, extracted core).
-* The resistor takes about 0.4 uW at the -10 dBm swing (about 0.45 V peak on XW; doubling it changed the
-* -10 dBm current by under 1 nA, scratch run of the pump bench, tt); XW follows n6 in about 0.15 us
-* (R x 0.5 pF).
-xrb XW n6 GND sky130_fd_pr__res_high_po w=0.35 l=300
+* Bias of the varactor's well node XW (varbank): 40 um of res_high_po (about 37 kOhm) from the storage
+* node n4 (VOUT/2), and a peak clamp from XW into n6 (3/4 of VOUT). The clamp's rectified current comes
+* from n4 through the resistor and goes into n6: a path in the pump's own direction, like d5 and d6.
+*   Small RF swing a on XW (-10 dBm): the clamp already conducts a little at each peak (XW peaks near
+*   n6 + 0.3 V), so XW's DC sits between n4 and n6 (settled runs of 1 us, -10 dBm, 1.0 V rail, VT 0:
+*   0.51 V at tt; 0.57 V with the former 280 kOhm from n6).
+*   Large swing (0 dBm, VT near 0, the tuned match): the clamp holds XW's peak at n6 + Vf (Vf about 0.4 to
+*   0.5 V), so XW's DC falls to n6 + Vf - a, which at the 1.95 V overdrive rail is about n4 (0.95 to
+*   1.0 V): the resistor then carries almost no current, the clamp only a little, and its Vf is smallest
+*   where the gate-to-well peak n6 + Vf is largest.
+* Why the tap moved from n6 (280 kOhm) to n4: with the rail at the 1.95 V overdrive limit the clamp had to
+* return the resistor's pull-up, (n6 - XW's DC) / R, about 1.7 uA at each peak, and n6 + Vf reached
+* 1.974 V at sf, 0 C (crossings; docs/rf_budget.md, "crossings stress"). From n4 that current is near
+* zero at the rail of 1.95 V; at a 1.6 V rail and 0 dBm, VT 1.45 V (the detuned state) XW's DC is lower,
+* the varactor nearer accumulation, and the detune larger. Cost: at ss_cold, where the clamp is weakest,
+* XW sits lower at -5 and -10 dBm than from n6, and so does the pump current there (docs/rf_budget.md).
+* 40 um: a shorter resistor holds XW nearer n4 at -5 dBm, where a higher XW means more current (settled
+* runs of -5 dBm at a 1.0 V rail, tt, the extraction edited by hand with n6's unit at 16 x 16 um: 11.50 uA
+* at 40 um, 11.07 at 80, 10.61 at 150, 10.04 at 300 um from n4; 10.91 from n6); it takes about
+* a^2 / 2R = 2.7 uW at the -10 dBm swing (a about 0.45 V). XW follows n4 in about 22 ns (R x 0.6 pF).
+* Any tap but a storage node (n2, n4, n6) or a divider draws DC current from the pump.
+xrb XW n4 GND sky130_fd_pr__res_high_po w=0.35 l=40
 * Clamp: pfet_01v8_lvt (|Vt| lowest of the kit's pfets, so the clamped peak sits lowest), source on XW,
 * gate, drain and its own n-well on n6: it conducts once XW rises |Vt| above n6; its source junction (p+ in
 * the n6 well) conducts in the same direction. Drain-source and gate-source are n6 - XW, from -Vf to

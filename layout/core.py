@@ -11,14 +11,14 @@ Floorplan (x to the right, y up, um):
   on VOUT; each tub's p-tap, the drain and the gate tied on li (the body on the gate-drain, as in the
   schematic);
 - the pump's MIM units above: the coupling row (12 x 12 um, n1 n3 n5 n7 on their bottom plates, RFIN on
-  top) and over it the storage row (16 x 16 um, n2 n4 n6 below, GND on top); node straps on metal2 with
-  metal1 jogs;
-- right of the pump, the varactor well's bias resistor (res_high_po, 0.35 um wide, ten 30 um segments in
-  series) from n6 to XW, and right of it the well's peak clamp (pfet_01v8_lvt, 2 fingers 10 / 0.35 um,
+  top) and over it the storage row (16 x 16 um for n2 and n4, 32 x 16 um for n6, GND on top); node straps
+  on metal2 with metal1 jogs;
+- right of the pump, the varactor well's bias resistor (res_high_po, 0.35 um wide, two 20 um segments in
+  series) from n4 to XW, and right of it the well's peak clamp (pfet_01v8_lvt, 2 fingers 10 / 0.35 um,
   source on XW in the middle, drains, gates and its own n-well on n6), then the varactor: two pfet_01v8
   fingers (12 / 2 um) in their own n-well (XW) inside an n-tap guard ring (the well's contact all round),
   one p+ substrate tap on GND beside it, the series MIM (16 x 16 um, RFIN to XW) at the end of the RFIN
-  trunk and the VT bypass MIM (35 x 35 um) beside;
+  trunk and the VT bypass MIM (40 x 40 um) beside;
 - RFIN: one metal4 trunk, 2 um wide, between the two MIM rows from the coupling units to the series MIM.
 Every dimension is on the 5 nm grid; the kit rules behind the main spacings are named beside them. Checked by
 `signoff run signoff/core.toml` (Magic and KLayout DRC, LVS against ip/core.spice, C-only extraction).
@@ -136,19 +136,19 @@ def diode(c, x, y, tie=True):
     return xd + 0.3, xs + 0.3
 
 
-def mim(c, x, y, w, top_net=None):
-    """MIM unit: capm w x w at (x, y), metal3 bottom plate 0.14 larger (capm.3), via3 grid on the capm
-    (0.14 inside, capm.4; 0.4 pitch) under a metal4 top plate."""
-    c.rect(CAPM, x, y, x + w, y + w)
-    c.rect(MET3, x - 0.14, y - 0.14, x + w + 0.14, y + w + 0.14)
-    n = int((w - 0.28 - 0.2) // 0.6) + 1
-    span = (n - 1) * 0.6 + 0.2
-    o = (w - span) / 2
-    for i in range(n):
-        for j in range(n):
-            vx, vy = x + o + i * 0.6, y + o + j * 0.6
+def mim(c, x, y, w, h=None):
+    """MIM unit: capm w x h (h = w unless given) at (x, y), metal3 bottom plate 0.14 larger (capm.3), via3
+    grid on the capm (0.14 inside, capm.4; 0.4 pitch) under a metal4 top plate."""
+    h = w if h is None else h
+    c.rect(CAPM, x, y, x + w, y + h)
+    c.rect(MET3, x - 0.14, y - 0.14, x + w + 0.14, y + h + 0.14)
+    nx, ny = (int((d - 0.28 - 0.2) // 0.6) + 1 for d in (w, h))
+    ox, oy = ((d - ((k - 1) * 0.6 + 0.2)) / 2 for d, k in ((w, nx), (h, ny)))
+    for i in range(nx):
+        for j in range(ny):
+            vx, vy = x + ox + i * 0.6, y + oy + j * 0.6
             c.rect(VIA3, vx, vy, vx + 0.2, vy + 0.2)
-    c.rect(MET4, x + 0.1, y + 0.1, x + w - 0.1, y + w - 0.1)
+    c.rect(MET4, x + 0.1, y + 0.1, x + w - 0.1, y + h - 0.1)
 
 
 def stack(c, x, y):
@@ -337,15 +337,18 @@ def build():
 
     # ---------------- pump MIM units ----------------
     CW, SW = 12.0, 16.0
+    SW6 = 32.0                            # n6's storage unit: 32 x 16 um, twice the others (the well clamp's
+    #                                       reference: half the ripple at the 0 dBm peaks)
     yc = dn[3] + 0.5 + 9.0                # coupling row, above the routing channel
-    ys = yc + CW + 3.0                    # storage row
+    ys = yc + CW + 6.0                    # storage row: n6's wide unit reaches over the series MIM, its plate
+    #                                       1.86 from that capm (a plate is 1.34 from another capm)
     gap_c, gap_s = 2.0, 2.0               # capm to capm (a plate is 1.34 from another capm)
     cx = [X0 + i * (CW + gap_c) for i in range(4)]
     sx = [X0 + i * (SW + gap_s) for i in range(3)]
     for x in cx:
         mim(c, x, yc, CW)
-    for x in sx:
-        mim(c, x, ys, SW)
+    for i, x in enumerate(sx):
+        mim(c, x, ys, SW6 if i == 2 else SW, SW)
     # node straps: metal2 up from the node bar to a metal1 jog, metal1 across, metal2 up to the plate's
     # lower tab (via2 0.5 below the plate's edge, 0.1 from the capm)
     plate = {"n1": (cx[0], yc), "n3": (cx[1], yc), "n5": (cx[2], yc), "n7": (cx[3], yc),
@@ -369,7 +372,7 @@ def build():
         c.via2(xt, ytab)
         c.rect(MET3, xt - 0.25, ytab, xt + 0.25, py)
     # storage tops (GND) and coupling tops (RFIN) on metal4
-    c.rect(MET4, sx[0] + 0.1, ys + SW + 0.5, sx[2] + SW - 0.1, ys + SW + 2.5)
+    c.rect(MET4, sx[0] + 0.1, ys + SW + 0.5, sx[2] + SW6 - 0.1, ys + SW + 2.5)
     for x in sx:
         c.rect(MET4, x + 4.0, ys + SW - 0.2, x + 6.0, ys + SW + 0.6)
     ytr = yc + CW + 0.5                   # RFIN trunk between the rows, 2 um wide
@@ -386,19 +389,24 @@ def build():
     c.rect(MET4, -0.5, ys + SW + 0.5, sx[0] + 1.0, ys + SW + 2.5)
     stack(c, 0.5, -1.5)
 
-    # ---------------- varactor well bias resistor: XW to n6; the well's peak clamp ----------------
-    xr0, yr0, seg, nseg = 41.0, 3.0, 30.0, 10
+    # ---------------- varactor well bias resistor: XW to n4; the well's peak clamp ----------------
+    xr0, yr0, seg, nseg = 41.0, 3.0, 20.0, 2
     ends = resistor(c, xr0, yr0, seg, nseg)
     # clamp right of the resistor: its n-well 1.5 from the resistor's implants, 2 from the varactor's well
     # (nwell.2a 1.27)
     cl_n6, cl_xw = clamp(c, 77.0, 1.5)
-    # left end to n6: metal2 under the pump's ring and up to the n6 node bar, and on to the clamp's n-tap
+    # first end to n4: metal1 down and along under the pump's ring (below the n6 line), metal2 up to the n4
+    # node bar (its strap's via)
     xl, yl = ends[0]
     c.mcon(xl, yl)
-    c.via(xl, yl)
-    xn6 = nodes["n6"]
+    xn4, xn6 = nodes["n4"], nodes["n6"]
+    yb4 = -0.45
+    c.rect(MET1, xl - 0.16, yb4 - 0.15, xl + 0.16, yl)
+    c.rect(MET1, xn4 - 0.2, yb4 - 0.15, xl + 0.16, yb4 + 0.15)
+    c.via(xn4, yb4)
+    c.rect(MET2, xn4 - 0.15, yb4, xn4 + 0.15, ymid)
+    # n6 to the clamp's n-tap: metal2 under the pump's ring
     c.rect(MET2, xn6 - 0.15, 0.0, cl_n6[0] + 0.15, 0.3)
-    c.rect(MET2, xl - 0.15, 0.0, xl + 0.15, yl)
     c.rect(MET2, xn6 - 0.15, 0.0, xn6 + 0.15, ymid)
     c.via(cl_n6[0], 0.15)
     c.rect(MET1, cl_n6[0] - 0.16, 0.15, cl_n6[0] + 0.16, cl_n6[1])
@@ -432,10 +440,10 @@ def build():
     c.rect(MET3, xsm + 0.75, ytab, xsm + 1.25, yc)
     c.rect(MET2, xsm + 0.85, yx, xsm + 1.15, ytab)
     c.rect(MET2, min(xw_pts[0][0], xsm + 0.85) - 0.15, yx, max(xw_pts[1][0], xsm + 1.15) + 0.15, yx + 0.3)
-    # VT bypass MIM (VT top, GND bottom), 35 x 35 um, right of the varactor
+    # VT bypass MIM (VT top, GND bottom), 40 x 40 um, right of the varactor
     xb, yb = g[2] + 6.0, 0.0
-    mim(c, xb, yb, 35.0)
-    c.label(MET4, "VT", xb + 17.5, yb + 17.5)
+    mim(c, xb, yb, 40.0)
+    c.label(MET4, "VT", xb + 20.0, yb + 20.0)
     c.via2(xb + 1.0, yb - 0.74)
     c.rect(MET3, xb + 0.75, yb - 0.74, xb + 1.25, yb)
     c.via(xb + 1.0, -1.5)

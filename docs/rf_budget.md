@@ -15,8 +15,11 @@ against 12.5 uA, with a varactor whose gate oxide was overstressed (design revie
 keeps every device within 1.95 V (attempt 4, drawn and extracted) gives 0.06, -0.01 and 0.53 uA at a
 1.0 V rail (tt, ss_cold, ff_hot): the stress rule costs the -10 dBm current (section "The stress fix").
 Attempt 5 (the varactor's well biased from n6 with a peak clamp, a smaller gate behind a larger series
-MIM) gives 0.14, 0.00 and 0.63 uA there, still about 1% of the need. Attempt 6 (the design now: a 2 x 12 um
-gate and a 20 nH inductor, for the -5 dBm match) gives 0.39, 0.04 and 1.08 uA. The bound below shows why no sizing of this pump reaches 1.0 V: an idealised pump with ideal
+MIM) gives 0.14, 0.00 and 0.63 uA there, still about 1% of the need. Attempt 6 (a 2 x 12 um gate and a
+20 nH inductor, for the -5 dBm match) gives 0.39, 0.04 and 1.08 uA on the pump bench. The design now is
+attempt 6 with the well's bias resistor moved to n4 (section "Crossings stress"): 0.14, 0.007 and 1.02 uA
+on the pump bench, whose well precharge moved with the tap, and 0.19, 0.033 and 0.85 uA after 1 us of
+settling, where attempt 6 gives 0.14, 0.032 and 0.58 uA. The bound below shows why no sizing of this pump reaches 1.0 V: an idealised pump with ideal
 capacitors reaches 8.7 uA at tt. It also gives the specification changes that would: an inductor Q near
 55 to 100, or a rectifier with at most 0.41 V of drop at 12.5 uA.
 
@@ -393,6 +396,98 @@ at ff_hot; at 16 nH, 16.39 and 50.1 uA. The -5 dBm current at ss_cold stays unde
 the ff_hot detune is lost, so the inductor stays at 20 nH, and phase_margin at -5 dBm, which needs the
 rail at the setpoint, stays unmeasurable (signoff/pending).
 
+## Crossings stress: the well's bias from n4
+
+Aim: `make crossings` (docs/crossings.md) found the drawn core of attempt 6 over the 1.95 V rating with the
+rail at the 1.95 V overdrive limit (varbank bench, vmax_dev_v_od): 1.974 V at sf, 0 C (x_sf_0c) and
+1.955 V at ss, 0 C with low passives (x_ss_res_low); 1.942 V at ss_cold. Target: at most 1.93 V at those two
+crossings and the three locked corners, with 0 slope reversals, the detune no worse, the 0 dBm rail
+regulating and the -5 and -10 dBm pump current not lower.
+
+Cause (scratch deck of the varbank harness on attempt 6's extraction, x_sf_0c, 0 dBm, 1.95 V rail, VT 0,
+0.925 and 1.85 V). The figure is the well XW's positive peak at VT 0: well to the source and drain on GND
+1.974 V, gate (VT, -8 mV) to well 1.961 V; at VT 0.925 V the peak is 1.959 V. Not the negative swing
+(XW's trough 0.13 V, no junction forward-biased) and not VT 1.85 V (1.91 V). The peak is n6 at that
+instant, 1.504 V (its mean 1.460 V, 3/4 of the rail), plus the clamp's drop, 0.470 V. Two parts to act
+on: n6's ripple at the RF peaks (44 mV: the pump carries 64 uA at 0 dBm, VT 0), and the clamp's drop at
+the current it returns at each peak, which is the resistor's pull-up of XW's DC (1.02 V) toward n6:
+(1.46 - 1.02) V / 280 kOhm = 1.6 uA.
+
+Trials (scratch decks, attempt 6's extraction edited by hand; the XW peak at x_sf_0c as above; the pump
+current of the 1.0 V rail, VT 0, after 1 us, tt, "settled"; attempt 6: 1.974 V, 0.140 uA at -10 dBm,
+10.91 uA at -5 dBm):
+
+| change | XW peak, V | settled -10 / -5 dBm, uA |
+|---|---|---|
+| resistor 2x / 3x / 5x (600 / 900 / 1500 um from n6) | 1.953 / 1.944 / 1.937 | 3x: 0.132 / 9.85 |
+| clamp 2x wider (W 40) | 1.949 | - |
+| n6's storage 2x (a second 16 x 16 um unit) / 24 x 24 um | 1.947 / 1.944 | 2x: 0.150 / 10.62 |
+| clamp's gates on n6 through 28 kOhm and a 10 x 10 um MIM (n6's ripple filtered) | 1.949 | 0.140 / 10.53 |
+| the same + n6's storage 2x / 3x / 4x | 1.936 / 1.931 / 1.929 | 2x: 0.151 / 10.46 |
+| resistor 3x + storage 2x; clamp W 40 + storage 2x | 1.917; 1.917 | 0.142 / 9.52; clamp W 40: bench -10 dBm 0.27 against 0.39 |
+| resistor (280 kOhm) from n5 / + gate filter / + gate filter and storage 2x | 1.949 / 1.925 / 1.910 | 0.153 / 9.77; 0.157 / 9.42; 0.160 / 9.30 |
+| clamp on its own node, fed from n6 through 280 kOhm, 12 x 12 um MIM to GND | 2.231 | (the clamp's charge at the start lifts its own reference) |
+| resistor from n4: 300 / 150 / 80 / 40 um | 1.922 / 1.922 / 1.923 / 1.924 | 0.137 / 10.04; 0.139 / 10.61; 0.139 / 11.07; 0.138 / 11.50 |
+| resistor 40 um from n4 + n6's storage 2x | 1.898 | 0.143 / 11.22 |
+
+Every change that lowers the peak through the clamp's current (a longer resistor, a lower tap, a wider
+clamp) lowers XW's DC in the -5 dBm state too, where the clamp also sets it, and so the -5 dBm current:
+the 1.0 V rail's -5 dBm current follows XW's DC (about 2.5% for 10 mV). The tap on n4 escapes this: the
+clamp's current then comes from n4 and goes into n6 (in the pump's own direction), at the 1.95 V rail
+XW's clamped DC sits at about n4 and the resistor carries almost nothing, while at -5 dBm a short
+resistor holds XW up toward n4 (0.414 V against 0.409 V from n6). The clamp's pfet_01v8_lvt has no
+shorter L in the model's bins (L 0.15 um: no model), so its drop is not lowered that way.
+
+Kept and drawn: the bias resistor 40 um (two 20 um segments, about 37 kOhm) from n4 instead of 300 um from
+n6; n6's storage MIM 32 x 16 um instead of 16 x 16 um; the VT bypass MIM 40 x 40 um instead of 35 x 35 um
+(with the tap on n4, XW sits lower in the detuned state, the varactor nearer accumulation, and more of XW's
+swing reaches VT: VT's peak at VT 1.85 V, the gate to the source and drain, was 1.920 V at ff_hot with
+35 x 35 um, 1.904 V with 40 x 40 um). The benches' precharge of XW moved with the tap (VR/2). `signoff run
+signoff/core.toml --only drc,lvs`: DRC 0, LVS match (20 devices); core area 7962 um2 (7274 before).
+
+On the drawn core (signoff sim signoff/boarec.toml varbank and pump --at pin_dbm=-10 / -5, --corner C -j 1
+--samples 0; the crossings with crossings/boarec_crossings.toml); attempt 6 from the same commands on the
+committed core:
+
+| figure | tt | ss_cold | ff_hot | x_sf_0c | x_ss_res_low |
+|---|---|---|---|---|---|
+| core_stress_od (1.95 V rail), V | 1.896 (1.892) | 1.901 (1.942) | 1.904 (1.890) | 1.897 (1.974) | 1.901 (1.955) |
+| core_stress (1.6 and 1.8 V rails), V | 1.745 (1.741) | 1.796 (1.827) | 1.753 (1.739) | 1.796 (1.859) | 1.789 (1.839) |
+| detune_db | 9.41 (8.33) | 10.60 (9.87) | 6.72 (6.18) | 8.53 (7.06) | 9.21 (7.85) |
+| 0 dBm current at VT 1.45 V, 1.6 V rail, uA | 2.88 (5.51) | 0.37 (1.76) | 11.30 (13.45) | 5.43 (10.15) | 3.02 (6.42) |
+| slope reversals, -10 / -5 / 0 dBm | 0 | 0 | 0 | 0 | 0 |
+| C at VT 0 / 1.45 V, -10 dBm amplitude (part 2, schematic), fF | 94.8 / 216.8 (92.0 / 211.2) | 99.8 / 230.3 (94.3 / 224.4) | 90.2 / 202.2 (89.6 / 197.8) | - | - |
+| -5 dBm pump current, 1.0 / 1.6 V rail, uA (pump bench) | 12.85 / 14.27 (11.66 / 13.61) | 8.35 / 10.34 (8.28 / 10.38) | 18.00 / 18.37 (16.04 / 17.21) | - | - |
+| -10 dBm pump current, 1.0 V rail, uA (pump bench) | 0.145 (0.390) | 0.0071 (0.040) | 1.017 (1.084) | - | - |
+| the same after 1 us (scratch, 1.0 V rail) | 0.192 (0.140) | 0.033 (0.032) | 0.855 (0.583) | - | - |
+| -5 dBm after 1 us, 1.0 / 1.6 V rail, uA | 12.55 / 14.18 (10.91 / 13.19) | 7.96 / 10.21 (7.38 / 9.83) | 17.83 / 18.31 (15.60 / 17.00) | - | - |
+| core pump_margin (-10 dBm, worst rail to 1.0 V), uA | -12.36 (-12.11) | -12.49 (-12.46) | -11.48 (-11.42) | - | - |
+
+(Attempt 6 in brackets.) The other crossings (varbank, one run each): core_stress_od 1.897 V at x_ss_0c
+(1.947), 1.904 V at x_ff_70c_1v0 (1.890), 1.900 V at x_fs_70c (1.884), 1.894 V at x_ff_res_high (1.880);
+detune 10.19, 6.72, 9.60 and 9.06 dB (9.07, 6.18, 9.12, 8.43); 0 slope reversals. Where the figure rose
+(tt, ff_hot and the fast crossings) it is VT's peak at VT 1.85 V (gate to source and drain) rather than
+XW's. The -10 dBm figure of the pump bench falls because of its precharge, not the
+circuit: attempt 6's XW was precharged at 3/4 of the rail and settles toward 0.57 V (tt) through 280 kOhm
+in about 0.15 us, longer than the bench's 125 ns, so the bench read a deeper depletion than the circuit
+holds; with the old precharge the new core reads 0.359 uA at tt. After 1 us both are settled, and the new
+core gives more at every corner. The bench's -5 dBm current at ss_cold and a 1.6 V rail is 0.04 uA lower
+(10.34 against 10.38 uA; after 1 us 10.21 against 9.83 uA). At -5 dBm the pump bench's equilibrium rail
+is 1.588 V at ff_hot (1.472 V before) and 1.065 V at tt (none before).
+
+The loop at 0 dBm with the new core (signoff sim signoff/boarec.toml harvest --corner C --at pin_dbm=0 -j 2
+--samples 0; the drawn core extracted, the other blocks schematic, as they stood in the work tree that day):
+rail 1.5995, 1.6042 and 1.6028 V at tt, ss_cold and ff_hot (attempt 6: 1.600, 1.604 and 1.604 V); VT at the
+first rail above the setpoint 1.34 V (tt, 1.6015 V), 1.51 V (ss_cold, 1.6066 V) and 1.50 V (ff_hot,
+1.6043 V). About 90 to 110 s a corner. Each of these `signoff sim` runs exits 1: the pump_margin row,
+judged on the same bench at -10 dBm, finds no margin_ua line at 0 dBm ("not measured"); rail_0dbm is
+printed and met.
+
+At -5 dBm (signoff sim signoff/boarec.toml harvest --corner C --at pin_dbm=-5 -j 2 --samples 0, tt and
+ff_hot only) the whole circuit's rail settles at 1.00 V at tt (margin +0.13 uA at 1.0 V, -4.4 uA at
+1.55 V) and 1.489 V at ff_hot (attempt 6: 0.929 and 1.098 V, table above; 1.417 V at ff_hot in the CI run of 944ac15):
+still below the 1.6 V setpoint, so the -5 dBm loop is still not there to measure. ss_cold was not run.
+
 ## What was not run
 - Attempts 1 to 3 are schematic figures; attempt 4 is on the extracted core. No mismatch and none of the
   crossings were run.
@@ -415,3 +510,11 @@ rail at the setpoint, stays unmeasurable (signoff/pending).
   the XW peaks of the sweep are from a scratch deck, not the varbank bench (except the 10 um, 32 um point
   at 17 nH, run as the varbank bench's scratch copy). The loop bench and the locked phase_margin row were
   not run. The -5 and 0 dBm harvests were run once a corner, about 2 to 3 min each.
+- Crossings stress: the trials are scratch decks on attempt 6's extraction edited by hand (only the kept
+  point was drawn, DRC, LVS and extraction by signoff); the "settled" figures are scratch 1 us runs of the
+  varbank harness (-10 and -5 dBm, VT 0, rail forced), not a bench. `make crossings` was not rerun: the
+  other crossing corners' varbank figures are single runs (signoff sim crossings/boarec_crossings.toml
+  varbank --corner C). No mismatch run. The whole-circuit stress bench with the new core was run at
+  ff_hot and ss_cold only (signoff sim signoff/boarec.toml stress --corner C -j 2 --samples 0: stress_mos
+  1.774 and 1.772 V, stress_mim 1.773 and 1.772 V; 187 and 229 s), not at tt; the loop bench and the
+  transients were not run with the new core.
