@@ -181,3 +181,21 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
     0.3 V (fast pfet, slow nfet, 70 C). Fix: that pfet at L 0.35; OK stays under 8 mV below a 1.0 V rail
     there and at tt, ss_cold, ff_hot (railok bench); rising threshold 1.097 to 1.125 V. The case is now
     the row railok_low_rail.
+43. **The varactor's well passed 1.95 V at the crossings** (make crossings, varbank at x_sf_0c, rail forced
+    at the 1.95 V overdrive limit: 1.974 V well to source and drain, 1.955 V at ss with low passives).
+    Cause: the well's peak is n6 plus the peak clamp's drop, and the clamp returned at each RF peak the
+    1.6 to 1.7 uA that the 280 kOhm bias resistor pulled up from n6; n6's own ripple added 44 mV. Fix:
+    the bias resistor from n4 (VOUT/2), 40 um, so that it carries almost nothing at that rail, and n6's
+    storage unit doubled (32 x 16 um): 1.897 V at x_sf_0c, 1.901 / 1.896 / 1.901 / 1.904 V at
+    x_ss_res_low / tt / ss_cold / ff_hot (varbank bench, drawn core extracted; docs/rf_budget.md,
+    "Crossings stress").
+44. **A filtered reference for the well clamp peaked at 2.23 V** (scratch varbank, x_sf_0c: the clamp on its
+    own node, 280 kOhm and a 12 x 12 um MIM). Cause: the clamp's charge at start-up lifted its own
+    reference. Rejected; the clamp stays on n6.
+45. **VT's ripple rose once the well sat lower** (varbank, ff_hot, VT 1.85 V, 1.95 V rail: 1.920 V on VT's
+    peak). Cause: with the well nearer n4 the gate sits deeper in accumulation and passes more of XW's
+    swing to VT. Fix: the VT bypass 40 x 40 um (3.2 pF): 1.904 V.
+46. **The pump bench read a -10 dBm current that the circuit does not settle to** (pump bench, tt: 0.39 uA
+    against 0.14 uA after 1 us). Cause: the bench started XW at 3/4 of the rail and, through 280 kOhm, XW
+    settled in about 0.15 us, longer than the 125 ns run. Fix: the bench starts XW at the tap's DC (half
+    the rail); with the 40 um tap it settles in about 22 ns.
