@@ -3,15 +3,24 @@
 
 1. Operating point at 0 dBm, as the loop bench finds it (benches/loop.py: the rail from the harvest
    search, VT solved at that rail until the net current into the rail is under 0.5 uA).
-2. One transient from that state: the control path's nodes at their solved values and the pump's stage
-   nodes precharged (.ic), the RF port as in benches/rfport.inc (50 Ohm, 20 nH of Q 10, 50 fF pad) but
-   written out so that its available power can step: 0 dBm for T_HOLD, then a fall to pdrop_dbm over
-   5 RF cycles (raised cosine), run to T_STOP. Time step at most 1/16 of an RF period.
+2. Start state (start_state): the loop bench's runs leave the varactor's well XW at its DC value and the
+   pump's stage nodes at k/8 of the rail; at 0 dBm XW settles some 0.35 V lower within about 40 ns and
+   the pump current with it falls by about 2 uA, so the free-running rail drifted down from that point
+   (0.19 V/us at tt). Here the stage nodes and XW start where a run at the operating rail ends, and VT is
+   solved again at that rail until the net current is under 0.1 uA (10 mV/us on the 10 pF store).
+3. One transient from that state: the control path's nodes at their solved values, the stage nodes and
+   XW preset (.ic), the RF port as in benches/rfport.inc (50 Ohm, 20 nH of Q 10, 50 fF pad, 5-cycle
+   turn-on) but written out so that its available power can step: 0 dBm for T_HOLD, then a fall to
+   pdrop_dbm over 5 RF cycles (raised cosine), run to T_STOP. Time step at most 1/16 of an RF period.
 pdrop_dbm (parameter, SIGNOFF_PDROP_DBM): the lowest input power at which the rail settles at 1.0 V or
-more (found with the harvest bench at that corner and recorded beside the make target).
-Prints vout_min_v (lowest rail after the drop: at least 1.0 V is the requirement), vout_end_v (mean over
-the last 0.2 us), vt_end_v, vt_discharged (1 if VT fell under 0.1 V, the fast discharge's work) and then
-t_dis_ns (from the start of the fall), vout_op_v and vt_op_v (the operating point it started from).
+more (found with the harvest bench at that corner and recorded beside the make target); tstop_us
+(optional parameter, SIGNOFF_TSTOP_US): a run longer than T_STOP where the rail still moves at its end.
+Prints vout_op_v, vt_op_v, xw_op_v and residual_ua (the start state), hold_slope_v_per_us (the rail's
+slope over the second half of the hold: the start state's drift), vout_min_v (lowest rail after the drop:
+at least 1.0 V is the requirement), vout_end_v (mean over the last 0.2 us), end_slope_v_per_us (over the
+last 0.5 us: a rail still falling there has not shown its lowest value), vt_end_v, vt_discharged (1 if
+VT fell under 0.1 V, the fast discharge's work) and then t_dis_ns (from the start of the fall).
+Writes drop.txt (the rail, VT network, bias, the discharge comparator, OK and XW) in the run's folder.
 The run starts from an operating point with the .ic nodes held (no uic: with uic every other node, the
 clamp's rate-limiter node among them, started at 0 V and the clamp emptied the store at once).
 """
@@ -28,26 +37,44 @@ import spicerun as sr  # noqa: E402
 
 F_RF = 2.4e9
 PERIOD = 1.0 / F_RF
-T_HOLD = 0.5e-6   # 0 dBm before the fall: the operating point holds (net current under 0.5 uA)
-T_STOP = 4.0e-6   # the rail's fall at 1.6 V/us is over within 1 us; the rest shows it settling
+T_HOLD = 0.5e-6   # 0 dBm before the fall, from the start state (net current under 0.1 uA; see Integration)
+T_STOP = 3.0e-6   # the discharge and the rail's turn-around are over within 1 us of the drop; the rest
+                  # shows it recovering (4 us in the first attempt; tstop_us=5 at ss_cold, where the
+                  # rail still falls slowly at 3 us)
 P_HIGH = 0.0      # dBm, the regulated state
+# Integration: the trapezoidal rule, as every other RF bench (harvest, loop), so that the start state and
+# the power that holds 1.0 V rest on the same numerics. Known limit: with it the varactor's gate node VT
+# (high impedance: Riso and Rpd, about 3 pF of bypass, the gate charge swung by the RF on XW) creeps up at
+# 50 to 90 mV/us with the rail held at the operating point (tt, 0 dBm, step 1/16 or 1/32 of a period),
+# which drifts the free-running rail down by about 0.1 V/us before the drop; a zero-volt ammeter in
+# series with the varactor's gate cut the creep to 6 mV/us (scratch runs), so it is the integrator's.
+# Gear's rule settles VT instead, but gives a weaker pump (its numerical damping of the Q 10 port at 16
+# steps a period, presumably; not checked): its start state needed VT 0.69 V against 0.94 V, and at
+# -4 dBm with VT at 0 its rail fell under 1.0 V where the trapezoidal runs (and the harvest bench) hold
+# about 1.5 V (the whole-circuit transients record, power drop).
+XW = "xcore.xw"   # the varactor's well under xdut (the same name in the schematic and the extracted core)
+CYCLES = 200      # RF cycles of a start-state run (as the harvest bench's), averaged over the last AVG
+AVG = 100
+ITOL = 0.1e-6     # the start state's net current into the rail: 0.1 uA moves 10 pF at 10 mV/us
+VT_EVALS = 8      # RF runs allowed for the start state's VT
 
 
 def source(p_hi, p_lo):
-    """The port with a stepped available power (open-circuit amplitude sqrt(8 R P))."""
+    """The port with a stepped available power (open-circuit amplitude sqrt(8 R P)), turned on over 5 RF
+    cycles (raised cosine) as benches/rfport.inc is, so that the run starts as the start state's runs do."""
     vhi = (8 * 50 * 1e-3 * 10 ** (p_hi / 10.0)) ** 0.5
     vlo = (8 * 50 * 1e-3 * 10 ** (p_lo / 10.0)) ** 0.5
     ton = 5 * PERIOD
     return """
-* RF port: 50 Ohm, 20 nH series inductor of Q 10 at 2.4 GHz, 50 fF pad; available power %g dBm, falling
-* to %g dBm from %g s over 5 RF cycles (raised cosine)
-brf src 0 v = (%.6g - (%.6g)*(time < %g ? 0 : (time < %g ? 0.5*(1 - cos(3.141592653589793*(time - %g)/%g)) : 1))) * sin(%.10g*time)
+* RF port: 50 Ohm, 20 nH series inductor of Q 10 at 2.4 GHz, 50 fF pad; available power %g dBm, turned on
+* over 5 RF cycles, falling to %g dBm from %g s over 5 RF cycles (raised cosine)
+brf src 0 v = (time < %g ? 0.5*(1 - cos(3.141592653589793*time/%g)) : 1) * (%.6g - (%.6g)*(time < %g ? 0 : (time < %g ? 0.5*(1 - cos(3.141592653589793*(time - %g)/%g)) : 1))) * sin(%.10g*time)
 rsrc src nl 50
 lser nl nr 20n
 rser nr rfin %.6g
 cpad rfin 0 50f
-""" % (p_hi, p_lo, T_HOLD, vhi, vhi - vlo, T_HOLD, T_HOLD + ton, T_HOLD, ton, 2 * 3.141592653589793 * F_RF,
-       2 * 3.141592653589793 * F_RF * 20e-9 / 10)
+""" % (p_hi, p_lo, T_HOLD, ton, ton, vhi, vhi - vlo, T_HOLD, T_HOLD + ton, T_HOLD, ton,
+       2 * 3.141592653589793 * F_RF, 2 * 3.141592653589793 * F_RF * 20e-9 / 10)
 
 
 def drop_figures(t, vout, vt, t_drop, t_stop, vt_low=0.1, t_end=0.2e-6):
@@ -89,18 +116,19 @@ def header_at_power(p_dbm):
     os.environ["SIGNOFF_HEADER"] = dst
 
 
-def main():
-    pdrop = float(sr.env("SIGNOFF_PDROP_DBM"))
-    header_at_power(P_HIGH)
-    op = loop.operating_point(P_HIGH)
+# Nodes written by the run: the rail and the VT network, the bias (VBP, VBN), the comparator of the
+# discharge (its inputs VFB and VREF, its output DO and the gated DIS), railok's OK and the varactor's well.
+WAVES = ["vout", "xdut.vt", "xdut.va", "xdut.vfb", "vrefp", "xdut.vbp", "xdut.vbn", "xdut.ok",
+         "xdut.xtsw.do", "xdut.xtsw.dis", "xdut.xcore.xw"]
+
+
+def deck(op, p_hi, p_lo, t_stop):
+    """The drop run's deck: the operating point op (loop.operating_point) as the start state."""
     v = op["v"]
-    node = op["node"]
-    sr.log("operating point at %g dBm: rail %.4f V, VT %.4f V, residual %.3f uA"
-           % (P_HIGH, v, node["vt"], op["i_op"] * 1e6))
-    ics = ["v(xdut.%s)=%.6f" % (n, x) for n, x in node.items()]
-    ics += ["v(%s)=%.6f" % (n, x) for n, x in hv.pump_precharge(v).items()]
+    ics = ["v(xdut.%s)=%.6f" % (n, x) for n, x in op["node"].items()]
+    ics += ["v(%s)=%.6f" % (n, x) for n, x in op["pre"].items()]
     ics.append("v(vout)=%.6f" % v)
-    text = sr.head("drop: %g dBm to %g dBm from regulation" % (P_HIGH, pdrop)) + source(P_HIGH, pdrop)
+    text = sr.head("drop: %g dBm to %g dBm from regulation" % (p_hi, p_lo)) + source(p_hi, p_lo)
     text += """
 Xdut rfin VOUT 0 VREFP TEST SCK SDI SDO VFORCE SENSE boarec
 Vref VR 0 {vref}
@@ -108,22 +136,134 @@ Rref VR VREFP 10k
 Rload VOUT 0 100k
 """
     text += ".ic " + " ".join(ics) + "\n"
+    vecs = " ".join("v(%s)" % w for w in WAVES)
     text += """
 .control
 set num_threads=1
-save v(vout) v(xdut.vt) v(xdut.va)
+save %s
 tran %g %g 0 %g
-wrdata drop.txt v(vout) v(xdut.vt) v(xdut.va)
+wrdata drop.txt %s
 .endc
 .end
-""" % (PERIOD / 32, T_STOP, PERIOD / 16)
-    sr.run("drop", text, timeout=6000)
-    d = measure.read_columns(os.path.join(sr.env("SIGNOFF_DIR"), "drop.txt"), 6)
-    f = drop_figures(d[:, 0], d[:, 1], d[:, 3], T_HOLD, T_STOP)
+""" % (vecs, PERIOD / 32, t_stop, PERIOD / 16, vecs)
+    return text
+
+
+def run_drop(op, p_lo, t_stop):
+    """Run the drop deck and return its waves as a dict name -> array, with 't'."""
+    sr.run("drop", deck(op, P_HIGH, p_lo, t_stop), timeout=6000)
+    d = measure.read_columns(os.path.join(sr.env("SIGNOFF_DIR"), "drop.txt"), 2 * len(WAVES))
+    w = {"t": d[:, 0]}
+    for k, name in enumerate(WAVES):
+        w[name] = d[:, 2 * k + 1]
+    return w
+
+
+def hold_slope(t, vout, t0, t1):
+    """The rail's mean slope (V/s) over [t0, t1] by a least-squares line: the start state's drift before
+    the drop (an equilibrium holds it near zero). Fails on a window with fewer than ten points."""
+    t = np.asarray(t, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    sel = (t >= t0) & (t <= t1)
+    if sel.sum() < 10 or not np.all(np.isfinite(vout[sel])):
+        raise measure.MeasureError("hold slope: %d points in %.4g to %.4g s" % (sel.sum(), t0, t1))
+    return float(np.polyfit(t[sel], vout[sel], 1)[0])
+
+
+def start_run(v, node, pre, tag):
+    """One RF run at rail v held by the harvest bench's stiff source (harvest.harness), the control path
+    at node, and the pump's stage nodes and the varactor's well XW at pre (name -> V): returns the net
+    current into the rail and the nodes of pre, each the mean of the last AVG cycles."""
+    ics = ["v(xdut.%s)=%.6f" % (n, x) for n, x in node.items()]
+    ics += ["v(%s)=%.6f" % (n, x) for n, x in pre.items()]
+    names = list(pre)
+    text = sr.head("drop: start state, rail %.4f V, VT %.4f V" % (v, node["vt"]))
+    text += hv.harness("Vrail VS 0 DC %.6f" % v, 1.0)
+    text += ".ic " + " ".join(ics) + "\n"
+    vecs = " ".join(["i(vrail)"] + ["v(%s)" % n for n in names])
+    text += """
+.control
+set num_threads=1
+save %s
+tran %g %g 0 %g
+wrdata start_%s.txt %s
+.endc
+.end
+""" % (vecs, PERIOD / 32, CYCLES * PERIOD, PERIOD / 16, tag, vecs)
+    sr.run("start_" + tag, text)
+    d = measure.read_columns(os.path.join(sr.env("SIGNOFF_DIR"), "start_%s.txt" % tag), 2 * (len(names) + 1))
+    i = measure.cycle_average(d[:, 0], d[:, 1], PERIOD, AVG)
+    end = {n: measure.cycle_average(d[:, 0], d[:, 2 * k + 3], PERIOD, AVG) for k, n in enumerate(names)}
+    return i, end
+
+
+def start_state(op):
+    """The drop run's start state: an equilibrium of the free-running circuit at 0 dBm.
+    The loop bench's operating point leaves the varactor's well XW at its DC value (3/4 of the rail, from
+    the pump's n6 through the bias resistor); at 0 dBm its peak clamp pulls it some 0.35 V lower within
+    about 40 ns, the varactor's C rises and the pump current with it falls by about 2 uA, so the rail
+    drifted down from that point (0.19 V/us at tt). Here the stage nodes and XW start at the levels that
+    a run ends at, and VT is solved again at the operating rail until the net current is under ITOL, each
+    run starting them where the last one ended. Returns dict(v, node (VT solved, VA at the loop bench's
+    VA/VT ratio), i_op (the residual), pre (the stage nodes and XW), xw)."""
+    v = op["v"]
+    node0 = dict(op["node"])
+    ratio = node0["va"] / node0["vt"]
+    pre = [dict(hv.pump_precharge(v))]
+    pre[0]["xdut." + XW] = 0.75 * v
+    xwn = "xdut." + XW
+    # the stage nodes at k/8 of the rail and XW at its DC value; a second run from where the first ended
+    for k in range(2):
+        i, end = start_run(v, node0, pre[0], "pre%d" % k)
+        sr.log("start state: VT %.4f V, XW from %.4f V: net current %.3f uA, XW ends at %.4f V"
+               % (node0["vt"], pre[0][xwn], i * 1e6, end[xwn]))
+        pre[0] = end
+
+    def state(vt):
+        n = dict(node0)
+        n["vt"] = vt
+        n["va"] = vt * ratio
+        return n
+
+    def current(vt):
+        i, end = start_run(v, state(vt), pre[0], "vt%s" % hv.tag_of(vt))
+        sr.log("start state: VT %.4f V, XW from %.4f V: net current %.3f uA, XW ends at %.4f V"
+               % (vt, pre[0][xwn], i * 1e6, end[xwn]))
+        pre[0] = end
+        return i
+
+    x0 = node0["vt"]
+    vt, i_op, _ = measure.find_root(current, x0, x0 - 0.01, ITOL, 0.0, op.get("vt_hi", v), max_eval=VT_EVALS,
+                                    step_max=0.1)
+    return dict(v=v, node=state(vt), i_op=i_op, pre=pre[0], xw=pre[0][xwn])
+
+
+def main():
+    pdrop = float(sr.env("SIGNOFF_PDROP_DBM"))
+    # tstop_us (optional parameter): a longer run where the rail is still moving at T_STOP
+    t_stop = float(os.environ["SIGNOFF_TSTOP_US"]) * 1e-6 if os.environ.get("SIGNOFF_TSTOP_US") else T_STOP
+    if t_stop < T_HOLD + 1e-6:
+        raise sr.SimError("drop: tstop_us %g leaves under 1 us after the drop" % (t_stop * 1e6))
+    header_at_power(P_HIGH)
+    op = loop.operating_point(P_HIGH)
+    sr.log("operating point at %g dBm (loop bench): rail %.4f V, VT %.4f V, residual %.3f uA"
+           % (P_HIGH, op["v"], op["node"]["vt"], op["i_op"] * 1e6))
+    op = start_state(op)
+    v = op["v"]
+    sr.log("start state: rail %.4f V, VT %.4f V, XW %.4f V, residual %.3f uA"
+           % (v, op["node"]["vt"], op["xw"], op["i_op"] * 1e6))
+    w = run_drop(op, pdrop, t_stop)
+    f = drop_figures(w["t"], w["vout"], w["xdut.vt"], T_HOLD, t_stop)
     print("vout_op_v = %.4f" % v)
-    print("vt_op_v = %.4f" % node["vt"])
+    print("vt_op_v = %.4f" % op["node"]["vt"])
+    print("xw_op_v = %.4f" % op["xw"])
+    print("residual_ua = %.4f" % (op["i_op"] * 1e6))
+    # drift of the start state over the hold's second half (the first RF cycles build the port's envelope)
+    print("hold_slope_v_per_us = %.4f" % (hold_slope(w["t"], w["vout"], T_HOLD / 2, T_HOLD) * 1e-6))
     print("vout_min_v = %.4f" % f["vout_min_v"])
     print("vout_end_v = %.4f" % f["vout_end_v"])
+    # the rail's slope over the last 0.5 us: a rail still falling there has not shown its lowest value
+    print("end_slope_v_per_us = %.4f" % (hold_slope(w["t"], w["vout"], t_stop - 0.5e-6, t_stop) * 1e-6))
     print("vt_end_v = %.4f" % f["vt_end_v"])
     if f["t_dis_ns"] is None:
         sr.log("VT stayed over 0.1 V after the drop: the discharge did not trip")

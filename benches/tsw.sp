@@ -11,6 +11,10 @@ tsw: tune_switch, VT held at 0 with OK low, released with OK high, forced with F
 *            power-drop discharge pulls VT under 0.1 V (about 40 mV by design)
 *   60-70 us VFB back at VREF (regulation): vt_reg_ratio, mean VT/VA over 65-70 us (the discharge let go)
 *   70 us    VFB steps 150 mV under VREF (1 ns edge): drop_ns, time from the step until VT is under 0.1 V
+*   72 us    VFB back at VREF; VT returns to VA's level (Riso with the bypass: about 0.2 us)
+*   75 us    the rail falls by 0.2 V at 1.5 V/us (the whole circuit's rail falls at up to 1.6 V/us on a
+*            power drop) with VFB held at VREF, so that only the comparator's rate lead can trip it:
+*            fall_ns, time from the start of the fall until VT is under 0.1 V
 * VFB (the divider's tap) through 50 Ohm; VREF {vref} through 10 kOhm; VBN from the bias (parent bias:
 * core + start-up) on the same rail, running by itself long before 40 us.
 .include $ROOT/ip/bias.spice
@@ -18,11 +22,11 @@ xdut va vforce vt force ok vfb vref vbn vout 0 tune_switch
 xb vout 0 vbp vbn bias
 vrf vr0 0 {vref}
 rrf vr0 vref 10k
-vfbs vfb_s 0 pwl(0 {vref} 40u {vref} 60u {vref - 0.1} 60.001u {vref} 70u {vref} 70.001u {vref - 0.15})
+vfbs vfb_s 0 pwl(0 {vref} 40u {vref} 60u {vref - 0.1} 60.001u {vref} 70u {vref} 70.001u {vref - 0.15} 72u {vref - 0.15} 72.001u {vref})
 rfbs vfb_s vfb 50
 xcvt vt 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-vsup vs 0 {vdd}
+vsup vs 0 pwl(0 {vdd} 75u {vdd} 75.1333u {vdd - 0.2})
 rsup vs vout 1
 vamp va_s 0 {vdd - 0.15}
 ramp va_s va 10k
@@ -35,7 +39,7 @@ rvf vf_s vforce 50
 
 .control
 save v(vt) v(va) v(vforce) v(vfb) v(vref)
-tran 1n 72u 0 10n
+tran 1n 77u 0 10n
 let w1 = (time gt 5u) * (time lt 10u)
 let w2 = (time gt 25u) * (time lt 30u)
 let w3 = (time gt 35u) * (time lt 40u)
@@ -56,5 +60,8 @@ echo "drop_trip_mv = $&drop_trip_mv"
 meas tran t_drop when v(vt)=0.1 fall=1 td=70u
 let drop_ns = 1e9*(t_drop - 70u)
 echo "drop_ns = $&drop_ns"
+meas tran t_fall when v(vt)=0.1 fall=1 td=75u
+let fall_ns = 1e9*(t_fall - 75u)
+echo "fall_ns = $&fall_ns"
 .endc
 .end

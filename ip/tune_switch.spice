@@ -68,26 +68,55 @@ XFIP FORCEB FORCE VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 XFIN FORCEB FORCE GND  GND  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- Fast VT discharge on a power drop ----
-* Comparator: lvt NMOS pair, tail a quarter of the bias NMOS unit (w 8 l 2): about 22 nA at tt. The VFB
-* side is three times as wide as the VREF side (whose current the mirror copies onto DO), so DO rises
-* only once VFB < VREF - n UT ln 3,
-* about 40 mV at 27 C (36 mV at 0 C, 46 mV at 70 C): the rail 0.1 to 0.12 V under the setpoint, clear of
-* the regulated rail's offset (27 mV, 3 sigma) and its RF ripple. Separate L 1 devices for matching.
-XDT DTS VBN GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD1 DO VFB DTS GND sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Comparator: lvt NMOS pair, tail one bias NMOS unit (w 8 l 2). The VFB side is four times as wide as
+* the VREF side (whose current the mirror copies onto DO), so DO rises only once VFBL < VREF - n UT ln 4,
+* about 48 mV at 27 C; measured 50.1 / 61.0 / 37.4 mV (tsw, tt / ss_cold / ff_hot): the rail 0.10 to
+* 0.16 V under the setpoint, clear of the regulated rail's offset (27 mV, 3 sigma) and its RF ripple.
+* Separate L 2 devices for matching.
+* Speed: on a drop the rail falls at up to 1.6 V/us and the bias that feeds the tail collapses within a
+* few hundred ns (VBP, with its GND-referenced gate and wire loads, cannot follow the rail, and VBN falls
+* with it: whole-circuit drop run, tt, VBN 0.355 to 0.17 V in 0.5 us). The first cut (tail a quarter
+* unit, mirror L 4) took 196 ns on a 150 mV step with a steady rail (tsw, tt) and tripped only 0.7 us
+* after the drop, on a rail at 0.85 V. Hence:
+*  - the tail is one unit (four times the first cut's): DO (about 9 fF) slews at the tail current, and
+*    DOB's inverter has an lvt NMOS (threshold near 0.35 V against about 0.55 V), so DO swings less from
+*    its resting 0.2 V: on a 150 mV step of VFB alone DO took 80 ns from its trip to DOB's threshold with
+*    a half-unit tail and the regular inverter (scratch tsw run, tt); the mirror is L 1 (less gate on DD);
+*  - a lead on the VFB input: the pair sees VFBL, VFB through RX (500 kOhm) with CX (about 0.2 pF) from
+*    the rail, so a falling rail pulls VFBL under VFB by RX CX (1 - 3/8) dVOUT/dt, about 90 mV at 1.4 V/us:
+*    the trip follows the rail's rate at once, before the bias fades, and its level at DC. At the slow
+*    drifts of regulation (tens of mV/us at most) the lead is a few mV; a rising rail pulls VFBL up (no
+*    trip). The RF ripple on the rail (about 12 mV) reaches VFBL as about 9 mV at 2.4 GHz, which the pair
+*    averages.
+XDT DTS VBN GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XD1 DO VFBL DTS GND sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD2 DD VREF DTS GND sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP2 DD DD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP1 DO DD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* DOB = not DO (regular devices, low leakage); DIS = NOR(DOB, OKB) = DO and OK: no discharge while OK is
+* hysteresis: while DIS is high a second VREF device (as XD2) joins XD2, so the pair releases only once
+* VFBL is within n UT ln 2, about 24 mV (tt), of VREF: the rail back near 1.54 V. Without it, at -4 dBm
+* (tt) the rail at VT 0 settled at 1.50 V, at the release level: DIS let go, the amplifier (its Miller
+* integrator left with N low by the pull on VA) raised VT at about 0.2 V/us, the rail fell and DIS fired
+* again, a relaxation cycle of about 1 us (whole-circuit drop, tt, rail 1.47 to 1.50 V).
+XDH1 DD VREF DHS GND sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDH2 DHS DIS DTS GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDP2 DD DD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP1 DO DD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lead network: two res_high_po units (as Riso, 250 kOhm each) and a 10 x 10 um MIM (about 0.21 pF): RX CX
+* about 0.1 us (0.14 us with XD1's gate), which delays the trip on a step of VFB alone by some tens of ns
+XRX1 VFB VFBX GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRX2 VFBX VFBL GND sky130_fd_pr__res_high_po w=0.35 l=250
+XCX VOUT VFBL sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* DOB = not DO (regular PMOS, lvt NMOS for the low threshold; its leakage at DO's resting 0.2 V is
+* under a nA against the regular PMOS fully on); DIS = NOR(DOB, OKB) = DO and OK: no discharge while OK is
 * low (the OK short holds VT then, and the bias may not run), none in regulation (DO sits low).
 XDIP DOB DO VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDIN DOB DO GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDIN DOB DO GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNP1 DN1 DOB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNP2 DIS OKB DN1 VOUT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNN1 DIS DOB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNN2 DIS OKB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* discharge devices: VT (about 1 pF with the varactor's bypass) in a few ns; VA (the Miller C, 15 pF, and
-* the second stage's 0.5 uA) in some 100 ns. Regular Vt, L 0.5: off leakage out of VT and VA in
+* discharge devices: VT (about 3.3 pF with the varactor's 40 x 40 um bypass) and VA (the Miller C, 30 pF,
+* and the second stage's 0.5 uA) within about 20 ns of DIS crossing half the rail, on a 1.4 V rail
+* (whole-circuit drop, tt and ss_cold: VT from 0.93 V and 0.75 V to under 0.1 V). Regular Vt, L 0.5: off leakage out of VT and VA in
 * regulation far below Rpd's current.
 XDV VT DIS GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDA VA DIS GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -96,7 +125,8 @@ XDA VA DIS GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 * the same capacitance (2 fF/um2 + 0.19 fF/um of perimeter): 35 um = 2.8 fF (1.0 um square), 50 um = 4 fF
 * (1.23 um), 75 um = 6 fF (1.56 um).
 * OKB (from its inverter to the VT short and the NOR, 50 um) and DIS (to the VT and VA discharge
-* devices, 50 um); VT and VA between blocks are carried at the top level.
+* devices, 50 um); VT and VA between blocks are carried at the top level. VFBX, VFBL and DHS are local
+* (under 10 um, beside the pair): no estimate.
 xwokb OKB GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
 xwdis DIS GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
 .ends tune_switch

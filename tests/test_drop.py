@@ -71,3 +71,30 @@ def test_garbled_input_fails():
         drop.drop_figures(t, v, vt, 1e-6, 4e-6)
     with pytest.raises(measure.MeasureError):
         drop.drop_figures(t[:-1], v, vt, 1e-6, 4e-6)
+
+
+def test_hold_slope_known_answer_and_sign():
+    # rail rising at 20 mV/us with RF-like ripple, then falling at 1.2 V/us: each window reads its own slope
+    t = np.linspace(0, 1e-6, 20001)
+    ripple = 0.006 * np.sin(2 * np.pi * 2.4e9 * t)
+    up = 1.6 + 0.02e6 * t + ripple
+    down = 1.6 - 1.2e6 * t + ripple
+    assert drop.hold_slope(t, up, 0.25e-6, 0.5e-6) * 1e-6 == pytest.approx(0.02, abs=2e-3)
+    assert drop.hold_slope(t, down, 0.25e-6, 0.5e-6) * 1e-6 == pytest.approx(-1.2, rel=1e-2)
+
+
+def test_hold_slope_window_only():
+    # a step outside the window does not count
+    t = np.linspace(0, 1e-6, 1001)
+    v = np.where(t < 0.2e-6, 1.0, 1.6)
+    assert drop.hold_slope(t, v, 0.25e-6, 0.5e-6) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_hold_slope_empty_or_garbled_window_fails():
+    t = np.linspace(0, 1e-6, 1001)
+    v = np.full_like(t, 1.6)
+    with pytest.raises(measure.MeasureError):
+        drop.hold_slope(t, v, 2e-6, 3e-6)
+    v[300] = np.nan
+    with pytest.raises(measure.MeasureError):
+        drop.hold_slope(t, v, 0.25e-6, 0.5e-6)

@@ -66,25 +66,101 @@ step is a cold start delayed by 1 us.
 
 ## Power drop from regulation at 0 dBm (drop)
 
-The lowest input power at which the rail settles at 1.0 V or more, from the harvest bench at tt
-(`signoff sim signoff/boarec.toml harvest --corner tt --at pin_dbm=P`): -3 dBm (rail 1.595 V); at -4 dBm
-the rail settles at 0.671 V, at -7 dBm at 0.02 V. Not searched at ss_cold and ff_hot.
+Requirement (architecture, "Power drop"; design review L10): regulating at 0 dBm, the input falls to the
+lowest power at which the rail settles at 1.0 V or more, and the rail stays at 1.0 V or more. The drop
+powers used: -4 dBm at tt and ss_cold, -5 dBm at ff_hot, from harvest bench runs made before these
+(`signoff sim signoff/boarec.toml harvest --corner C --at pin_dbm=P`: at tt -4 dBm holds 1.0 V and -5 dBm
+does not; at ss_cold 1.251 V at -4 dBm; at ff_hot -5 dBm holds it). On the core of commit 2af0260 the
+harvest bench was run again at ss_cold, -4 dBm (1.198 V) and at tt, -4.5 dBm (1.411 V), and run 11 drops
+to -4.5 dBm at tt; the lowest powers were not searched further.
 
-| corner | drop | operating point before | lowest rail after | rail at the end | VT under 0.1 V after | run time |
-|---|---|---|---|---|---|---|
-| tt | 0 to -3 dBm | 1.600 V, VT 1.005 V (loop bench's root) | 0.087 V: fails | 0.094 V | 0.9 us, with the rail at 0.75 V | 25 min |
-| ss_cold, ff_hot | not run | | | | | |
+Runs: `signoff sim transients/boarec_transients.toml drop --corner C --at pdrop_dbm=P -j 1 --samples 0`
+(3 us; `--at tstop_us=5` where named), schematic control path, extracted core. The bench (benches/drop.py)
+finds the loop bench's operating point at 0 dBm, then its own start state (below), runs 0.5 us at 0 dBm,
+lets the power fall over 5 RF cycles and prints the start state's drift (hold_slope, over 0.25 to 0.5 us),
+the lowest rail after the drop, the rail and its slope at the end, and the time from the drop until VT
+is under 0.1 V. Diagnostic runs (marked "scratch") ran the same functions through a scratch
+configuration, the loop bench's operating point taken once from the first of them.
 
-The drop run fails, and does not yet measure the discharge: (1) the rail already fell at about 1.2 V/us
-from the operating point before the drop (t = 0 to 0.5 us), so that state, solved by the loop bench on
-200-cycle runs with the rail held, is not an equilibrium of the free-running circuit; (2) the discharge,
-which trips in 160 to 290 ns on its own bench (tsw, three corners), acted only at 0.9 us with the rail
-at 0.75 V, and railok's short no sooner: on a rail falling at 1.2 V/us the bias's VBP lags the rail, the
-bias's currents stop and every comparator fed from it freezes (read from VT, VA and the rail; the bias
-nodes were not saved); (3) at -3 dBm the rail, once under about 0.7 V, does not recover (0.094 V at 4 us),
-while the harvest bench's upward search finds 1.595 V there: the -3 dBm state depends on where the rail
-comes from. A trip that does not need the bias (a falling-rate sensor on the rail, as the clamp's rate
-limiter senses a rising one) is the next attempt; not built.
+### What failed and what changed
+
+1. **Start state not an equilibrium.** The loop bench's operating point leaves the varactor's well XW at
+   its DC value (3/4 of the rail); at 0 dBm the well's peak clamp pulls it about 0.35 V lower within
+   40 ns, the varactor's C rises, and the pump gives about 2 uA less than the operating point's runs
+   said: the free-running rail fell at 0.19 V/us (scratch run, tt, no drop). The pump's stage nodes and
+   XW now start where a run at the operating rail ends, and VT is solved again there to a net current
+   under 0.1 uA: +0.02 V/us in the scratch run. A further drift of about -0.1 V/us remains in every
+   full run: VT creeps up at 50 to 90 mV/us under RF with the trapezoidal rule, with the rail held too
+   (scratch runs, tt, step 1/16 and 1/32 of a period); a zero-volt ammeter in series with the varactor's
+   gate, which changes no circuit, cut it to 6 mV/us, so it is the integrator's. Gear's rule settles VT,
+   but gives a weaker pump (run 6; presumably its numerical damping of the Q 10 port at 16 steps a
+   period, not checked): the bench keeps the trapezoidal rule of the harvest and loop benches. Not
+   mended: the hold is flat within a few mV/us only in the scratch run.
+2. **The discharge fired late because its comparator was slow, and the bias fades on a falling rail.**
+   With the bias nodes saved (run 2): on a rail falling at 1.4 V/us VBP, with GND-referenced gate and
+   wire loads about equal to its 100 fF MIM to the rail, cannot follow the rail; the bias current falls
+   and VBN with it (0.355 to 0.17 V in 0.5 us), and the comparator (tail a quarter unit, L 4 mirror),
+   already 196 ns slow on a 150 mV step with a steady rail (tsw, tt), tripped 0.7 us after the drop, the
+   rail at 0.85 V. Fix in ip/tune_switch.spice: a lead on the comparator's VFB input (VFB through 500 kOhm,
+   0.21 pF from the rail: about 90 mV at 1.4 V/us), so the trip follows the rail's rate at once, before
+   the bias fades; tail one bias unit; lvt NMOS in DO's inverter; L 1 mirror. VT now falls under 0.1 V
+   110 to 143 ns after the drop (runs 8 to 10) with the rail at 1.36 to 1.39 V and VBN 36 to 51 mV under
+   its start value. The bias itself is not changed (ip/bias_core.spice untouched): the trip needs it only
+   for that first 100 ns; it still sags on any fast fall of the rail, which the rest of the control path
+   (amplifier, railok, clamp) also feels.
+3. **A relaxation cycle at -4 dBm, tt** (run 3). With VT at 0 the rail settled at 1.50 V, at the
+   comparator's release level: DIS let go, the amplifier, its Miller integrator left with N low by the
+   pull on VA, raised VT at about 0.2 V/us, the rail fell and DIS fired again, about once a microsecond
+   (rail 1.47 to 1.50 V). Fix: hysteresis while DIS is high (a second VREF device joins the pair), so
+   the discharge lets go only with VFB within about 24 mV of VREF (the rail near 1.54 V at tt). The
+   amplifier's reset state (N low after VA is pulled down) is the erramp's and is not changed here.
+
+### Runs
+
+Core "2af0260" is the core of that commit (the varactor well biased from n4, VT bypass 40 x 40 um);
+"earlier core" is that of commit d2576d2; each run with the clamp as it stood in the work tree when it
+started. Figures as the bench printed them (run 2: read from its saved waves; runs 3 to 5 predate the
+end-slope figure, whose value here is the bench's function on their saved waves). Run times on one
+core, the operating-point and start-state searches included (about 4 minutes each).
+
+| # | run | circuit and bench | start: rail, VT, XW, residual | hold slope | lowest rail after the drop | rail at the end (slope) | VT < 0.1 V after the drop | time |
+|---|---|---|---|---|---|---|---|---|
+| 1 | tt, 0 to -3 dBm, 4 us (earlier round) | first comparator; loop bench's point | 1.600 V, 1.005 V, not preset | about -1.2 V/us | 0.087 V: fails | 0.094 V | 0.9 us, rail 0.75 V | 25 min |
+| 2 | scratch, tt, 0 to -4 dBm, 1.6 us | first comparator; loop bench's point; earlier core | 1.600 V, 1.005 V, not preset | -0.38 V/us | 0.801 V: fails | 0.894 V, rising | 855 ns, rail 0.81 V | 5 min |
+| 3 | tt, -4 dBm | lead comparator, no hysteresis; start state; earlier core | 1.600 V, 0.937 V, 0.807 V, -0.064 uA | -0.089 V/us | 1.395 V | 1.488 V (relaxation cycle, 1.47 to 1.50 V) | 123 ns | 12 min |
+| 4 | ss_cold, -4 dBm | with hysteresis; earlier core | 1.604 V, 0.810 V, 0.864 V, -0.066 uA | -0.205 V/us | 1.194 V (at the end) | 1.199 V (-0.045 V/us) | 146 ns | 11 min |
+| 5 | ff_hot, -5 dBm | with hysteresis; earlier core | 1.604 V, 1.169 V, 0.807 V, +0.012 uA | -0.123 V/us | 1.352 V | 1.355 V (-0.018 V/us) | 103 ns | 12 min |
+| 6 | tt, -4 dBm | as 5, Gear's rule; core 2af0260 | 1.600 V, 0.692 V, 0.754 V, -0.026 uA | -0.039 V/us | 0.883 V: under 1.0 V 1.6 us after the drop | 0.884 V (-0.116 V/us) | 132 ns | 11 min |
+| 7 | ss_cold, -4 dBm, 5 us | as 6 | 1.604 V, 0.527 V, 0.778 V, -0.023 uA | stopped after run 6 | | | | |
+| 8 | tt, -4 dBm | as 5 (trapezoidal); core 2af0260 | 1.600 V, 0.930 V, 0.768 V, -0.020 uA | -0.111 V/us | 1.389 V | 1.523 V (+0.153 V/us) | 126 ns | 12 min |
+| 9 | ss_cold, -4 dBm, 5 us | as 8 | 1.604 V, 0.755 V, 0.787 V, +0.053 uA | -0.223 V/us | 1.219 V (at the end) | 1.223 V (-0.022 V/us): not settled | 143 ns | 17 min |
+| 10 | ff_hot, -5 dBm | as 8 | 1.603 V, 1.145 V, 0.762 V, +0.067 uA | -0.095 V/us | 1.393 V | 1.476 V (+0.003 V/us) | 110 ns | 11 min |
+| 11 | tt, -4.5 dBm | as 8 | as run 8 | -0.111 V/us | 1.386 V | 1.395 V (-0.006 V/us) | 126 ns | 11 min |
+| 12 | ss_cold, -4 dBm, 9 us | as 8 | as run 9 | -0.223 V/us | 1.141 V (at the end) | 1.144 V (-0.016 V/us): not settled | 143 ns | 28 min |
+
+Run 6 (Gear) is not a test of the requirement: at the same power its pump gives less (its start state
+needed VT 0.69 V against 0.94 V with the trapezoidal rule), and with VT at 0 its rail fell through
+1.0 V at -4 dBm, where the trapezoidal runs and the harvest bench hold it. Which rule is nearer the
+circuit at 16 steps a period was not settled (a time-step study of both was not run); every RF bench of
+the project uses the trapezoidal rule.
+
+Result on the core of commit 2af0260 (runs 8 to 12): the rail stays at 1.0 V or more at every corner
+over the runs: lowest 1.389 V (tt, -4 dBm), 1.386 V (tt, -4.5 dBm), 1.393 V (ff_hot, -5 dBm) and
+1.141 V (ss_cold, -4 dBm, at 9 us); VT is under 0.1 V 110 to 143 ns after the power starts to fall, with
+the rail at 1.36 to 1.39 V. At tt and ff_hot the rail recovers or settles (1.52 V rising at -4 dBm,
+1.395 V at -4.5 dBm against the harvest bench's 1.411 V, 1.48 V flat at ff_hot). At ss_cold it does not
+settle: after the discharge it falls at 43 mV/us, then 20 mV/us from 5 to 9 us (1.221 V at 5 us, 1.141 V
+at 9 us), below the harvest bench's 1.198 V for -4 dBm on the same tree, while VBN recovers slowly
+(0.324 V at 1 us, 0.380 V at 9 us, 0.392 V before the drop: the control current returns as the bias does)
+and XW follows the rail down (0.636 to 0.523 V). Whether it stays above 1.0 V at ss_cold and -4 dBm is
+not shown: unmet there until a longer run or a higher drop power shows a settled rail. Open too: the
+start state's drift before the drop (-0.10 to -0.22 V/us, item 1), so each drop starts from a rail
+already falling.
+
+The comparator's own bench (tsw, `signoff sim signoff/boarec.toml tsw --corner C`, schematic) with the
+new rail-fall case: trip 50.1 / 61.0 / 37.4 mV, 150 mV step 147 / 219 / 105 ns, rail falling at
+1.5 V/us with VFB held (the lead alone) 164 / 343 / 129 ns (tt / ss_cold / ff_hot); the rail there is
+the corner's supply (1.0 V at ss_cold), slower than from 1.6 V.
 
 ## A short version for CI
 
