@@ -3,15 +3,24 @@ clamp_fast: the clamp against a pump-like current step into the 10 pF store
 * edge) into the rail, which carries the 10 pF store (four cap_mim_m3_1 units, as in the top level) and
 * the 100 kOhm load. The control path that acts on the clamp: divider, bias (ip/bias.spice), railok
 * (OK, loaded by 20 fF of gates) and the clamp; VREF {vref} through 10 kOhm.
-* warm: the rail is first brought to 1.5 V (ramped in 20 us through 1 kOhm, held until 60 us: bias and
-*   OK settled), then the source turns into the current step;
-* cold: the step from an empty rail, every node at 0 V (uic): only the bias-free backstop acts until the
-*   bias starts.
-* Figures: the peak rail in the 3 us after the step (peak_v_*), V.
+* warm: the rail is first brought to 1.5 V (ramped in {tr} through 1 kOhm, held until {t0}: bias and
+*   OK settled), then the source turns into the current step; the peak in the 3 us after the step;
+* cold: the step from an empty rail, every node at 0 V (uic): only the bias-free parts act until the
+*   bias starts; the armed level shunt holds the rail, OK rises, and the referenced shunt takes over as
+*   the level shunt lets go (some 15 to 20 us after the step): the peak in the 30 us after the step.
+* Time step: the referenced shunt's gate G moves in a few ns. With a 5 ns maximum step the warm peak
+* read 1.827 V where 0.5, 0.25, 0.2 and 0.1 ns give 1.878, 1.886, 1.889 and 1.889 V, and G undershot to
+* -0.33 V, an artefact of the step (-0.02 V at 0.5 ns, 0 V at 0.25 ns). A 1 ns maximum step with a tight
+* truncation-error tolerance (trtol 0.3) gives every figure within 1 mV of the 0.2 ns run in about half
+* its time (scratch runs at the crossing corner sf, 0 C).
+* Figures: the peak rail (peak_v_*), V; *_worst_span_v, the largest voltage between any two of the
+* clamp's nodes, ground and its ports in that run (each device's terminals lie among them), and
+* worst_span_v, the largest of the four, against the 1.95 V rating of its 1.8 V devices.
 * The rail is the circuit's own output, driven here by the bench, so the corner's {vdd} is not used.
 .include $ROOT/ip/bias.spice
-.param ih=0.5m t0=60u vh=1.5
-bsrc 0 rail i = (time < {t0}) ? (min(time/20u, 1)*{vh} - v(rail))/1k : {ih}*min((time - {t0})/10n, 1)
+.option trtol=0.3
+.param ih=0.5m t0=30u tr=10u vh=1.5
+bsrc 0 rail i = (time < {t0}) ? (min(time/{tr}, 1)*{vh} - v(rail))/1k : {ih}*min((time - {t0})/10n, 1)
 xcs1 rail 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xcs2 rail 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xcs3 rail 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
@@ -25,33 +34,73 @@ xr rail vok vref vbp vbn 0 ok railok
 cok ok 0 20f
 xc rail vcl vref vbn ok 0 0 clamp
 .control
-save v(rail) v(ok)
 * warm, 0.5 mA
-tran 1n 63u 55u 5n uic
-let pk = vecmax(v(rail))
-let peak_v_warm_500ua = pk
+save v(rail) v(vcl) v(vref) v(vbn) v(ok) v(xc.b) v(xc.dp) v(xc.g) v(xc.h) v(xc.hb) v(xc.hr1) v(xc.hx) v(xc.k) v(xc.nl) v(xc.nl1) v(xc.nl2) v(xc.nl3) v(xc.o) v(xc.tb) v(xc.tn) v(xc.ts) v(xc.vbk) v(xc.vbk1)
+tran 1n 33u 29u 1n uic
+let vmax = v(rail)
+let vmin = 0*v(rail)
+foreach n vcl vref vbn ok xc.b xc.dp xc.g xc.h xc.hb xc.hr1 xc.hx xc.k xc.nl xc.nl1 xc.nl2 xc.nl3 xc.o xc.tb xc.tn xc.ts xc.vbk xc.vbk1
+  let vmax = vmax + (v($n) - vmax)*(v($n) gt vmax)
+  let vmin = vmin + (v($n) - vmin)*(v($n) lt vmin)
+end
+let peak_v_warm_500ua = vecmax(v(rail))
+let warm_500ua_worst_span_v = vecmax(vmax - vmin)
 echo "peak_v_warm_500ua = $&peak_v_warm_500ua"
+echo "warm_500ua_worst_span_v = $&warm_500ua_worst_span_v"
+set s0 = "$&warm_500ua_worst_span_v"
 * warm, 0.2 mA
 alterparam ih=0.2m
 reset
-save v(rail) v(ok)
-tran 1n 63u 55u 5n uic
+tran 1n 33u 29u 1n uic
+let vmax = v(rail)
+let vmin = 0*v(rail)
+foreach n vcl vref vbn ok xc.b xc.dp xc.g xc.h xc.hb xc.hr1 xc.hx xc.k xc.nl xc.nl1 xc.nl2 xc.nl3 xc.o xc.tb xc.tn xc.ts xc.vbk xc.vbk1
+  let vmax = vmax + (v($n) - vmax)*(v($n) gt vmax)
+  let vmin = vmin + (v($n) - vmin)*(v($n) lt vmin)
+end
 let peak_v_warm_200ua = vecmax(v(rail))
+let warm_200ua_worst_span_v = vecmax(vmax - vmin)
 echo "peak_v_warm_200ua = $&peak_v_warm_200ua"
+echo "warm_200ua_worst_span_v = $&warm_200ua_worst_span_v"
+set s1 = "$&warm_200ua_worst_span_v"
 * cold, 0.5 mA
 alterparam ih=0.5m
 alterparam t0=0
 reset
-save v(rail) v(ok)
-tran 1n 3u 0 5n uic
+tran 1n 30u 0 1n uic
+let vmax = v(rail)
+let vmin = 0*v(rail)
+foreach n vcl vref vbn ok xc.b xc.dp xc.g xc.h xc.hb xc.hr1 xc.hx xc.k xc.nl xc.nl1 xc.nl2 xc.nl3 xc.o xc.tb xc.tn xc.ts xc.vbk xc.vbk1
+  let vmax = vmax + (v($n) - vmax)*(v($n) gt vmax)
+  let vmin = vmin + (v($n) - vmin)*(v($n) lt vmin)
+end
 let peak_v_cold_500ua = vecmax(v(rail))
+let cold_500ua_worst_span_v = vecmax(vmax - vmin)
 echo "peak_v_cold_500ua = $&peak_v_cold_500ua"
+echo "cold_500ua_worst_span_v = $&cold_500ua_worst_span_v"
+set s2 = "$&cold_500ua_worst_span_v"
 * cold, 0.2 mA
 alterparam ih=0.2m
 reset
-save v(rail) v(ok)
-tran 1n 3u 0 5n uic
+tran 1n 30u 0 1n uic
+let vmax = v(rail)
+let vmin = 0*v(rail)
+foreach n vcl vref vbn ok xc.b xc.dp xc.g xc.h xc.hb xc.hr1 xc.hx xc.k xc.nl xc.nl1 xc.nl2 xc.nl3 xc.o xc.tb xc.tn xc.ts xc.vbk xc.vbk1
+  let vmax = vmax + (v($n) - vmax)*(v($n) gt vmax)
+  let vmin = vmin + (v($n) - vmin)*(v($n) lt vmin)
+end
 let peak_v_cold_200ua = vecmax(v(rail))
+let cold_200ua_worst_span_v = vecmax(vmax - vmin)
 echo "peak_v_cold_200ua = $&peak_v_cold_200ua"
+echo "cold_200ua_worst_span_v = $&cold_200ua_worst_span_v"
+set s3 = "$&cold_200ua_worst_span_v"
+* the four runs' spans, kept as strings across the plots
+let spans = vector(4)
+let spans[0] = $s0
+let spans[1] = $s1
+let spans[2] = $s2
+let spans[3] = $s3
+let worst_span_v = vecmax(spans)
+echo "worst_span_v = $&worst_span_v"
 .endc
 .end

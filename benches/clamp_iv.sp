@@ -2,6 +2,11 @@
 * The rail is the bench's own sweep: a slow ramp 0 -> 2.1 V in 210 us (10 mV/us, quasi-static; the
 * bias starts on its own on the way), so the corner's {vdd} is not used.
 * Divider (VCL tap) and bias as in the top level; OK of the biased copy follows the rail (stands for railok).
+* The biased copy (i16_ua, the clamp_idle row) is the clamp in regulation: OK high, so the armed level
+* shunt is disarmed (its latch H held low by the bias-current copy and MHK) and only leaks. The unbiased
+* copy (iu*_ua: VBN and OK at 0, as before the bias runs) has the latch free to arm, but the slow ramp never
+* fires the rate limiter, so it shows that the latch starts and stays disarmed on a slow rail (an armed
+* latch there would sink about 1 mA at 1.6 V).
 .include $ROOT/ip/bias.spice
 vp rp 0 pwl(0 0 210u 2.1)
 rp rp rail 0.1

@@ -11,14 +11,23 @@
 *     about 1 V/us. At a steady rail NL = VOUT and it is off: it never holds a rail, it slows it. Regular
 *     Vt: an lvt pfet leaks 100 nA or more at VSG = 0 at ff_hot, against the 0.2 uA idle budget.
 *  3. Armed level shunt, bias-free, for the time before the bias and OK are up: while OK is low, the rate
-*     limiter's firing charges a hold node H, which lets a regular pfet diode (W 16) drive B: the rail is
-*     held near |VGS(pfet)| + VGS(MSB), 1.6 V (tt) to 1.7 V (ss_cold) at 0.5 mA (clamp_fast, cold), above
-*     railok's rising threshold (about 1.1 V), so the bias starts and OK rises on the held rail. OK then
-*     clears H over a few us and the referenced shunt takes over; if H decays first, the next jump re-arms
-*     it. Disarmed (H low, MH off) the path passes only leakage: no idle current in regulation.
+*     limiter's firing sets a latch, the hold node H, which then sits at the rail and lets a regular pfet
+*     diode drive B through MH: the rail is held near max(|VGS(pfet)|, VGS(MH)) + VGS(MSB) (at 0.5 mA at
+*     DC with H at the rail, 1.45 V at ff_hot to 1.71 V at ss and 0 C; in clamp_fast, cold, 0.5 mA, 3 to 5
+*     us, 1.61 V at tt to 1.71 V at ss_cold, scratch runs at a 5 ns step), above railok's rising threshold
+*     (about 1.1 V), so the bias starts and OK rises on the held rail (at 25 uA, ff_hot, the latch arms
+*     and holds 1.18 V, and OK rises; at 15 uA it does not arm). OK then opens the latch and clears H with
+*     a copy of the bias current (about 25 mV/us), so the level shunt lets go over some 15 us while the
+*     referenced shunt winds its integrator up; the next jump before OK re-arms it. Disarmed (H low, MH
+*     off) the path passes only leakage: no idle current in regulation. Before the latch, H was charged
+*     only while the rail slewed and stopped where the slew ended (1.36 V at sf, 0 C), and MH, a follower
+*     from H, then held B a threshold under H: the rail ran to 2.03 V (clamp_fast, crossing corner sf,
+*     0 C). Now 0.5 mA from an empty store peaks at 1.720 V (tt), 1.734 V (ss_cold), 1.699 V (ff_hot)
+*     and 1.724, 1.725, 1.739 and 1.709 V at the crossing corners sf 0 C, ss with low passives, ss 0 C
+*     and fs 70 C (clamp_fast, schematic, signoff sim, one corner each), the peak after the hand-over.
 * Idle at 1.6 V, bias running, OK high, rail static: the comparator tail and leakage, 0.05 to 0.14 uA
 * (clamp_iv, tt, ss_cold, ff_hot). Figures of the sizes below: signoff sim signoff/boarec.toml clamp_fast
-* and clamp_iv, schematic, three corners (see the comments beside the devices).
+* and clamp_iv, schematic, three corners, unless a comment names a scratch run.
 * Test mode: with TEST high the tester supplies the rail (1.8 V) and there is no RF, so the referenced
 * shunt is off (O held high by MPTB against the 45 nA tail): at its 1.70 V trip it would otherwise sink
 * tens of mA from the tester (27 to 28 mA at 1.77 V, stress bench with the rail source at 1.8 V through
@@ -97,27 +106,41 @@ xrl3 NL2 NL3 GND sky130_fd_pr__res_high_po w=0.35 l=250
 xrl4 NL3 NL GND sky130_fd_pr__res_high_po w=0.35 l=250
 xcl NL GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xmtl B NL VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Arm: MTA copies MTL (gate NL) and charges the hold node H through MAOK, on only while OK is low: the
-* armed level shunt (part 3) takes over from the rate limiter whenever the rail slews past about 1 V/us
-* before OK. (A separate, faster sensor with tau 150 ns never fired: the rate limiter, with the same
-* threshold and the longer tau, had already slowed the rail to under 1 V/us; clamp_fast, ss_cold, cold:
-* the rail ran on at 0.7 V/us to 2.6 V before the bias ran.)
-xmta HA NL VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmaok H OK HA VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Arm: MTA copies MTL (gate NL) and charges the hold node H while OK is low (MAOK on the rail side: in
+* series under MTA, with its n-well on the rail, its body effect held H under about 0.4 V, short of the
+* latch's trip, at sf and 0 C): the armed level shunt (part 3) takes over from the rate limiter whenever the
+* rail slews past about 1 V/us before OK. W 2: MTA works at the rate limiter's threshold (its VSG is
+* VOUT - NL), a few uA, and must outrun MHK's hold. (A separate, faster sensor with tau 150 ns never fired:
+* the rate limiter, with the same threshold and the longer tau, had already slowed the rail to under
+* 1 V/us; clamp_fast, ss_cold, cold: the rail ran on at 0.7 V/us to 2.6 V before the bias ran.)
+xmaok HX OK VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmta H NL HX VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- 3. armed level shunt ----
-* hold node: about 0.85 pF (MIM 20 x 20 um); cleared by OK through six long nfets in series (about
-* 0.2 uA: H falls over a few us, so the level shunt lets go gradually and the rail rises slowly enough
-* for the referenced shunt to take it over at its trip; with a reset of W/L 0.05 H fell in 40 ns and the
-* rail jumped to 2.02 V, and with two L 16 devices on 0.4 pF in 0.5 us, to 1.89 V: clamp_fast, cold, at
-* ss_cold and tt) and, slowly, by an off lvt leaker (pA to nA); a cleared H cuts MH
+* Latch on H. HB = not H, its threshold low (MIB W/L 2 against MIA W/L 0.42): H need pass only an nfet
+* threshold before MLA (through MAOK, so only while OK is low) pulls H to the rail, in under 0.25 us.
+* MHK holds H low while HB is high: an actual current (about 0.1 to 0.5 uA while MTA pushes), not
+* leakage, so the latch starts disarmed and stays so on a slow rail; HB's preset (MIM 2 x 2 um, 8 fF to
+* the rail, against H's 0.85 pF to ground) and MIA pull HB up with the rail from 0 V. Without MHK the
+* latch powered up armed on a 10 mV/us ramp at fast pfets and 70 C (1.3 mA at 1.6 V through the unbiased
+* copy; clamp_iv, crossing corners fs and ff, 70 C); with MHK at L 4 it outran MTA and nothing armed at
+* ss and sf, 0 C (the rail ran to 2.9 V and 4.2 V).
+xmia HB H VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.41 ps=1.41
+xmib HB H GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xchb VOUT HB sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xmla H HB HX VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhk H HB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.41 ps=1.41
+* hold node: about 0.85 pF (MIM 20 x 20 um). Cleared once OK is high by a copy of the bias current: MHR2
+* is a quarter of the bias NMOS unit (lvt W 8, L 2, 90 nA), about 22 nA, so H falls at about 25 mV/us and
+* the level shunt lets go over some 15 us, slowly enough for the referenced shunt to wind its integrator
+* (NL) up: with six L 16 nfets on OK (about 0.6 uA at sf, 0 C) H fell at 0.7 V/us and the referenced
+* shunt, its integrator unwound, swung the rail to 1.96 V; with a reset of W/L 0.05, 2.02 V (clamp_fast,
+* cold, 0.2 mA, crossing corner sf, 0 C, and ss_cold; these three at a 5 ns step). A copy of 45 nA (W 4)
+* gave 1.83 V there, 22 nA 1.81 V (5 ns step); 1.77 V at the bench's step.
+* MHR (gate OK) keeps the copy off before OK; an off lvt leaker (pA to nA) keeps H at 0 V without a rail.
 xch H GND sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xmhr H OK HR1 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.41 ps=1.41
-xmhr2 HR1 OK HR2 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.41 ps=1.41
-xmhr3 HR2 OK HR3 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.41 ps=1.41
-xmhr4 HR3 OK HR4 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.41 ps=1.41
-xmhr5 HR4 OK HR5 GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.41 ps=1.41
-xmhr6 HR5 OK GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.41 ps=1.41
+xmhr H OK HR1 GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.41 ps=1.41
+xmhr2 HR1 VBN GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmhl H GND GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.41 ps=1.41
 * level: a regular pfet diode from the rail (|VGS| 0.95 to 1.1 V at a few uA), MH (on while H is
 * high), B with a long nfet pull-down on the rail (a few uA while clamping)
@@ -130,7 +153,8 @@ xmsb VOUT B GND GND sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.5
 * 0.3 um + 37.76 aF/um x 2 edges = 81 aF/um to substrate (the kit's Magic tech file), drawn as a kit MIM of
 * the same capacitance (2 fF/um2 + 0.19 fF/um of perimeter): 35 um = 2.8 fF (1.0 um square), 50 um = 4 fF
 * (1.23 um), 75 um = 6 fF (1.56 um).
-* B spans the 100 um shunt's fingers and its drivers (75 um); G, NL, H (50 um); VBK (35 um).
+* B spans the 100 um shunt's fingers and its drivers (75 um); G, NL, H (50 um); VBK (35 um). HB, HX and
+* HR1 join devices of the latch that sit side by side (under 10 um): no estimate.
 xwb B GND sky130_fd_pr__cap_mim_m3_1 w=1.56 l=1.56
 xwg G GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
 xwnl NL GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
