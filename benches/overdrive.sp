@@ -4,20 +4,23 @@ Boarec overdrive: whole circuit on transistors, real RF port, 0 dBm onto an empt
 * over 5 RF cycles), then {phi} dBm from {tstep} (raised-cosine over 5 cycles). Every node starts at 0 V
 * (uic): the store is empty, the bias, railok and the loop wake by themselves. VREF 0.6 V through 10 kOhm;
 * 100 kOhm load; test pins and SENSE open (normal mode).
-*   The run lasts 8 us: the bias starts some us after the rail rises, then OK and the loop.
+*   The run lasts tstop_us (8 us unless the run names it, --at tstop_us=30): the bias starts some us
+*   after the rail rises, then OK, the clamp's hand-over from its level shunt and the loop.
 *   cold start: plo = phi = 0 dBm; step: plo = -10 dBm, phi = 0 dBm at tstep = 1 us (the -10 dBm state:
 *   the rail lies below 0.5 V there at every corner, design review L1, and is reached within 1 us).
 * Figures: peak_vout_v (whole run); the varactor's worst terminal pair (ip/varbank.spice: gate on VT,
 * source and drain on GND, well on XW, the core's net xw): var_gate_well_v = max |VT - XW|, var_well_v =
 * max |XW| (well to source and drain), var_gate_v = max |VT|; the clamp's worst (every clamp device sits
-* between VOUT and GND, so its worst is the peak rail); the rail's mean over the last 0.2 us (vout_end_v),
+* between VOUT and GND, so its worst is the peak rail); the rail's mean over the last 0.2 us (vout_end_v, the step at most 26 ps),
 * the highest rail over the last 1 us (vout_late_max_v), and t_ok_us, the first time OK is high (10 s if
 * never). The stress bench (benches/stress.py) judges every device; this bench prints these few.
 * Time step at most 1/16 of an RF period. The rail is the circuit's own output: {vdd} is not used.
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/bias.spice
 .include $ROOT/ip/boarec.spice
-.param phi=0 tstep=1u
+.param phi=0 tstep=1u tstop_us=8
+* tstop_us reaches the control block through this source's value (read from a one-step run)
+vtstop ntstop 0 {tstop_us}
 * plo has no default here: the run names it (--at plo=0 for the cold start, --at plo=-10 for the step)
 .param plo_dbm={plo}
 .param frf=2.4e9 w0={6.283185307179586*frf} ton={5/frf}
@@ -33,15 +36,21 @@ Rref VR VREFP 10k
 Rload VOUT 0 100k
 .control
 set num_threads=1
+save v(ntstop)
+tran 26p 26p 0 26p uic
+let tstop = v(ntstop)[0]*1e-6
 save v(vout) v(xdut.vt) v(xdut.ok) v(xdut.va) v(xdut.xcore.xw)
-let tstop = 8e-6
-tran 26p 8u 0 26p uic
+tran 26p $&tstop 0 26p uic
+* the long run's own plot: its end time again, and the last 0.2 us
+let tstop = vecmax(time)
+let tend = tstop - 0.2e-6
 let peak_vout_v = vecmax(v(vout))
 let var_gate_well_v = vecmax(abs(v(xdut.vt) - v(xdut.xcore.xw)))
 let var_well_v = vecmax(abs(v(xdut.xcore.xw)))
 let var_gate_v = vecmax(abs(v(xdut.vt)))
 let clamp_worst_v = peak_vout_v
-meas tran vout_end_v avg v(vout) from=7.8u to=8u
+let endw = time ge tend
+let vout_end_v = mean(v(vout)*endw)/mean(endw)
 let late = time gt (tstop - 1u)
 let vout_late_max_v = vecmax(v(vout)*late)
 let okh = v(xdut.ok) gt 0.5*v(vout)
