@@ -105,7 +105,8 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
 39. **The whole-circuit power drop lost the rail** (make transients, drop from 0 to -3 dBm at tt, earlier
     core: 0.087 V). Cause (inferred from VT, VA and the rail; the bias nodes were not saved): on a rail
     falling at 1.2 V/us the bias's currents stop and the discharge, fed from the bias, acts only at
-    0.9 us. Open: a falling-rate trip that needs no bias (signoff/pending, power_drop_step).
+    0.9 us. Third round: the start state and a slow comparator were the larger part, and a rate lead
+    on the comparator's input now trips it within 150 ns (47 to 49 below).
 40. **Test-pad pull-downs of 16 units drew 0.499 uA at ff_hot** (pins). Fix: 17 units (0.469 uA).
 41. **A transient started with uic emptied the store** (drop bench: the clamp's nodes started at 0 V).
     Fix: an operating point with the .ic values held.
@@ -199,3 +200,42 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
     against 0.14 uA after 1 us). Cause: the bench started XW at 3/4 of the rail and, through 280 kOhm, XW
     settled in about 0.15 us, longer than the 125 ns run. Fix: the bench starts XW at the tap's DC (half
     the rail); with the 40 um tap it settles in about 22 ns.
+47. **The drop bench started from a state that was not an equilibrium** (scratch drop run from the loop
+    bench's operating point, tt: the free-running rail fell at 0.19 V/us before any drop). Cause: the
+    loop bench's runs leave the varactor's well at its DC value; at 0 dBm the well's peak clamp pulls it
+    about 0.35 V lower within 40 ns and the pump gives about 2 uA less. Fix: the drop bench presets the
+    well and the pump's stage nodes from the end of a held-rail RF run and solves VT again there
+    (residual under 0.1 uA). A drift of -0.09 to -0.22 V/us remains in the full runs: VT creeps up under
+    RF with the trapezoidal rule (a zero-volt ammeter in series with the varactor's gate, no circuit
+    change, cut it to 6 mV/us); open (docs/transients.md).
+48. **The discharge fired 0.7 us after the drop, on a 0.85 V rail** (scratch drop, tt, 0 to -4 dBm).
+    Cause: the comparator (a quarter-unit tail, L 4 mirror) needed about 200 ns on a steady rail, and on a
+    rail falling at 1.4 V/us the bias sags (VBN 0.355 to 0.17 V in 0.5 us). Fix: a rate lead on the
+    comparator's VFB input (500 kOhm, 0.21 pF from the rail), a full bias-unit tail, an L 1 mirror and an
+    lvt nfet in the next inverter: VT under 0.1 V 110 to 143 ns after the drop, the rail at 1.36 to 1.39 V.
+49. **A relaxation cycle after the discharge** (drop, tt, -4 dBm: the rail between 1.47 and 1.50 V, about
+    once a microsecond). Cause: the rail settled at the comparator's release level, and the amplifier,
+    its Miller node left low by the pull on VA, raised VT again at about 0.2 V/us. Fix: hysteresis while
+    the discharge is on (it lets go with VFB within about 24 mV of VREF). The amplifier's state after the
+    pull is not mended (signoff/pending).
+50. **Gear's rule gave a weaker pump** (drop, tt: VT 0.69 V at the start state against 0.94 V with the
+    trapezoidal rule; at -4 dBm the rail fell through 1.0 V). Cause not settled (no time-step study);
+    every RF bench keeps the trapezoidal rule.
+51. **The clamp's armed level shunt let the rail run to 2.03 V at sf, 0 C** (make crossings, clamp_fast,
+    cold, 0.5 mA). Cause: the hold node H charged only while the rail slewed and stopped where the slew
+    ended (1.36 V at sf, 0 C); the shunt's gate followed H a threshold lower, so H, not the device sum,
+    set the knee. Fix: H latched to the rail once armed: 1.70 to 1.74 V at every locked and crossing
+    corner (clamp_fast).
+52. **The first latch powered up armed at fast pfets and 70 C** (clamp_iv on a slow ramp, crossings fs and
+    ff at 70 C: 1.3 to 1.8 mA through the unbiased copy at 1.6 V). Fix: a long nfet that holds H low by
+    channel current while HB is high, a low-trip inverter and an 8 fF preset of HB to the rail.
+53. **The OK switch under the arming device kept the latch from arming at ss and sf, 0 C** (clamp_fast: the
+    rail ran to 2.9 and 4.2 V). Cause: body effect in the series pfet (its well on the rail) held H at
+    0.38 V, under the trip. Fix: the switch on the rail side.
+54. **A fast reset of H left the referenced shunt's integrator unwound at the hand-over** (clamp_fast, cold,
+    0.2 mA, sf 0 C: 1.96 V with H falling at 0.7 V/us). Fix: H cleared by a 22 nA copy of the bias
+    current, about 25 mV/us.
+55. **The clamp_fast bench read the warm peak about 50 mV low, and its 3 us cold window hid the hand-over**
+    (sf 0 C: 1.827 V at a 5 ns step against 1.878 to 1.889 V at 0.5 to 0.1 ns; the old clamp at 0.2 mA,
+    ss_cold, reached 1.983 V at 5.5 us). Fix: a 1 ns maximum step with trtol 0.3 (within 1 mV of a 0.2 ns
+    run) and a 30 us cold window. overdrive_peak now reads 1.876 to 1.882 V, unmet as before.
