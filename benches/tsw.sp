@@ -14,7 +14,8 @@ tsw: tune_switch, VT held at 0 with OK low, released with OK high, forced with F
 *   72 us    VFB back at VREF; VT returns to VA's level (Riso with the bypass: about 0.2 us)
 *   75 us    the rail falls by 0.2 V at 1.5 V/us (the whole circuit's rail falls at up to 1.6 V/us on a
 *            power drop) with VFB held at VREF, so that only the comparator's rate lead can trip it:
-*            fall_ns, time from the start of the fall until VT is under 0.1 V
+*            fall_ns, time from the start of the fall until VT is under 0.1 V (2000 ns, the window, if
+*            it never is)
 * VFB (the divider's tap) through 50 Ohm; VREF {vref} through 10 kOhm; VBN from the bias (parent bias:
 * core + start-up) on the same rail, running by itself long before 40 us.
 .include $ROOT/ip/bias.spice
@@ -60,8 +61,15 @@ echo "drop_trip_mv = $&drop_trip_mv"
 meas tran t_drop when v(vt)=0.1 fall=1 td=70u
 let drop_ns = 1e9*(t_drop - 70u)
 echo "drop_ns = $&drop_ns"
-meas tran t_fall when v(vt)=0.1 fall=1 td=75u
+* first time after 75 us with VT under 0.1 V, from the saved points (the step is at most 10 ns, so up
+* to 10 ns late); if VT never falls there, fall_ns is the window, 2000 ns (a failing figure, not a void
+* run: a failed meas would void the run's other figures too)
+let fallw = (time gt 75u) * (v(vt) lt 0.1)
+let t_fall = vecmin(time + 1*(1 - fallw))
 let fall_ns = 1e9*(t_fall - 75u)
+if fall_ns > 2000
+  let fall_ns = 2000
+end
 echo "fall_ns = $&fall_ns"
 .endc
 .end

@@ -82,8 +82,9 @@ XFIN FORCEB FORCE GND  GND  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 *    DOB's inverter has an lvt NMOS (threshold near 0.35 V against about 0.55 V), so DO swings less from
 *    its resting 0.2 V: on a 150 mV step of VFB alone DO took 80 ns from its trip to DOB's threshold with
 *    a half-unit tail and the regular inverter (scratch tsw run, tt); the mirror is L 1 (less gate on DD);
-*  - a lead on the VFB input: the pair sees VFBL, VFB through RX (500 kOhm) with CX (about 0.2 pF) from
-*    the rail, so a falling rail pulls VFBL under VFB by RX CX (1 - 3/8) dVOUT/dt, about 90 mV at 1.4 V/us:
+*  - a lead on the VFB input: the pair sees VFBL, VFB through RX (500 kOhm) with CX (about 0.43 pF) from
+*    the rail, so a falling rail pulls VFBL under VFB by up to RX CX (1 - 3/8) dVOUT/dt, about 190 mV at
+*    1.4 V/us once the fall has lasted a few RX CX:
 *    the trip follows the rail's rate at once, before the bias fades, and its level at DC. At the slow
 *    drifts of regulation (tens of mV/us at most) the lead is a few mV; a rising rail pulls VFBL up (no
 *    trip). The RF ripple on the rail (about 12 mV) reaches VFBL as about 9 mV at 2.4 GHz, which the pair
@@ -100,11 +101,15 @@ XDH1 DD VREF DHS GND sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58
 XDH2 DHS DIS DTS GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDP2 DD DD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP1 DO DD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* lead network: two res_high_po units (as Riso, 250 kOhm each) and a 10 x 10 um MIM (about 0.21 pF): RX CX
-* about 0.1 us (0.14 us with XD1's gate), which delays the trip on a step of VFB alone by some tens of ns
+* lead network: two res_high_po units (as Riso, 250 kOhm each) and a 14 x 14 um MIM (about 0.43 pF): RX CX
+* about 0.2 us, which delays the trip on a step of VFB alone by some tens of ns (drop_ns 204 / 300 / 144 ns
+* at tt / ss_cold / ff_hot against 147 / 219 / 105 ns with 10 x 10 um). With 10 x 10 um a 0.2 V fall at
+* 1.5 V/us with VFB held at VREF did not trip at ss, 0 C with typical or low passives (crossings); with
+* 14 x 14 um it trips in 288 ns there and 140 / 298 / 112 ns at the three corners (tsw bench, one corner
+* each); 18 x 18 um gained 10 to 20 ns more and cost 100 ns on drop_ns at ss_cold.
 XRX1 VFB VFBX GND sky130_fd_pr__res_high_po w=0.35 l=250
 XRX2 VFBX VFBL GND sky130_fd_pr__res_high_po w=0.35 l=250
-XCX VOUT VFBL sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCX VOUT VFBL sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * DOB = not DO (regular PMOS, lvt NMOS for the low threshold; its leakage at DO's resting 0.2 V is
 * under a nA against the regular PMOS fully on); DIS = NOR(DOB, OKB) = DO and OK: no discharge while OK is
 * low (the OK short holds VT then, and the bias may not run), none in regulation (DO sits low).
