@@ -1,6 +1,6 @@
 * erramp_dc: the error amplifier from rails of 1.2 and 1.6 V at the corner's process and temperature
 * (the rail is the bench's own sweep, so the corner's {vdd} is not used).
-* The bias (parent bias: core + start-up) feeds VBP; the load is the tune_switch network: Riso 250 kOhm
+* The bias (parent bias: core + start-up) feeds VBP; the load is the tune_switch network: Riso 125 kOhm
 * into VT with a 3 pF bypass, Rpd 5 MOhm to GND (ideal R and C here stand for that block).
 * VREF 0.6 V through the top level's 10 kOhm. OK tied to the rail, OPEN low, except in the leakage step.
 * Per rail: a DC sweep of VFB from VREF - 60 mV to VREF + 60 mV gives the peak gain, the output swing (VA at
@@ -23,7 +23,7 @@ vok ok 0 1.2
 vop open 0 0
 x1 vfb vref va ok open vbp vbn ra 0 erramp
 vmo va vaa 0
-riso vaa vt 250k
+riso vaa vt 125k
 cbyp vt 0 3p
 rpd vt 0 5meg
 .nodeset v(vbn)=0.35 v(vbp)=0.8 v(xb.xstart.x)=0 v(xb.xstart.w)=1.2

@@ -39,7 +39,7 @@ xmnsw N ENB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41
 * Miller compensation: MIM 122.3 x 122.3 um (about 30 pF), nulling resistor res_high_po about 220 kOhm
 * (W 0.35 L 220 um), well above 1/gm6 (about 65 to 80 kOhm at 0.45 uA), so the zero 1/(Cc (Rz - 1/gm6))
 * lies in the left half-plane near 35 to 50 kHz, below the crossover (20 to 100 kHz), where it gives back
-* the phase of the plant pole (G/Cout) and the Riso-Cbyp pole (about 200 to 240 kHz).
+* the phase of the plant pole (G/Cout) and the Riso-Cbyp pole (about 380 kHz with Riso at 125 kOhm, ip/tune_switch.spice).
 * History (loop bench, operating point solved to a net current under 0.5 uA unless named):
 *   5 pF, Rz 100 kOhm: 33 deg at tt, 0 dBm (first cut, the operating point interpolated);
 *   15 pF, 100 kOhm: 53.8 deg at ss_cold, 0 dBm (first varactor);

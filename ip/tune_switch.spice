@@ -9,15 +9,22 @@
 *   the rail falls at about 1.6 V/us); pulling VA too resets the amplifier's Miller integrator, so VT does
 *   not return high once the comparator lets go.
 * Resistors: one res_high_po unit, W 0.35 um, L 250 um: 250 kOhm at tt, 235 kOhm at ff 0 C, 304 kOhm at
-* ss 70 C (scratch run of one unit). Riso is one unit, Rpd 25 units in series from the same unit, so
-* Rpd/Riso = 25 at every corner (at least 20 needed) and Rpd is at least 5.9 MOhm at the low-resistance
-* corner (at least 5 MOhm needed). Units in one array for matching of the ratio. About 0.3 uA in Rpd
-* at VT = 1.5 V; 0 in the tuned state.
+* ss 70 C (scratch run of one unit). Riso is two units in parallel (125 kOhm), Rpd 25 units in series
+* from the same unit, so Rpd/Riso = 50 at every corner (at least 20 needed) and Rpd is at least 5.9 MOhm
+* at the low-resistance corner (at least 5 MOhm needed). Units in one array for matching of the ratio.
+* About 0.3 uA in Rpd at VT = 1.5 V; 0 in the tuned state.
+* Why two units: Riso with the VT bypass (3.3 pF with the 40 x 40 um bypass of the core) is a pole in the
+* loop, 190 kHz with one unit. Once the core's well bias moved to n4 (crossings stress), the plant's
+* rail conductance fell from about 5.7 to 0.4 uA/V at tt, the plant became nearly an integrator, the
+* crossover moved from 30 to about 90 kHz and the margin fell to 53.5 deg at tt (loop bench in CI);
+* with two units (pole near 380 kHz) 58.3 deg at tt (loop bench, tt, 0 dBm). Cost: the OK short now
+* holds VT against VA through half the resistance (vt_hold 25 to 28 mV, was 13 to 15; limit 50).
 * All devices from VOUT; every MOSFET with junction areas (diffusion 0.29 um long).
 .subckt tune_switch VA VFORCE VT FORCE OK VFB VREF VBN VOUT GND
 
-* ---- Riso: VA to VT, one unit ----
+* ---- Riso: VA to VT, two units in parallel ----
 XRISO VA VT GND sky130_fd_pr__res_high_po w=0.35 l=250
+XRISO2 VA VT GND sky130_fd_pr__res_high_po w=0.35 l=250
 
 * ---- Rpd: VT to GND, 25 units in series ----
 XRP1  VT  p1  GND sky130_fd_pr__res_high_po w=0.35 l=250

@@ -239,3 +239,16 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
     (sf 0 C: 1.827 V at a 5 ns step against 1.878 to 1.889 V at 0.5 to 0.1 ns; the old clamp at 0.2 mA,
     ss_cold, reached 1.983 V at 5.5 us). Fix: a 1 ns maximum step with trtol 0.3 (within 1 mV of a 0.2 ns
     run) and a 30 us cold window. overdrive_peak now reads 1.876 to 1.882 V, unmet as before.
+56. **The sense bench read one register bit back wrong after an unrelated change** (CI, sense at tt,
+    70 C: 1 of 15 bits, after tune_switch's rate-lead MIM grew from 10 x 10 to 14 x 14 um; the same deck
+    passed with 10 x 10 um, and with the clamp of either version). Cause: the bench's 20 ns maximum step
+    between the SCK edge windows; the register's flip-flops are sensitive to the integration (failures 10
+    and 11). Fix: 5 ns maximum step (it reads back without error at tt; about a minute longer a corner).
+57. **The loop's margin fell to 53.5 deg at tt once the core's well bias moved to n4** (CI, loop at 0 dBm:
+    the plant's rail conductance G fell from about 5.7 to 0.4 uA/V, and one of five mismatch seeds gave
+    G -0.27 uA/V, which the loop bench cannot judge: an open-loop pole in the right half-plane). Cause:
+    with the well tied to n4 through 37 kOhm the varactor's well follows the rail, and the match's
+    response to the rail nearly cancels the load's 10 uA/V; the plant became nearly an integrator and the
+    crossover moved from 30 to about 90 kHz, where the Riso-bypass pole (190 kHz with the larger bypass)
+    takes its phase. Fix, in part: Riso halved (two units in parallel, pole near 380 kHz): 58.3, 76.9 and
+    94.2 deg at tt, ss_cold, ff_hot (loop bench, one corner each). The plant's G near zero is not mended.

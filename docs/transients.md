@@ -137,6 +137,7 @@ core, the operating-point and start-state searches included (about 4 minutes eac
 | 10 | ff_hot, -5 dBm | as 8 | 1.603 V, 1.145 V, 0.762 V, +0.067 uA | -0.095 V/us | 1.393 V | 1.476 V (+0.003 V/us) | 110 ns | 11 min |
 | 11 | tt, -4.5 dBm | as 8 | as run 8 | -0.111 V/us | 1.386 V | 1.395 V (-0.006 V/us) | 126 ns | 11 min |
 | 12 | ss_cold, -4 dBm, 9 us | as 8 | as run 9 | -0.223 V/us | 1.141 V (at the end) | 1.144 V (-0.016 V/us): not settled | 143 ns | 28 min |
+| 13 | ss_cold, -4 dBm, 20 us (`--at tstop_us=20`) | as 8 | 1.604 V, 0.755 V, 0.787 V, +0.053 uA | -0.223 V/us | 1.094 V | 1.097 V (+0.0004 V/us): settled | 143 ns | about 60 min |
 
 Run 6 (Gear) is not a test of the requirement: at the same power its pump gives less (its start state
 needed VT 0.69 V against 0.94 V with the trapezoidal rule), and with VT at 0 its rail fell through
@@ -144,23 +145,28 @@ needed VT 0.69 V against 0.94 V with the trapezoidal rule), and with VT at 0 its
 circuit at 16 steps a period was not settled (a time-step study of both was not run); every RF bench of
 the project uses the trapezoidal rule.
 
-Result on the core of commit 2af0260 (runs 8 to 12): the rail stays at 1.0 V or more at every corner
-over the runs: lowest 1.389 V (tt, -4 dBm), 1.386 V (tt, -4.5 dBm), 1.393 V (ff_hot, -5 dBm) and
-1.141 V (ss_cold, -4 dBm, at 9 us); VT is under 0.1 V 110 to 143 ns after the power starts to fall, with
-the rail at 1.36 to 1.39 V. At tt and ff_hot the rail recovers or settles (1.52 V rising at -4 dBm,
-1.395 V at -4.5 dBm against the harvest bench's 1.411 V, 1.48 V flat at ff_hot). At ss_cold it does not
-settle: after the discharge it falls at 43 mV/us, then 20 mV/us from 5 to 9 us (1.221 V at 5 us, 1.141 V
-at 9 us), below the harvest bench's 1.198 V for -4 dBm on the same tree, while VBN recovers slowly
-(0.324 V at 1 us, 0.380 V at 9 us, 0.392 V before the drop: the control current returns as the bias does)
-and XW follows the rail down (0.636 to 0.523 V). Whether it stays above 1.0 V at ss_cold and -4 dBm is
-not shown: unmet there until a longer run or a higher drop power shows a settled rail. Open too: the
-start state's drift before the drop (-0.10 to -0.22 V/us, item 1), so each drop starts from a rail
-already falling.
+Result on the core of commit 2af0260 (runs 8 to 13): the rail stays at 1.0 V or more at every corner:
+lowest 1.389 V (tt, -4 dBm), 1.386 V (tt, -4.5 dBm), 1.393 V (ff_hot, -5 dBm) and 1.094 V (ss_cold,
+-4 dBm, 20 us); VT is under 0.1 V 110 to 143 ns after the power starts to fall, with the rail at 1.36 to
+1.39 V. At tt and ff_hot the rail recovers or settles (1.52 V rising at -4 dBm, 1.395 V at -4.5 dBm
+against the harvest bench's 1.411 V, 1.48 V flat at ff_hot). At ss_cold it falls at 43 mV/us after the
+discharge, then 20 mV/us from 5 to 9 us while VBN recovers (0.324 V at 1 us, 0.380 V at 9 us, 0.392 V
+before the drop: the control current returns as the bias does), and settles at 1.097 V from about 15 us
+(run 13: +0.4 mV/us over the end), 0.10 V under the harvest bench's 1.198 V for -4 dBm: the state
+reached from above is not the one the harvest bench's upward search finds; the cause was not isolated.
+Open: the start state's drift before the drop (-0.10 to -0.22 V/us, item 1), so each drop starts from a
+rail already falling. These runs had the lead's MIM at 10 x 10 um; it is 14 x 14 um now (below), which
+trips sooner on a falling rail; the whole-circuit drop was not run again with it except where the table
+says so.
 
 The comparator's own bench (tsw, `signoff sim signoff/boarec.toml tsw --corner C`, schematic) with the
 new rail-fall case: trip 50.1 / 61.0 / 37.4 mV, 150 mV step 147 / 219 / 105 ns, rail falling at
 1.5 V/us with VFB held (the lead alone) 164 / 343 / 129 ns (tt / ss_cold / ff_hot); the rail there is
-the corner's supply (1.0 V at ss_cold), slower than from 1.6 V.
+the corner's supply (1.0 V at ss_cold), slower than from 1.6 V. With that 10 x 10 um lead MIM the
+rail-fall case did not trip at all at ss, 0 C with typical or low passives (make crossings); with the
+14 x 14 um MIM now in ip/tune_switch.spice: trip 50.6 / 61.5 / 37.8 mV, step 204 / 300 / 144 ns, rail
+fall 140 / 298 / 112 ns (tt / ss_cold / ff_hot), and 288 ns at both ss 0 C crossings (tsw bench, one
+corner each).
 
 ## A short version for CI
 
