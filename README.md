@@ -8,13 +8,12 @@ varactor bank at the rectifier input, the match moves off 2.4 GHz and the excess
 instead of being burnt. A test mode (TEST high, a serial register on SCK and SDI) opens the loop, forces
 VT from a tester pin and brings one of four internal nodes to a sense pin, so wafer sort runs without RF.
 
-Second round: the RF core (pump and varactor bank) is drawn by a short gdstk script (layout/core.py),
-passes DRC and LVS, and its extracted netlist is what every whole-circuit bench simulates; every other
-block is a hand-written schematic with estimated wire loads. No device sees more than 1.95 V in the
-sign-off benches (the crossings find 1.974 V on the varactor at sf and 0 C with the rail at its 1.95 V
-overdrive limit: signoff/pending). The main function at -10 dBm is out of reach with the specification's fixed rectifier
-and inductor, and with the stress-safe varactor the rail does not reach the setpoint at -5 dBm either:
-see "Status" below.
+The RF core (pump and varactor bank) is drawn by a short gdstk script (layout/core.py), passes DRC and
+LVS, and its extracted netlist is what every whole-circuit bench simulates; every other block is a
+hand-written schematic with estimated wire loads. No device sees more than 1.95 V in the sign-off
+benches, nor at the crossings of the specification's ranges (docs/crossings.md). The main function at
+-10 dBm is out of reach with the specification's fixed rectifier and inductor, and with the stress-safe
+varactor the rail does not reach the setpoint at -5 dBm either: see "Status" below.
 
 ## Block diagram
 
@@ -23,7 +22,7 @@ see "Status" below.
                                           |                                      |
           [varbank] series MIM -- XW (n-well of an accumulation   [pump] 4 stages, 8 lvt diodes, each in
           pfet; gate on VT, S/D on GND; XW biased from the         its own p-well in a deep n-well --> VOUT
-          pump's node n6, peak clamped)                                                               |
+          pump's node n4, peak clamped into n6)                                                       |
  VA --Riso--+--------------------------+ VT (MIM bypass)      VOUT --+-- Cstore 10 pF (MIM), 100 kOhm load (user)
  VFORCE --[force TG]--+                |                             +-- [clamp] rate limiter, armed level shunt,
             Rpd, the railok pull-down and the fast drop discharge    |   referenced shunt (off in test mode)
