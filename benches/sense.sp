@@ -16,11 +16,12 @@ sense: test mode through the register: sense error, VBN replica load, and the re
 * moved over the last 2 us of those windows (settling); sense_vbn_err_mv how far SENSE lies from VBN.
 * Tester drivers: ideal sources behind 50 Ohm, logic edges of 5 ns or 1 ns, VFORCE edges of 20 ns;
 * supply behind 1 Ohm; SENSE into 10 MOhm with a 10 pF probe; SDO into a 5 pF probe.
-* Time step: at most 5 ns, and at most 0.1 ns from 0.5 ns before to 7.5 ns after every SCK edge (the
+* Time step: at most 2 ns, and at most 0.1 ns from 0.5 ns before to 7.5 ns after every SCK edge (the
 * breakpoint source vbk, below); a longer step hides the edges (a 20 ns step loaded the register wrongly
-* with 5 ns edges that load correctly at 0.1 ns). With 20 ns between the edge windows one bit of 15 read
+* with 5 ns edges that load correctly at 0.1 ns). Between the edge windows: with 20 ns one bit of 15 read
 * back wrong at tt, 70 C once a 0.2 pF MIM on unrelated nets (tune_switch's rate lead) grew to 0.43 pF;
-* at 5 ns it reads back without error (scratch runs of this deck at tt, each change alone).
+* with 5 ns the first load went wrong at ff_hot (CI: sense error 1330 mV, one bit back wrong); with 2 ns
+* all three corners load and read back without error (this deck, one corner each).
 * The whole IP on transistors: every block, the register as kit cells; the erramp's output stage is off
 * in test mode (OPEN), the force TG drives VT, the mux brings the selected node to SENSE.
 .include $ROOT/ip/core.spice
@@ -106,7 +107,7 @@ rbk bk 0 1meg
 .option method=gear
 .control
 save v(sense) v(xdut.vt) v(vforce) v(xdut.vbn) v(sdo) v(sck)
-tran 10n 93u 0 5n
+tran 10n 93u 0 2n
 * the step around the SCK edges (checked, not assumed): worst step that starts inside 0.5 ns before to
 * 7.45 ns after each edge
 let nt = length(time)

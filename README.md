@@ -56,28 +56,29 @@ and reason, and CI prints that list.
 
 ## Status and results
 
-Figures from `.ci/run` on a clean clone of commit 944ac15 (2026-12-21, 891 s of CI wall time on 8 cores;
-about 160 whole-circuit RF runs: harvest 71, loop 40 at 0 dBm and 21 at -5 dBm, stress 28).
-The drawn core is simulated from its extracted netlist (C only) in every bench; every other block is a
-schematic. No figure is from the model, which is not built yet. Worst value over the three corners (tt
-27 C 1.2 V; ss_cold 0 C 1.0 V, res and cap high; ff_hot 70 C 1.8 V, res and cap low) unless a corner is
-named. Every figure of every run is in build/signoff/boarec/spec/values.csv after `make check`.
+Figures from `.ci/run` on a clean clone of commit RUNCOMMIT (2026-12-21, RUNTIME of CI wall time on 8 cores;
+whole-circuit RF runs as the benches print them (rf_runs): harvest 70, loop 97 in the runs that printed
+figures (127 RF data files in all, with the -5 dBm runs and the unmeasurable seed), stress 30). The drawn core is simulated from its extracted netlist (C only) in every
+bench; every other block is a schematic. No figure is from the model, which is not built yet. Worst value
+over the three corners (tt 27 C 1.2 V; ss_cold 0 C 1.0 V, res and cap high; ff_hot 70 C 1.8 V, res and
+cap low) unless a corner is named. Every figure of every run is in build/signoff/boarec/spec/values.csv
+after `make check`.
 
 | row | limit | figure | status |
 |---|---|---|---|
 | function_typ: rail at -10 dBm, tt | at least 1.0 V | 0.002 V | unmet, out of reach |
-| function: rail at -10 dBm | at least 1.0 V | 0.001 V (ss_cold); 0.002 tt, 0.020 ff_hot | unmet, out of reach |
-| pump_margin: -10 dBm, worst rail up to 1.0 V | at least 0 uA | -11.19 uA (ff_hot); -11.17 tt, -10.86 ss_cold | unmet, out of reach |
+| function: rail at -10 dBm | at least 1.0 V | 0.001 V (ss_cold); 0.002 tt, 0.050 ff_hot | unmet, out of reach |
+| pump_margin: -10 dBm, worst rail up to 1.0 V | at least 0 uA | -11.67 uA (ff_hot); -11.43 tt, -10.85 ss_cold | unmet, out of reach |
 | efficiency at -10 dBm, tt | at least 15% | 0.000% | unmet, out of reach |
 | efficiency_stretch | 25% (stretch) | 0.000% | printed |
-| rail_0dbm: rail at 0 dBm, loop closed | at most 1.8 V | 1.604 V (ss_cold, ff_hot); 1.600 tt | met |
-| rail_0dbm_mismatch: five seeds, tt | at most 1.8 V | 1.607 V (1.593 to 1.607) | met |
-| phase_margin at -5 and 0 dBm | at least 55 deg | 0 dBm: 88.8 (tt), 89.1 (ss_cold), 88.7 (ff_hot) deg; -5 dBm: not measurable, the rail settles at 0.93, 0.10 and 1.42 V, below the setpoint | open (pending) |
-| control_current, tt, 1.2 V, OK high | at most 4 uA | 1.59 uA | met |
-| sense_error, 70 C, 1.8 V | at most 5 mV | 0.59 mV (ss_cold) | met |
+| rail_0dbm: rail at 0 dBm, loop closed | at most 1.8 V | 1.604 V (ss_cold); 1.600 tt, 1.603 ff_hot | met |
+| rail_0dbm_mismatch: five seeds, tt | at most 1.8 V | 1.613 V (1.599 to 1.613) | met |
+| phase_margin at -5 and 0 dBm | at least 55 deg | 0 dBm: 58.3 (tt), 76.9 (ss_cold), 94.2 (ff_hot) deg; -5 dBm: not measurable, the rail does not reach the setpoint (1.00 V at tt, under 1.0 V at ss_cold, 1.49 V at ff_hot) | open (pending) |
+| control_current, tt, 1.2 V, OK high | at most 4 uA | 1.66 uA | met |
+| sense_error, 70 C, 1.8 V | at most 5 mV | SENSEERR | SENSESTATUS |
 | bias_startup | 0.9 to 1.1 | 1.0000 to 1.0017 | met |
-| core pump_margin (signoff/core.toml) | at least 0 uA | -12.46 uA (ss_cold) | unmet, out of reach |
-| core DRC, LVS, extraction (signoff/core.toml) | zero errors, match | 0 errors, match, 7274 um2 | met |
+| core pump_margin (signoff/core.toml) | at least 0 uA | -12.49 uA (ss_cold; signoff run signoff/core.toml beside the CI run) | unmet, out of reach |
+| core DRC, LVS, extraction (signoff/core.toml) | zero errors, match | 0 errors, match, 7962 um2 | met |
 | model_rail_min, model_rail_max, model_agreement, startup_stretch | | the model is not built | pending |
 | logic_bench, logic_slack_slow, logic_slack_fast, logic_route | | the logic bench and flow are not built | pending |
 
@@ -90,28 +91,31 @@ The project's own rows (the reviews' findings and cases):
 | row | limit | figure | status |
 |---|---|---|---|
 | varactor_monotonic, _m10 | 0 slope reversals | 0 at every corner | met |
-| core_stress: core at 0 dBm, rails 1.6 and 1.8 V | at most 1.95 V | 1.827 V (ss_cold) | met |
-| core_stress_od: core with the rail at 1.95 V | at most 1.95 V | 1.942 V (ss_cold) | met |
+| core_stress: core at 0 dBm, rails 1.6 and 1.8 V | at most 1.95 V | 1.796 V (ss_cold) | met |
+| core_stress_od: core with the rail at 1.95 V | at most 1.95 V | 1.904 V (ff_hot) | met |
 | stress_mos, stress_mim: whole circuit, 0 dBm, regulation and 1.8 V | at most 1.95 V | 1.774 V, 1.773 V (ff_hot) | met |
-| detune_0dbm (architecture's budget) | at least 9 dB | 6.18 dB (ff_hot); 8.33 tt, 9.87 ss_cold | unmet |
-| erramp_gain at 1.6 V | at least 60 dB | 66.2 dB (ss_cold) | met |
-| erramp_offset, five seeds | -10 to 10 mV | -2.44 to 4.91 mV | met |
+| detune_0dbm (architecture's budget) | at least 9 dB | 6.72 dB (ff_hot); 9.41 tt, 10.60 ss_cold | unmet at ff_hot |
+| erramp_gain at 1.6 V | at least 60 dB | 66.0 dB (ss_cold) | met |
+| erramp_offset, five seeds | -10 to 10 mV | -2.43 to 4.91 mV | met |
 | erramp_polarity | 1 | 1 | met |
 | railok_rise, slow ramp | 1.0 to 1.2 V | 1.097 to 1.107 V | met |
 | railok_rise_mismatch, five seeds | 1.0 to 1.2 V | 1.099 to 1.124 V | met |
-| coldstart_vt: VT while OK is low | at most 50 mV | 4.9 mV (ss_cold) | met |
+| railok_low_rail: OK with the rail under 1.0 V | at most 0.1 V | 0.012 V (ss_cold) | met |
+| coldstart_vt: VT while OK is low | at most 50 mV | 4.1 mV (ss_cold) | met |
 | coldstart_idle: register outputs, pins open | at most 0.1 V | 0.00003 V | met |
 | pin_pulldown_current | at most 0.5 uA | 0.469 uA (ff_hot) | met |
 | startup_release | at most 10 nA | 0.54 nA (ff_hot) | met |
-| clamp_idle at 1.6 V | at most 0.2 uA | 0.139 uA (ff_hot) | met |
+| clamp_idle at 1.6 V | at most 0.2 uA | 0.140 uA (ff_hot) | met |
 | clamp_sink at 2.0 V | at least 500 uA | 33379 uA (ff_hot) | met |
-| overdrive_peak: 0.5 mA into the store from 1.5 V | at most 1.8 V | 1.835 V (tt); 1.813 ss_cold, 1.778 ff_hot | unmet |
-| overdrive_peak_cold: 0.5 mA from an empty store | at most 1.8 V | 1.835 V (ss_cold); 1.780 tt, 1.689 ff_hot | unmet |
-| sense_vbn_load | at most 1 mV | 0.060 mV (tt) | met |
-| sense_readback: 5 ns and 1 ns SCK edges | 0 errors | 0 | met |
-| vt_drop_trip, vt_drop_time, vt_reg_ratio (power drop) | 20 to 80 mV; 500 ns; 0.9 | 47.6 to 62.9 mV; 293 ns (ss_cold); 0.962 | met |
-| vt_hold | at most 50 mV | 14.8 mV (ff_hot) | met |
-| pump_current: core alone at -10 dBm, 1.0 V | at least 12.5 uA | 0.040 uA (ss_cold); 0.39 tt, 1.08 ff_hot | unmet, out of reach |
+| overdrive_peak: 0.5 mA into the store from 1.5 V | at most 1.8 V | 1.881 V (tt); 1.876 ss_cold, 1.881 ff_hot | unmet |
+| overdrive_peak_cold: 0.5 mA from an empty store | at most 1.8 V | 1.734 V (ss_cold); 1.720 tt, 1.699 ff_hot | met |
+| overdrive_stress: clamp, any two nodes, four overdrive runs | at most 1.95 V | 1.901 V (ss_cold) | met |
+| phase_margin_mismatch: 0 dBm, five seeds | at least 55 deg | 65.98 to 102.84 deg at seeds 2 to 5; seed 1 unmeasurable (the plant's rail conductance -0.31 uA/V) | open (pending) |
+| sense_vbn_load | at most 1 mV | 0.020 mV (tt) | met |
+| sense_readback: 5 ns and 1 ns SCK edges | 0 errors | READBACK | READSTATUS |
+| vt_drop_trip, vt_drop_time, vt_fall_time, vt_reg_ratio (power drop) | 20 to 80 mV; 500 ns; 400 ns; 0.9 | 37.8 to 61.1 mV; 300 ns, 318 ns (ss_cold); 0.980 | met |
+| vt_hold | at most 50 mV | 28.4 mV (ff_hot) | met |
+| pump_current: core alone at -10 dBm, 1.0 V | at least 12.5 uA | 0.007 uA (ss_cold); 0.145 tt, 1.02 ff_hot | unmet, out of reach |
 
 Planted faults: the amplifier's inputs swapped (tests/faults/amp_inputs_swapped.patch) fails
 erramp_polarity; a pump diode's gate-drain tie left out of the layout script

@@ -1,4 +1,4 @@
-# Boarec datasheet (second round: drawn core extracted, other blocks schematic)
+# Boarec datasheet (drawn core extracted, other blocks schematic)
 
 2.4 GHz RF energy-harvesting front end on SKY130: a four-stage Dickson charge pump of diode-connected
 nfet_01v8_lvt devices into a 10 pF on-chip store, regulated by detuning its own input match with a shunt
@@ -31,31 +31,31 @@ SENSE. With TEST low the loop is closed whatever the register holds.
 
 ## Performance
 
-Run: `.ci/run` on a clean clone of commit 944ac15 (2026-12-21), three corners (tt 27 C; ss_cold 0 C,
-res and cap high; ff_hot 70 C, res and cap low); drawn core extracted, other blocks schematic.
+Run: `.ci/run` on a clean clone of commit RUNCOMMIT (2026-12-21), three corners (tt 27 C; ss_cold 0 C,
+res and cap high; ff_hot 70 C, res and cap low); drawn core extracted, other blocks schematic. Rows the
+CI run does not make name their own run.
 
 | parameter | condition | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| equilibrium rail | -10 dBm, 100 kOhm | 0.002 V | 0.001 V | 0.020 V |
-| equilibrium rail | -5 dBm, 100 kOhm | 0.93 V | 0.10 V | 1.42 V |
-| equilibrium rail | 0 dBm, 100 kOhm, loop closed | 1.600 V | 1.604 V | 1.604 V |
+| equilibrium rail | -10 dBm, 100 kOhm | 0.002 V | 0.001 V | 0.050 V |
+| equilibrium rail | 0 dBm, 100 kOhm, loop closed | 1.600 V | 1.604 V | 1.603 V |
 | efficiency | 0 dBm | 2.56% | 2.57% | 2.57% |
-| loop phase margin | 0 dBm | 88.8 deg | 89.1 deg | 88.7 deg |
-| loop crossover | 0 dBm | 30.3 kHz | 27.2 kHz | 28.2 kHz |
+| loop phase margin | 0 dBm | 58.3 deg | 76.9 deg | 94.2 deg |
+| loop crossover | 0 dBm | 110 kHz | 98 kHz | 46 kHz |
 | loop phase margin | -5 dBm | not measurable: the rail does not reach the setpoint | | |
-| control current | 1.2 V rail, RF off, OK high | 1.59 uA | | |
-| core alone, pump current | -10 dBm, 1.0 V rail, VT 0 | 0.39 uA | 0.04 uA | 1.08 uA |
-| detune | 0 dBm, 1.6 V rail, VT 0 to 1.45 V | 8.33 dB | 9.87 dB | 6.18 dB |
-| core, largest device voltage | 0 dBm, rails 1.6 and 1.8 V / rail at 1.95 V | 1.741 / 1.892 V | 1.827 / 1.942 V | 1.739 / 1.890 V |
+| control current | 1.2 V rail, RF off, OK high | 1.66 uA | | |
+| core alone, pump current | -10 dBm, 1.0 V rail, VT 0 | 0.145 uA | 0.007 uA | 1.02 uA |
+| detune | 0 dBm, 1.6 V rail, VT 0 to 1.45 V | 9.41 dB | 10.60 dB | 6.72 dB |
+| core, largest device voltage | 0 dBm, rails 1.6 and 1.8 V / rail at 1.95 V | 1.745 / 1.896 V | 1.796 / 1.901 V | 1.753 / 1.904 V |
 | whole circuit, largest MOSFET voltage | 0 dBm, regulation and rail forced at 1.8 V | 1.773 V | 1.772 V | 1.774 V |
-| error amplifier DC gain | 1.6 V rail | 67.5 dB | 66.2 dB | 68.9 dB |
-| error amplifier offset | five seeds, tt | -2.44 to 4.91 mV | | |
+| error amplifier DC gain | 1.6 V rail | 67.4 dB | 66.0 dB | 68.7 dB |
+| error amplifier offset | five seeds, tt | -2.43 to 4.91 mV | | |
 | railok rising threshold | slow ramp | 1.099 V | 1.097 V | 1.107 V |
-| clamp current | 1.6 V, bias running | 0.060 uA | 0.052 uA | 0.139 uA |
-| clamp sink | 2.0 V, bias running | 35086 uA | 35597 uA | 33379 uA |
-| overdrive peak | 0.5 mA into 10 pF from 1.5 V / from 0 V | 1.835 / 1.780 V | 1.813 / 1.835 V | 1.778 / 1.689 V |
-| power-drop discharge | trip below VREF / time to VT under 0.1 V | 54.5 mV / 196 ns | 62.9 mV / 293 ns | 47.6 mV / 164 ns |
-| sense error | test mode, 70 C, 1.8 V, 10 MOhm | 0.46 mV | 0.59 mV | 0.38 mV |
+| clamp current | 1.6 V, bias running | 0.061 uA | 0.053 uA | 0.140 uA |
+| clamp sink | 2.0 V, bias running | 35075 uA | 35597 uA | 33379 uA |
+| overdrive peak | 0.5 mA into 10 pF from 1.5 V / from 0 V | 1.881 / 1.720 V | 1.876 / 1.734 V | 1.881 / 1.699 V |
+| power-drop discharge | trip below VREF / VFB step to VT under 0.1 V / rail fall (1.5 V/us) to VT under 0.1 V | 50.2 mV / 205 ns / 140 ns | 61.1 mV / 300 ns / 318 ns | 37.8 mV / 144 ns / 112 ns |
+| sense error | test mode, 70 C, 1.8 V, 10 MOhm | SENSE_TT | SENSE_SS | SENSE_FF |
 | test pad pull-down | pin and rail at 1.8 V | 0.42 uA | 0.39 uA | 0.47 uA |
 | bias start-up ratio | fast and slow ramps | 1.0000 | 1.0000 | 1.0017 |
 
@@ -63,15 +63,19 @@ The equilibrium rail is found by a search on precharged rails that converges (br
 net current under 0.2 uA at the printed rail) or fails. The -10 dBm rows are out of reach with the
 fixed rectifier and inductor (docs/rf_budget.md); with the stress-safe varactor the -5 dBm match is off
 too (attempts 4 to 6 there). Efficiency at 0 dBm is low by design: the excess power is reflected by the
-detuned match.
+detuned match. The loop's margin at tt is the lowest because the plant's rail conductance there is near
+zero (0.07 uA/V), which moves the crossover up; at one mismatch seed of five it is negative and the margin
+cannot be judged (docs/failures.md).
 
 Lowest input power at which the rail settles at 1.0 V or more (harvest bench, `signoff sim
-signoff/boarec.toml harvest --corner C --at pin_dbm=P`, this design, run on 2026-12-21 beside the CI
-run): at tt between -5 dBm (0.93 V) and -4 dBm (1.597 V); at ss_cold between -5 dBm (0.10 V) and
--4 dBm (1.251 V; 1.598 V at -3 dBm); at ff_hot -5 dBm or lower (1.417 V at -5 dBm, 1.598 V at -4 dBm),
-lower powers not run.
+signoff/boarec.toml harvest --corner C --at pin_dbm=P`, runs of 2026-12-21 on the core of commit
+2af0260, before Riso was halved): at tt -5 dBm (1.00 V; 1.411 V at -4.5 dBm); at ss_cold between -5 and
+-4 dBm (1.198 V at -4 dBm); at ff_hot -5 dBm or lower (1.489 V at -5 dBm), lower powers not run.
 
-Area: the drawn core is 7274 um2 (signoff run signoff/core.toml); the whole IP is not drawn.
+Power drop (make transients; docs/transients.md): from regulation at 0 dBm to -4 dBm (tt, ss_cold) or
+-5 dBm (ff_hot) the rail's lowest value is 1.389, 1.094 and 1.393 V, and it settles at or above 1.0 V.
+
+Area: the drawn core is 7962 um2 (signoff run signoff/core.toml); the whole IP is not drawn.
 
 ## Plots
 

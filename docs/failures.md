@@ -243,7 +243,9 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
     70 C: 1 of 15 bits, after tune_switch's rate-lead MIM grew from 10 x 10 to 14 x 14 um; the same deck
     passed with 10 x 10 um, and with the clamp of either version). Cause: the bench's 20 ns maximum step
     between the SCK edge windows; the register's flip-flops are sensitive to the integration (failures 10
-    and 11). Fix: 5 ns maximum step (it reads back without error at tt; about a minute longer a corner).
+    and 11). A 5 ns maximum step cured tt and broke ff_hot (CI: the first load wrong, sense error
+    1330 mV); at 2 ns every corner loads and reads back without error (sense bench, one corner each), at
+    about two minutes more a corner. Kept: 2 ns. The cause inside the flip-flops was not found.
 57. **The loop's margin fell to 53.5 deg at tt once the core's well bias moved to n4** (CI, loop at 0 dBm:
     the plant's rail conductance G fell from about 5.7 to 0.4 uA/V, and one of five mismatch seeds gave
     G -0.27 uA/V, which the loop bench cannot judge: an open-loop pole in the right half-plane). Cause:
