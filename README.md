@@ -56,7 +56,7 @@ and reason, and CI prints that list.
 
 ## Status and results
 
-Figures from `.ci/run` on a clean clone of commit RUNCOMMIT (2026-12-21, RUNTIME of CI wall time on 8 cores;
+Figures from `.ci/run` on a clean clone of commit 618fba3 (2026-12-21, 1107 s of CI wall time on 8 cores;
 whole-circuit RF runs as the benches print them (rf_runs): harvest 70, loop 97 in the runs that printed
 figures (127 RF data files in all, with the -5 dBm runs and the unmeasurable seed), stress 30). The drawn core is simulated from its extracted netlist (C only) in every
 bench; every other block is a schematic. No figure is from the model, which is not built yet. Worst value
@@ -75,9 +75,9 @@ after `make check`.
 | rail_0dbm_mismatch: five seeds, tt | at most 1.8 V | 1.613 V (1.599 to 1.613) | met |
 | phase_margin at -5 and 0 dBm | at least 55 deg | 0 dBm: 58.3 (tt), 76.9 (ss_cold), 94.2 (ff_hot) deg; -5 dBm: not measurable, the rail does not reach the setpoint (1.00 V at tt, under 1.0 V at ss_cold, 1.49 V at ff_hot) | open (pending) |
 | control_current, tt, 1.2 V, OK high | at most 4 uA | 1.66 uA | met |
-| sense_error, 70 C, 1.8 V | at most 5 mV | SENSEERR | SENSESTATUS |
+| sense_error, 70 C, 1.8 V | at most 5 mV | 0.60 mV (ss_cold) | met |
 | bias_startup | 0.9 to 1.1 | 1.0000 to 1.0017 | met |
-| core pump_margin (signoff/core.toml) | at least 0 uA | -12.49 uA (ss_cold; signoff run signoff/core.toml beside the CI run) | unmet, out of reach |
+| core pump_margin (signoff/core.toml) | at least 0 uA | -12.49 uA (ss_cold); -12.36 tt, -11.48 ff_hot | unmet, out of reach |
 | core DRC, LVS, extraction (signoff/core.toml) | zero errors, match | 0 errors, match, 7962 um2 | met |
 | model_rail_min, model_rail_max, model_agreement, startup_stretch | | the model is not built | pending |
 | logic_bench, logic_slack_slow, logic_slack_fast, logic_route | | the logic bench and flow are not built | pending |
@@ -111,8 +111,8 @@ The project's own rows (the reviews' findings and cases):
 | overdrive_peak_cold: 0.5 mA from an empty store | at most 1.8 V | 1.734 V (ss_cold); 1.720 tt, 1.699 ff_hot | met |
 | overdrive_stress: clamp, any two nodes, four overdrive runs | at most 1.95 V | 1.901 V (ss_cold) | met |
 | phase_margin_mismatch: 0 dBm, five seeds | at least 55 deg | 65.98 to 102.84 deg at seeds 2 to 5; seed 1 unmeasurable (the plant's rail conductance -0.31 uA/V) | open (pending) |
-| sense_vbn_load | at most 1 mV | 0.020 mV (tt) | met |
-| sense_readback: 5 ns and 1 ns SCK edges | 0 errors | READBACK | READSTATUS |
+| sense_vbn_load | at most 1 mV | 0.085 mV (ff_hot) | met |
+| sense_readback: 5 ns and 1 ns SCK edges | 0 errors | 0 | met |
 | vt_drop_trip, vt_drop_time, vt_fall_time, vt_reg_ratio (power drop) | 20 to 80 mV; 500 ns; 400 ns; 0.9 | 37.8 to 61.1 mV; 300 ns, 318 ns (ss_cold); 0.980 | met |
 | vt_hold | at most 50 mV | 28.4 mV (ff_hot) | met |
 | pump_current: core alone at -10 dBm, 1.0 V | at least 12.5 uA | 0.007 uA (ss_cold); 0.145 tt, 1.02 ff_hot | unmet, out of reach |

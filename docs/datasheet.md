@@ -31,7 +31,7 @@ SENSE. With TEST low the loop is closed whatever the register holds.
 
 ## Performance
 
-Run: `.ci/run` on a clean clone of commit RUNCOMMIT (2026-12-21), three corners (tt 27 C; ss_cold 0 C,
+Run: `.ci/run` on a clean clone of commit 618fba3 (2026-12-21), three corners (tt 27 C; ss_cold 0 C,
 res and cap high; ff_hot 70 C, res and cap low); drawn core extracted, other blocks schematic. Rows the
 CI run does not make name their own run.
 
@@ -55,7 +55,7 @@ CI run does not make name their own run.
 | clamp sink | 2.0 V, bias running | 35075 uA | 35597 uA | 33379 uA |
 | overdrive peak | 0.5 mA into 10 pF from 1.5 V / from 0 V | 1.881 / 1.720 V | 1.876 / 1.734 V | 1.881 / 1.699 V |
 | power-drop discharge | trip below VREF / VFB step to VT under 0.1 V / rail fall (1.5 V/us) to VT under 0.1 V | 50.2 mV / 205 ns / 140 ns | 61.1 mV / 300 ns / 318 ns | 37.8 mV / 144 ns / 112 ns |
-| sense error | test mode, 70 C, 1.8 V, 10 MOhm | SENSE_TT | SENSE_SS | SENSE_FF |
+| sense error | test mode, 70 C, 1.8 V, 10 MOhm | 0.46 mV | 0.60 mV | 0.39 mV |
 | test pad pull-down | pin and rail at 1.8 V | 0.42 uA | 0.39 uA | 0.47 uA |
 | bias start-up ratio | fast and slow ramps | 1.0000 | 1.0000 | 1.0017 |
 

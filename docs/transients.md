@@ -5,7 +5,29 @@ the whole circuit on transistors with the drawn core's extracted netlist, the RF
 benches/rfport.inc (50 Ohm, 20 nH of Q 10, 50 fF pad; the earlier runs below had 25 nH), time step at
 most 1/16 of an RF period. Each run takes 15 to 30 minutes on one core, beyond CI's budget. Failures are recorded as figures too.
 
-## Final design (attempt 6 core, 20 nH, clamp off in test mode)
+## Latched level shunt (clamp of commit 9f83657, core of 2af0260)
+
+With the clamp's armed level shunt latched (docs/failures.md, 51 to 55) the level shunt holds the rail
+from the first microsecond until some 15 to 20 us after OK, below the setpoint, while the referenced
+shunt winds up; settling at 1.6 V lies beyond 20 us. Runs, `signoff sim transients/boarec_transients.toml
+overdrive --corner C --at plo=0`, -j 1, on the work tree as it stood when each started (the clamp final,
+tune_switch's discharge in its first lead version):
+
+| run | peak VOUT | OK high at | rail at the end | run time |
+|---|---|---|---|---|
+| 0 dBm cold start, tt, 8 us | 1.442 V | 6.42 us | 1.439 V | 28 min |
+| 0 dBm cold start, ss_cold, 8 us | 1.545 V (held) | not within 8 us | 1.545 V | about 29 min |
+| 0 dBm cold start, ss_cold, 12 us (a scratch copy of the deck run longer) | 1.548 V | 8.22 us | 1.512 V at 12 us | 38 min |
+| 0 dBm cold start, ff_hot; -10 to 0 dBm step at any corner | not run on this clamp | | | |
+| 0 dBm cold start, 30 us (`--at tstop_us=30`), tt, ss_cold, ff_hot | started on commit 5d47a74 and still running when this record was written: not recorded | | | |
+
+Every peak is under 1.95 V and lower than with the earlier clamp (1.77 to 1.90 V, below): the latched
+shunt holds the rail lower before OK. Not shown by
+these runs: the hand-over to the referenced shunt and the rail's settling at the setpoint (beyond 12
+us), the -10 to 0 dBm step (on the earlier clamp: a cold start delayed by 1 us, since the -10 dBm state
+is an empty store), and ff_hot.
+
+## Earlier clamp (attempt 6 core, 20 nH, clamp off in test mode)
 
 Runs of 2026-12-21 on the circuits of commit ad3cda5 (unchanged in 944ac15, that of the CI run), `signoff sim transients/boarec_transients.toml overdrive --corner C
 --at plo=0` (cold start) and `--at plo=-10` (step at 1 us), -j 1, 8 us each, about 29 minutes a run on one
