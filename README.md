@@ -42,7 +42,8 @@ Ports of the top subcircuit `boarec` (ip/boarec.spice): RFIN VOUT GND VREF TEST 
 `make check` is what CI (`.ci/run`) calls, after installing the Python packages of requirements.txt.
 Outside CI: `make crossings` (each block's shortest bench at the crossings of the specification's ranges,
 docs/crossings.md), `make transients` (whole-circuit cold start, power step and power drop,
-docs/transients.md), `make bound` (the idealised-pump bound of docs/rf_budget.md), `make core-plot`
+docs/transients.md), `make bound` (the idealised-pump bound of docs/rf_budget.md), `make mismatch`
+(20 fixed seeds of harvest and loop at tt, docs/mismatch.md; not yet run to the end), `make core-plot`
 (docs/core_layout.png).
 
 ## Sign-off
