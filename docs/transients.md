@@ -18,14 +18,17 @@ tune_switch's discharge in its first lead version):
 | 0 dBm cold start, tt, 8 us | 1.442 V | 6.42 us | 1.439 V | 28 min |
 | 0 dBm cold start, ss_cold, 8 us | 1.545 V (held) | not within 8 us | 1.545 V | about 29 min |
 | 0 dBm cold start, ss_cold, 12 us (a scratch copy of the deck run longer) | 1.548 V | 8.22 us | 1.512 V at 12 us | 38 min |
-| 0 dBm cold start, ff_hot; -10 to 0 dBm step at any corner | not run on this clamp | | | |
-| 0 dBm cold start, 30 us (`--at tstop_us=30`), tt, ss_cold, ff_hot | started on commit 5d47a74 and still running when this record was written: not recorded | | | |
+| -10 to 0 dBm step at any corner | not run on this clamp | | | |
+| 0 dBm cold start, tt, 30 us (`--at tstop_us=30`, commit 5d47a74) | 1.746 V | 6.42 us | 1.744 V (highest in the last us 1.746 V) | about 2 h |
+| 0 dBm cold start, ss_cold, 30 us (same) | 1.739 V | 8.14 us | 1.738 V (1.739 V) | about 2 h |
+| 0 dBm cold start, ff_hot, 30 us (same) | 1.885 V | 5.91 us | 1.778 V (1.883 V) | about 2 h |
 
-Every peak is under 1.95 V and lower than with the earlier clamp (1.77 to 1.90 V, below): the latched
-shunt holds the rail lower before OK. Not shown by
-these runs: the hand-over to the referenced shunt and the rail's settling at the setpoint (beyond 12
-us), the -10 to 0 dBm step (on the earlier clamp: a cold start delayed by 1 us, since the -10 dBm state
-is an empty store), and ff_hot.
+Every peak is under 1.95 V (the largest, 1.885 V at ff_hot, after the hand-over; the varactor's gate to
+well at most 1.601 V). The 30 us runs (Riso 250 kOhm and the 10 x 10 um lead MIM of commit 5d47a74, not
+the final values) end with the rail at 1.74 to 1.78 V, under 1.8 V on average, with the loop still
+raising VT: settling at the 1.6 V setpoint lies beyond 30 us; at ff_hot the rail still swings to 1.883 V
+within the last microsecond (cause not analysed). Not run: the -10 to 0 dBm step on this clamp (on the
+earlier clamp a cold start delayed by 1 us, since the -10 dBm state is an empty store).
 
 ## Earlier clamp (attempt 6 core, 20 nH, clamp off in test mode)
 
