@@ -199,9 +199,9 @@ wrdata start_%s.txt %s
 
 def start_state(op):
     """The drop run's start state: an equilibrium of the free-running circuit at 0 dBm.
-    The loop bench's operating point leaves the varactor's well XW at its DC value (3/4 of the rail, from
-    the pump's n6 through the bias resistor); at 0 dBm its peak clamp pulls it some 0.35 V lower within
-    about 40 ns, the varactor's C rises and the pump current with it falls by about 2 uA, so the rail
+    The loop bench's operating point leaves the varactor's well XW at its precharged DC value (3/4 of the
+    rail with the core of commit d2576d2, whose well was biased from n6); at 0 dBm its peak clamp pulled it
+    some 0.35 V lower within about 40 ns, the varactor's C rises and the pump current with it falls by about 2 uA, so the rail
     drifted down from that point (0.19 V/us at tt). Here the stage nodes and XW start at the levels that
     a run ends at, and VT is solved again at the operating rail until the net current is under ITOL, each
     run starting them where the last one ended. Returns dict(v, node (VT solved, VA at the loop bench's
