@@ -11,7 +11,9 @@ VT from a tester pin and brings one of four internal nodes to a sense pin, so wa
 The RF core (pump and varactor bank) is drawn by a short gdstk script (layout/core.py), passes DRC and
 LVS, and its extracted netlist is what every whole-circuit bench simulates; every other block is a
 hand-written schematic with estimated wire loads. No device sees more than 1.95 V in the sign-off
-benches, nor at the crossings of the specification's ranges (docs/crossings.md). The main function at
+benches (CI run named below) nor in the blocks' own benches at the crossings of the specification's
+ranges (docs/crossings.md, a run on an earlier commit); the whole-circuit stress bench was not run at the
+crossings. The main function at
 -10 dBm is out of reach with the specification's fixed rectifier and inductor, and with the stress-safe
 varactor the rail does not reach the setpoint at -5 dBm either: see "Status" below.
 

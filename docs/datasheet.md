@@ -29,6 +29,11 @@ Five bits shifted in on SCK's rising edge, first bit first: open, force, sense, 
 amplifier's output stage; FORCE (with OPEN) connects VFORCE to VT; sense with sel selects one node for
 SENSE. With TEST low the loop is closed whatever the register holds.
 
+Power-up in test mode: the clamp's armed level shunt is armed by the rail's slew (above about
+1 V/us) while OK is low, whatever TEST is. A tester that ramps VOUT faster than that would arm it, and
+the shunt would then draw from the tester's supply until OK rises and the shunt's reset clears it (about
+70 us at the 25 mV/us reset rate). This case was not simulated; ramp VOUT slower than 1 V/us.
+
 ## Performance
 
 Run: `.ci/run` on a clean clone of commit 618fba3 (2026-12-21), three corners (tt 27 C; ss_cold 0 C,
@@ -69,7 +74,7 @@ cannot be judged (docs/failures.md).
 
 Lowest input power at which the rail settles at 1.0 V or more (harvest bench, `signoff sim
 signoff/boarec.toml harvest --corner C --at pin_dbm=P`, runs of 2026-12-21 on the core of commit
-2af0260, before Riso was halved): at tt -5 dBm (1.00 V; 1.411 V at -4.5 dBm); at ss_cold between -5 and
+2af0260, before Riso was halved): at tt about -5 dBm (the bench printed 1.00 V there, at the edge; 1.411 V at -4.5 dBm); at ss_cold between -5 and
 -4 dBm (1.198 V at -4 dBm); at ff_hot -5 dBm or lower (1.489 V at -5 dBm), lower powers not run.
 
 Power drop (make transients; docs/transients.md): from regulation at 0 dBm to -4 dBm (tt, ss_cold) or
