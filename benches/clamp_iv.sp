@@ -7,6 +7,11 @@
 * copy (iu*_ua: VBN and OK at 0, as before the bias runs) has the latch free to arm, but the slow ramp never
 * fires the rate limiter, so it shows that the latch starts and stays disarmed on a slow rail (an armed
 * latch there would sink about 1 mA at 1.6 V).
+* Tester power-up (two more copies, bias and OK at 0 throughout: the worst case of a railok that has not
+* risen): the tester ramps the rail 0 -> 1.8 V in 1 us through 1 Ohm, faster than the rate limiter's
+* 1 V/us, and holds it. With TEST high (tied to the tester's rail) the latch must not arm: it_ua is the
+* current the clamp draws 4 us after the ramp; itl_ua is the same with TEST low (the latch arms, as it
+* must on a fast rail in the product, and holds its knee).
 .include $ROOT/ip/bias.spice
 vp rp 0 pwl(0 0 210u 2.1)
 rp rp rail 0.1
@@ -20,9 +25,18 @@ rr vr0 vref 10k
 eok ok 0 rail 0 1
 xc rc vcl vref vbn ok 0 0 clamp
 xu ru vcl vref 0 0 0 0 clamp
+vpt rpt 0 pwl(0 0 1u 1.8)
+rpt rpt trail 1
+vmt trail rt 0
+vmtl trail rtl 0
+xdt trail vfbt vclt vokt 0 divider
+xt rt vclt vref 0 0 trail 0 clamp
+xtl rtl vclt vref 0 0 0 0 clamp
 .control
-save v(rail) i(vmc) i(vmu)
+save v(rail) i(vmc) i(vmu) v(trail) i(vmt) i(vmtl)
 tran 50n 210u
+meas tran it5 find i(vmt) at=5u
+meas tran itl5 find i(vmtl) at=5u
 let vr = v(rail)
 let ic = i(vmc)
 let iu = i(vmu)
@@ -73,5 +87,9 @@ echo "iu16_ua = $&iu16_ua"
 echo "iu18_ua = $&iu18_ua"
 echo "iu20_ua = $&iu20_ua"
 echo "trip_v = $&trip_v"
+let it_ua = 1e6*it5
+let itl_ua = 1e6*itl5
+echo "it_ua = $&it_ua"
+echo "itl_ua = $&itl_ua"
 .endc
 .end
