@@ -16,15 +16,24 @@
    the net current by about G x 27 mV, 0.5 uA, so VT by a few mV more). G = -dI/dV by central
    difference over 30 mV either side of the rail, at VT_op (a single 20 mV step read 0.5 uA, within the
    runs' scatter). The plant from VT to the rail is -K / (G + s Cout), Cout the rail's capacitance (.ac,
-   RF off). A G that is not positive (the rail unstable at fixed VT) fails: this margin assumes a
-   stable plant.
+   RF off). G may be of either sign: with the varactor's well biased from the pump (n4) the pump's
+   current rises with the rail at fixed VT almost as fast as the load's, and G lies within a few uA/V
+   of zero (0.07 uA/V at tt, -0.31 uA/V at one mismatch seed). A negative G is an open-loop pole in the
+   right half-plane at |G| / (2 pi Cout) (some kHz, far under the crossover): the rail would run away
+   at a fixed VT, and the loop holds it. The margin is then read from -180 deg at DC, and stability is
+   decided by Nyquist's criterion (step 4), not assumed.
 3. Amplifier with its real load (divider on the rail, Riso, the VT node with its bypass, varactors and
    Rpd), RF off: the reference input is servoed (bisection of .op runs) until VT equals VT_op, the bias
    and VA are checked, then an .ac run gives A(f) = v(VT)/v(VOUT) with the rail as input.
-Loop gain L(f) = A(f) K / (G + j 2 pi f Cout) (negative feedback: raising VT lowers the pump current).
-Prints pm_deg (the lowest margin over the three K), the residual, K and VT it rests on, and rf_runs. No
-crossover, a saturated amplifier, an unconverged rail or VT, or a plant of the wrong sign is a failure,
-not a figure.
+4. Loop gain L(f) = A(f) K / (G + j 2 pi f Cout) (negative feedback: raising VT lowers the pump
+   current), swept from 1 mHz (under the amplifier's dominant pole, some Hz, so L(0) is read on the real
+   axis) to 1 GHz. The closed loop must encircle -1 counter-clockwise as often as the open loop has right
+   half-plane poles (0, or 1 when G < 0); otherwise it is unstable and the bench fails.
+Prints pm_deg (the lowest margin over the three K), the residual, K and VT it rests on, the open loop's
+right half-plane poles and the loop gain at 1 mHz (lf_gain_db: with G < 0 the loop is unstable below
+0 dB, so this is its low-frequency gain margin), and rf_runs. No crossover, an undecided or wrong
+encirclement count, a saturated amplifier, an unconverged rail or VT, or a plant of the wrong sign is a
+failure, not a figure.
 """
 import math
 import os
@@ -108,7 +117,7 @@ let res[3] = v(xdut.vbn)
 let res[4] = v(xdut.vbp)
 echo "$&res" > servo.txt
 save v(xdut.vt)
-ac dec 40 10 1e9
+ac dec 40 1m 1e9
 wrdata amp.txt v(xdut.vt)
 .endc
 .end
@@ -226,16 +235,25 @@ def main():
     if min(ks.values()) <= 0:
         raise sr.SimError("plant gain not positive (%s uA/V): raising VT does not lower the pump current "
                           "near the operating point (DR2)" % ", ".join("%.3g" % (k * 1e6) for k in ks.values()))
-    if g <= 0:
-        raise sr.SimError("rail conductance not positive (%.3g A/V): the operating point is not stable" % g)
+    if g == 0:
+        raise sr.SimError("rail conductance exactly zero: the plant's open-loop pole cannot be placed")
+    rhp = 1 if g < 0 else 0
 
     f, a, info = amplifier_response(v_eq, node)
     s = 2j * math.pi * f
     pms = {}
+    lf_gain = {}
     for c, kc in ks.items():
-        pms[c] = measure.phase_margin(f, a * kc / (g + s * cout))
-        sr.log("phase margin %.2f deg at crossover %.3f kHz with K at VT %.4f V"
-               % (pms[c][0], pms[c][1] / 1e3, vt_op + c * DVT))
+        lg = a * kc / (g + s * cout)
+        pms[c] = measure.phase_margin(f, lg, rhp_poles=rhp)
+        n_ccw = measure.encirclements(f, lg)
+        lf_gain[c] = 20 * math.log10(abs(lg[0]))
+        sr.log("phase margin %.2f deg at crossover %.3f kHz with K at VT %.4f V; %d counter-clockwise "
+               "encirclement(s) of -1 against %d open-loop right half-plane pole(s); |L| %.1f dB at %.3g Hz"
+               % (pms[c][0], pms[c][1] / 1e3, vt_op + c * DVT, n_ccw, rhp, lf_gain[c], f[0]))
+        if n_ccw != rhp:
+            raise sr.SimError("closed loop unstable with K at VT %.4f V: %d encirclement(s) of -1 against %d "
+                              "open-loop right half-plane pole(s)" % (vt_op + c * DVT, n_ccw, rhp))
     c_worst = min(pms, key=lambda c: pms[c][0])
     c_steep = max(ks, key=lambda c: ks[c])
     print("pm_deg = %.2f" % pms[c_worst][0])
@@ -251,6 +269,8 @@ def main():
     print("plant_kmax_ua_per_v = %.4f" % (ks[c_steep] * 1e6))
     print("vt_kmax_v = %.4f" % (vt_op + c_steep * DVT))
     print("rail_g_ua_per_v = %.4f" % (g * 1e6))
+    print("rhp_poles = %d" % rhp)
+    print("lf_gain_db = %.2f" % min(lf_gain.values()))
     print("cout_pf = %.4f" % (cout * 1e12))
     print("amp_dc_gain_db = %.2f" % (20 * math.log10(abs(a[0]))))
     print("rf_runs = %d" % hv.RF_RUNS[0])

@@ -295,14 +295,19 @@ def find_root(fn, x0, x1, ftol, lo, hi, max_eval=8, step_max=None, slope=None):
         last = side
 
 
-def phase_margin(freq, h):
+def phase_margin(freq, h, rhp_poles=0):
     """Phase margin in degrees of a loop gain h(f) (complex, negative feedback already in the sign
     convention 1 + h): 180 + angle(h) at the first frequency where |h| falls through 1.
 
-    Phase is unwrapped from the lowest frequency, where a loop of negative feedback starts between
-    -120 and +30 deg. Raises MeasureError if it starts elsewhere (a swapped sign) or if |h| never
-    crosses 1 (no crossover is a failure, not a pass).
+    Phase is unwrapped from the lowest frequency, where a loop of negative feedback with a stable open
+    loop starts between -120 and +30 deg. rhp_poles = 1 (an open loop with one real pole in the right
+    half-plane, as a plant whose rail conductance is negative) starts 180 deg lower, between -300 and
+    -150 deg (h(0) negative real); a start at +180 is read as -180. Raises MeasureError if it starts
+    elsewhere (a swapped sign) or if |h| never crosses 1 (no crossover is a failure, not a pass). The
+    margin alone does not say that the closed loop is stable when rhp_poles is 1: see encirclements.
     """
+    if rhp_poles not in (0, 1):
+        raise MeasureError("rhp_poles must be 0 or 1, not %r" % (rhp_poles,))
     f = np.asarray(freq, dtype=float)
     h = np.asarray(h, dtype=complex)
     if f.ndim != 1 or f.shape != h.shape or f.size < 2:
@@ -313,9 +318,12 @@ def phase_margin(freq, h):
         raise MeasureError("frequency is not strictly rising")
     mag = np.abs(h)
     ph = np.degrees(np.unwrap(np.angle(h)))
-    if not (-120.0 <= ph[0] <= 30.0):
-        # a negative-feedback loop gain starts near 0 deg (or -90 with an integrator); near 180 deg the
-        # sign is swapped and the loop has positive feedback: no margin can be read
+    lo, hi = (-120.0, 30.0) if rhp_poles == 0 else (-300.0, -150.0)
+    if rhp_poles == 1 and ph[0] > 90.0:
+        ph = ph - 360.0
+    if not (lo <= ph[0] <= hi):
+        # a negative-feedback loop gain starts near 0 deg (or -90 with an integrator; -180 with one
+        # open-loop pole in the right half-plane); otherwise the sign is swapped: no margin can be read
         raise MeasureError("loop gain starts at %.0f deg: the feedback sign is wrong" % ph[0])
     idx = np.nonzero((mag[:-1] >= 1.0) & (mag[1:] < 1.0))[0]
     if idx.size == 0:
@@ -328,6 +336,42 @@ def phase_margin(freq, h):
     p = ph[i] + x * (ph[i + 1] - ph[i])
     fc = 10 ** (lf[0] + x * (lf[1] - lf[0]))
     return 180.0 + p, fc
+
+
+def encirclements(freq, h):
+    """Counter-clockwise encirclements of -1 by the Nyquist plot of a loop gain h over the whole
+    imaginary axis, from samples at 0 < f (h(-f) is the conjugate of h(f)). Nyquist: the closed loop
+    1 + h has as many right half-plane poles as the open loop has, less this count, so it is stable
+    exactly when the count equals the open loop's right half-plane poles.
+
+    The sweep must reach below every pole of h (the lowest sample within 2 deg of the real axis, so the
+    contour closes through h(0)) and above the loop's bandwidth (|h| under 0.1 at the highest sample);
+    h may have no pole at f = 0. Raises MeasureError if either end is not reached or if the count is
+    not within 0.1 of an integer: an undecided count is a failure, not a figure.
+    """
+    f = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if f.ndim != 1 or f.shape != h.shape or f.size < 2:
+        raise MeasureError("frequency and response need the same length, at least two points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(h))):
+        raise MeasureError("response holds a value that is not finite")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("frequency is not positive and strictly rising")
+    g = 1.0 + h
+    a0 = np.angle(g[0])
+    if min(abs(a0), abs(abs(a0) - np.pi)) > np.radians(2.0):
+        raise MeasureError("1 + h at %.3g Hz lies %.1f deg off the real axis: the sweep does not start "
+                           "below the loop's poles" % (f[0], np.degrees(min(abs(a0), abs(abs(a0) - np.pi)))))
+    if abs(h[-1]) >= 0.1:
+        raise MeasureError("|h| is %.3g at %.3g Hz: the sweep ends inside the loop's bandwidth"
+                           % (abs(h[-1]), f[-1]))
+    ang = np.unwrap(np.angle(g))
+    # the half contour 0 < f, doubled by symmetry: (2 x the angle swept) / (2 pi)
+    w = (ang[-1] - ang[0]) / np.pi
+    n = int(round(w))
+    if abs(w - n) > 0.1:
+        raise MeasureError("encirclement count %.2f is not an integer" % w)
+    return n
 
 
 def read_columns(path, ncols):

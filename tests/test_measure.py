@@ -292,6 +292,72 @@ def test_phase_margin_refuses_no_crossover_and_garbled_input():
         m.phase_margin(f[::-1], two_pole(f, 1000.0, 1e3, 1e6)[::-1])
 
 
+def rhp_plant(f, k, p, p2):
+    """k / (s - p) / (1 + s / p2), p > 0: one open-loop pole in the right half-plane (angular units)."""
+    s = 2j * np.pi * f
+    return k / (s - p) / (1 + s / p2)
+
+
+def closed_loop_stable(k, p, p2):
+    # 1 + h = 0  <=>  (s - p)(1 + s/p2) + k = 0  <=>  s^2/p2 + s (1 - p/p2) + (k - p) = 0
+    return bool(np.all(np.roots([1 / p2, 1 - p / p2, k - p]).real < 0))
+
+
+def test_phase_margin_and_encirclements_with_a_right_half_plane_pole():
+    # rail conductance -0.3 uA/V on 11 pF: p = 2.7e4 rad/s; loop gain crossing near 1e5 Hz
+    f = np.logspace(-3, 9, 4801)
+    p, p2 = 0.3e-6 / 11e-12, 2 * np.pi * 1e6
+    k = 2 * np.pi * 1e5
+    h = rhp_plant(f, k, p, p2)
+    assert closed_loop_stable(k, p, p2)
+    assert m.encirclements(f, h) == 1
+    pm, fc = m.phase_margin(f, h, rhp_poles=1)
+    wc = 2 * np.pi * fc
+    assert abs(rhp_plant(np.array([fc]), k, p, p2)[0]) == pytest.approx(1.0, rel=2e-2)
+    # phase of 1/(jw - p) is -180 + atan(w/p); of 1/(1 + jw/p2) -atan(w/p2)
+    expect = math.degrees(math.atan(wc / p) - math.atan(wc / p2))
+    assert pm == pytest.approx(expect, abs=0.5)
+    # the same loop read as if its open loop were stable: refused (it starts at -180 deg)
+    with pytest.raises(m.MeasureError):
+        m.phase_margin(f, h)
+    # its sign swapped: refused
+    with pytest.raises(m.MeasureError):
+        m.phase_margin(f, -h, rhp_poles=1)
+
+
+def test_encirclements_decide_stability_in_both_directions():
+    f = np.logspace(-3, 9, 4801)
+    p, p2 = 2.7e4, 2 * np.pi * 1e6
+    # too little gain at DC (k < p): the rail runs away although |h| < 1 everywhere
+    k = 0.5 * p
+    assert not closed_loop_stable(k, p, p2)
+    assert m.encirclements(f, rhp_plant(f, k, p, p2)) == 0
+    # too much gain for the second pole (k > p2 + p... here k far above p2): unstable at high frequency
+    p2b = 1e3
+    k = 1e6
+    assert not closed_loop_stable(k, 2.7e4, p2b)
+    assert m.encirclements(f, rhp_plant(f, k, 2.7e4, p2b)) != 1
+    # a stable open loop (two poles, gain 1000): no encirclement
+    assert m.encirclements(f, two_pole(f, 1000.0, 1e3, 1e6)) == 0
+
+
+def test_encirclements_refuse_an_undecided_sweep():
+    p, p2, k = 2.7e4, 2 * np.pi * 1e6, 2 * np.pi * 1e5
+    # the sweep starts above the plant's pole: the contour cannot be closed through h(0)
+    f = np.logspace(5, 9, 801)
+    with pytest.raises(m.MeasureError):
+        m.encirclements(f, rhp_plant(f, k, p, p2))
+    # the sweep ends inside the loop's bandwidth
+    f = np.logspace(-3, 4, 801)
+    with pytest.raises(m.MeasureError):
+        m.encirclements(f, rhp_plant(f, k, p, p2))
+    f = np.logspace(-3, 9, 801)
+    h = rhp_plant(f, k, p, p2)
+    h[7] = complex("nan")
+    with pytest.raises(m.MeasureError):
+        m.encirclements(f, h)
+
+
 def test_read_columns(tmp_path):
     p = tmp_path / "d.txt"
     p.write_text(" 0 1\n 1e-9 2.5\n")

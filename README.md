@@ -113,7 +113,7 @@ The project's own rows (the reviews' findings and cases):
 | overdrive_peak: 0.5 mA into the store from 1.5 V | at most 1.8 V | 1.881 V (tt); 1.876 ss_cold, 1.881 ff_hot | unmet |
 | overdrive_peak_cold: 0.5 mA from an empty store | at most 1.8 V | 1.734 V (ss_cold); 1.720 tt, 1.699 ff_hot | met |
 | overdrive_stress: clamp, any two nodes, four overdrive runs | at most 1.95 V | 1.901 V (ss_cold) | met |
-| phase_margin_mismatch: 0 dBm, five seeds | at least 55 deg | 65.98 to 102.84 deg at seeds 2 to 5; seed 1 unmeasurable (the plant's rail conductance -0.31 uA/V) | open (pending) |
+| phase_margin_mismatch: 0 dBm, five seeds | at least 55 deg | seed 1 57.83 deg (rail conductance -0.30 uA/V, stable by Nyquist's criterion; loop bench, tt, samples 2, before CI); seeds 2 to 5 65.98 to 102.84 deg (CI of 618fba3) | met at seed 1 in one run; CI to rerun |
 | sense_vbn_load | at most 1 mV | 0.085 mV (ff_hot) | met |
 | sense_readback: 5 ns and 1 ns SCK edges | 0 errors | 0 | met |
 | vt_drop_trip, vt_drop_time, vt_fall_time, vt_reg_ratio (power drop) | 20 to 80 mV; 500 ns; 400 ns; 0.9 | 37.8 to 61.1 mV; 300 ns, 318 ns (ss_cold); 0.980 | met |

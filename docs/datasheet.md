@@ -71,8 +71,10 @@ net current under 0.2 uA at the printed rail) or fails. The -10 dBm rows are out
 fixed rectifier and inductor (docs/rf_budget.md); with the stress-safe varactor the -5 dBm match is off
 too (attempts 4 to 6 there). Efficiency at 0 dBm is low by design: the excess power is reflected by the
 detuned match. The loop's margin at tt is the lowest because the plant's rail conductance there is near
-zero (0.07 uA/V), which moves the crossover up; at one mismatch seed of five it is negative and the margin
-cannot be judged (docs/failures.md).
+zero (0.07 uA/V), which moves the crossover up; at one mismatch seed of five it is negative (-0.30 uA/V):
+the rail alone would drift away at a fixed VT, an open-loop pole near 4.5 kHz, and the loop, with 82 dB of
+gain at low frequency, holds it (Nyquist's criterion in the loop bench; 57.83 deg there, loop bench, tt,
+0 dBm, samples 2, schematic).
 
 Lowest input power at which the rail settles at 1.0 V or more (harvest bench, `signoff sim
 signoff/boarec.toml harvest --corner C --at pin_dbm=P`, runs of 2026-12-21 on the core of commit

@@ -254,3 +254,13 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
     crossover moved from 30 to about 90 kHz, where the Riso-bypass pole (190 kHz with the larger bypass)
     takes its phase. Fix, in part: Riso halved (two units in parallel, pole near 380 kHz): 58.3, 76.9 and
     94.2 deg at tt, ss_cold, ff_hot (loop bench, one corner each). The plant's G near zero is not mended.
+58. **The loop bench could not judge a plant whose rail conductance is negative** (CI on 618fba3,
+    phase_margin_mismatch: seed 1 has G = -0.31 uA/V, and the bench stopped there). Cause: the bench
+    refused any G that is not positive, as if a negative G made the loop unstable; it is an open-loop
+    pole in the right half-plane at |G| / (2 pi Cout), about 4.5 kHz, which the loop, crossing over near
+    100 kHz with some 80 dB of gain at DC, holds. Fix in the bench, not the circuit: the amplifier's .ac
+    sweep starts at 1 mHz, under its dominant pole, so L(0) is read on the real axis; the margin is read
+    from -180 deg when G < 0, and Nyquist's criterion (counter-clockwise encirclements of -1 equal to
+    the open loop's right half-plane poles) decides stability for either sign of G, with pytest cases of
+    a known right half-plane plant (stable, too little DC gain, too much gain for its second pole).
+    Seed 1 now reads 57.83 deg, stable, 81.8 dB of loop gain at 1 mHz (loop bench, tt, 0 dBm, samples 2).
