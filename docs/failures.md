@@ -245,7 +245,10 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
     between the SCK edge windows; the register's flip-flops are sensitive to the integration (failures 10
     and 11). A 5 ns maximum step cured tt and broke ff_hot (CI: the first load wrong, sense error
     1330 mV); at 2 ns every corner loads and reads back without error (sense bench, one corner each), at
-    about two minutes more a corner. Kept: 2 ns. The cause inside the flip-flops was not found.
+    about two minutes more a corner. Kept: 2 ns. The cause inside the flip-flops was not found. At the
+    six crossing corners (signoff sim crossings/boarec_crossings.toml sense, one run each, commit
+    6806166) every corner loads and reads back without error at 2 ns: sense error 0.38 to 0.62 mV;
+    docs/crossings.md, written by make crossings on ed97b73 at 5 ns, still shows the old miss.
 57. **The loop's margin fell to 53.5 deg at tt once the core's well bias moved to n4** (CI, loop at 0 dBm:
     the plant's rail conductance G fell from about 5.7 to 0.4 uA/V, and one of five mismatch seeds gave
     G -0.27 uA/V, which the loop bench cannot judge: an open-loop pole in the right half-plane). Cause:
