@@ -10,7 +10,7 @@ At each precharged rail V (a stiff bench source through 1 Ohm, with the 100 kOhm
      keep the state they reached by themselves (checked), and VT and VA take their DC values (with
      railok low, VT is held at 0 V and the ramped state stands);
   2. RF: the control nodes preset to the values of step 1, the pump's stage nodes precharged to their
-     steady-state levels, then 200 RF cycles (time step at most 1/16 of a period); the rail source's
+     steady-state levels, then 200 RF cycles (time step at most 1/32 of a period); the rail source's
      current averaged over the last 100 cycles is the margin: pump output current less load and control current.
 Margins at 0.2 to 1.0 V in 0.2 V steps at -10 dBm and below; above -10 dBm the search starts from 1.58
 and 1.62 V, either side of the 1.6 V setpoint. Then the equilibrium rail, where the margin falls
@@ -46,6 +46,8 @@ DOWNWARD = [1.55, 1.0, 0.6, 0.2, 0.1, 0.05, 0.02, 0.01, 0.005, 0.002, 0.001]
 MAX_SEARCH = 8
 VTOL = 0.010          # converged: bracket at most 10 mV wide ...
 FTOL = 0.2e-6         # ... or a rail whose net current is under 0.2 uA
+STEP_DIV = 32         # time step at most PERIOD / STEP_DIV: at / 16 the pump current read up to 4 uA low
+                      # near the operating point, 1.3 uA at / 32 (timestep bench; docs/time_step.md)
 RF_RUNS = [0]         # RF transients run by this process (printed as rf_runs)
 OK_MIN_RAIL = 0.6     # below this rail the control path is off whatever OK's level (railok rises at 1.0 V or more)
 T_RAMP = 5e-6         # settle: rail ramp from 0 to V
@@ -184,7 +186,7 @@ let vals = vector(%d)
     return node
 
 
-def rf_run(v, node, tag):
+def rf_run(v, node, tag, step_div=STEP_DIV):
     ics = ["v(xdut.%s)=%.6f" % (n, x) for n, x in node.items()]
     ics += ["v(%s)=%.6f" % (n, x) for n, x in pump_precharge(v).items()]
     text = sr.head("harvest RF, rail %.4f V" % v) + harness("Vrail VS 0 DC %.6f" % v, 1.0)
@@ -198,7 +200,7 @@ tran %g %g 0 %g
 wrdata rf_%s.txt i(vrail) v(rfin)
 .endc
 .end
-""" % (PERIOD / 32, tstop, PERIOD / 16, tag)
+""" % (PERIOD / (2 * step_div), tstop, PERIOD / step_div, tag)
     sr.run("rf_" + tag, text)
     RF_RUNS[0] += 1
     d = measure.read_columns(os.path.join(sr.env("SIGNOFF_DIR"), "rf_%s.txt" % tag), 4)

@@ -267,3 +267,12 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
     the open loop's right half-plane poles) decides stability for either sign of G, with pytest cases of
     a known right half-plane plant (stable, too little DC gain, too much gain for its second pole).
     Seed 1 now reads 57.83 deg, stable, 81.8 dB of loop gain at 1 mHz (loop bench, tt, 0 dBm, samples 2).
+59. **The RF benches' time step read the pump's current up to 4 uA low and the plant's G near zero**
+    (timestep bench and scratch copies of CI's decks, tt, docs/time_step.md). Cause: the harvest and
+    loop benches' 1/16-period maximum step; the trapezoidal rule's error there grows with the RF swing
+    (3.9 uA at the 0 dBm operating point, 1.3 to 1.9 uA at -5 dBm, 0.07 uA at -10 dBm) and with the
+    rail, so it cancelled most of the rail conductance G (0.07 against 4.2 uA/V at 1/32 and 4.8 uA/V at
+    1/64, tt) and with it most of the loop's margin (58.3 against 96.9 and 98.4 deg). Failures 57 and
+    58 were read through it: the Riso halving mended a margin loss that was mostly numerical. Fix: the
+    harvest and loop benches at 1/32 (within 1.3 uA of the extrapolated limit at the operating point,
+    1.5 deg of margin from 1/64), about twice their RF time.
