@@ -4,7 +4,8 @@ clamp_fast: the clamp against a pump-like current step into the 10 pF store
 * the 100 kOhm load. The control path that acts on the clamp: divider, bias (ip/bias.spice), railok
 * (OK, loaded by 20 fF of gates) and the clamp; VREF {vref} through 10 kOhm.
 * warm: the rail is first brought to 1.5 V (ramped in {tr} through 1 kOhm, held until {t0}: bias and
-*   OK settled), then the source turns into the current step; the peak in the 3 us after the step;
+*   OK settled), then the source turns into the current step; the peak in the 3 us after the step
+*   (0.5 and 0.2 mA), or in the 16 us after it (70 uA, where the referenced shunt alone carries it);
 * cold: the step from an empty rail, every node at 0 V (uic): only the bias-free parts act until the
 *   bias starts; the armed level shunt holds the rail, OK rises, and the referenced shunt takes over as
 *   the level shunt lets go (some 15 to 20 us after the step): the peak in the 30 us after the step.
@@ -15,7 +16,7 @@ clamp_fast: the clamp against a pump-like current step into the 10 pF store
 * its time (scratch runs at the crossing corner sf, 0 C).
 * Figures: the peak rail (peak_v_*), V; *_worst_span_v, the largest voltage between any two of the
 * clamp's nodes, ground and its ports in that run (each device's terminals lie among them), and
-* worst_span_v, the largest of the four, against the 1.95 V rating of its 1.8 V devices.
+* worst_span_v, the largest of the five, against the 1.95 V rating of its 1.8 V devices.
 * The rail is the circuit's own output, driven here by the bench, so the corner's {vdd} is not used.
 .include $ROOT/ip/bias.spice
 .option trtol=0.3
@@ -63,6 +64,22 @@ let warm_200ua_worst_span_v = vecmax(vmax - vmin)
 echo "peak_v_warm_200ua = $&peak_v_warm_200ua"
 echo "warm_200ua_worst_span_v = $&warm_200ua_worst_span_v"
 set s1 = "$&warm_200ua_worst_span_v"
+* warm, 70 uA: a mid current that the referenced shunt carries alone, where it relaxed (the rail in a
+* sawtooth up to 2.0 V before the boost tail on G was removed); 16 us after the step
+alterparam ih=70u
+reset
+tran 1n 46u 30u 1n uic
+let vmax = v(rail)
+let vmin = 0*v(rail)
+foreach n vcl vref vbn ok xc.b xc.dp xc.g xc.h xc.hb xc.hr1 xc.hx xc.k xc.nl xc.nl1 xc.nl2 xc.nl3 xc.o xc.tb xc.tn xc.ts xc.vbk xc.vbk1
+  let vmax = vmax + (v($n) - vmax)*(v($n) gt vmax)
+  let vmin = vmin + (v($n) - vmin)*(v($n) lt vmin)
+end
+let peak_v_warm_70ua = vecmax(v(rail))
+let warm_70ua_worst_span_v = vecmax(vmax - vmin)
+echo "peak_v_warm_70ua = $&peak_v_warm_70ua"
+echo "warm_70ua_worst_span_v = $&warm_70ua_worst_span_v"
+set s4 = "$&warm_70ua_worst_span_v"
 * cold, 0.5 mA
 alterparam ih=0.5m
 alterparam t0=0
@@ -94,12 +111,13 @@ let cold_200ua_worst_span_v = vecmax(vmax - vmin)
 echo "peak_v_cold_200ua = $&peak_v_cold_200ua"
 echo "cold_200ua_worst_span_v = $&cold_200ua_worst_span_v"
 set s3 = "$&cold_200ua_worst_span_v"
-* the four runs' spans, kept as strings across the plots
-let spans = vector(4)
+* the five runs' spans, kept as strings across the plots
+let spans = vector(5)
 let spans[0] = $s0
 let spans[1] = $s1
 let spans[2] = $s2
 let spans[3] = $s3
+let spans[4] = $s4
 let worst_span_v = vecmax(spans)
 echo "worst_span_v = $&worst_span_v"
 .endc

@@ -22,9 +22,10 @@
 *     off) the path passes only leakage: no idle current in regulation. Before the latch, H was charged
 *     only while the rail slewed and stopped where the slew ended (1.36 V at sf, 0 C), and MH, a follower
 *     from H, then held B a threshold under H: the rail ran to 2.03 V (clamp_fast, crossing corner sf,
-*     0 C). Now 0.5 mA from an empty store peaks at 1.720 V (tt), 1.734 V (ss_cold), 1.699 V (ff_hot)
-*     and 1.724, 1.725, 1.739 and 1.709 V at the crossing corners sf 0 C, ss with low passives, ss 0 C
-*     and fs 70 C (clamp_fast, schematic, signoff sim, one corner each), the peak after the hand-over.
+*     0 C). Now 0.5 mA from an empty store peaks at 1.690 V (tt), 1.705 V (ss_cold), 1.679 V (ff_hot)
+*     (clamp_fast, schematic, signoff sim, one corner each), the peak after the hand-over; with the
+*     boost tail on G and MNA at W 4, 1.724, 1.725, 1.739 and 1.709 V at the crossing corners sf 0 C,
+*     ss with low passives, ss 0 C and fs 70 C (not rerun since).
 * Idle at 1.6 V, bias running, OK high, rail static: the comparator tail and leakage, 0.05 to 0.14 uA
 * (clamp_iv, tt, ss_cold, ff_hot). Figures of the sizes below: signoff sim signoff/boarec.toml clamp_fast
 * and clamp_iv, schematic, three corners, unless a comment names a scratch run.
@@ -81,20 +82,24 @@ xmptb O TB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 * fallen to 1.08 V, then the rail ran to 2.2 V again (clamp_fast, tt, warm)
 xmpg G O VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmng G VOUT GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.41 ps=1.41
-* boost tail on G: while the shunt conducts the comparator runs on tens of uA, so its output node (about
-* 10 fF) moves in ns and the shunt follows the rail proportionally (on its 45 nA tail alone O needs
-* about 200 ns per volt: the rail swung 1.05 to 2.5 V, clamp_fast, tt, warm)
-xmbg TS G GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* No boost tail on G: a tail device driven from G (W/L 2) closed a positive loop once the pair leant
+* toward the trip (G up, tail up, O pulled down harder, G up), and with 45 to 100 uA left to the
+* referenced shunt the rail relaxed in a sawtooth reaching 2.00 V at tt and ss_cold and 2.08 V at sf
+* 0 C (clamp alone, a constant current from a 1.5 V rail; the whole circuit at ff_hot swung 1.61 to
+* 1.88 V after the hand-over). The boost on B (MBT) keeps the comparator fast while MSB conducts.
 * G integrates the comparator's verdict onto the rate limiter's node NL (part 2): while the rail is above
 * the trip, MNL pulls NL down at a few V/us, so the rate limiter's pfet opens the shunt MSB further until
 * the rail falls back; below the trip NL relaxes to VOUT through its 1 MOhm (tau 1 us) and MSB lets go
 * gradually. The rate limiter's own proportional action damps it. A separate shunt switched by G swung
 * the rail between 1.05 and 2.5 V (bang-bang on the comparator's delay, clamp_fast, tt, warm).
 xmnl NL G GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.41 ps=1.41
-* direct shunt on G for the first tens of ns of a jump, before NL has moved: regular nfet, about 1 mA at
-* VGS 1.8 V at ss_cold (not more: against a shunt of three times the overdrive the slow comparator
-* made the rail swing, see above)
-xmna VOUT G GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* direct shunt on G for the first tens of ns of a jump, before NL has moved: regular nfet, about 0.5 mA
+* at VGS 1.8 V at ss_cold. W 2, not 4: the gain from G to the rail's current sets how hard each trip
+* dumps the store; at W 4 with the boost tail 60 to 85 uA swung the rail up to 1.99 to 2.00 V (tt),
+* at W 2 without it the swing peaks at 1.82 V (70 uA, tt; 1.84 V at ss_cold; clamp alone), and the
+* 0.5 mA warm peak is about unchanged (the rate limiter and MSB carry it). It still relaxes between
+* about 60 and 100 uA: the shunt has no designed small-signal loop.
+xmna VOUT G GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- 2. slew paths ----
 * Rate limiter: NL is VOUT through 1 MOhm (four res_high_po units of 250 kOhm) onto about 1 pF (MIM

@@ -276,3 +276,15 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
     58 were read through it: the Riso halving mended a margin loss that was mostly numerical. Fix: the
     harvest and loop benches at 1/32 (within 1.3 uA of the extrapolated limit at the operating point,
     1.5 deg of margin from 1/64), about twice their RF time.
+60. **The referenced shunt relaxed with 45 to 100 uA left to it, the rail up to 2.00 V** (whole-circuit
+    -10 to 0 dBm step and 0 dBm cold start at ff_hot: a sawtooth of 1.61 to 1.88 V every 0.1 us after
+    the hand-over, to the end of the 30 us runs; the clamp alone with a constant current from a 1.5 V
+    rail: 1.70 to 2.00 V at 60 to 85 uA at tt and ss_cold, 2.08 V at sf 0 C and 70 uA; docs/transients.md).
+    Cause: the boost tail on G (a tail device driven from the shunt's own gate) closed a positive loop
+    once the pair leant toward the trip, and the direct shunt MNA (W 4) then emptied the store by about
+    0.26 V in a few ns; the falling rail kicked the tail's gate down through CK, so the next trip came
+    late. Fix: no boost tail on G and MNA at W 2: the 70 uA warm case (new in clamp_fast, inside
+    overdrive_stress) peaks at 1.833 / 1.839 / 1.822 V (tt / ss_cold / ff_hot), the 0.5 mA warm peak
+    1.872 / 1.866 / 1.883 V (was 1.881 / 1.876 / 1.881 V), cold 1.690 / 1.705 / 1.679 V. The shunt still
+    relaxes between about 60 and 100 uA (clamp alone), with smaller swings: it has no designed
+    small-signal loop.

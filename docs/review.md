@@ -15,7 +15,7 @@ limit is in signoff/pending and the README's results table. Figures quoted here 
 | DR4 | Body effect in the pump. | ip/pump.spice: every diode in its own p-well in a deep n-well on VOUT, wells on the storage nodes; the tie comparison (body on source, on gate-drain, substrate, the chosen tie) is recorded in docs/rf_budget.md. LVS of the body nets comes with the drawn core. | Covered on the schematic; the layout part waits for the drawn core (signoff/pending: core_layout). |
 | DR5 | Amplifier headroom at a 0.6 V input. | ip/erramp.spice (pfet_01v8_lvt pair, well on the common source); `erramp_dc` bench (gain and swing at 1.2 and 1.6 V rails, every corner); control_current row. | Covered. |
 | DR6 | Pump allowance at ss_cold. | function and pump_margin rows at ss_cold (`harvest`). | Covered; unmet (signoff/pending). |
-| DR7 | CI time. | Equilibrium by regula falsi of at most four rails that the bench brackets itself (benches/measure.py, tested); RF runs of 200 cycles (time step at most 1/16 of a period, KLU); the RF-off settle is a ramped transient, then (once railok is high) an operating point from the ramped node values, which gives the amplifier's DC output without waiting on its 40 Hz pole; VT, VA and the bias nodes are preset in the RF run. CI prints its wall time: 922 s for `.ci/run` on a clean clone of commit 0787fb2 (8 cores), 56 whole-circuit RF runs in the harvest bench and 48 in the loop bench, counted from the RF data files in that run's folders. | Covered. |
+| DR7 | CI time. | Equilibrium by regula falsi of at most four rails that the bench brackets itself (benches/measure.py, tested); RF runs of 200 cycles (time step at most 1/32 of a period since commit ccb0cd7, 1/16 before; docs/time_step.md; KLU); the RF-off settle is a ramped transient, then (once railok is high) an operating point from the ramped node values, which gives the amplifier's DC output without waiting on its 40 Hz pole; VT, VA and the bias nodes are preset in the RF run. CI prints its wall time: 922 s for `.ci/run` on a clean clone of commit 0787fb2 (8 cores), 56 whole-circuit RF runs in the harvest bench and 48 in the loop bench, counted from the RF data files in that run's folders. | Covered. |
 | DR8 | Overdrive: no limit on VOUT. | ip/clamp.spice (active shunt set by VREF and a divider tap, with a bias-free backstop); `clamp_iv` bench at every corner; `clamp_fast` bench (peak rail under 0.2 and 0.5 mA of pump current into the store). The transistor 0 dBm cold-start transient is a make target not built yet. | Partly covered (signoff/pending: overdrive_transient). |
 | DR9 | Cold start pulls VT up. | ip/railok.spice and the OK terms in erramp, tune_switch and clamp; `coldstart` bench at every corner with VREF fixed and rising with the rail (highest VT while OK is low, the rail at which OK rises, the register's idle outputs). | Covered. |
 | DR10 | Transmission-gate gap. | No series switch in the loop (erramp's output stage is disabled instead); lvt TGs in tune_switch and sensemux; `sense` bench sweeps VFORCE 0 to 1.8 V in 50 mV steps at 70 C at every corner. | Covered. |
