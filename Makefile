@@ -81,23 +81,24 @@ bound:
 # ---- transients: whole-circuit runs too long for CI ----
 # (section: transients)
 # transients: 0 dBm onto an empty store and a -10 to 0 dBm step (benches/overdrive.sp), and a power drop
-# from regulation at 0 dBm (benches/drop.py), at the three locked corners, two runs at a time (about 20
-# minutes each). Prints each run's figures; a failed run stops the target. Results: docs/transients.md.
-# DROP_DBM: corner:power, the lowest input power in 1 dB steps at which the rail settles at 1.0 V or
-# more (harvest bench): -3 dBm at tt (-4 dBm: 0.67 V); not yet searched at ss_cold and ff_hot.
+# from regulation at 0 dBm (benches/drop.py), at the three locked corners, two runs at a time (the
+# overdrive runs 30 us, about 90 minutes each; the drops 20 to 120 minutes at a 1/32 step). Prints each
+# run's figures; a failed run stops the target. Results: docs/transients.md.
+# DROP_DBM: corner:power:length, the lowest input power in 0.5 dB steps at which the harvest bench's rail
+# is 1.0 V or more, at its 1/32 step (docs/transients.md, power drop), and the run's length in us.
 TRANSIENT_CORNERS = tt ss_cold ff_hot
-DROP_DBM ?= tt:-3
+DROP_DBM ?= tt:-5:16 ss_cold:-4.5:20 ff_hot:-6:12
 TRANSIENT_OUT = build/sim/transients
 transients: all
 	mkdir -p $(TRANSIENT_OUT)
 	for c in $(TRANSIENT_CORNERS); do \
-	  signoff sim transients/boarec_transients.toml overdrive --corner $$c --at plo=0 -j 1 --samples 0 --out $(TRANSIENT_OUT)/cold_$$c > $(TRANSIENT_OUT)/cold_$$c.log 2>&1 & p1=$$!; \
-	  signoff sim transients/boarec_transients.toml overdrive --corner $$c --at plo=-10 -j 1 --samples 0 --out $(TRANSIENT_OUT)/step_$$c > $(TRANSIENT_OUT)/step_$$c.log 2>&1 & p2=$$!; \
+	  signoff sim transients/boarec_transients.toml overdrive --corner $$c --at plo=0 --at tstop_us=30 -j 1 --samples 0 --out $(TRANSIENT_OUT)/cold_$$c > $(TRANSIENT_OUT)/cold_$$c.log 2>&1 & p1=$$!; \
+	  signoff sim transients/boarec_transients.toml overdrive --corner $$c --at plo=-10 --at tstop_us=30 -j 1 --samples 0 --out $(TRANSIENT_OUT)/step_$$c > $(TRANSIENT_OUT)/step_$$c.log 2>&1 & p2=$$!; \
 	  wait $$p1 || { cat $(TRANSIENT_OUT)/cold_$$c.log; exit 1; }; wait $$p2 || { cat $(TRANSIENT_OUT)/step_$$c.log; exit 1; }; \
 	  grep "^overdrive" $(TRANSIENT_OUT)/cold_$$c.log $(TRANSIENT_OUT)/step_$$c.log; \
 	done
-	for d in $(DROP_DBM); do c=$${d%%:*}; p=$${d#*:}; \
-	  signoff sim transients/boarec_transients.toml drop --corner $$c --at pdrop_dbm=$$p -j 1 --samples 0 --out $(TRANSIENT_OUT)/drop_$$c > $(TRANSIENT_OUT)/drop_$$c.log 2>&1 || { cat $(TRANSIENT_OUT)/drop_$$c.log; exit 1; }; \
+	for d in $(DROP_DBM); do c=$${d%%:*}; r=$${d#*:}; p=$${r%%:*}; t=$${r#*:}; \
+	  signoff sim transients/boarec_transients.toml drop --corner $$c --at pdrop_dbm=$$p --at tstop_us=$$t -j 1 --samples 0 --out $(TRANSIENT_OUT)/drop_$$c > $(TRANSIENT_OUT)/drop_$$c.log 2>&1 || { cat $(TRANSIENT_OUT)/drop_$$c.log; exit 1; }; \
 	  grep "^drop" $(TRANSIENT_OUT)/drop_$$c.log; \
 	done
 # (end section: transients)

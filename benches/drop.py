@@ -11,7 +11,8 @@
 3. One transient from that state: the control path's nodes at their solved values, the stage nodes and
    XW preset (.ic), the RF port as in benches/rfport.inc (50 Ohm, 20 nH of Q 10, 50 fF pad, 5-cycle
    turn-on) but written out so that its available power can step: 0 dBm for T_HOLD, then a fall to
-   pdrop_dbm over 5 RF cycles (raised cosine), run to T_STOP. Time step at most 1/16 of an RF period.
+   pdrop_dbm over 5 RF cycles (raised cosine), run to T_STOP. Time step at most 1/32 of an RF period, as
+   the harvest and loop benches (harvest.STEP_DIV; 1/16 until commit ccb0cd7, docs/time_step.md).
 pdrop_dbm (parameter, SIGNOFF_PDROP_DBM): the lowest input power at which the rail settles at 1.0 V or
 more (found with the harvest bench at that corner and recorded beside the make target); tstop_us
 (optional parameter, SIGNOFF_TSTOP_US): a run longer than T_STOP where the rail still moves at its end.
@@ -145,7 +146,7 @@ tran %g %g 0 %g
 wrdata drop.txt %s
 .endc
 .end
-""" % (vecs, PERIOD / 32, t_stop, PERIOD / 16, vecs)
+""" % (vecs, PERIOD / (2 * hv.STEP_DIV), t_stop, PERIOD / hv.STEP_DIV, vecs)
     return text
 
 
@@ -189,7 +190,7 @@ tran %g %g 0 %g
 wrdata start_%s.txt %s
 .endc
 .end
-""" % (vecs, PERIOD / 32, CYCLES * PERIOD, PERIOD / 16, tag, vecs)
+""" % (vecs, PERIOD / (2 * hv.STEP_DIV), CYCLES * PERIOD, PERIOD / hv.STEP_DIV, tag, vecs)
     sr.run("start_" + tag, text)
     d = measure.read_columns(os.path.join(sr.env("SIGNOFF_DIR"), "start_%s.txt" % tag), 2 * (len(names) + 1))
     i = measure.cycle_average(d[:, 0], d[:, 1], PERIOD, AVG)
