@@ -33,8 +33,8 @@
 * shunt is off (O held high by MPTB against the 45 nA tail): at its 1.70 V trip it would otherwise sink
 * tens of mA from the tester (27 to 28 mA at 1.77 V, stress bench with the rail source at 1.8 V through
 * 1 Ohm). The bias-free parts stay: the rate limiter never holds a steady rail, and the level shunt's
-* latch does not arm while TEST is high (MATE): a tester ramping the rail 0 to 1.8 V in 1 us with OK low
-* then sees 0.023 / 0.050 / 0.087 uA 4 us later, against 2.5 / 1.3 / 4.5 mA with TEST low (clamp_iv,
+* latch does not arm while TEST is high (MTH): a tester ramping the rail 0 to 1.8 V in 1 us with OK low
+* then sees 0.024 / 0.050 / 0.127 uA 4 us later, against 2.5 / 1.3 / 4.5 mA with TEST low (clamp_iv,
 * it_ua and itl_ua, tt / ss_cold / ff_hot).
 .subckt clamp VOUT VCL VREF VBN OK TEST GND
 
@@ -120,11 +120,7 @@ xmtl B NL VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * VOUT - NL), a few uA, and must outrun MHK's hold. (A separate, faster sensor with tau 150 ns never fired:
 * the rate limiter, with the same threshold and the longer tau, had already slowed the rail to under
 * 1 V/us; clamp_fast, ss_cold, cold: the rail ran on at 0.7 V/us to 2.6 V before the bias ran.)
-* MATE (gate TEST, above MAOK): no arming while TEST is high, so a tester that ramps VOUT fast with TEST
-* high never sets the latch (armed, it would hold its knee against the tester's 1.8 V and draw from it
-* until OK and the reset clear it); the same W/L as MAOK, so the arm keeps its drive with TEST low
-xmate HY TEST VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmaok HX OK HY VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmaok HX OK VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmta H NL HX VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- 3. armed level shunt ----
@@ -153,6 +149,13 @@ xch H GND sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xmhr H OK HR1 GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.41 ps=1.41
 xmhr2 HR1 VBN GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmhl H GND GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.41 ps=1.41
+* MTH holds H low while TEST is high, so a tester that ramps VOUT fast with TEST high never sets the
+* latch (armed, it would hold its knee against the tester's 1.8 V and draw from it until OK and the reset
+* clear it): far more than MTA's few uA, and MLA stays off while HB is high. A pull-down, not a
+* switch in the arm's path: a pfet on TEST in series above MAOK slowed the arm at a low rail, and from an
+* empty store at 0.2 mA the rail ran to 1.964 V before the latch held (clamp_fast, ss with low passives;
+* 1.792 V with this pull-down)
+xmth H TEST GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * level: a regular pfet diode from the rail (|VGS| 0.95 to 1.1 V at a few uA), MH (on while H is
 * high), B with a long nfet pull-down on the rail (a few uA while clamping)
 xmdp K K VOUT VOUT sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -164,7 +167,7 @@ xmsb VOUT B GND GND sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.5
 * 0.3 um + 37.76 aF/um x 2 edges = 81 aF/um to substrate (the kit's Magic tech file), drawn as a kit MIM of
 * the same capacitance (2 fF/um2 + 0.19 fF/um of perimeter): 35 um = 2.8 fF (1.0 um square), 50 um = 4 fF
 * (1.23 um), 75 um = 6 fF (1.56 um).
-* B spans the 100 um shunt's fingers and its drivers (75 um); G, NL, H (50 um); VBK (35 um). HB, HX, HY and
+* B spans the 100 um shunt's fingers and its drivers (75 um); G, NL, H (50 um); VBK (35 um). HB, HX and
 * HR1 join devices of the latch that sit side by side (under 10 um): no estimate.
 xwb B GND sky130_fd_pr__cap_mim_m3_1 w=1.56 l=1.56
 xwg G GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23

@@ -31,7 +31,7 @@ SENSE. With TEST low the loop is closed whatever the register holds.
 
 Power-up in test mode: hold TEST high while the tester raises VOUT. The clamp's level shunt, armed by
 the rail's slew (above about 1 V/us) before OK, does not arm while TEST is high: a ramp of 0 to 1.8 V in
-1 us with OK low leaves the clamp drawing 0.023 / 0.050 / 0.087 uA (tt / ss_cold / ff_hot) 4 us later
+1 us with OK low leaves the clamp drawing 0.024 / 0.050 / 0.127 uA (tt / ss_cold / ff_hot) 4 us later
 (row clamp_tester, signoff sim signoff/boarec.toml clamp_iv, schematic, one run a corner). With TEST low
 the same ramp arms it, and it draws 2.5 / 1.3 / 4.5 mA from the tester until OK rises and its reset
 clears it.

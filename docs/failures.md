@@ -288,3 +288,11 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
     1.872 / 1.866 / 1.883 V (was 1.881 / 1.876 / 1.881 V), cold 1.690 / 1.705 / 1.679 V. The shunt still
     relaxes between about 60 and 100 uA (clamp alone), with smaller swings: it has no designed
     small-signal loop.
+61. **The TEST gate in series with the clamp's arm let the rail run to 1.964 V from an empty store**
+    (clamp_fast, crossing corner ss with low passives, cold, 0.2 mA; 1.817 V at ss 0 C). Cause: the pfet
+    on TEST added above MAOK (commit 6806166) made the arm a stack of three pfets, too weak at the low
+    rail where the rate limiter first fires; the rail stalled near 0.45 V for 5 us with B stranded high,
+    then ran up faster than the latch armed. Fix: no switch in the arm's path; an nfet on TEST holds H
+    low instead (MTH): 1.792 V there, and the tester's ramp with TEST high still leaves the latch
+    disarmed (clamp_tester 0.024 / 0.050 / 0.127 uA). The clamp's rows at the locked corners and four
+    crossing corners: worst span 1.866 to 1.913 V (clamp_fast, one run each, commit of this fix).
