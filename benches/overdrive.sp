@@ -39,7 +39,9 @@ set num_threads=1
 save v(ntstop)
 tran 26p 26p 0 26p uic
 let tstop = v(ntstop)[0]*1e-6
-save v(vout) v(xdut.vt) v(xdut.ok) v(xdut.va) v(xdut.xcore.xw)
+* the clamp's shunt gates G (MNA) and B (MSB), its integrator NL and its hold node H, and the bias's
+* VBN, kept so that a late rail swing can be traced to the referenced shunt, the loop or the level shunt
+save v(vout) v(xdut.vt) v(xdut.ok) v(xdut.va) v(xdut.xcore.xw) v(xdut.vbn) v(xdut.xclamp.g) v(xdut.xclamp.b) v(xdut.xclamp.nl) v(xdut.xclamp.h)
 tran 26p $&tstop 0 26p uic
 * the long run's own plot: its end time again, and the last 0.2 us
 let tstop = vecmax(time)
@@ -64,6 +66,6 @@ echo "vout_end_v = $&vout_end_v"
 echo "vout_late_max_v = $&vout_late_max_v"
 let t_ok_us = 1e6*vecmin(time + 10*(1 - okh))
 echo "t_ok_us = $&t_ok_us"
-wrdata overdrive.txt v(vout) v(xdut.vt) v(xdut.ok)
+wrdata overdrive.txt v(vout) v(xdut.vt) v(xdut.ok) v(xdut.va) v(xdut.vbn) v(xdut.xclamp.g) v(xdut.xclamp.b) v(xdut.xclamp.nl) v(xdut.xclamp.h)
 .endc
 .end

@@ -76,13 +76,20 @@ the rail alone would drift away at a fixed VT, an open-loop pole near 4.5 kHz, a
 gain at low frequency, holds it (Nyquist's criterion in the loop bench; 57.83 deg there, loop bench, tt,
 0 dBm, samples 2, schematic).
 
-Lowest input power at which the rail settles at 1.0 V or more (harvest bench, `signoff sim
-signoff/boarec.toml harvest --corner C --at pin_dbm=P`, runs of 2026-12-21 on the core of commit
-2af0260, before Riso was halved): at tt about -5 dBm (the bench printed 1.00 V there, at the edge; 1.411 V at -4.5 dBm); at ss_cold between -5 and
--4 dBm (1.198 V at -4 dBm); at ff_hot -5 dBm or lower (1.489 V at -5 dBm), lower powers not run.
+Lowest input power at which the rail settles at 1.0 V or more (harvest bench at its 1/32 step,
+`signoff sim signoff/boarec.toml harvest --corner C --at pin_dbm=P`, one run each on commit ccb0cd7,
+schematic core, 0.5 dB steps): about -5 dBm at tt (1.226 V; 0.858 V at -5.5 dBm), -4.5 dBm at ss_cold
+at the edge (1.000 V with railok's OK low), -6 dBm at ff_hot (1.016 V). The bench's margin over cycles
+100 to 200 reads 0.4 to 0.75 uA high near equilibrium, so where the rail it prints lies near 1.0 V the
+whole circuit settles lower (power drop below; signoff/pending, harvest_settling): take these powers as
+up to 0.5 dB optimistic.
 
-Power drop (make transients; docs/transients.md): from regulation at 0 dBm to -4 dBm (tt, ss_cold) or
--5 dBm (ff_hot) the rail's lowest value is 1.389, 1.094 and 1.393 V, and it settles at or above 1.0 V.
+Power drop (make transients; docs/transients.md, power drop): from regulation at 0 dBm the fast
+discharge takes VT under 0.1 V within 90 to 128 ns at every corner, with the rail at 1.39 to 1.41 V. At
+the next 0.5 dB step above the edge the rail stays at 1.0 V or more and settles: 1.370 V (tt, -4.5 dBm),
+lowest 1.092 V (ss_cold, -4 dBm), lowest 1.186 V (ff_hot, -5.5 dBm) (runs 15, 17, 20, 1/16 step). At the
+harvest bench's edge powers it does not always: 0.971 V settled (tt, -5 dBm, 1/16), 0.511 V at 20 us and
+falling (ss_cold, -4.5 dBm, 1/32).
 
 Area: the drawn core is 7962 um2 (signoff run signoff/core.toml); the whole IP is not drawn.
 

@@ -40,12 +40,12 @@ README's results table; "open" where a row or record stays in signoff/pending, w
 |---|---|---|---|
 | L1 | The -10 dBm function is out of reach with the fixed rectifier and inductor; the "ceiling of about 5 uA" was the load line at the landed pump's own amplitude. | Locked out_of_reach on function_typ, function, pump_margin, efficiency, model_rail_min; the records of the three attempts in docs/rf_attempts/; the idealised-pump bound bench `make bound` (benches/bound.sp: 8.70 uA at tt, 7.49 uA at ss 0 C, 7.65 uA at tt with 94 fF at RFIN), restated in docs/rf_budget.md; harvest and pump benches print the best figures. | Open, out of reach (signoff/pending). signoff reads out_of_reach as paths to three attempt records; the locked entries are prose, so those rows end as "can't run" rather than as out-of-reach notes (signoff/pending). |
 | L2 | Phase margin read off the operating point. | `loop` bench: rail from harvest's search, VT solved at that rail with RF on until the net current is under 0.5 uA (residual printed), K by central difference at VT_op and 20 mV either side, margin at the steepest; pytest of the root search (tests/test_measure.py: known root, both slopes, no convergence). Compensation 30 pF / 220 kOhm. The plant's rail conductance may be negative (an open-loop right half-plane pole, one mismatch seed): the sweep starts at 1 mHz and Nyquist's criterion decides stability (tests/test_measure.py, a known right half-plane plant). | Met at 0 dBm, with five mismatch seeds (row phase_margin_mismatch). Open at -5 dBm: the rail no longer reaches the setpoint there with the stress-safe varactor (L4), so there is no loop to measure (signoff/pending, phase_margin). |
-| L3 | The clamp's backstop cannot conduct; the referenced shunt is off until OK and too slow. | ip/clamp.spice: bias-free rate limiter (fires above about 1 V/us), an armed level shunt latched while OK is low and released by a copy of the bias current after OK, a referenced shunt with a compensated tap and a kicked tail; `clamp_iv`, `clamp_fast` (1 ns maximum step; rows overdrive_peak, overdrive_peak_cold, overdrive_stress); `make transients` (whole-circuit 0 dBm cold start and -10 to 0 dBm step, docs/transients.md). | Partly met: clamp_idle, clamp_sink, overdrive_peak_cold (1.70 to 1.74 V at every corner and crossing) and overdrive_stress met; overdrive_peak (warm, 0.5 mA) 1.88 V open against 1.8 V after three recorded attempts; whole-circuit cold starts in docs/transients.md. |
+| L3 | The clamp's backstop cannot conduct; the referenced shunt is off until OK and too slow. | ip/clamp.spice: bias-free rate limiter (fires above about 1 V/us), an armed level shunt latched while OK is low and released by a copy of the bias current after OK, a referenced shunt with a compensated tap and a kicked tail, no boost tail on its gate (it relaxed with 45 to 100 uA left to it, docs/failures.md 60); TEST holds the latch disarmed (row clamp_tester); `clamp_iv`, `clamp_fast` (1 ns maximum step; 0.5 and 0.2 mA warm and cold, 70 uA warm; rows overdrive_peak, overdrive_peak_cold, overdrive_stress); `make transients` (whole-circuit 0 dBm cold start and -10 to 0 dBm step, 30 us, docs/transients.md). | Partly met: clamp_idle, clamp_sink, clamp_tester, overdrive_peak_cold and overdrive_stress met (worst span 1.858 to 1.913 V at four crossing corners); overdrive_peak (warm, 0.5 mA) about 1.87 to 1.88 V open against 1.8 V after three recorded attempts; the 30 us whole-circuit step at ff_hot swung to 1.880 V on the clamp before its fix, and the step and cold start were not rerun on the final clamp (signoff/pending, overdrive_transient). |
 | L4 | The varactor's gate oxide is overstressed. | Accumulation-mode varactor behind a series MIM, its well biased from n4 through 40 um of res_high_po with a peak clamp into n6 (ip/varbank.spice, ip/pump.spice); rows core_stress, core_stress_od (varbank bench, extracted core, up to a 1.95 V rail) and stress_mos, stress_mim (`stress` bench: every MOSFET's Vgs, Vgd, Vgb, Vds and every MIM of the whole circuit over the RF cycle, in regulation at 0 dBm and with the rail forced at 1.8 V; tests/test_stress.py); the crossings (docs/crossings.md). | Met, at the crossings too (1.974 V at sf 0 C before the well's bias moved to n4, 1.897 V after). Cost: C at VT 0 doubles and the -10 and -5 dBm match moves off (docs/rf_budget.md, attempts 4 to 6); the n4 bias left the plant's rail conductance near zero, negative at one mismatch seed, which the loop holds (docs/failures.md, 57 and 58). |
 | L5 | The SCK edge failure was a bench artefact. | `sense` bench: a breakpoint source holds the step at most 0.1 ns around every SCK edge (0.053 ns printed), 5 ns and 1 ns edges through 50 Ohm, 15 bits read back on SDO; row sense_readback; the datasheet's edge limit removed. | Met. |
 | L6 | sense_vbn_load read inside the replica's switching kick. | sensemux: the mirror's gate stays on VBP, a PMOS switch in its drain; `sense` reads the shift 9 to 10 us after the change with VT at 1.75 V and 0.05 V, and prints the drift. | Met. |
 | L7 | TEST floats while the rail is low. | pin_pulldown: res_high_po strings of 4.25 MOhm on every test pad (hold at any rail); `pins` bench (row pin_pulldown_current); `coldstart` (row coldstart_idle). | Met. |
 | L8 | The control path is off at 1.2 V. | Divider's VOK tap at 18/32 (OK rises near 1.1 V); rows railok_rise (1.0 to 1.2 V), railok_rise_mismatch (five seeds), railok_low_rail (OK low at any rail under 1.0 V); `ictrl` prints OK and OPEN and no figure if OK is low. | Met on the slow ramp; on a 1.8 V/us ramp OK rises at 1.37 to 1.47 V (signoff/pending, railok_fast_ramp). |
 | L9 | The equilibrium search can print a false rail. | benches/measure.py: converge (bracket at most 10 mV or net current under 0.2 uA) or raise; search downward below the lowest rail; pytest with the review's pattern (+2.6 uA at 1.6195 V, -1922 uA at 1.8 V, budget spent: must raise). | Met. |
-| L10 | A power drop is not simulated. | tune_switch: a comparator on the bias with a rate lead on its VFB input and hysteresis discharges VT and VA when VFB falls 38 to 62 mV under VREF or the rail falls fast; rows vt_drop_trip, vt_drop_time, vt_fall_time, vt_reg_ratio (`tsw`); whole-circuit drop bench benches/drop.py (`make transients`, docs/transients.md). | Met in the whole-circuit drops at tt, ss_cold and ff_hot (lowest rail 1.389, 1.094 and 1.393 V; runs with the lead MIM at 10 x 10 um); kept open in signoff/pending (power_drop_step): the final 14 x 14 um lead not rerun at ss_cold and ff_hot, and the start state's drift. |
+| L10 | A power drop is not simulated. | tune_switch: a comparator on the bias with a rate lead on its VFB input and hysteresis discharges VT and VA when VFB falls 38 to 62 mV under VREF or the rail falls fast; rows vt_drop_trip, vt_drop_time, vt_fall_time, vt_reg_ratio (`tsw`); whole-circuit drop bench benches/drop.py (`make transients`, docs/transients.md). | The discharge is met at every corner (VT under 0.1 V within 90 to 128 ns, final design); the rail stays at 1.0 V or more at the next 0.5 dB step above the edge at every corner, but not at the harvest bench's own edge power (0.971 V at tt, -5 dBm; 0.511 V at ss_cold, -4.5 dBm at 1/32), whose 200-cycle margin reads 0.4 to 0.75 uA high: open in signoff/pending (power_drop_step, harvest_settling). |
 | L11 | Control-path blocks carry no estimated wire loads. | Estimates (metal2 from the kit's Magic tech file, drawn as kit MIMs) on the nets between blocks (ip/boarec.spice) and inside erramp, sensemux, clamp, railok, tune_switch; the core's come from its extraction. | Met (estimates, until the top level is drawn). |
