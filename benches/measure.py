@@ -295,6 +295,19 @@ def find_root(fn, x0, x1, ftol, lo, hi, max_eval=8, step_max=None, slope=None):
         last = side
 
 
+def _check_response(freq, h):
+    """A frequency response as arrays: same length, at least two points, finite, frequency rising."""
+    f = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if f.ndim != 1 or f.shape != h.shape or f.size < 2:
+        raise MeasureError("frequency and response need the same length, at least two points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(h))):
+        raise MeasureError("response holds a value that is not finite")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("frequency is not strictly rising")
+    return f, h
+
+
 def phase_margin(freq, h, rhp_poles=0):
     """Phase margin in degrees of a loop gain h(f) (complex, negative feedback already in the sign
     convention 1 + h): 180 + angle(h) at the first frequency where |h| falls through 1.
@@ -308,14 +321,7 @@ def phase_margin(freq, h, rhp_poles=0):
     """
     if rhp_poles not in (0, 1):
         raise MeasureError("rhp_poles must be 0 or 1, not %r" % (rhp_poles,))
-    f = np.asarray(freq, dtype=float)
-    h = np.asarray(h, dtype=complex)
-    if f.ndim != 1 or f.shape != h.shape or f.size < 2:
-        raise MeasureError("frequency and response need the same length, at least two points")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(h))):
-        raise MeasureError("response holds a value that is not finite")
-    if np.any(np.diff(f) <= 0):
-        raise MeasureError("frequency is not strictly rising")
+    f, h = _check_response(freq, h)
     mag = np.abs(h)
     ph = np.degrees(np.unwrap(np.angle(h)))
     lo, hi = (-120.0, 30.0) if rhp_poles == 0 else (-300.0, -150.0)
@@ -349,14 +355,9 @@ def encirclements(freq, h):
     h may have no pole at f = 0. Raises MeasureError if either end is not reached or if the count is
     not within 0.1 of an integer: an undecided count is a failure, not a figure.
     """
-    f = np.asarray(freq, dtype=float)
-    h = np.asarray(h, dtype=complex)
-    if f.ndim != 1 or f.shape != h.shape or f.size < 2:
-        raise MeasureError("frequency and response need the same length, at least two points")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(h))):
-        raise MeasureError("response holds a value that is not finite")
-    if np.any(np.diff(f) <= 0) or f[0] <= 0:
-        raise MeasureError("frequency is not positive and strictly rising")
+    f, h = _check_response(freq, h)
+    if f[0] <= 0:
+        raise MeasureError("frequency is not positive")
     g = 1.0 + h
     a0 = np.angle(g[0])
     if min(abs(a0), abs(abs(a0) - np.pi)) > np.radians(2.0):
