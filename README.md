@@ -12,8 +12,10 @@ The RF core (pump and varactor bank) is drawn by a short gdstk script (layout/co
 LVS, and its extracted netlist is what every whole-circuit bench simulates; every other block is a
 hand-written schematic with estimated wire loads. No device sees more than 1.95 V in the sign-off
 benches (CI run named below) nor in the blocks' own benches at the crossings of the specification's
-ranges (docs/crossings.md, a run on an earlier commit); the whole-circuit stress bench was not run at the
-crossings. The main function at
+ranges (docs/crossings.md, a run on an earlier commit; the clamp's bench rerun at four crossing corners
+on the final clamp, 1.913 V at most); the whole-circuit stress bench was not run at the crossings. Before
+its last fix the clamp let the rail reach 2.0 V with 60 to 85 uA left to it (docs/failures.md, 60), and
+the whole-circuit overdrive transients have not been rerun on the final clamp (signoff/pending). The main function at
 -10 dBm is out of reach with the specification's fixed rectifier and inductor, and with the stress-safe
 varactor the rail does not reach the setpoint at -5 dBm either: see "Status" below.
 
@@ -59,9 +61,10 @@ and reason, and CI prints that list.
 
 ## Status and results
 
-Figures from `.ci/run` on a clean clone of commit 618fba3 (2026-12-21, 1107 s of CI wall time on 8 cores;
-whole-circuit RF runs as the benches print them (rf_runs): harvest 70, loop 97 in the runs that printed
-figures (127 RF data files in all, with the -5 dBm runs and the unmeasurable seed), stress 30). The drawn core is simulated from its extracted netlist (C only) in every
+Figures from `.ci/run` on a clean clone of commit 12d0eb8 (2026-12-21, 1179 s of CI wall time on 8 cores;
+whole-circuit RF runs as the benches print them (rf_runs): harvest 69, loop 111 in the runs that printed
+figures (the -5 dBm runs, which print none, not counted), stress 29; the harvest and loop benches' RF
+runs at 1/32 of a period, docs/time_step.md). The drawn core is simulated from its extracted netlist (C only) in every
 bench; every other block is a schematic. No figure is from the model, which is not built yet. Worst value
 over the three corners (tt 27 C 1.2 V; ss_cold 0 C 1.0 V, res and cap high; ff_hot 70 C 1.8 V, res and
 cap low) unless a corner is named. Every figure of every run is in build/signoff/boarec/spec/values.csv
@@ -69,14 +72,14 @@ after `make check`.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| function_typ: rail at -10 dBm, tt | at least 1.0 V | 0.002 V | unmet, out of reach |
-| function: rail at -10 dBm | at least 1.0 V | 0.001 V (ss_cold); 0.002 tt, 0.050 ff_hot | unmet, out of reach |
-| pump_margin: -10 dBm, worst rail up to 1.0 V | at least 0 uA | -11.67 uA (ff_hot); -11.43 tt, -10.85 ss_cold | unmet, out of reach |
+| function_typ: rail at -10 dBm, tt | at least 1.0 V | 0.003 V | unmet, out of reach |
+| function: rail at -10 dBm | at least 1.0 V | 0.001 V (ss_cold); 0.003 tt, 0.050 ff_hot | unmet, out of reach |
+| pump_margin: -10 dBm, worst rail up to 1.0 V | at least 0 uA | -11.40 uA (ff_hot); -11.38 tt, -10.84 ss_cold | unmet, out of reach |
 | efficiency at -10 dBm, tt | at least 15% | 0.000% | unmet, out of reach |
 | efficiency_stretch | 25% (stretch) | 0.000% | printed |
 | rail_0dbm: rail at 0 dBm, loop closed | at most 1.8 V | 1.604 V (ss_cold); 1.600 tt, 1.603 ff_hot | met |
-| rail_0dbm_mismatch: five seeds, tt | at most 1.8 V | 1.613 V (1.599 to 1.613) | met |
-| phase_margin at -5 and 0 dBm | at least 55 deg | 0 dBm: 58.3 (tt), 76.9 (ss_cold), 94.2 (ff_hot) deg; -5 dBm: not measurable, the rail does not reach the setpoint (1.00 V at tt, under 1.0 V at ss_cold, 1.49 V at ff_hot) | open (pending) |
+| rail_0dbm_mismatch: five seeds, tt | at most 1.8 V | 1.613 V (1.600 to 1.613) | met |
+| phase_margin at -5 and 0 dBm | at least 55 deg | 0 dBm: 96.9 (tt), 102.2 (ss_cold), 94.8 (ff_hot) deg; -5 dBm: not measurable, the rail does not reach the setpoint (1.226 V at tt, 0.200 V at ss_cold; 1.580 V at ff_hot with VT at 0.013 V, where the bench's central difference in VT has no lower side) | open (pending) |
 | control_current, tt, 1.2 V, OK high | at most 4 uA | 1.66 uA | met |
 | sense_error, 70 C, 1.8 V | at most 5 mV | 0.60 mV (ss_cold) | met |
 | bias_startup | 0.9 to 1.1 | 1.0000 to 1.0017 | met |
@@ -109,11 +112,12 @@ The project's own rows (the reviews' findings and cases):
 | pin_pulldown_current | at most 0.5 uA | 0.469 uA (ff_hot) | met |
 | startup_release | at most 10 nA | 0.54 nA (ff_hot) | met |
 | clamp_idle at 1.6 V | at most 0.2 uA | 0.140 uA (ff_hot) | met |
-| clamp_sink at 2.0 V | at least 500 uA | 33379 uA (ff_hot) | met |
-| overdrive_peak: 0.5 mA into the store from 1.5 V | at most 1.8 V | 1.881 V (tt); 1.876 ss_cold, 1.881 ff_hot | unmet |
-| overdrive_peak_cold: 0.5 mA from an empty store | at most 1.8 V | 1.734 V (ss_cold); 1.720 tt, 1.699 ff_hot | met |
-| overdrive_stress: clamp, any two nodes, four overdrive runs | at most 1.95 V | 1.901 V (ss_cold) | met |
-| phase_margin_mismatch: 0 dBm, five seeds | at least 55 deg | seed 1 57.83 deg (rail conductance -0.30 uA/V, stable by Nyquist's criterion; loop bench, tt, samples 2, before CI); seeds 2 to 5 65.98 to 102.84 deg (CI of 618fba3) | met at seed 1 in one run; CI to rerun |
+| clamp_sink at 2.0 V | at least 500 uA | 32888 uA (ff_hot) | met |
+| clamp_tester: TEST high, tester ramp 0 to 1.8 V in 1 us, OK low | at most 0.2 uA | 0.127 uA (ff_hot); 0.024 tt, 0.050 ss_cold | met |
+| overdrive_peak: 0.5 mA into the store from 1.5 V | at most 1.8 V | 1.883 V (ff_hot); 1.872 tt, 1.866 ss_cold | unmet |
+| overdrive_peak_cold: 0.5 mA from an empty store | at most 1.8 V | 1.705 V (ss_cold); 1.690 tt, 1.679 ff_hot | met |
+| overdrive_stress: clamp, any two nodes, five overdrive runs (incl. 70 uA warm) | at most 1.95 V | 1.883 V (ff_hot) | met |
+| phase_margin_mismatch: 0 dBm, five seeds | at least 55 deg | 89.68 deg (89.68 to 105.63) | met |
 | sense_vbn_load | at most 1 mV | 0.085 mV (ff_hot) | met |
 | sense_readback: 5 ns and 1 ns SCK edges | 0 errors | 0 | met |
 | vt_drop_trip, vt_drop_time, vt_fall_time, vt_reg_ratio (power drop) | 20 to 80 mV; 500 ns; 400 ns; 0.9 | 37.8 to 61.1 mV; 300 ns, 318 ns (ss_cold); 0.980 | met |

@@ -38,18 +38,18 @@ clears it.
 
 ## Performance
 
-Run: `.ci/run` on a clean clone of commit 618fba3 (2026-12-21), three corners (tt 27 C; ss_cold 0 C,
+Run: `.ci/run` on a clean clone of commit 12d0eb8 (2026-12-21), three corners (tt 27 C; ss_cold 0 C,
 res and cap high; ff_hot 70 C, res and cap low); drawn core extracted, other blocks schematic. Rows the
 CI run does not make name their own run.
 
 | parameter | condition | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| equilibrium rail | -10 dBm, 100 kOhm | 0.002 V | 0.001 V | 0.050 V |
-| equilibrium rail | 0 dBm, 100 kOhm, loop closed | 1.600 V | 1.604 V | 1.603 V |
+| equilibrium rail | -10 dBm, 100 kOhm | 0.003 V | 0.001 V | 0.050 V |
+| equilibrium rail | 0 dBm, 100 kOhm, loop closed | 1.600 V | 1.604 V | 1.604 V |
 | efficiency | 0 dBm | 2.56% | 2.57% | 2.57% |
-| loop phase margin | 0 dBm | 58.3 deg | 76.9 deg | 94.2 deg |
-| loop crossover | 0 dBm | 110 kHz | 98 kHz | 46 kHz |
-| loop phase margin | -5 dBm | not measurable: the rail does not reach the setpoint | | |
+| loop phase margin | 0 dBm | 96.9 deg | 102.2 deg | 94.8 deg |
+| loop crossover | 0 dBm | 55 kHz | 28 kHz | 25 kHz |
+| loop phase margin | -5 dBm | not measurable: rail 1.226 V, under the setpoint | not measurable: rail 0.200 V | not measurable: rail 1.580 V, VT 0.013 V |
 | control current | 1.2 V rail, RF off, OK high | 1.66 uA | | |
 | core alone, pump current | -10 dBm, 1.0 V rail, VT 0 | 0.145 uA | 0.007 uA | 1.02 uA |
 | detune | 0 dBm, 1.6 V rail, VT 0 to 1.45 V | 9.41 dB | 10.60 dB | 6.72 dB |
@@ -58,9 +58,10 @@ CI run does not make name their own run.
 | error amplifier DC gain | 1.6 V rail | 67.4 dB | 66.0 dB | 68.7 dB |
 | error amplifier offset | five seeds, tt | -2.43 to 4.91 mV | | |
 | railok rising threshold | slow ramp | 1.099 V | 1.097 V | 1.107 V |
-| clamp current | 1.6 V, bias running | 0.061 uA | 0.053 uA | 0.140 uA |
-| clamp sink | 2.0 V, bias running | 35075 uA | 35597 uA | 33379 uA |
-| overdrive peak | 0.5 mA into 10 pF from 1.5 V / from 0 V | 1.881 / 1.720 V | 1.876 / 1.734 V | 1.881 / 1.699 V |
+| clamp current | 1.6 V, bias running | 0.061 uA | 0.052 uA | 0.140 uA |
+| clamp current, tester power-up | TEST high, 0 to 1.8 V in 1 us, OK low, 4 us later | 0.024 uA | 0.050 uA | 0.127 uA |
+| clamp sink | 2.0 V, bias running | 34553 uA | 35072 uA | 32888 uA |
+| overdrive peak | 0.5 mA into 10 pF from 1.5 V / from 0 V | 1.872 / 1.690 V | 1.866 / 1.705 V | 1.883 / 1.679 V |
 | power-drop discharge | trip below VREF / VFB step to VT under 0.1 V / rail fall (1.5 V/us) to VT under 0.1 V | 50.2 mV / 205 ns / 140 ns | 61.1 mV / 300 ns / 318 ns | 37.8 mV / 144 ns / 112 ns |
 | sense error | test mode, 70 C, 1.8 V, 10 MOhm | 0.46 mV | 0.60 mV | 0.39 mV |
 | test pad pull-down | pin and rail at 1.8 V | 0.42 uA | 0.39 uA | 0.47 uA |
@@ -70,11 +71,11 @@ The equilibrium rail is found by a search on precharged rails that converges (br
 net current under 0.2 uA at the printed rail) or fails. The -10 dBm rows are out of reach with the
 fixed rectifier and inductor (docs/rf_budget.md); with the stress-safe varactor the -5 dBm match is off
 too (attempts 4 to 6 there). Efficiency at 0 dBm is low by design: the excess power is reflected by the
-detuned match. The loop's margin at tt is the lowest because the plant's rail conductance there is near
-zero (0.07 uA/V), which moves the crossover up; at one mismatch seed of five it is negative (-0.30 uA/V):
-the rail alone would drift away at a fixed VT, an open-loop pole near 4.5 kHz, and the loop, with 82 dB of
-gain at low frequency, holds it (Nyquist's criterion in the loop bench; 57.83 deg there, loop bench, tt,
-0 dBm, samples 2, schematic).
+detuned match. The loop's margins are those of the RF benches at 1/32 of a period (docs/time_step.md):
+at 1/16 the pump's current read up to 4 uA low near the operating point, and with it the plant's rail
+conductance G near zero (0.07 uA/V at tt, -0.31 uA/V at one mismatch seed) and the margin at tt 58 deg;
+at 1/32 G is 4.2 / 6.6 / 9.8 uA/V (tt / ss_cold / ff_hot). The loop bench decides stability by Nyquist's
+criterion, so a negative G (an open-loop pole in the right half-plane) is judged, not refused.
 
 Lowest input power at which the rail settles at 1.0 V or more (harvest bench at its 1/32 step,
 `signoff sim signoff/boarec.toml harvest --corner C --at pin_dbm=P`, one run each on commit ccb0cd7,
