@@ -17,8 +17,9 @@
    difference over 30 mV either side of the rail, at VT_op (a single 20 mV step read 0.5 uA, within the
    runs' scatter). The plant from VT to the rail is -K / (G + s Cout), Cout the rail's capacitance (.ac,
    RF off). G may be of either sign: with the varactor's well biased from the pump (n4) the pump's
-   current rises with the rail at fixed VT almost as fast as the load's, and G lies within a few uA/V
-   of zero (0.07 uA/V at tt, -0.31 uA/V at one mismatch seed). A negative G is an open-loop pole in the
+   current rises with the rail at fixed VT nearly as fast as the load's, and G is a few uA/V (4.2, 6.6
+   and 9.8 uA/V at tt, ss_cold, ff_hot at the 1/32 step; at the former 1/16 step it read 0.07 uA/V at
+   tt and -0.31 uA/V at one mismatch seed, docs/time_step.md). A negative G is an open-loop pole in the
    right half-plane at |G| / (2 pi Cout) (some kHz, far under the crossover): the rail would run away
    at a fixed VT, and the loop holds it. The margin is then read from -180 deg at DC, and stability is
    decided by Nyquist's criterion (step 4), not assumed.

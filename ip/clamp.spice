@@ -23,9 +23,8 @@
 *     only while the rail slewed and stopped where the slew ended (1.36 V at sf, 0 C), and MH, a follower
 *     from H, then held B a threshold under H: the rail ran to 2.03 V (clamp_fast, crossing corner sf,
 *     0 C). Now 0.5 mA from an empty store peaks at 1.690 V (tt), 1.705 V (ss_cold), 1.679 V (ff_hot)
-*     (clamp_fast, schematic, signoff sim, one corner each), the peak after the hand-over; with the
-*     boost tail on G and MNA at W 4, 1.724, 1.725, 1.739 and 1.709 V at the crossing corners sf 0 C,
-*     ss with low passives, ss 0 C and fs 70 C (not rerun since).
+*     and 1.689, 1.705, 1.705 and 1.685 V at the crossing corners sf 0 C, ss with low passives, ss 0 C
+*     and fs 70 C (clamp_fast, schematic, signoff sim, one corner each), the peak after the hand-over.
 * Idle at 1.6 V, bias running, OK high, rail static: the comparator tail and leakage, 0.05 to 0.14 uA
 * (clamp_iv, tt, ss_cold, ff_hot). Figures of the sizes below: signoff sim signoff/boarec.toml clamp_fast
 * and clamp_iv, schematic, three corners, unless a comment names a scratch run.
