@@ -1,8 +1,8 @@
 # Boarec: the RF benches' time step
 
 The harvest and loop benches judge the net current into a forced rail from 200 RF cycles on the whole
-circuit (benches/harvest.py, rf_run). Until commit 8ca7a91 their transients ran at a maximum step of
-1/16 of the 2.4 GHz period; they now run at 1/32 (harvest.STEP_DIV). This page records why.
+circuit (benches/harvest.py, rf_run). Up to commit 8ca7a91 their transients ran at a maximum step of
+1/16 of the 2.4 GHz period; since ccb0cd7 they run at 1/32 (harvest.STEP_DIV). This page records why.
 
 ## The pump current against the step
 
