@@ -1,18 +1,23 @@
-bound: idealised four-stage Dickson at -10 dBm, the upper bound of the pump current (design review L1)
-* A bound study, not IP: ideal capacitors are used here on purpose. Run by `make bound` (not in CI), which
-* writes the kit's .lib line for the corner in front of this deck (build/bound/).
+bound -- upper bound of the pump current at -10 dBm
+* ==================================================================================================
+* The idealised four-stage Dickson bound of design review L1. A bound study, not IP: ideal capacitors are
+* used here on purpose. Run by `make bound` (not in CI), which writes a title, the kit's .lib line and
+* the temperature of each corner and then this deck from its second line (build/bound/).
 * Harness: 50 Ohm source of -10 dBm available power (open-circuit peak sqrt(8 x 50 x 100 uW) = 0.2 V),
-* off-chip series inductor lb with Q 10 at 2.4 GHz (series R = wL/10), no pad; RFIN drives the pump alone,
-* plus an optional shunt cx to ground (0 for the bare bound, 94 fF for the pad 50, varactor 34 and wiring
-* 10 fF of the landed core).
-* Pump: eight diode-connected nfet_01v8_lvt, W 20 / L 0.25 um (W 10 in the last sweep), body on the gate-drain (no wells: the
-* bodies are ideal, with no junction to a deep n-well), junction areas of one finger; coupling and storage
-* capacitors ideal, 10 pF each. Rail forced at vr through 10 Ohm; pump nodes precharged to k vr/8;
-* 300 RF cycles, the output current averaged over the last 100.
-* Figures: iout_ua_R (R = 0p6 .. 1p2, pump current into the rail at 30 nH, uA), vrfin_v_1p0 (RFIN peak at
-* 1.0 V); at 1.0 V the inductor swept (1 nH steps; bare: 27 to 33 nH; with cx = 94 fF: 16 to 21 nH), iout_ua_lN and
-* iout94_ua_lN at N nH, and the best of each sweep, ibound_ua and ibound94_ua; with cx = 94 fF the diodes
-* at W 10 um and 24 to 30 nH: iout94w10_ua_lN and ibound94w10_ua (a narrower diode suits the loaded node).
+* off-chip series inductor lb with Q 10 at 2.4 GHz (series R = wL/10), no pad; RFIN drives the pump
+* alone, plus an optional shunt cx to ground (0 for the bare bound, 94 fF for the pad 50, varactor 34 and
+* wiring 10 fF of the landed core).
+* Pump: eight diode-connected nfet_01v8_lvt, W 20 / L 0.25 um (W 10 in the last sweep), body on the
+* gate-drain (no wells: the bodies are ideal, with no junction to a deep n-well), junction areas of one
+* finger; coupling and storage capacitors ideal, 10 pF each. Rail forced at vr through 10 Ohm; pump
+* nodes precharged to k vr/8; 300 RF cycles, the output current averaged over the last 100.
+* Prints: iout_ua_R (R = 0p6 .. 1p2, pump current into the rail at 30 nH, uA), vrfin_v_1p0 (RFIN peak
+* at 1.0 V); at 1.0 V the inductor swept in 1 nH steps (bare: 27 to 33 nH; with cx = 94 fF: 16 to
+* 21 nH), iout_ua_lN and iout94_ua_lN at N nH, and the best of each sweep, ibound_ua and ibound94_ua;
+* with cx = 94 fF the diodes at W 10 um and 24 to 30 nH: iout94w10_ua_lN and ibound94w10_ua (a narrower
+* diode suits the loaded node).
+
+* ---- Harness -------------------------------------------------------------------------------------
 .param vr=1.0 lb=30n cx=1e-18 wd=20
 .param pav=1e-4 vs={sqrt(8*50*pav)} w0={6.283185307179586*2.4e9}
 brf src 0 v = {vs} * (time < 2.08333n ? 0.5*(1 - cos(3.141592653589793*time/2.08333n)) : 1) * sin({w0}*time)
@@ -21,6 +26,7 @@ lser nl nr {lb}
 rser nr nin {w0*lb/10}
 vin nin rfin 0
 cx rfin 0 {cx}
+* ---- Pump ----------------------------------------------------------------------------------------
 .subckt dio a k
 xd a a k a sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.25 nf=1 ad={0.29*wd} as={0.29*wd} pd={2*wd+0.58} ps={2*wd+0.58}
 .ends dio
@@ -44,6 +50,8 @@ rrail vs vout 10
 cst vout 0 10p
 .ic v(vout)={vr} v(n1)={vr/8} v(n2)={2*vr/8} v(n3)={3*vr/8} v(n4)={4*vr/8} v(n5)={5*vr/8}
 + v(n6)={6*vr/8} v(n7)={7*vr/8}
+
+* ---- Runs ----------------------------------------------------------------------------------------
 .control
 set num_threads=1
 save i(vrail) v(rfin)

@@ -1,4 +1,5 @@
-clamp_fast: the clamp against a pump-like current step into the 10 pF store
+clamp_fast -- the clamp against a pump-like current step
+* ==================================================================================================
 * Overdrive as the tuned pump gives it before the loop detunes: a current of 0.5 mA or 0.2 mA (10 ns
 * edge) into the rail, which carries the 10 pF store (four cap_mim_m3_1 units, as in the top level) and
 * the 100 kOhm load. The control path that acts on the clamp: divider, bias (ip/bias.spice), railok
@@ -9,15 +10,15 @@ clamp_fast: the clamp against a pump-like current step into the 10 pF store
 * cold: the step from an empty rail, every node at 0 V (uic): only the bias-free parts act until the
 *   bias starts; the armed level shunt holds the rail, OK rises, and the referenced shunt takes over as
 *   the level shunt lets go (some 15 to 20 us after the step): the peak in the 30 us after the step.
-* Time step: the referenced shunt's gate G moves in a few ns. With a 5 ns maximum step the warm peak
-* read 1.827 V where 0.5, 0.25, 0.2 and 0.1 ns give 1.878, 1.886, 1.889 and 1.889 V, and G undershot to
-* -0.33 V, an artefact of the step (-0.02 V at 0.5 ns, 0 V at 0.25 ns). A 1 ns maximum step with a tight
-* truncation-error tolerance (trtol 0.3) gives every figure within 1 mV of the 0.2 ns run in about half
-* its time (scratch runs at the crossing corner sf, 0 C).
-* Figures: the peak rail (peak_v_*), V; *_worst_span_v, the largest voltage between any two of the
+* Time step: the referenced shunt's gate G moves in a few ns; a 1 ns maximum step with a tight
+* truncation-error tolerance (trtol 0.3) keeps every figure within 1 mV of a 0.2 ns run (design notes,
+* benches).
+* Prints: the peak rail (peak_v_*), V; *_worst_span_v, the largest voltage between any two of the
 * clamp's nodes, ground and its ports in that run (each device's terminals lie among them), and
 * worst_span_v, the largest of the five, against the 1.95 V rating of its 1.8 V devices.
 * The rail is the circuit's own output, driven here by the bench, so the corner's {vdd} is not used.
+
+* ---- Harness -------------------------------------------------------------------------------------
 .include $ROOT/ip/bias.spice
 .option trtol=0.3
 .param ih=0.5m t0=30u tr=10u vh=1.5
@@ -34,6 +35,8 @@ xd rail vfb vcl vok 0 divider
 xr rail vok vref vbp vbn 0 ok railok
 cok ok 0 20f
 xc rail vcl vref vbn ok 0 0 clamp
+
+* ---- Runs ----------------------------------------------------------------------------------------
 .control
 * warm, 0.5 mA
 save v(rail) v(vcl) v(vref) v(vbn) v(ok) v(xc.b) v(xc.dp) v(xc.g) v(xc.h) v(xc.hb) v(xc.hr1) v(xc.hx) v(xc.k) v(xc.nl) v(xc.nl1) v(xc.nl2) v(xc.nl3) v(xc.o) v(xc.tb) v(xc.tn) v(xc.ts) v(xc.vbk) v(xc.vbk1)
@@ -64,8 +67,8 @@ let warm_200ua_worst_span_v = vecmax(vmax - vmin)
 echo "peak_v_warm_200ua = $&peak_v_warm_200ua"
 echo "warm_200ua_worst_span_v = $&warm_200ua_worst_span_v"
 set s1 = "$&warm_200ua_worst_span_v"
-* warm, 70 uA: a mid current that the referenced shunt carries alone, where it relaxed (the rail in a
-* sawtooth up to 2.0 V before the boost tail on G was removed); 16 us after the step
+* warm, 70 uA: a mid current that the referenced shunt carries alone (the case where it relaxed in a
+* sawtooth: design notes, clamp); 16 us after the step
 alterparam ih=70u
 reset
 tran 1n 46u 30u 1n uic

@@ -1,17 +1,24 @@
-* clamp_iv: clamp current against the rail, biased (bias running, OK high) and unbiased (VBN and OK at 0).
+clamp_iv -- clamp current against the rail, biased and unbiased
+* ==================================================================================================
+* Biased: bias running, OK high; unbiased: VBN and OK at 0.
 * The rail is the bench's own sweep: a slow ramp 0 -> 2.1 V in 210 us (10 mV/us, quasi-static; the
 * bias starts on its own on the way), so the corner's {vdd} is not used.
-* Divider (VCL tap) and bias as in the top level; OK of the biased copy follows the rail (stands for railok).
+* Divider (VCL tap) and bias as in the top level; OK of the biased copy follows the rail (stands for
+* railok).
 * The biased copy (i16_ua, the clamp_idle row) is the clamp in regulation: OK high, so the armed level
 * shunt is disarmed (its latch H held low by the bias-current copy and MHK) and only leaks. The unbiased
-* copy (iu*_ua: VBN and OK at 0, as before the bias runs) has the latch free to arm, but the slow ramp never
-* fires the rate limiter, so it shows that the latch starts and stays disarmed on a slow rail (an armed
-* latch there would sink about 1 mA at 1.6 V).
+* copy (iu*_ua: VBN and OK at 0, as before the bias runs) has the latch free to arm, but the slow ramp
+* never fires the rate limiter, so it shows that the latch starts and stays disarmed on a slow rail (an
+* armed latch there would sink about 1 mA at 1.6 V).
 * Tester power-up (two more copies, bias and OK at 0 throughout: the worst case of a railok that has not
 * risen): the tester ramps the rail 0 -> 1.8 V in 1 us through 1 Ohm, faster than the rate limiter's
 * 1 V/us, and holds it. With TEST high (tied to the tester's rail) the latch must not arm: it_ua is the
 * current the clamp draws 4 us after the ramp; itl_ua is the same with TEST low (the latch arms, as it
 * must on a fast rail in the product, and holds its knee).
+* Prints: i16_ua, i18_ua, i20_ua (biased copy at 1.6, 1.8, 2.0 V), iu16_ua, iu18_ua, iu20_ua (unbiased),
+* trip_v (the first rail at which the biased copy sinks 10 uA), it_ua and itl_ua.
+
+* ---- Harness: biased and unbiased copies on the slow ramp ----------------------------------------
 .include $ROOT/ip/bias.spice
 vp rp 0 pwl(0 0 210u 2.1)
 rp rp rail 0.1
@@ -25,6 +32,8 @@ rr vr0 vref 10k
 eok ok 0 rail 0 1
 xc rc vcl vref vbn ok 0 0 clamp
 xu ru vcl vref 0 0 0 0 clamp
+
+* ---- Tester power-up: TEST high and TEST low -----------------------------------------------------
 vpt rpt 0 pwl(0 0 1u 1.8)
 rpt rpt trail 1
 vmt trail rt 0
@@ -32,6 +41,8 @@ vmtl trail rtl 0
 xdt trail vfbt vclt vokt 0 divider
 xt rt vclt vref 0 0 trail 0 clamp
 xtl rtl vclt vref 0 0 0 0 clamp
+
+* ---- Runs ----------------------------------------------------------------------------------------
 .control
 save v(rail) i(vmc) i(vmu) v(trail) i(vmt) i(vmtl)
 tran 50n 210u

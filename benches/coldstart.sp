@@ -1,14 +1,19 @@
-Boarec cold start: the control path while the rail rises from 0, VREF fixed and rising with the rail
+coldstart -- the control path while the rail rises from 0
+* ==================================================================================================
 * The rail is ramped by the bench from 0 V to 1.6 V (the setpoint) in 2 us (about what the pump gives a
 * 10 pF store at -10 dBm) and in 20 us, then held for 30 us (the bias takes 6 to 10 us to start after a
 * fast ramp, and railok waits for it), with RF off: a 2.4 GHz transient over the whole charge-up would
-* take thousands of cycles, beyond the CI budget, so the pump is stood in for by the ramp. Two copies of
-* the IP share the rail: xa with VREF fixed at {vref}, xb with VREF rising with the rail (half the rail,
-* up to {vref}), each through 10 kOhm. Figures, worst over both ramps: the highest VT while OK is low
-* (VT must stay at its tuned 0 V until railok, DR9), the rails at which OK rises, and the highest level
-* of OPEN, FORCE and the four selects of copy xa once the rail is above 1.0 V, the start of the
-* operating range (register idle, test pins open; below that the kit cells' outputs are undefined).
+* take thousands of cycles, beyond the CI budget, so the ramp stands in for the pump. Two copies of the
+* IP share the rail: xa with VREF fixed at {vref}, xb with VREF rising with the rail (half the rail, up
+* to {vref}), each through 10 kOhm.
+* Prints, worst over both ramps: vt_cold_mv, the highest VT while OK is low (VT must stay at its tuned
+* 0 V until railok, DR9); ok_rise_min_v and ok_rise_max_v, the rails at which OK rises; idle_max_v, the
+* highest level of OPEN, FORCE and the four selects of copy xa once the rail is above 1.0 V, the start
+* of the operating range (register idle, test pins open; below that the kit cells' outputs are
+* undefined).
 * This deck does not use {vdd}: the rail is the IP's own output, ramped here by the bench.
+
+* ---- Harness -------------------------------------------------------------------------------------
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/bias.spice
 .include $ROOT/ip/boarec.spice
@@ -27,6 +32,8 @@ Xb RFIN VOUT 0 VREFB TESTB SCKB SDIB SDOB VFB_ SENSEB boarec
 Bvrefb VRB 0 V = min({vref}, 0.5*v(vout))
 Rrefb VRB VREFB 10k
 Bhalf HALF 0 V = 0.5*v(vout)
+
+* ---- Runs ----------------------------------------------------------------------------------------
 .control
 set num_threads=1
 * results per ramp and copy: index 2*ramp + copy (copy 0: xa, VREF fixed; copy 1: xb, VREF rising)

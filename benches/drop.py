@@ -1,18 +1,21 @@
 #!/usr/bin/env python3
+# ==================================================================================================
+# drop -- power drop from regulation at 0 dBm, whole circuit
+# ==================================================================================================
 """Bench `drop`: a power drop from regulation at 0 dBm, whole circuit on transistors (design review L10).
 
 1. Operating point at 0 dBm, as the loop bench finds it (benches/loop.py: the rail from the harvest
    search, VT solved at that rail until the net current into the rail is under 0.5 uA).
 2. Start state (start_state): the loop bench's runs leave the varactor's well XW at its DC value and the
    pump's stage nodes at k/8 of the rail; at 0 dBm XW settles some 0.35 V lower within about 40 ns and
-   the pump current with it falls by about 2 uA, so the free-running rail drifted down from that point
-   (0.19 V/us at tt). Here the stage nodes and XW start where a run at the operating rail ends, and VT is
-   solved again at that rail until the net current is under 0.1 uA (10 mV/us on the 10 pF store).
+   the pump current with it falls by about 2 uA, so a free-running rail would drift down from that
+   point. Here the stage nodes and XW start where a run at the operating rail ends, and VT is solved
+   again at that rail until the net current is under 0.1 uA (10 mV/us on the 10 pF store).
 3. One transient from that state: the control path's nodes at their solved values, the stage nodes and
    XW preset (.ic), the RF port as in benches/rfport.inc (50 Ohm, 20 nH of Q 10, 50 fF pad, 5-cycle
    turn-on) but written out so that its available power can step: 0 dBm for T_HOLD, then a fall to
    pdrop_dbm over 5 RF cycles (raised cosine), run to T_STOP. Time step at most 1/32 of an RF period, as
-   the harvest and loop benches (harvest.STEP_DIV; 1/16 until commit ccb0cd7, docs/time_step.md).
+   the harvest and loop benches (harvest.STEP_DIV).
 pdrop_dbm (parameter, SIGNOFF_PDROP_DBM): the lowest input power at which the rail settles at 1.0 V or
 more (found with the harvest bench at that corner and recorded beside the make target); tstop_us
 (optional parameter, SIGNOFF_TSTOP_US): a run longer than T_STOP where the rail still moves at its end.
@@ -23,7 +26,7 @@ last 0.5 us: a rail still falling there has not shown its lowest value), vt_end_
 VT fell under 0.1 V, the fast discharge's work) and then t_dis_ns (from the start of the fall).
 Writes drop.txt (the rail, VT network, bias, the discharge comparator, OK and XW) in the run's folder.
 The run starts from an operating point with the .ic nodes held (no uic: with uic every other node, the
-clamp's rate-limiter node among them, started at 0 V and the clamp emptied the store at once).
+clamp's rate-limiter node among them, would start at 0 V, and the clamp would empty the store at once).
 """
 import os
 import sys
@@ -36,23 +39,19 @@ import loop  # noqa: E402
 import measure  # noqa: E402
 import spicerun as sr  # noqa: E402
 
+# ---- Settings ------------------------------------------------------------------------------------
 F_RF = 2.4e9
 PERIOD = 1.0 / F_RF
 T_HOLD = 0.5e-6   # 0 dBm before the fall, from the start state (net current under 0.1 uA; see Integration)
 T_STOP = 3.0e-6   # the discharge and the rail's turn-around are over within 1 us of the drop; the rest
-                  # shows it recovering (4 us in the first attempt; tstop_us=5 at ss_cold, where the
-                  # rail still falls slowly at 3 us)
+                  # shows it recovering (tstop_us longer where the rail still falls slowly at 3 us)
 P_HIGH = 0.0      # dBm, the regulated state
 # Integration: the trapezoidal rule, as every other RF bench (harvest, loop), so that the start state and
 # the power that holds 1.0 V rest on the same numerics. Known limit: with it the varactor's gate node VT
-# (high impedance: Riso and Rpd, about 3 pF of bypass, the gate charge swung by the RF on XW) creeps up at
-# 50 to 90 mV/us with the rail held at the operating point (tt, 0 dBm, step 1/16 or 1/32 of a period),
-# which drifts the free-running rail down by about 0.1 V/us before the drop; a zero-volt ammeter in
-# series with the varactor's gate cut the creep to 6 mV/us (scratch runs), so it is the integrator's.
-# Gear's rule settles VT instead, but gives a weaker pump (its numerical damping of the Q 10 port at 16
-# steps a period, presumably; not checked): its start state needed VT 0.69 V against 0.94 V, and at
-# -4 dBm with VT at 0 its rail fell under 1.0 V where the trapezoidal runs (and the harvest bench) hold
-# about 1.5 V (the whole-circuit transients record, power drop).
+# (high impedance: Riso and Rpd, about 3 pF of bypass, the gate charge swung by the RF on XW) creeps up
+# with the rail held at the operating point, which drifts the free-running rail down before the drop
+# (hold_slope_v_per_us shows it). Gear's rule settles VT but gives a weaker pump. Figures of both: design
+# notes, benches.
 XW = "xcore.xw"   # the varactor's well under xdut (the same name in the schematic and the extracted core)
 CYCLES = 200      # RF cycles of a start-state run (as the harvest bench's), averaged over the last AVG
 AVG = 100
@@ -60,6 +59,7 @@ ITOL = 0.1e-6     # the start state's net current into the rail: 0.1 uA moves 10
 VT_EVALS = 8      # RF runs allowed for the start state's VT
 
 
+# ---- The drop run --------------------------------------------------------------------------------
 def source(p_hi, p_lo):
     """The port with a stepped available power (open-circuit amplitude sqrt(8 R P)), turned on over 5 RF
     cycles (raised cosine) as benches/rfport.inc is, so that the run starts as the start state's runs do."""
@@ -171,6 +171,7 @@ def hold_slope(t, vout, t0, t1):
     return float(np.polyfit(t[sel], vout[sel], 1)[0])
 
 
+# ---- Start state ---------------------------------------------------------------------------------
 def start_run(v, node, pre, tag):
     """One RF run at rail v held by the harvest bench's stiff source (harvest.harness), the control path
     at node, and the pump's stage nodes and the varactor's well XW at pre (name -> V): returns the net
@@ -200,10 +201,10 @@ wrdata start_%s.txt %s
 
 def start_state(op):
     """The drop run's start state: an equilibrium of the free-running circuit at 0 dBm.
-    The loop bench's operating point leaves the varactor's well XW at its precharged DC value (3/4 of the
-    rail with the core of commit d2576d2, whose well was biased from n6); at 0 dBm its peak clamp pulled it
-    some 0.35 V lower within about 40 ns, the varactor's C rises and the pump current with it falls by about 2 uA, so the rail
-    drifted down from that point (0.19 V/us at tt). Here the stage nodes and XW start at the levels that
+    The loop bench's operating point leaves the varactor's well XW at its precharged DC value; at 0 dBm
+    its peak clamp pulls it some 0.35 V lower within about 40 ns, the varactor's C rises and the pump
+    current with it falls by about 2 uA, so a free-running rail would drift down from that point. The
+    first run starts XW at 3/4 of the rail; here the stage nodes and XW start at the levels that
     a run ends at, and VT is solved again at the operating rail until the net current is under ITOL, each
     run starting them where the last one ended. Returns dict(v, node (VT solved, VA at the loop bench's
     VA/VT ratio), i_op (the residual), pre (the stage nodes and XW), xw)."""
@@ -239,6 +240,7 @@ def start_state(op):
     return dict(v=v, node=state(vt), i_op=i_op, pre=pre[0], xw=pre[0][xwn])
 
 
+# ---- Main ----------------------------------------------------------------------------------------
 def main():
     pdrop = float(sr.env("SIGNOFF_PDROP_DBM"))
     # tstop_us (optional parameter): a longer run where the rail is still moving at T_STOP

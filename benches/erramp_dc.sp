@@ -1,16 +1,22 @@
-* erramp_dc: the error amplifier from rails of 1.2 and 1.6 V at the corner's process and temperature
-* (the rail is the bench's own sweep, so the corner's {vdd} is not used).
+erramp_dc -- error amplifier: gain, offset, phase margin, leakage
+* ==================================================================================================
+* The error amplifier from rails of 1.2 and 1.6 V at the corner's process and temperature (the rail is
+* the bench's own sweep, so the corner's {vdd} is not used).
 * The bias (parent bias: core + start-up) feeds VBP; the load is the tune_switch network: Riso 125 kOhm
 * into VT with a 3 pF bypass, Rpd 5 MOhm to GND (ideal R and C here stand for that block).
 * VREF 0.6 V through the top level's 10 kOhm. OK tied to the rail, OPEN low, except in the leakage step.
-* Per rail: a DC sweep of VFB from VREF - 60 mV to VREF + 60 mV gives the peak gain, the output swing (VA at
-* VFB = VREF -/+ 20 mV), the polarity (1 when VA rises with VFB by more than half the rail over those
+* Per rail: a DC sweep of VFB from VREF - 60 mV to VREF + 60 mV gives the peak gain, the output swing (VA
+* at VFB = VREF -/+ 20 mV), the polarity (1 when VA rises with VFB by more than half the rail over those
 * 40 mV, -1 when it falls as much, 0 otherwise: the loop's sign) and the offset (VFB - VREF where VA
 * first rises through rail/2; 999 when it does not inside the sweep, so that a lost crossing fails the
-* row instead of printing the sweep's end); then .ac at that point gives unity-gain frequency and
-* phase margin (VA/VFB, non-inverting); then OK low and OPEN high, VA's leakage current.
+* row instead of printing the sweep's end); then .ac at that point gives unity-gain frequency and phase
+* margin (VA/VFB, non-inverting); then OK low and OPEN high, VA's leakage current.
+* Prints: gain12_db, gain16_db, offset12_mv, offset16_mv, polarity, va_lo/hi at both rails, ugf and pm at
+* both rails, iamp12_ua, iamp16_ua, ibias12_ua and va_leak_na.
 * Mismatch: the offset at 1.6 V is a row over five fixed seeds (erramp_offset; the architecture budgets
 * 10 mV of 3-sigma offset at the input).
+
+* ---- Harness -------------------------------------------------------------------------------------
 .include $ROOT/ip/bias.spice
 vp rail 0 1.2
 vmb rail rb 0
@@ -27,6 +33,8 @@ riso vaa vt 125k
 cbyp vt 0 3p
 rpd vt 0 5meg
 .nodeset v(vbn)=0.35 v(vbp)=0.8 v(xb.xstart.x)=0 v(xb.xstart.w)=1.2
+
+* ---- Runs ----------------------------------------------------------------------------------------
 .control
 set wr_singlescale
 let gains = vector(2)

@@ -1,12 +1,17 @@
-Boarec control current: whole IP on transistors, RF off, rail at {vdd}
+ictrl -- control current of the whole IP, RF off
+* ==================================================================================================
+* Whole IP on transistors, RF off, rail at {vdd}.
 * The rail rises from 0 to {vdd} in 5 us (the bias starts by itself, no .op state is trusted) and holds
 * for 25 us; the control current is the rail source's current averaged over the last 2 us. The RF port
 * stays connected with its source at zero, so RFIN sits at 0 V DC through the inductor; VREF is the 0.6 V
 * bench reference through 10 kOhm. The test pins and SENSE are left open (normal mode). No load: the
 * 100 kOhm load is the user's, not control current. The whole control path must run at {vdd}: OK high
-* (railok's rising threshold lies between 1.0 and 1.2 V), so the amplifier's output stage and the clamp's
-* comparator draw their share; with OK low at the end of the run the bench prints no ictrl_ua (the row
-* then fails) and says so. ok_v and open_v: OK and OPEN at the end.
+* (railok's rising threshold lies between 1.0 and 1.2 V), so the amplifier's output stage and the
+* clamp's comparator draw their share; with OK low at the end of the run the bench prints no ictrl_ua
+* (the row then fails) and says so.
+* Prints: ictrl_ua; ok_v and open_v, OK and OPEN at the end.
+
+* ---- Harness -------------------------------------------------------------------------------------
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/bias.spice
 .include $ROOT/ip/boarec.spice
@@ -19,6 +24,8 @@ Vref VR 0 {vref}
 Rref VR VREFP 10k
 Vrail VS 0 PWL(0 0 5u {vdd})
 Rs VS VOUT 1
+
+* ---- Run -----------------------------------------------------------------------------------------
 .control
 set num_threads=1
 save i(vrail) v(vout) v(xdut.vbn) v(xdut.ok) v(xdut.vt) v(xdut.open)

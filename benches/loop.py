@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==================================================================================================
+# loop -- phase margin of the regulation loop on transistors
+# ==================================================================================================
 """Bench `loop`: the regulation loop's phase margin at one input power (pin_dbm), on transistors.
 
 1. Operating point (design review L2). The rail as `harvest` finds it (settled control path, RF runs at
@@ -14,13 +17,11 @@
    varactor's onset, and +-40 mV is two to six times the VT that the operating point itself is uncertain
    by (0.5 uA of residual over K of 25 to 80 uA/V is 6 to 20 mV; the rail's 3-sigma offset of 27 mV moves
    the net current by about G x 27 mV, 0.5 uA, so VT by a few mV more). G = -dI/dV by central
-   difference over 30 mV either side of the rail, at VT_op (a single 20 mV step read 0.5 uA, within the
-   runs' scatter). The plant from VT to the rail is -K / (G + s Cout), Cout the rail's capacitance (.ac,
-   RF off). G may be of either sign: with the varactor's well biased from the pump (n4) the pump's
-   current rises with the rail at fixed VT nearly as fast as the load's, and G is a few uA/V (4.2, 6.6
-   and 9.8 uA/V at tt, ss_cold, ff_hot at the 1/32 step; at the former 1/16 step it read 0.07 uA/V at
-   tt and -0.31 uA/V at one mismatch seed, docs/time_step.md). A negative G is an open-loop pole in the
-   right half-plane at |G| / (2 pi Cout) (some kHz, far under the crossover): the rail would run away
+   difference over 30 mV either side of the rail, at VT_op (a 20 mV step is within the runs' scatter).
+   The plant from VT to the rail is -K / (G + s Cout), Cout the rail's capacitance (.ac, RF off). G may
+   be of either sign: with the varactor's well biased from the pump (n4) the pump's current rises with
+   the rail at fixed VT nearly as fast as the load's, and G is a few uA/V (design notes, benches). A
+   negative G is an open-loop pole in the right half-plane at |G| / (2 pi Cout) (some kHz, far under the crossover): the rail would run away
    at a fixed VT, and the loop holds it. The margin is then read from -180 deg at DC, and stability is
    decided by Nyquist's criterion (step 4), not assumed.
 3. Amplifier with its real load (divider on the rail, Riso, the VT node with its bypass, varactors and
@@ -47,12 +48,14 @@ import harvest as hv  # noqa: E402
 import measure  # noqa: E402
 import spicerun as sr  # noqa: E402
 
+# ---- Settings ------------------------------------------------------------------------------------
 DVT = 0.02     # VT step for the plant gain (V): central differences at VT_op and VT_op -/+ DVT
 DV = 0.03      # rail step for the rail conductance (V), central difference
 ITOL = 0.5e-6  # VT is solved until the net current into the rail is under this (A)
-VT_EVALS = 9   # RF runs allowed for the VT root (a cap: three to five in the runs so far)
+VT_EVALS = 9   # RF runs allowed for the VT root (a cap; the search takes three to five)
 
 
+# ---- Plant and amplifier -------------------------------------------------------------------------
 def rail_capacitance(v, node):
     """Rail capacitance at rail v, RF off: Im(Y)/w of the IP's VOUT node at 1 MHz."""
     text = sr.head("loop: rail capacitance at %.4f V" % v) + """
@@ -147,6 +150,7 @@ wrdata amp.txt v(xdut.vt)
     return a[:, 0], a[:, 1] + 1j * a[:, 2], info
 
 
+# ---- Operating point -----------------------------------------------------------------------------
 def operating_point(pin, evaluate_log=None):
     """Rail and VT where the loop holds the circuit at input power pin (design review L2).
 
@@ -206,6 +210,7 @@ def operating_point(pin, evaluate_log=None):
                 vt_hi=vt_hi)
 
 
+# ---- Main ----------------------------------------------------------------------------------------
 def main():
     pin = float(sr.env("SIGNOFF_PIN_DBM"))
     op = operating_point(pin)

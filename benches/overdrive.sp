@@ -1,20 +1,26 @@
-Boarec overdrive: whole circuit on transistors, real RF port, 0 dBm onto an empty store or a -10 to 0 dBm step
+overdrive -- whole circuit under 0 dBm overdrive, cold or stepped
+* ==================================================================================================
+* Whole circuit on transistors, real RF port: 0 dBm onto an empty store, or a -10 to 0 dBm step.
 * The port as in benches/rfport.inc (50 Ohm source, 20 nH series inductor of Q 10 at 2.4 GHz, 50 fF pad),
 * written out here so that its available power can step: {plo} dBm from t = 0 (raised-cosine turn-on
 * over 5 RF cycles), then {phi} dBm from {tstep} (raised-cosine over 5 cycles). Every node starts at 0 V
-* (uic): the store is empty, the bias, railok and the loop wake by themselves. VREF 0.6 V through 10 kOhm;
-* 100 kOhm load; test pins and SENSE open (normal mode).
+* (uic): the store is empty, the bias, railok and the loop wake by themselves. VREF 0.6 V through
+* 10 kOhm; 100 kOhm load; test pins and SENSE open (normal mode).
 *   The run lasts tstop_us (8 us unless the run names it, --at tstop_us=30): the bias starts some us
 *   after the rail rises, then OK, the clamp's hand-over from its level shunt and the loop.
 *   cold start: plo = phi = 0 dBm; step: plo = -10 dBm, phi = 0 dBm at tstep = 1 us (the -10 dBm state:
 *   the rail lies below 0.5 V there at every corner, design review L1, and is reached within 1 us).
-* Figures: peak_vout_v (whole run); the varactor's worst terminal pair (ip/varbank.spice: gate on VT,
+* Prints: peak_vout_v (whole run); the varactor's worst terminal pair (ip/varbank.spice: gate on VT,
 * source and drain on GND, well on XW, the core's net xw): var_gate_well_v = max |VT - XW|, var_well_v =
-* max |XW| (well to source and drain), var_gate_v = max |VT|; the clamp's worst (every clamp device sits
-* between VOUT and GND, so its worst is the peak rail); the rail's mean over the last 0.2 us (vout_end_v, the step at most 26 ps),
-* the highest rail over the last 1 us (vout_late_max_v), and t_ok_us, the first time OK is high (10 s if
-* never). The stress bench (benches/stress.py) judges every device; this bench prints these few.
+* max |XW| (well to source and drain), var_gate_v = max |VT|; clamp_worst_v, the clamp's worst (every
+* clamp device sits between VOUT and GND, so its worst is the peak rail); vout_end_v, the rail's mean
+* over the last 0.2 us (the step at most 26 ps); vout_late_max_v, the highest rail over the last 1 us;
+* and t_ok_us, the first time OK is high (10 s if never). Writes overdrive.txt (rail, VT network, OK,
+* bias and the clamp's nodes). The stress bench (benches/stress.py) judges every device; this bench
+* prints these few.
 * Time step at most 1/16 of an RF period. The rail is the circuit's own output: {vdd} is not used.
+
+* ---- Harness -------------------------------------------------------------------------------------
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/bias.spice
 .include $ROOT/ip/boarec.spice
@@ -34,6 +40,8 @@ Xdut npad VOUT 0 VREFP TEST SCK SDI SDO VFORCE SENSE boarec
 Vref VR 0 {vref}
 Rref VR VREFP 10k
 Rload VOUT 0 100k
+
+* ---- Runs ----------------------------------------------------------------------------------------
 .control
 set num_threads=1
 save v(ntstop)

@@ -1,10 +1,14 @@
-pins: the test pads' pull-downs with the pin and the rail at 1.8 V, and their hold at an empty rail
+pins -- the test pads' pull-down current and hold
+* ==================================================================================================
+* The pull-downs with the pin and the rail at 1.8 V, and their hold at an empty rail:
 * xdut: each pin (TEST, SCK, SDI, VFORCE) at 1.8 V from a bench source through 50 Ohm, the rail at 1.8 V;
-*   ipd_max_ua, the largest pull-down current (at most 0.5 uA each).
-* xlk: the rail at 0 V and 5 nA of pad leakage into each pin; vpin_max_mv, the highest pin level (the
-*   strings hold without the rail).
+*   prints ipd_max_ua, the largest pull-down current (at most 0.5 uA each).
+* xlk: the rail at 0 V and 5 nA of pad leakage into each pin; prints vpin_max_mv, the highest pin level
+*   (the strings hold without the rail).
 * A resistor network: an operating point suffices. The pins and the rail are the bench's own: {vdd} is
 * not used.
+
+* ---- Harness -------------------------------------------------------------------------------------
 xdut test sck sdi vforce vout 0 pin_pulldown
 vrail vout 0 1.8
 vt t0 0 1.8
@@ -21,6 +25,8 @@ il1 0 ltest 5n
 il2 0 lsck 5n
 il3 0 lsdi 5n
 il4 0 lvforce 5n
+
+* ---- Run -----------------------------------------------------------------------------------------
 .control
 op
 let iv = vector(4)

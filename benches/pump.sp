@@ -1,20 +1,24 @@
-pump: Boarec core at -10 dBm (or -5 dBm), rail forced from 0.2 to 1.6 V, pump output current and equilibrium
+pump -- core pump current and equilibrium with the rail forced
+* ==================================================================================================
+* The drawn core at -10 dBm (or -5 dBm), rail forced from 0.2 to 1.6 V.
 * Reads pin_dbm (from `at`). Never uses {vdd}: the rail is forced here, and the pump has no supply.
 * Harness: rfport (50 Ohm port, series L of Q 10, 50 fF pad), core (the drawn cell, extracted: signoff
 * supplies it), VT held at 0 V (the tuned state) through 100 kOhm, the rail forced through 10 Ohm onto the
 * 10 pF store. Pump nodes are the extracted net names (xpump_n1 .. xpump_n7); xw is the varactor's well.
-* Rails 0.2 to 1.2 V for the -10 dBm rows; 1.4 and 1.6 V (the setpoint) for the -5 dBm current that the loop
-* needs to regulate there (load 16 uA + control 2 uA at 1.6 V).
-* Each rail: pump nodes precharged to k*VR/8 and xw to VR/2 (n4, the end of the pump's bias resistor: it ties it
-* there within about 20 ns; the well clamp into n6 conducts only a little at -10 dBm), 300 RF cycles (125 ns),
-* averages over the last 100 cycles
-* (83.333 to 125 ns, an exact multiple of the 416.667 ps period).
-* Figures: iout_ua_R (pump current into the rail, uA), prf_uw_R (RF power into RFIN, uW), vrfin_v_R (RFIN
-* peak, V) at each rail R; rail_eq_v (where the pump current equals 100 kOhm + 2.5 uA of control current,
-* linear between the bracketing rails), eff_pct there (DC power into 100 kOhm over the available power),
-* vrfin_v_eq (RFIN peak there). No equilibrium between 0.2 and 1.6 V prints no rail_eq_v.
-* margin_ua: the worst, over the precharged rails 0.2 to 1.0 V, of the pump current less the 100 kOhm load
-* and a 2.5 uA control allowance (the pump_margin row of the drawn core).
+* Rails 0.2 to 1.2 V for the -10 dBm rows; 1.4 and 1.6 V (the setpoint) for the -5 dBm current that the
+* loop needs to regulate there (load 16 uA + control 2 uA at 1.6 V).
+* Each rail: pump nodes precharged to k*VR/8 and xw to VR/2 (n4, the end of the pump's bias resistor: it
+* ties it there within about 20 ns; the well clamp into n6 conducts only a little at -10 dBm), 300 RF
+* cycles (125 ns), averages over the last 100 cycles (83.333 to 125 ns, an exact multiple of the
+* 416.667 ps period).
+* Prints: iout_ua_R (pump current into the rail, uA), prf_uw_R (RF power into RFIN, uW), vrfin_v_R (RFIN
+* peak, V) at each rail R; rail_eq_v (where the pump current equals 100 kOhm + 2.5 uA of control
+* current, linear between the bracketing rails), eff_pct there (DC power into 100 kOhm over the available
+* power), vrfin_v_eq (RFIN peak there). No equilibrium between 0.2 and 1.6 V prints no rail_eq_v.
+* margin_ua: the worst, over the precharged rails 0.2 to 1.0 V, of the pump current less the 100 kOhm
+* load and a 2.5 uA control allowance (the pump_margin row of the drawn core).
+
+* ---- Harness -------------------------------------------------------------------------------------
 .param vr=1.2
 .param pdbm={pin_dbm}
 .csparam pav_w={1e-3*pwr(10, pdbm/10)}
@@ -28,6 +32,8 @@ cst vout 0 10p
 .ic v(vt)=0 v(vout)={vr} v(xdut.xw)={vr/2}
 + v(xdut.xpump_n1)={vr/8} v(xdut.xpump_n2)={2*vr/8} v(xdut.xpump_n3)={3*vr/8} v(xdut.xpump_n4)={4*vr/8}
 + v(xdut.xpump_n5)={5*vr/8} v(xdut.xpump_n6)={6*vr/8} v(xdut.xpump_n7)={7*vr/8}
+
+* ---- Runs ----------------------------------------------------------------------------------------
 .control
 set num_threads=1
 save i(vrail) v(rfin) i(v.xport.vin)

@@ -1,17 +1,22 @@
-railok: OK threshold, hysteresis, default states and idle current
-* Each copy has its own bias (ip/bias.spice) and divider, as in the top level; VREF {vref} through 10 kOhm.
-* One rail, three runs (alterparam): slow, 0 -> 1.2 V at 20 mV/us, held 30 us (the bias starts; at
-* ss_cold it takes about 10 us), then 1.2 -> 1.8 -> 0 V at 20 mV/us; fast, the rail held at 1.0 V
+railok -- OK threshold, hysteresis, default states and idle current
+* ==================================================================================================
+* Each copy has its own bias (ip/bias.spice) and divider, as in the top level; VREF {vref} through
+* 10 kOhm. One rail, three runs (alterparam): slow, 0 -> 1.2 V at 20 mV/us, held 30 us (the bias starts;
+* at ss_cold it takes about 10 us), then 1.2 -> 1.8 -> 0 V at 20 mV/us; fast, the rail held at 1.0 V
 * (under the falling threshold, OK low) for 35 us, then 1.0 -> 1.8 V and 1.8 -> 0 V at 1.8 V/us; cold,
 * 0 -> 1.8 V in 1 us from an empty rail (OK must wait for the bias, which then starts on the held rail).
 * xs: normal; xo: bias forced off (VBP = VOUT, VBN = 0); xv: VREF = min({vref}, VOUT/2), as in the
 * cold-start bench; xz: VREF absent (0 V), bias running. OK loaded by 20 fF (the gates it drives).
-* Thresholds: the rail where OK crosses half the rail (at least 0.1 V). Idle: railok's own supply current at the end of the
-* 1.2 V hold (bias settled, OK high: railok's threshold lies under 1.2 V). ok_low_rail_max_v: highest OK
-* level with the rail under 1.0 V on the slow run (must stay near 0).
+* Thresholds: the rail where OK crosses half the rail (at least 0.1 V). Idle: railok's own supply current
+* at the end of the 1.2 V hold (bias settled, OK high: railok's threshold lies under 1.2 V).
+* ok_low_rail_max_v: highest OK level with the rail under 1.0 V on the slow run (must stay near 0).
 * ok_*_max_v: highest OK level over the slow run (must stay near 0). ok_cold_us: time from the start of
 * the cold run to OK high. Every run starts from an empty rail with every node at 0 V (uic).
+* Prints: hyst_mv, iok12_na, ok_off_max_v, ok_noref_max_v, ok_low_rail_max_v, fall_fast_v, ok_cold_us,
+* and the meas results rise_slow_v, fall_slow_v, rise_vref_ramp_v and rise_fast_v.
 * The rail is the bench's own ramp, so the corner's {vdd} is not used.
+
+* ---- Harness -------------------------------------------------------------------------------------
 .include $ROOT/ip/bias.spice
 .param va=1.2 ta=60u tb=90u tc=120u td=130u te=220u
 vs ps 0 pwl(0 0 {ta} {va} {tb} {va} {tc} 1.8 {td} 1.8 {te} 0)
@@ -39,6 +44,8 @@ rrz 0 vrefz 10k
 xz rails vokz vrefz vbpz vbnz 0 okz railok
 cz okz 0 20f
 bhs hs 0 v = max(0.5*v(rails), 0.1)
+
+* ---- Runs ----------------------------------------------------------------------------------------
 .control
 save v(rails) v(oks) v(oko) v(okv) v(okz) v(hs) i(vms)
 * slow run

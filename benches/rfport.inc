@@ -1,12 +1,14 @@
-* rfport: the 50 Ohm RF test port of Boarec's benches (bench only, not IP).
-* Reads .param pin_dbm (available power, dBm). Port RFIN; ground is node 0.
-* Parameters: lser, the off-chip series inductor (H), 20 nH: one value for every corner, set with the
-* varactor's gate (2 x 12 / 2 um behind the 16 x 16 um series MIM) so that the 0 dBm detune holds the pump
-* under 18.5 uA at ff_hot with margin (varbank bench, VT 1.45 V, 1.6 V rail) while the -5 dBm current at
-* VT 0 is as high as the 1.95 V device rating allows; 25 nH with the 2 x 7 um gate left the -5 dBm match
-* far off (docs/rf_budget.md, attempt 6);
-* ton, the turn-on time of the envelope (s);
-* on, 1 for the source on, 0 for the port terminated with its source at 0 V (RF off).
+* ==================================================================================================
+* rfport -- the 50 Ohm RF test port of the benches
+* ==================================================================================================
+* Bench only, not IP. Reads .param pin_dbm (available power, dBm). Port RFIN; ground is node 0.
+* Parameters:
+*   lser, the off-chip series inductor (H), 20 nH: one value for every corner, set with the varactor's
+*         gate (2 x 12 / 2 um behind the 16 x 16 um series MIM) so that the 0 dBm detune holds the pump
+*         under 18.5 uA at ff_hot with margin (varbank bench, VT 1.45 V, 1.6 V rail) while the -5 dBm
+*         current at VT 0 is as high as the 1.95 V device rating allows (RF budget, attempt 6);
+*   ton,  the turn-on time of the envelope (s);
+*   on,   1 for the source on, 0 for the port terminated with its source at 0 V (RF off).
 .subckt rfport RFIN lser=20n ton=2.08333n on=1
 .param frf=2.4e9 qind=10 w0={6.283185307179586*frf}
 * open-circuit peak amplitude of a 50 Ohm source of available power P: sqrt(8*50*P)

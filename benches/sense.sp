@@ -1,4 +1,5 @@
-sense: test mode through the register: sense error, VBN replica load, and the register read back
+sense -- test mode: sense error, VBN replica load, register read-back
+* ==================================================================================================
 * The tester supplies VOUT = {vdd} (1.8 V in the rows, at 70 C) and raises TEST; the register is loaded
 * and read back through SCK, SDI and SDO four times, with 5 ns and 1 ns edges in turn:
 *   A (5 ns edges, 2 to 6.5 us): open, force, sense, sel = 1, 1, 1, 00: VT forced from VFORCE and sensed;
@@ -14,16 +15,16 @@ sense: test mode through the register: sense error, VBN replica load, and the re
 * read after settling (8 to 10 us after the change) with VT forced at 1.75 V (47-49 us against 62-64 us)
 * and at 0.05 V (72-74 us against 86-88 us), the worse of the two; vbn_drift_mv is how much VBN still
 * moved over the last 2 us of those windows (settling); sense_vbn_err_mv how far SENSE lies from VBN.
+* step_edge_ns: the largest time step taken around the SCK edges (checked, not assumed).
 * Tester drivers: ideal sources behind 50 Ohm, logic edges of 5 ns or 1 ns, VFORCE edges of 20 ns;
 * supply behind 1 Ohm; SENSE into 10 MOhm with a 10 pF probe; SDO into a 5 pF probe.
 * Time step: at most 2 ns, and at most 0.1 ns from 0.5 ns before to 7.5 ns after every SCK edge (the
-* breakpoint source vbk, below); a longer step hides the edges (a 20 ns step loaded the register wrongly
-* with 5 ns edges that load correctly at 0.1 ns). Between the edge windows: with 20 ns one bit of 15 read
-* back wrong at tt, 70 C once a 0.2 pF MIM on unrelated nets (tune_switch's rate lead) grew to 0.43 pF;
-* with 5 ns the first load went wrong at ff_hot (CI: sense error 1330 mV, one bit back wrong); with 2 ns
-* all three corners load and read back without error (this deck, one corner each).
+* breakpoint source vbk, below); a longer step hides the edges and loads the register wrongly (design
+* notes, benches).
 * The whole IP on transistors: every block, the register as kit cells; the erramp's output stage is off
 * in test mode (OPEN), the force TG drives VT, the mux brings the selected node to SENSE.
+
+* ---- Harness -------------------------------------------------------------------------------------
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/bias.spice
 .include $ROOT/ip/boarec.spice
@@ -33,6 +34,7 @@ sense: test mode through the register: sense error, VBN replica load, and the re
 
 xdut rfin vout 0 vref test sck sdi sdo vforce sense boarec
 
+* ---- Tester --------------------------------------------------------------------------------------
 * tester supply and reference
 vsup vs 0 {vdd}
 rsup vs vout 1
@@ -82,6 +84,7 @@ rvf vf_s vforce 50
 * tester's sense input
 rsense sense 0 10meg
 csense sense 0 10p
+* ---- Time-step breakpoints -----------------------------------------------------------------------
 * Breakpoints (bench only, on a node of its own): a vertex every 0.1 ns from 249.5 to 257.5 ns and from
 * 749.5 to 757.5 ns of every 1 us period, around every SCK edge
 vbk bk 0 pwl(0n 0 249.5n 0 249.6n 1 249.7n 0 249.8n 1 249.9n 0 250.0n 1 250.1n 0 250.2n 1 250.3n 0 
@@ -101,9 +104,9 @@ vbk bk 0 pwl(0n 0 249.5n 0 249.6n 1 249.7n 0 249.8n 1 249.9n 0 250.0n 1 250.1n 0
 + 756.6n 1 756.7n 0 756.8n 1 756.9n 0 757.0n 1 757.1n 0 757.2n 1 757.3n 0 757.4n 1 757.5n 0 1000n 0) r=0
 rbk bk 0 1meg
 
-* Gear integration: with the default trapezoidal rule the kit flip-flops ring (+-10 mV on Q) and one
-* flipped back after a clock edge at tt 70 C (register loaded 11110, VBN sensed), also with a 2 ns
-* step limit; with gear the same run loads 11100.
+* ---- Integration and runs ------------------------------------------------------------------------
+* Gear integration: with the default trapezoidal rule the kit flip-flops ring on Q and can flip back
+* after a clock edge (design notes, benches)
 .option method=gear
 .control
 save v(sense) v(xdut.vt) v(vforce) v(xdut.vbn) v(sdo) v(sck)

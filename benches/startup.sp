@@ -1,5 +1,6 @@
-* startup: beta-multiplier start-up from an empty rail, row bias_startup.
-* Three copies on three rails, one transient:
+startup -- beta-multiplier start-up from an empty rail
+* ==================================================================================================
+* Row bias_startup. Three copies on three rails, one transient:
 *   xf: bias (core + start-up) with the rail ramped 0 -> vdd in 1 us (fast);
 *   xs: the same with the rail ramped in 100 us (slow; the slowest ramp that keeps the bench near
 *       a minute at every corner; the bias settles in a few us, so a slower ramp only waits longer);
@@ -7,8 +8,14 @@
 *       into VBN through the bench (the reference).
 * Both leaf cells are instanced directly (as the parent bias does) so that 0 V sources can sit in the
 * start-up's rail, VBP and VBN pins. The start-up injects into VBN; the VBP pin carries only the gate
-* current of its detector, so the injection peak is taken at the VBN pin. The bias current is the core's whole rail current, taken at 200 us.
+* current of its detector, so the injection peak is taken at the VBN pin. The bias current is the
+* core's whole rail current, taken at 200 us.
+* Prints: ibias_ratio (the copy's bias current over the reference's, the one further from 1 of fast and
+* slow), istart_na (the start-up's own rail current once settled, the larger of the two), iref_na (the
+* reference's current) and iinj_peak_na (the largest injection into VBN).
 * Rails through 100 Ohm (a real source impedance).
+
+* ---- Harness -------------------------------------------------------------------------------------
 vf pf 0 pwl(0 0 1u {vdd})
 vs ps 0 pwl(0 0 100u {vdd})
 vr pr 0 pwl(0 0 1u {vdd})
@@ -31,6 +38,8 @@ xss ss 0 bps js bias_start
 vcr rlr cr 0
 xcr cr 0 bpr bnr bias_core
 ik 0 bnr pwl(0 0 2u 0 2.1u 100n 4u 100n 4.1u 0)
+
+* ---- Run -----------------------------------------------------------------------------------------
 .control
 save i(vcf) i(vsf) i(vjf) i(vcs) i(vss) i(vjs) i(vcr) v(bnf) v(bns) v(bnr)
 tran 20n 200u

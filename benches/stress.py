@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==================================================================================================
+# stress -- peak voltage across every device of the whole circuit
+# ==================================================================================================
 """Bench `stress`: peak voltage across every device of the whole Boarec circuit over the RF cycle
 (design review L4), on transistors, at one input power (pin_dbm; the rows take 0 dBm).
 
@@ -27,6 +30,7 @@ import measure  # noqa: E402
 import netlist  # noqa: E402
 import spicerun as sr  # noqa: E402
 
+# ---- Devices -------------------------------------------------------------------------------------
 SAVE_CYCLES = 20
 CHUNK = 80            # nets a wrdata file
 
@@ -69,6 +73,7 @@ def mim_class(d):
     return "est" if leaf.startswith("xw") else "mim"
 
 
+# ---- RF runs and judgement -----------------------------------------------------------------------
 def rf_stress(v, node, tag, nets):
     """An RF run as harvest.rf_run, saving the nets over the last SAVE_CYCLES cycles: {net: samples}."""
     ics = ["v(xdut.%s)=%.6f" % (n, x) for n, x in node.items()]
@@ -120,6 +125,7 @@ def judge(devs, waves, label):
     return res
 
 
+# ---- Main ----------------------------------------------------------------------------------------
 def main():
     pin = float(sr.env("SIGNOFF_PIN_DBM"))
     devs = devices()

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==================================================================================================
+# timestep -- RF benches' pump current against the maximum time step
+# ==================================================================================================
 """Bench `timestep`: how the RF benches' pump current depends on the transient's maximum time step.
 
 The harvest and loop benches judge the net current into a forced rail from 200 RF cycles at a maximum
@@ -23,6 +26,7 @@ import loop  # noqa: E402
 import measure  # noqa: E402
 import spicerun as sr  # noqa: E402
 
+# ---- Richardson limit ----------------------------------------------------------------------------
 DIVS = (16, 32, 64)
 
 
@@ -38,6 +42,7 @@ def limit(i16, i32, i64):
     return i64 + d2 / (r - 1.0), r
 
 
+# ---- Main ----------------------------------------------------------------------------------------
 def main():
     pin = float(sr.env("SIGNOFF_PIN_DBM"))
     op = loop.operating_point(pin)

@@ -1,4 +1,6 @@
-tsw: tune_switch, VT held at 0 with OK low, released with OK high, forced with FORCE high
+tsw -- tune_switch: VT hold, release, force and drop discharge
+* ==================================================================================================
+* VT held at 0 with OK low, released with OK high, forced with FORCE high, discharged on a power drop.
 * VOUT = {vdd} behind 1 Ohm. The amplifier is a bench source behind 10 kOhm on VA at VOUT - 0.15 V, the
 * highest VA it gives (DR1), and keeps pulling while VT is forced (OPEN and FORCE load on the same
 * clock edge, so the worst case). VT carries the varactor bank's bypass (stand-in: cap_mim_m3_1
@@ -18,6 +20,8 @@ tsw: tune_switch, VT held at 0 with OK low, released with OK high, forced with F
 *            it never is)
 * VFB (the divider's tap) through 50 Ohm; VREF {vref} through 10 kOhm; VBN from the bias (parent bias:
 * core + start-up) on the same rail, running by itself long before 40 us.
+
+* ---- Harness -------------------------------------------------------------------------------------
 .include $ROOT/ip/bias.spice
 xdut va vforce vt force ok vfb vref vbn vout 0 tune_switch
 xb vout 0 vbp vbn bias
@@ -38,6 +42,7 @@ rfc force_s force 50
 vvf vf_s 0 0.9
 rvf vf_s vforce 50
 
+* ---- Runs ----------------------------------------------------------------------------------------
 .control
 save v(vt) v(va) v(vforce) v(vfb) v(vref)
 tran 1n 77u 0 10n

@@ -1,38 +1,42 @@
-varbank: large-signal C of the varactor bank against VT, the detune of the core at 0 dBm, peak device voltages
+varbank -- varactor C, 0 dBm detune, peak device voltages
+* ==================================================================================================
 * Never uses {vdd}: the rail is forced. Sets its own pin_dbm (no `at` parameter).
-* The core is the drawn cell's extracted netlist (signoff supplies it; pump nodes xpump_n1 .. xpump_n7, the
-* varactor's well xw); part 2's varactor alone is the schematic (ip/varbank.spice, included here).
+* The core is the drawn cell's extracted netlist (signoff supplies it; pump nodes xpump_n1 .. xpump_n7,
+* the varactor's well xw); part 2's varactor alone is the schematic (ip/varbank.spice, included here).
 * Part 1 (harness: rfport, core, rail forced through 10 Ohm on 10 pF, VT through 100 kOhm, pump nodes
 * precharged to k*VR/8, the varactor's well node XW to VR/2 (n4, the end of the pump's bias resistor; the
-* peak clamp into n6 takes it lower within a few ns at large swing);
-* 300 RF cycles, figures over the last 100):
+* peak clamp into n6 takes it lower within a few ns at large swing); 300 RF cycles, figures over the last
+* 100):
 *   RFIN peak at VT = 0 at -10 dBm (rail 1.0 V), -5 and 0 dBm (rail 1.6 V, the setpoint): vrf_v_m10,
 *   vrf_v_m5, vrf_v_0; at 0 dBm and 1.6 V, VT = 0 and VT = 1.45 V (the reach of the amplifier at the
 *   setpoint): RF power into RFIN prf_uw_vt0, prf_uw_vtr, pump current iout_ua_vt0, iout_ua_vtr, and
 *   detune_db = 10 log10(prf_uw_vt0 / prf_uw_vtr).
-*   Device voltages (design review L4) at 0 dBm, rail 1.6 V with VT 0, 0.7 and 1.45 V, and rail 1.8 V (forced)
-*   with VT 0, 0.85 and 1.7 V: the largest voltage over the last 100 cycles across any two terminals of any
-*   MOSFET and across any MIM of the core: vmax_var_v (varactor: gate VT to well XW, gate to source and
-*   drain on GND, well to source and drain), vmax_pump_v (each diode's drain-source, which with its gate on
-*   its drain and its body on its gate is also its Vgs, Vgb is 0 and Vsb = Vds; the well clamp's n6 - XW,
-*   its Vds and Vgs, with Vgb 0), vmax_mim_v (coupling, storage, series and bypass MIMs), and vmax_dev_v,
-*   the largest of the three. The same at the overdrive limit, rail 1.95 V (forced) with VT 0, 0.925 and
-*   1.85 V: vmax_dev_v_od (not part of vmax_dev_v). vmax_well_v is the largest
-*   reverse voltage on a well junction (each p-well to the deep n-well on VOUT, the deep n-well to the
-*   substrate, the varactor's n-well XW to the substrate), which is a junction and not a gate oxide; it is
-*   printed, not held to 1.95 V.
+*   Device voltages (design review L4) at 0 dBm, rail 1.6 V with VT 0, 0.7 and 1.45 V, and rail 1.8 V
+*   (forced) with VT 0, 0.85 and 1.7 V: the largest voltage over the last 100 cycles across any two
+*   terminals of any MOSFET and across any MIM of the core: vmax_var_v (varactor: gate VT to well XW,
+*   gate to source and drain on GND, well to source and drain), vmax_pump_v (each diode's drain-source,
+*   which with its gate on its drain and its body on its gate is also its Vgs, Vgb is 0 and Vsb = Vds;
+*   the well clamp's n6 - XW, its Vds and Vgs, with Vgb 0), vmax_mim_v (coupling, storage, series and
+*   bypass MIMs), and vmax_dev_v, the largest of the three. The same at the overdrive limit, rail 1.95 V
+*   (forced) with VT 0, 0.925 and 1.85 V: vmax_dev_v_od (not part of vmax_dev_v). vmax_well_v is the
+*   largest reverse voltage on a well junction (each p-well to the deep n-well on VOUT, the deep n-well to
+*   the substrate, the varactor's n-well XW to the substrate), which is a junction and not a gate oxide;
+*   it is printed, not held to 1.95 V.
 * Part 2 (a second varbank, well biased through the same resistor from a DC source at VR/2 (n4) and the
-* same peak clamp into a DC source at 3*VR/4 (n6), driven at RFIN
-* by those amplitudes through 1 Ohm; VT through 100 kOhm, which the operating point charges; 20 cycles, C
-* from the quadrature fundamental of the current over the last 10):
+* same peak clamp into a DC source at 3*VR/4 (n6), driven at RFIN by those amplitudes through 1 Ohm; VT
+* through 100 kOhm, which the operating point charges; 20 cycles, C from the quadrature fundamental of
+* the current over the last 10):
 *   cV_ff_A at VT = V = 0p0, 0p4, 0p8, 1p2, 1p45; ratio_A = C(1.45)/C(0); dc_ff_A = C(1.45) - C(0);
 *   rev_A = slope reversals over VT = 0 .. 1.45 V in 0.1 V steps (a step counts with its sign once it
-*   exceeds 0.05 fF, the extraction's resolution). A = m10 (n4 and n6 sources 0.5 and 0.75 V, a 1.0 V rail),
-*   m5 and 0 (0.8 and 1.2 V, a 1.6 V rail).
+*   exceeds 0.05 fF, the extraction's resolution). A = m10 (n4 and n6 sources 0.5 and 0.75 V, a 1.0 V
+*   rail), m5 and 0 (0.8 and 1.2 V, a 1.6 V rail).
+
+* ---- Parameters ----------------------------------------------------------------------------------
 .param pin_dbm=0 vr=1.6 vth=0 vaq=0.5 vtq=0 vb4q=0.8 vb6q=1.2
 .include $ROOT/benches/rfport.inc
 .include $ROOT/ip/varbank.spice
-* part 1: harness
+
+* ---- Part 1: the core in its RF harness ----------------------------------------------------------
 xport rfin rfport
 xdut rfin vt vout 0 core
 vth vthf 0 {vth}
@@ -40,7 +44,10 @@ rvt vthf vt 100k
 vrail vs 0 {vr}
 rrail vs vout 10
 cst vout 0 10p
-* part 2: varactor under a forced RFIN amplitude, its well biased as the pump biases it
+
+* ---- Part 2: the varactor alone ------------------------------------------------------------------
+* under a forced RFIN amplitude, its well biased as the pump biases it (resistor and clamp as in
+* ip/pump.spice)
 vq sq 0 sin(0 {vaq} 2.4e9)
 rq sq rq 1
 xvq rq vtq xwq 0 varbank
@@ -50,9 +57,12 @@ vb4q vb4q 0 {vb4q}
 vb6q vb6q 0 {vb6q}
 vtq vtqf 0 {vtq}
 rtq vtqf vtq 100k
+* part 1's precharge
 .ic v(vt)={vth} v(vout)={vr} v(xdut.xw)={vr/2}
 + v(xdut.xpump_n1)={vr/8} v(xdut.xpump_n2)={2*vr/8} v(xdut.xpump_n3)={3*vr/8} v(xdut.xpump_n4)={4*vr/8}
 + v(xdut.xpump_n5)={5*vr/8} v(xdut.xpump_n6)={6*vr/8} v(xdut.xpump_n7)={7*vr/8}
+
+* ---- Runs ----------------------------------------------------------------------------------------
 .control
 set num_threads=1
 save i(vrail) v(rfin) i(v.xport.vin) i(vq) v(vt) v(vout) v(xdut.xw)

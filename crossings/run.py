@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==================================================================================================
+# crossings/run -- crossing-corner runs of each block's shortest bench
+# ==================================================================================================
 """Crossings: each block's shortest bench at the corners that the specification's ranges allow beyond
 the three locked ones (crossings/boarec_crossings.toml), outside CI.
 

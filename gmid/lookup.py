@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==================================================================================================
+# lookup -- gm/ID table look-up at a current density
+# ==================================================================================================
 """Looks up the gm/ID tables (build/gmid/DEVICE.csv, from gmid/sweep.py) at a current density.
 
     python3 gmid/lookup.py DEVICE L_UM ID_PER_W [TEMP_C]

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==================================================================================================
+# sweep -- gm/ID tables of the kit's core devices
+# ==================================================================================================
 """gm/ID tables of the kit's core devices, swept in ngspice.
 
 For each device and channel length, a DC sweep of VGS at |VDS| = 0.6 V (body on source), W = 1 um,
@@ -24,6 +27,7 @@ VDS = 0.6
 W = 1.0
 
 
+# ---- Deck of one sweep ---------------------------------------------------------------------------
 def header(pdk, process):
     c = os.path.join(pdk, "libs.tech", "combined")
     parts = [f"parameters_fet_{process}", "parameters_res_nom", "parameters_cap_nom", "models_global",
@@ -55,6 +59,7 @@ wrdata {out} @{inst}[id] @{inst}[gm] @{inst}[gds] @{inst}[vth] @{inst}[cgg]
 """
 
 
+# ---- Runs and tables -----------------------------------------------------------------------------
 def run(pdk, outdir):
     os.makedirs(outdir, exist_ok=True)
     for dev, (pol, lengths) in DEVICES.items():

@@ -1,176 +1,149 @@
-* clamp: shunt on the rail for overdrive (0 dBm onto an empty store, or a -10 to 0 dBm step: the tuned
-* pump charges the 10 pF store at 20 to 50 V/us, faster than the loop detunes).
-* Three parts share two shunts (MNA, regular nfet W 4, on G; MSB, lvt nfet W 100, on B):
-*  1. Referenced shunt (once OK is high): a comparator of the divider tap VCL against VREF, tail from VBN
-*     (45 nA at tt), trips at VCL = VREF - 16 mV (VOUT about 1.70 V with the divider's 11/32 tap). Its
-*     output drives G, which turns on MNA at once and, through MNL, pulls the rate limiter's node NL down,
-*     so MSB takes the steady current over (integral action; the rate limiter damps it). Made fast enough
-*     for a rail jump by a compensated VCL tap (CFF) and a rail kick on the tail's gate (CK): no static cost.
-*  2. Rate limiter, bias-free: NL is VOUT through 1 MOhm onto 1 pF (tau about 1 us); a regular pfet on NL
-*     opens MSB once VOUT - NL passes its threshold (1.0 to 1.15 V), i.e. on a rail rising faster than
-*     about 1 V/us. At a steady rail NL = VOUT and it is off: it never holds a rail, it slows it. Regular
-*     Vt: an lvt pfet leaks 100 nA or more at VSG = 0 at ff_hot, against the 0.2 uA idle budget.
-*  3. Armed level shunt, bias-free, for the time before the bias and OK are up: while OK is low, the rate
-*     limiter's firing sets a latch, the hold node H, which then sits at the rail and lets a regular pfet
-*     diode drive B through MH: the rail is held near max(|VGS(pfet)|, VGS(MH)) + VGS(MSB) (at 0.5 mA at
-*     DC with H at the rail, 1.45 V at ff_hot to 1.71 V at ss and 0 C; in clamp_fast, cold, 0.5 mA, 3 to 5
-*     us, 1.61 V at tt to 1.71 V at ss_cold, scratch runs at a 5 ns step), above railok's rising threshold
-*     (about 1.1 V), so the bias starts and OK rises on the held rail (at 25 uA, ff_hot, the latch arms
-*     and holds 1.18 V, and OK rises; at 15 uA it does not arm). OK then opens the latch and clears H with
-*     a copy of the bias current (about 25 mV/us), so the level shunt lets go over some 15 us while the
-*     referenced shunt winds its integrator up; the next jump before OK re-arms it. Disarmed (H low, MH
-*     off) the path passes only leakage: no idle current in regulation. Before the latch, H was charged
-*     only while the rail slewed and stopped where the slew ended (1.36 V at sf, 0 C), and MH, a follower
-*     from H, then held B a threshold under H: the rail ran to 2.03 V (clamp_fast, crossing corner sf,
-*     0 C). Now 0.5 mA from an empty store peaks at 1.690 V (tt), 1.705 V (ss_cold), 1.679 V (ff_hot)
-*     and 1.689, 1.705, 1.705 and 1.685 V at the crossing corners sf 0 C, ss with low passives, ss 0 C
-*     and fs 70 C (clamp_fast, schematic, signoff sim, one corner each), the peak after the hand-over.
-* Idle at 1.6 V, bias running, OK high, rail static: the comparator tail and leakage, 0.05 to 0.14 uA
-* (clamp_iv, tt, ss_cold, ff_hot). Figures of the sizes below: signoff sim signoff/boarec.toml clamp_fast
-* and clamp_iv, schematic, three corners, unless a comment names a scratch run.
+* ==================================================================================================
+* clamp -- shunt clamp of the rail against overdrive
+* ==================================================================================================
+* Overdrive: 0 dBm onto an empty store, or a -10 to 0 dBm step: the tuned pump charges the 10 pF store
+* at 20 to 50 V/us, faster than the loop detunes.
+* Ports: VOUT, the rail; VCL, the divider's 11/32 tap; VREF; VBN (bias); OK (railok); TEST; GND.
+* Three parts share two shunts (MNA, regular nfet W 2, on G; MSB, lvt nfet W 100, on B):
+*  1. Referenced shunt (once OK is high): a comparator of VCL against VREF, tail from VBN (45 nA at tt),
+*     trips at VCL = VREF - 16 mV (VOUT about 1.70 V). Its output drives G, which turns on MNA at once
+*     and, through MNL, pulls the rate limiter's node NL down, so MSB takes the steady current over
+*     (integral action; the rate limiter damps it). Made fast enough for a rail jump by a compensated
+*     VCL tap (CFF) and a rail kick on the tail's gate (CK): no static cost.
+*  2. Rate limiter, bias-free: NL is VOUT through 1 MOhm onto 1 pF (tau about 1 us); a regular pfet on
+*     NL opens MSB once VOUT - NL passes its threshold (1.0 to 1.15 V), i.e. on a rail rising faster
+*     than about 1 V/us. At a steady rail NL = VOUT and it is off: it never holds a rail, it slows it.
+*     Regular Vt: an lvt pfet leaks 100 nA or more at VSG = 0 at ff_hot, against the 0.2 uA idle budget.
+*  3. Armed level shunt, bias-free, for the time before the bias and OK are up: while OK is low, the
+*     rate limiter's firing sets a latch, the hold node H, which then sits at the rail and lets a regular
+*     pfet diode drive B through MH: the rail is held near max(|VGS(pfet)|, VGS(MH)) + VGS(MSB) (1.45 to
+*     1.71 V at 0.5 mA DC over the corners), above railok's rising threshold (about 1.1 V), so the bias
+*     starts and OK rises on the held rail. OK then opens the latch and clears H with a copy of the bias
+*     current (about 25 mV/us), so the level shunt lets go over some 15 us while the referenced shunt
+*     winds its integrator up; the next jump before OK re-arms it. Disarmed (H low, MH off) the path
+*     passes only leakage: no idle current in regulation.
+* Idle at 1.6 V, bias running, OK high, rail static: the comparator tail and leakage (clamp_idle row).
 * Test mode: with TEST high the tester supplies the rail (1.8 V) and there is no RF, so the referenced
 * shunt is off (O held high by MPTB against the 45 nA tail): at its 1.70 V trip it would otherwise sink
-* tens of mA from the tester (27 to 28 mA at 1.77 V, stress bench with the rail source at 1.8 V through
-* 1 Ohm). The bias-free parts stay: the rate limiter never holds a steady rail, and the level shunt's
-* latch does not arm while TEST is high (MTH): a tester ramping the rail 0 to 1.8 V in 1 us with OK low
-* then sees 0.024 / 0.050 / 0.127 uA 4 us later, against 2.5 / 1.3 / 4.5 mA with TEST low (clamp_iv,
-* it_ua and itl_ua, tt / ss_cold / ff_hot).
+* tens of mA from the tester. The bias-free parts stay: the rate limiter never holds a steady rail, and
+* the level shunt's latch does not arm while TEST is high (MTH; clamp_tester row).
+* Figures behind the sizes and the versions tried: design notes, clamp.
 .subckt clamp VOUT VCL VREF VBN OK TEST GND
 
-* ---- 1. referenced shunt ----
-* comparator tail: half of the bias NMOS unit; OK in series, so no static current before OK
+* ---- 1. Referenced shunt -------------------------------------------------------------------------
+* comparator tail MT: half of the bias NMOS unit (lvt W 4 L 2); MOK (gate OK) in series, so no static
+* current before OK
 xmt TS VBK TN GND sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* rail kick: the tail's gate VBK is VBN through 500 kOhm (two res_high_po units), with about 0.3 pF (MIM
-* 12 x 12 um) from VOUT: a rail step of 0.1 V lifts VBK by about 80 mV for about 0.2 us, and the weak-
-* inversion tail by some 10 times, so the comparator decides in a few ns just when the rail jumps (with
-* 7 x 7 um the warm peak was 2.02 V, 12 x 12 um 1.99 V, before CFF; clamp_fast, tt); no DC current
-* (VBK sits at VBN)
-xrk1 VBN VBK1 GND sky130_fd_pr__res_high_po w=0.35 l=250
-xrk2 VBK1 VBK GND sky130_fd_pr__res_high_po w=0.35 l=250
+* rail kick: the tail's gate VBK is VBN through 500 kOhm (two res_high_po units), with about 0.3 pF (CK,
+* MIM 12 x 12 um) from VOUT: a rail step of 0.1 V lifts VBK by about 80 mV for about 0.2 us, and the
+* weak-inversion tail by some 10 times, so the comparator decides in a few ns just when the rail jumps;
+* no DC current (VBK sits at VBN)
+xrk1 VBN  VBK1 GND sky130_fd_pr__res_high_po w=0.35 l=250
+xrk2 VBK1 VBK  GND sky130_fd_pr__res_high_po w=0.35 l=250
 xck VOUT VBK sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xmok TN OK GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* TB = not TEST (minimum regular devices: one gate and no static current). A switch in series with the
-* tail instead slowed the comparator: overdrive peak 1.863 V against 1.839 V (clamp_fast, tt)
-xtbp TB TEST VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
-xtbn TB TEST GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
-* boost tail: an lvt nfet on B, MSB's gate: uA while MSB conducts, so the comparator stays fast while
-* the rate limiter or the referenced path hold the rail (it then works from VREF alone)
-xmbt TS B GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* speed-up: the divider's VCL tap sits behind about 450 kOhm with some 70 fF on it (the pair's gate and
-* the wire): 30 ns, so at 50 V/us VCL lagged the rail by over 1 V and the comparator turned the shunt on
-* only at 1.95 to 2.0 V (clamp_fast, ss_cold, warm). CFF (MIM 5 x 5 um, about 54 fF) from the rail onto
-* VCL makes a compensated divider (11/21 of the tap's own capacitance; a little over, so on a fast edge VCL
-* leads its ratio, earlier not later); no DC current; a zero near 6 MHz, far above the loop's crossover.
+xmok TN OK   GND  GND  sky130_fd_pr__nfet_01v8     w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* TB = not TEST: minimum regular devices, one gate and no static current
+xtbp TB TEST VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
+xtbn TB TEST GND  GND  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
+* boost tail MBT: an lvt nfet on B, MSB's gate: uA while MSB conducts, so the comparator stays fast
+* while the rate limiter or the referenced path hold the rail (it then works from VREF alone)
+xmbt TS B    GND  GND  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* speed-up CFF: the divider's VCL tap sits behind about 450 kOhm with some 70 fF on it (the pair's gate
+* and the wire), 30 ns, and would lag a 50 V/us rail by over 1 V. CFF (MIM 5 x 5 um, about 54 fF) from
+* the rail onto VCL makes a compensated divider (11/21 of the tap's own capacitance; a little over, so
+* on a fast edge VCL leads its ratio, earlier not later); no DC current; a zero near 6 MHz, far above the
+* loop's crossover
 xcff VOUT VCL sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * pair (lvt, inputs near 0.6 V, sources near 0.3 V); VCL above VREF less about 16 mV pulls O down: the
 * VCL side is 1.5 times as wide (n UT ln 1.5, 15 to 18 mV from 0 to 70 C), so the trip lies near 1.70 V
 * instead of 1.745 V, 50 mV above the highest regulated rail (1.65 V with offset) and 100 mV under 1.8 V
-xmc1 O VCL TS GND sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmc2 DP VREF TS GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc1  O    VCL  TS   GND  sky130_fd_pr__nfet_01v8_lvt w=6    l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmc2  DP   VREF TS   GND  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
 * PMOS mirror load
-xmp3 DP DP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp4 O DP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* O held high while OK is low (regular Vt: an lvt device here leaks tens of nA at ff_hot and holds O up);
-* a boosted comparator can override it (correctly: it then compares)
-xmpok O OK VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
-* and while TEST is high (TB low): a regular pfet, microamps against the comparator's 45 nA tail
-xmptb O TB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
-* gate driver: regular-Vt pfet (off with O one lvt VSG below VOUT), strong once O falls; G pulled down
-* by a short-ish nfet on the rail (tens of uA while G is up, none while G is low), so G follows O within
-* a few ns both ways: with a long pull-down (W/L 0.04) G held the shunt on for 100 ns after the rail had
-* fallen to 1.08 V, then the rail ran to 2.2 V again (clamp_fast, tt, warm)
-xmpg G O VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmng G VOUT GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.41 ps=1.41
-* No boost tail on G: a tail device driven from G (W/L 2) closed a positive loop once the pair leant
-* toward the trip (G up, tail up, O pulled down harder, G up), and with 45 to 100 uA left to the
-* referenced shunt the rail relaxed in a sawtooth reaching 2.00 V at tt and ss_cold and 2.08 V at sf
-* 0 C (clamp alone, a constant current from a 1.5 V rail; the whole circuit at ff_hot swung 1.61 to
-* 1.88 V after the hand-over). The boost on B (MBT) keeps the comparator fast while MSB conducts.
-* G integrates the comparator's verdict onto the rate limiter's node NL (part 2): while the rail is above
-* the trip, MNL pulls NL down at a few V/us, so the rate limiter's pfet opens the shunt MSB further until
-* the rail falls back; below the trip NL relaxes to VOUT through its 1 MOhm (tau 1 us) and MSB lets go
-* gradually. The rate limiter's own proportional action damps it. A separate shunt switched by G swung
-* the rail between 1.05 and 2.5 V (bang-bang on the comparator's delay, clamp_fast, tt, warm).
-xmnl NL G GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.41 ps=1.41
-* direct shunt on G for the first tens of ns of a jump, before NL has moved: regular nfet, about 0.5 mA
-* at VGS 1.8 V at ss_cold. W 2, not 4: the gain from G to the rail's current sets how hard each trip
-* dumps the store; at W 4 with the boost tail 60 to 85 uA swung the rail up to 1.99 to 2.00 V (tt),
-* at W 2 without it the swing peaks at 1.82 V (70 uA, tt; 1.84 V at ss_cold; clamp alone), and the
-* 0.5 mA warm peak is about unchanged (the rate limiter and MSB carry it). It still relaxes between
-* about 60 and 100 uA: the shunt has no designed small-signal loop.
-xmna VOUT G GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp3  DP   DP   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmp4  O    DP   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58
+* MPOK: O held high while OK is low (regular Vt: an lvt device here leaks tens of nA at ff_hot and holds
+* O up); a boosted comparator can override it (correctly: it then compares)
+xmpok O    OK   VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.41  ps=1.41
+* MPTB: and while TEST is high (TB low): a regular pfet, microamps against the comparator's 45 nA tail
+xmptb O    TB   VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.41  ps=1.41
+* gate driver: regular-Vt pfet MPG (off with O one lvt VSG below VOUT), strong once O falls; G pulled
+* down by a short-ish nfet MNG on the rail (tens of uA while G is up, none while G is low), so G follows
+* O within a few ns both ways. G carries no boost tail (design notes, clamp).
+xmpg  G    O    VOUT VOUT sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xmng  G    VOUT GND  GND  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.41  ps=1.41
+* MNL: G integrates the comparator's verdict onto the rate limiter's node NL (part 2): while the rail is
+* above the trip, MNL (L 4) pulls NL down at a few V/us, so the rate limiter's pfet opens the shunt MSB
+* further until the rail falls back; below the trip NL relaxes to VOUT through its 1 MOhm (tau 1 us) and
+* MSB lets go gradually. The rate limiter's own proportional action damps it.
+xmnl  NL   G    GND  GND  sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.12 as=0.12 pd=1.41  ps=1.41
+* MNA: direct shunt on G for the first tens of ns of a jump, before NL has moved: regular nfet, about
+* 0.5 mA at VGS 1.8 V at ss_cold. W 2: the gain from G to the rail's current sets how hard each trip
+* dumps the store; the 0.5 mA peak is carried by the rate limiter and MSB. Between about 60 and 100 uA
+* the rail still relaxes: the shunt has no designed small-signal loop.
+xmna  VOUT G    GND  GND  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
 
-* ---- 2. slew paths ----
-* Rate limiter: NL is VOUT through 1 MOhm (four res_high_po units of 250 kOhm) onto about 1 pF (MIM
+* ---- 2. Slew paths -------------------------------------------------------------------------------
+* Rate limiter: NL is VOUT through 1 MOhm (four res_high_po units of 250 kOhm) onto about 1 pF (CL, MIM
 * 22 x 22 um): tau about 1 us. MTL (regular pfet, gate NL) lifts B once VOUT - NL passes its threshold,
 * i.e. at about 1 V/us: the lvt shunt MSB then sinks whatever keeps the slew there (proportional, no
 * comparator in the path). A start at -10 dBm rises at well under 1 V/us; a faster one is slowed, never
 * held (at a steady rail NL = VOUT and MTL is off).
 xrl1 VOUT NL1 GND sky130_fd_pr__res_high_po w=0.35 l=250
-xrl2 NL1 NL2 GND sky130_fd_pr__res_high_po w=0.35 l=250
-xrl3 NL2 NL3 GND sky130_fd_pr__res_high_po w=0.35 l=250
-xrl4 NL3 NL GND sky130_fd_pr__res_high_po w=0.35 l=250
+xrl2 NL1  NL2 GND sky130_fd_pr__res_high_po w=0.35 l=250
+xrl3 NL2  NL3 GND sky130_fd_pr__res_high_po w=0.35 l=250
+xrl4 NL3  NL  GND sky130_fd_pr__res_high_po w=0.35 l=250
 xcl NL GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xmtl B NL VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Arm: MTA copies MTL (gate NL) and charges the hold node H while OK is low (MAOK on the rail side: in
-* series under MTA, with its n-well on the rail, its body effect held H under about 0.4 V, short of the
-* latch's trip, at sf and 0 C): the armed level shunt (part 3) takes over from the rate limiter whenever the
-* rail slews past about 1 V/us before OK. W 2: MTA works at the rate limiter's threshold (its VSG is
-* VOUT - NL), a few uA, and must outrun MHK's hold. (A separate, faster sensor with tau 150 ns never fired:
-* the rate limiter, with the same threshold and the longer tau, had already slowed the rail to under
-* 1 V/us; clamp_fast, ss_cold, cold: the rail ran on at 0.7 V/us to 2.6 V before the bias ran.)
+xmtl  B  NL VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Arm: MTA copies MTL (gate NL) and charges the hold node H while OK is low (MAOK on the rail side, so
+* that MTA's body effect does not hold H short of the latch's trip): the armed level shunt (part 3)
+* takes over from the rate limiter whenever the rail slews past about 1 V/us before OK. W 2: MTA works
+* at the rate limiter's threshold (its VSG is VOUT - NL), a few uA, and must outrun MHK's hold.
 xmaok HX OK VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmta H NL HX VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmta  H  NL HX   VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- 3. armed level shunt ----
+* ---- 3. Armed level shunt ------------------------------------------------------------------------
 * Latch on H. HB = not H, its threshold low (MIB W/L 2 against MIA W/L 0.42): H need pass only an nfet
 * threshold before MLA (through MAOK, so only while OK is low) pulls H to the rail, in under 0.25 us.
-* MHK holds H low while HB is high: an actual current (about 0.1 to 0.5 uA while MTA pushes), not
-* leakage, so the latch starts disarmed and stays so on a slow rail; HB's preset (MIM 2 x 2 um, 8 fF to
-* the rail, against H's 0.85 pF to ground) and MIA pull HB up with the rail from 0 V. Without MHK the
-* latch powered up armed on a 10 mV/us ramp at fast pfets and 70 C (1.3 mA at 1.6 V through the unbiased
-* copy; clamp_iv, crossing corners fs and ff, 70 C); with MHK at L 4 it outran MTA and nothing armed at
-* ss and sf, 0 C (the rail ran to 2.9 V and 4.2 V).
-xmia HB H VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.41 ps=1.41
-xmib HB H GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MHK (L 16) holds H low while HB is high: an actual current (about 0.1 to 0.5 uA while MTA pushes), not
+* leakage, so the latch starts disarmed and stays so on a slow rail; HB's preset (CHB, MIM 2 x 2 um,
+* 8 fF to the rail, against H's 0.85 pF to ground) and MIA pull HB up with the rail from 0 V.
+xmia HB H VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.41 ps=1.41
+xmib HB H GND  GND  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xchb VOUT HB sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xmla H HB HX VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmhk H HB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.41 ps=1.41
-* hold node: about 0.85 pF (MIM 20 x 20 um). Cleared once OK is high by a copy of the bias current: MHR2
-* is a quarter of the bias NMOS unit (lvt W 8, L 2, 90 nA), about 22 nA, so H falls at about 25 mV/us and
-* the level shunt lets go over some 15 us, slowly enough for the referenced shunt to wind its integrator
-* (NL) up: with six L 16 nfets on OK (about 0.6 uA at sf, 0 C) H fell at 0.7 V/us and the referenced
-* shunt, its integrator unwound, swung the rail to 1.96 V; with a reset of W/L 0.05, 2.02 V (clamp_fast,
-* cold, 0.2 mA, crossing corner sf, 0 C, and ss_cold; these three at a 5 ns step). A copy of 45 nA (W 4)
-* gave 1.83 V there, 22 nA 1.81 V (5 ns step); 1.77 V at the bench's step.
-* MHR (gate OK) keeps the copy off before OK; an off lvt leaker (pA to nA) keeps H at 0 V without a rail.
+xmla H HB HX  VOUT sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhk H HB GND GND  sky130_fd_pr__nfet_01v8 w=0.42 l=16  ad=0.12 as=0.12 pd=1.41 ps=1.41
+* hold node CH: about 0.85 pF (MIM 20 x 20 um). Cleared once OK is high by a copy of the bias current:
+* MHR2 is a quarter of the bias NMOS unit (lvt W 8, L 2, 90 nA), about 22 nA, so H falls at about
+* 25 mV/us and the level shunt lets go over some 15 us, slowly enough for the referenced shunt to wind
+* its integrator (NL) up. MHR (gate OK) keeps the copy off before OK; an off lvt leaker MHL (pA to nA)
+* keeps H at 0 V without a rail.
 xch H GND sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xmhr H OK HR1 GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.41 ps=1.41
-xmhr2 HR1 VBN GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmhl H GND GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.41 ps=1.41
+xmhr  H    OK   HR1  GND  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.41   ps=1.41
+xmhr2 HR1  VBN  GND  GND  sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58   ps=4.58
+xmhl  H    GND  GND  GND  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.12 as=0.12 pd=1.41   ps=1.41
 * MTH holds H low while TEST is high, so a tester that ramps VOUT fast with TEST high never sets the
-* latch (armed, it would hold its knee against the tester's 1.8 V and draw from it until OK and the reset
-* clear it): far more than MTA's few uA, and MLA stays off while HB is high. A pull-down, not a
-* switch in the arm's path: a pfet on TEST in series above MAOK slowed the arm at a low rail, and from an
-* empty store at 0.2 mA the rail ran to 1.964 V before the latch held (clamp_fast, ss with low passives;
-* 1.792 V with this pull-down)
-xmth H TEST GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* level: a regular pfet diode from the rail (|VGS| 0.95 to 1.1 V at a few uA), MH (on while H is
-* high), B with a long nfet pull-down on the rail (a few uA while clamping)
-xmdp K K VOUT VOUT sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmh B H K GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnb B VOUT GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.41 ps=1.41
-* level shunt: lvt for a low knee at ss_cold (0.5 mA at VGS about 0.65 V)
-xmsb VOUT B GND GND sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
-* Estimated wire loads (until the block is drawn): each long net a metal2 line 0.3 um wide, 17.5 aF/um2 x
-* 0.3 um + 37.76 aF/um x 2 edges = 81 aF/um to substrate (the kit's Magic tech file), drawn as a kit MIM of
-* the same capacitance (2 fF/um2 + 0.19 fF/um of perimeter): 35 um = 2.8 fF (1.0 um square), 50 um = 4 fF
-* (1.23 um), 75 um = 6 fF (1.56 um).
+* latch (armed, it would hold its knee against the tester's 1.8 V and draw from it until OK and the
+* reset clear it): far more than MTA's few uA, and MLA stays off while HB is high. A pull-down, not a
+* switch in the arm's path, which would slow the arm at a low rail.
+xmth  H    TEST GND  GND  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29 as=0.29 pd=2.58   ps=2.58
+* level: a regular pfet diode MDP from the rail (|VGS| 0.95 to 1.1 V at a few uA), MH (on while H is
+* high), B with a long nfet pull-down MNB on the rail (a few uA while clamping)
+xmdp  K    K    VOUT VOUT sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64 as=4.64 pd=32.58  ps=32.58
+xmh   B    H    K    GND  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58   ps=4.58
+xmnb  B    VOUT GND  GND  sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.12 as=0.12 pd=1.41   ps=1.41
+* level shunt MSB: lvt for a low knee at ss_cold (0.5 mA at VGS about 0.65 V)
+xmsb  VOUT B    GND  GND  sky130_fd_pr__nfet_01v8_lvt w=100  l=0.5  ad=29   as=29   pd=200.58 ps=200.58
+
+* ---- Estimated wire loads ------------------------------------------------------------------------
+* Until the block is drawn: each long net a metal2 line 0.3 um wide, 81 aF/um to substrate (design
+* notes, wire-load estimates), drawn as a kit MIM of the same capacitance: 35 um = 2.8 fF (1.0 um
+* square), 50 um = 4 fF (1.23 um), 75 um = 6 fF (1.56 um).
 * B spans the 100 um shunt's fingers and its drivers (75 um); G, NL, H (50 um); VBK (35 um). HB, HX and
 * HR1 join devices of the latch that sit side by side (under 10 um): no estimate.
-xwb B GND sky130_fd_pr__cap_mim_m3_1 w=1.56 l=1.56
-xwg G GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
-xwnl NL GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
-xwh H GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
-xwk VBK GND sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xwb  B   GND sky130_fd_pr__cap_mim_m3_1 w=1.56 l=1.56
+xwg  G   GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
+xwnl NL  GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
+xwh  H   GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
+xwk  VBK GND sky130_fd_pr__cap_mim_m3_1 w=1    l=1
 .ends clamp

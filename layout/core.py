@@ -1,3 +1,6 @@
+# ==================================================================================================
+# core -- layout script of the drawn RF core (gdstk)
+# ==================================================================================================
 """core: the drawn RF core of Boarec (pump and varactor bank), written as GDS with gdstk.
 
     python3 layout/core.py build/core.gds
@@ -26,7 +29,7 @@ Every dimension is on the 5 nm grid; the kit rules behind the main spacings are 
 import sys
 import gdstk
 
-# ---- kit layers (GDS layer, datatype) ----
+# ---- Kit layers (GDS layer, datatype) ------------------------------------------------------------
 NWELL, DNWELL = (64, 20), (64, 18)
 DIFF, TAP = (65, 20), (65, 44)
 POLY, LICON, POLYRES = (66, 20), (66, 44), (66, 13)
@@ -37,6 +40,7 @@ MET1, VIA, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44)
 CAPM = (89, 44)
 LABEL = {MET1: (68, 5), MET4: (71, 5)}
 
+# ---- Drawing primitives on the 5 nm grid ---------------------------------------------------------
 G = 0.005
 
 
@@ -93,14 +97,15 @@ class Cell:
         self.rect(MET4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
-# ---- pump diode: nfet_01v8_lvt W 3.5 / L 0.25, gate, drain and p-well tap tied on li ----
-W_D, L_D = 3.5, 0.25
+# ---- Drawn sizes (um) ----------------------------------------------------------------------------
+W_D, L_D = 3.5, 0.25                  # pump diode: nfet_01v8_lvt W / L
 VAR_NF, VAR_WF, VAR_L = 2, 12.0, 2.0  # varactor fingers, finger width and length (um)
-SER_W = 16.0                     # series MIM (RFIN to XW), um a side
-TUB_W, TUB_H = 3.3, 5.1          # p-well hole in the n-well ring
-PITCH = TUB_W + 1.0              # nwell strip between tubs: 1.0 um (nwell.1 0.84)
+SER_W = 16.0                          # series MIM (RFIN to XW), um a side
+TUB_W, TUB_H = 3.3, 5.1               # p-well hole in the n-well ring
+PITCH = TUB_W + 1.0                   # nwell strip between tubs: 1.0 um (nwell.1 0.84)
 
 
+# ---- Pump diode: gate, drain and p-well tap tied on li -------------------------------------------
 def diode(c, x, y, tie=True):
     """One diode in the tub whose lower-left corner is (x, y). Returns the li x of drain and source and
     the y span of the li (the anode and cathode columns)."""
@@ -136,6 +141,7 @@ def diode(c, x, y, tie=True):
     return xd + 0.3, xs + 0.3
 
 
+# ---- MIM unit, via stack, poly resistor ----------------------------------------------------------
 def mim(c, x, y, w, h=None):
     """MIM unit: capm w x h (h = w unless given) at (x, y), metal3 bottom plate 0.14 larger (capm.3), via3
     grid on the capm (0.14 inside, capm.4; 0.4 pitch) under a metal4 top plate."""
@@ -186,6 +192,7 @@ def resistor(c, x0, y0, seg, n):
     return [(lx, ys[0] + 0.175), (fx, ys[-1] + 0.175)]
 
 
+# ---- Varactor ------------------------------------------------------------------------------------
 def varactor(c, vx, vy):
     """pfet_01v8, VAR_NF fingers of VAR_WF / VAR_L, source and drain strips (0.5 um) on GND, gates on VT,
     in an n-well (XW) with an n-tap column on each side. Returns the XW tap points (metal1), the VT point
@@ -237,7 +244,8 @@ def varactor(c, vx, vy):
     return taps, (xg1 - 0.3, yb + 0.25), gnd, nw
 
 
-CL_WF, CL_L = 10.0, 0.35            # well clamp: finger width and length (um), two fingers
+# ---- Well clamp and substrate tap ----------------------------------------------------------------
+CL_WF, CL_L = 10.0, 0.35              # well clamp: finger width and length (um), two fingers
 
 
 def clamp(c, x, y):
@@ -289,9 +297,10 @@ def subtap(c, x, y):
     c.rect(MET1, x + 0.34, -1.5, x + 0.66, y + 0.29)
 
 
+# ---- The core cell -------------------------------------------------------------------------------
 def build():
     c = Cell("core")
-    # ---------------- pump diodes ----------------
+    # ---- Pump diodes -----------------------------------------------------------------------------
     X0, Y0 = 3.0, 3.0                      # lower-left of the first tub
     tubs = [(X0 + k * PITCH, Y0) for k in range(8)]
     anode, cathode = [], []
@@ -335,7 +344,7 @@ def build():
     c.rect(MET1, row_x1 + 2.68, ymid - 0.16, row_x1 + 3.0, yt + 0.525)
     c.label(MET1, "VOUT", row_x1 + 2.84, ymid)
 
-    # ---------------- pump MIM units ----------------
+    # ---- Pump MIM units --------------------------------------------------------------------------
     CW, SW = 12.0, 16.0
     SW6 = 32.0                            # n6's storage unit: 32 x 16 um, twice the others (the well clamp's
     #                                       reference: half the ripple at the 0 dBm peaks)
@@ -381,7 +390,7 @@ def build():
         c.rect(MET4, x + 4.0, yc + CW - 0.2, x + 6.0, ytr + 0.1)
     c.label(MET4, "RFIN", cx[0] + 1.0, ytr + 1.0)
 
-    # ---------------- GND bus (metal1, along the bottom) ----------------
+    # ---- GND bus (metal1, along the bottom) ------------------------------------------------------
     c.rect(MET1, anode[0] - 0.16, -1.5, anode[0] + 0.16, ymid)
     c.label(MET1, "GND", 0.0, -1.5)
     # storage tops (GND): a metal4 strap down the left edge to a via stack on the bus
@@ -389,7 +398,7 @@ def build():
     c.rect(MET4, -0.5, ys + SW + 0.5, sx[0] + 1.0, ys + SW + 2.5)
     stack(c, 0.5, -1.5)
 
-    # ---------------- varactor well bias resistor: XW to n4; the well's peak clamp ----------------
+    # ---- Varactor well bias resistor (XW to n4) and the well's peak clamp ------------------------
     xr0, yr0, seg, nseg = 41.0, 3.0, 20.0, 2
     ends = resistor(c, xr0, yr0, seg, nseg)
     # clamp right of the resistor: its n-well 1.5 from the resistor's implants, 2 from the varactor's well
@@ -411,7 +420,7 @@ def build():
     c.via(cl_n6[0], 0.15)
     c.rect(MET1, cl_n6[0] - 0.16, 0.15, cl_n6[0] + 0.16, cl_n6[1])
 
-    # ---------------- varactor: pfet_01v8, VAR_NF fingers VAR_WF / VAR_L, in its n-well XW ----------------
+    # ---- Varactor: pfet_01v8, VAR_NF fingers VAR_WF / VAR_L, in its n-well XW --------------------
     vx, vy = 84.0, 4.0
     xw_pts, vt_pt, gnd_pts, nw = varactor(c, vx, vy)
     g = (nw[0] - 0.6, nw[1] - 0.6, nw[2] + 0.6, nw[3] + 0.6)
@@ -460,6 +469,7 @@ def build():
                    ytr=ytr, dn=dn, X0=X0, Y0=Y0)
 
 
+# ---- Main ----------------------------------------------------------------------------------------
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/core.gds"
     c, _ = build()

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# plot -- plot of the drawn core for the datasheet
+# ==================================================================================================
 """Plot of the drawn core for the docs: reads build/core.gds, writes docs/core_layout.png.
 
     python3 layout/plot.py build/core.gds docs/core_layout.png

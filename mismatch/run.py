@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==================================================================================================
+# mismatch/run -- mismatch record with more seeds than CI
+# ==================================================================================================
 """Mismatch record: more fixed seeds than CI's five, outside CI (`make mismatch`).
 
 Runs `signoff sim signoff/boarec.toml BENCH --corner tt --at pin_dbm=0 --samples N` for the benches whose

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# test_measure -- the benches' measurement code against closed forms
+# ==================================================================================================
 """Cases for the benches' measurement code, each with an answer known in closed form."""
 import math
 import os

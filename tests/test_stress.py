@@ -1,3 +1,6 @@
+# ==================================================================================================
+# test_stress -- the stress bench's flattener and peak computation
+# ==================================================================================================
 """Cases for the stress bench's netlist flattener and peak computation, each with a known answer."""
 import os
 import sys
