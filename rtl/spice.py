@@ -1,3 +1,6 @@
+# ==================================================================================================
+# spice -- SPICE netlist of the test register from yosys
+# ==================================================================================================
 """Write build/testreg.spice from yosys's netlist of the test register.
 
 The subcircuit instantiates sky130_fd_sc_hd kit cells by name (their transistor netlists come from
@@ -37,7 +40,11 @@ def net_names(module):
         port = module["ports"].get(name)
         if port is None or len(port["bits"]) != 1:
             raise SystemExit(f"spice.py: port {name} missing or not one bit")
-        names[port["bits"][0]] = name
+        bit = port["bits"][0]
+        if bit in names:
+            # one node cannot carry two port names: the other port would be left undriven
+            raise SystemExit(f"spice.py: ports {names[bit]} and {name} share one net (buffer one in synthesis)")
+        names[bit] = name
     for hidden in (0, 1):
         for name, net in sorted(module["netnames"].items()):
             if net.get("hide_name", 0) != hidden:

@@ -9,7 +9,7 @@
 //   r[3] force  : with open, puts VFORCE on VT (FORCE)
 //   r[2] sense  : enables the sense mux
 //   r[1:0] sel  : 0 VT, 1 VFB, 2 VBN, 3 VA (one-hot SEL_* only with TEST and sense)
-// SDO is r[4] (cleared while TEST is low), so a tester can read the register back.
+// SDO is r[4] gated by TEST, as every output, so a tester can read the register back.
 module testreg (
     input  logic TEST,
     input  logic SCK,
@@ -32,7 +32,7 @@ module testreg (
     logic sense_on;
     assign sense_on = TEST & r[2];
 
-    assign SDO     = r[4];      // already 0 while TEST is low (cleared); kept apart from OPEN
+    assign SDO     = TEST & r[4];   // gated as every output: 0 with TEST low even before any clear event
     assign OPEN    = TEST & r[4];
     assign FORCE   = TEST & r[4] & r[3];
     assign SEL_VT  = sense_on & (r[1:0] == 2'd0);

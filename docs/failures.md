@@ -296,3 +296,13 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
     low instead (MTH): 1.792 V there, and the tester's ramp with TEST high still leaves the latch
     disarmed (clamp_tester 0.024 / 0.050 / 0.127 uA). The clamp's rows at the locked corners and four
     crossing corners: worst span 1.866 to 1.913 V (clamp_fast, one run each, commit of this fix).
+
+## Test register and its netlist
+
+62. **SDO left undriven in the register's SPICE netlist** (model bench, ff_hot: the control path's
+    settle at a 0.1 V rail ended in "timestep too small" at its operating point). Cause: with SDO
+    gated by TEST like every other output (so that the reset test reads 0, not X, on SDO with TEST low
+    from time 0), SDO and OPEN are the same function; yosys merged their two AND gates and both ports
+    sat on one net, which rtl/spice.py named once, leaving SDO with no driver in build/testreg.spice
+    (only its wire load to ground: a floating node). Fix: rtl/synth.ys buffers every further port on a
+    shared net (insbuf, buf_2 on SDO), and rtl/spice.py fails when two ports share a net.
