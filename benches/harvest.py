@@ -91,10 +91,14 @@ def pump_precharge(v):
 
 
 TOP = "Xdut RFIN VOUT 0 VREFP TEST SCK SDI SDO VFORCE SENSE boarec"
+# The port's power as a deck parameter, for a bench that runs this code with no pin_dbm of its own
+# (the model bench); the harvest bench takes pin_dbm from its sign-off header and leaves this None.
+PIN_DBM = None
 
 
 def harness(rail_src, rf_scale):
-    return ("\n" + TOP + """
+    pin = "" if PIN_DBM is None else "\n.param pin_dbm=%g" % PIN_DBM
+    return (pin + "\n" + TOP + """
 * reference 0.6 V through 10 kOhm (a bench reference, fixed)
 Vref VR 0 {vref}
 Rref VR VREFP 10k
@@ -235,10 +239,8 @@ def search(pin, evaluate):
     return v_eq, pts, how
 
 
-def main():
-    pin = float(sr.env("SIGNOFF_PIN_DBM"))
-    results = {}
-
+def evaluator(results):
+    """The margin at a rail (settle, then the RF run), each rail's figures kept in results."""
     def evaluate(v):
         tag = tag_of(v)
         node, ictrl = settle(v, tag)
@@ -247,8 +249,13 @@ def main():
         sr.log("rail %.4f V: margin %.3f uA, control %.3f uA, VT %.4f V, VA %.4f V, RFIN %.3f V"
                % (v, margin * 1e6, ictrl * 1e6, node["vt"], node["va"], vamp))
         return margin
+    return evaluate
 
-    v_eq, pts, how = search(pin, evaluate)
+
+def main():
+    pin = float(sr.env("SIGNOFF_PIN_DBM"))
+    results = {}
+    v_eq, pts, how = search(pin, evaluator(results))
     for v in sorted(results):
         r = results[v]
         t = tag_of(v)
