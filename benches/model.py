@@ -18,8 +18,9 @@
    rise (the amplifier's linear band is about 2 mV of rail); the control current is the rail source's
    current less the load, the clamp's included. VT's slew: from the swept DC state 50 mV under the
    setpoint that the sweep shows, the rail steps 150 mV over it (400 us), and from 50 mV over it, 100 mV
-   under it (20 us); the rate between 20 and 80 % of VT's travel over the amplifier's drive at
-   mid-travel is the model's full-drive slew, up and down.
+   under it (20 us); the rate between 20 and 80 % of VT's rise over the amplifier's drive at
+   mid-travel is the model's full-drive slew, and that of its fall, where the power-drop discharge
+   trips, the discharge rate.
 3. The model at -10 to 0 dBm in 1 dB steps: equilibrium rail, efficiency, ripple, RFIN amplitude, VT;
    rail_min_v and rail_max_v; reg_rail_v, the regulated rail at 0 dBm; p_1v0_dbm, the lowest power at
    which the rail reaches 1.0 V; startup_us from an empty store at -10 dBm (when the rail never gets
@@ -280,11 +281,16 @@ def control_table():
         w = measure.read_columns(os.path.join(d, "slew.txt"), 2)
         os.replace(os.path.join(d, "slew.txt"), os.path.join(d, "slew_%s.txt" % tag))
         rate, vt_mid = slew_rate(w[:, 0], w[:, 1])
+        if tag == "down":
+            # 100 mV under the setpoint trips the power-drop discharge: its rate is the figure
+            sr.log("discharge: VT falls at %.4g V/us" % (rate * 1e-6))
+            slews.append(rate)
+            continue
         x = abs(math.tanh(bm.K_FB * (v_set + dv_to - ct.rail_for_vt(vt_mid)) / bm.V_IN))
         if x < 0.1:
-            raise sr.SimError("slew %s: the amplifier's drive at mid-travel is only %.2f" % (tag, x))
-        sr.log("slew %s: %.4g V/us at mid-travel VT %.3f V, drive %.2f: full-drive %.4g V/us"
-               % (tag, rate * 1e-6, vt_mid, x, rate / x * 1e-6))
+            raise sr.SimError("slew: the amplifier's drive at mid-travel is only %.2f" % x)
+        sr.log("slew: %.4g V/us at mid-travel VT %.3f V, drive %.2f: full-drive %.4g V/us"
+               % (rate * 1e-6, vt_mid, x, rate / x * 1e-6))
         slews.append(rate / x)
     return path, slews[0], slews[1]
 
@@ -333,12 +339,12 @@ def main():
     corner = sr.env("SIGNOFF_CORNER")
     hv.PIN_DBM = -10.0     # the port's power where the harvest bench's code runs here (off while settling)
     core_path = core_table()
-    ctrl_path, sr_up, sr_down = control_table()
+    ctrl_path, slew, discharge = control_table()
     h = bm.Harvester(bm.CoreTable.read(core_path), bm.ControlTable.read(ctrl_path),
-                     slew_up=sr_up, slew_down=sr_down)
+                     slew=slew, discharge=discharge)
     out = figures(h, corner)
-    out["slew_up_v_per_us"] = sr_up * 1e-6
-    out["slew_down_v_per_us"] = sr_down * 1e-6
+    out["slew_mv_per_us"] = slew * 1e-3
+    out["discharge_v_per_us"] = discharge * 1e-6
     if corner == "tt":
         v_tr, pts, how = hv.search(-10, hv.evaluator({}))
         out["tr_rail_m10_v"] = v_tr

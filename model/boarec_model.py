@@ -11,12 +11,11 @@ The circuit, as equations (architecture, "Model"):
     amplitude   V_a = | V_s Z_sh / (R_s + Z_L + Z_sh) |,  Z_sh = 1 / Y      (solved self-consistently)
     pump        I_pump(V_a, V, VT)                        (core table: forced sine at RFIN, rail forced)
     rail        C dV/dt = I_pump - V / R_L - I_ctrl(V)    (I_ctrl: the control path and clamp, static)
-    loop        dVT/dt  = SR tanh(k (V - V_hold(VT)) / V_in)  (the Miller amplifier's input pair: its
-                                                           tail over the Miller C at full drive, SR up or
-                                                           down from a rail step; V_hold(VT) the rail at
-                                                           which the control path holds VT statically, so
-                                                           k (V - V_hold) is the pair's input; VT 0 while
-                                                           railok is low, which V_hold already says)
+    loop        dVT/dt  = SR tanh(k (V - V_hold(VT)) / V_in) - SR_dis [k (V_set - V) > V_drop]
+                          (the Miller amplifier's input pair: its tail over the Miller C at full drive,
+                          SR from a rail step; V_hold(VT) the rail at which the control path holds VT
+                          statically, so k (V - V_hold) is the pair's input, and V_set = V_hold(0); the
+                          power-drop discharge pulls VT down at SR_dis once VFB is V_drop under VREF)
     equilibrium V where I_pump = V / R_L + I_ctrl(V) with VT = VT_dc(V): the lowest falling crossing,
                 the rail that a store charging from empty stops at.
 
@@ -43,6 +42,9 @@ C_STORE = 10e-12      # the on-chip store (F)
 K_FB   = 12.0 / 32.0  # the divider's feedback ratio (ip/divider.spice): rail to amplifier input
 V_IN   = 0.07         # the input pair's full-drive input, 2 n U_T (weak inversion, n 1.35): a model
                       # constant, not fitted
+V_DROP = 0.05         # VFB under VREF at which the power-drop discharge trips (the row vt_drop_trip
+                      # holds it to 20 to 80 mV): a model constant, not fitted
+VT_FLOOR = 1e-3       # VT under this is the amplifier at its low rail: V_hold is that of VT_FLOOR
 
 
 class ModelError(ValueError):
@@ -212,17 +214,18 @@ class ControlTable:
         return float(np.interp(v, self.rail, self.ictrl))
 
     def rail_for_vt(self, vt):
-        """V_hold: the lowest rail at which the static VT reaches vt (VT's running maximum inverted);
-        under VT's lowest value the rail where VT first leaves it, over its highest the table's top."""
-        vt_mono = np.maximum.accumulate(self.vt)
-        k = int(np.searchsorted(vt_mono, vt, side="left"))
-        if k == 0:
-            # at or under VT's lowest value: the last rail at that value (where VT starts to rise)
-            return float(self.rail[int(np.searchsorted(vt_mono, vt_mono[0], side="right")) - 1])
-        if k >= self.rail.size:
+        """V_hold: the highest rail at which the static VT is still at most vt from there up (the
+        reverse running minimum of VT, inverted); VT under VT_FLOOR counts as VT_FLOOR, and over VT's
+        highest value it is the table's top."""
+        x = max(vt, VT_FLOOR)
+        r = np.minimum.accumulate(self.vt[::-1])[::-1]
+        i = int(np.searchsorted(r, x, side="right")) - 1
+        if i < 0:
+            return float(self.rail[0])
+        if i >= self.rail.size - 1:
             return float(self.rail[-1])
-        v0, v1, t0, t1 = self.rail[k - 1], self.rail[k], vt_mono[k - 1], vt_mono[k]
-        return float(v0 + (vt - t0) * (v1 - v0) / (t1 - t0)) if t1 > t0 else float(v1)
+        v0, v1, t0, t1 = self.rail[i], self.rail[i + 1], r[i], r[i + 1]
+        return float(v0 + (x - t0) * (v1 - v0) / (t1 - t0)) if t1 > t0 else float(v0)
 
 
 # ---- Source and match ----------------------------------------------------------------------------
@@ -252,11 +255,12 @@ class Harvester:
     """The whole front end: match, core, control path and store, as the equations above."""
 
     def __init__(self, core, control, match=None, r_load=R_LOAD, c_store=C_STORE,
-                 slew_up=None, slew_down=None, k_fb=K_FB, v_in=V_IN, f=F_RF):
+                 slew=None, discharge=None, k_fb=K_FB, v_in=V_IN, v_drop=V_DROP, f=F_RF):
         self.core, self.control = core, control
         self.match = match or Match(f=f)
         self.r_load, self.c_store, self.f = r_load, c_store, f
-        self.slew_up, self.slew_down, self.k_fb, self.v_in = slew_up, slew_down, k_fb, v_in
+        self.slew, self.discharge = slew, discharge
+        self.k_fb, self.v_in, self.v_drop = k_fb, v_in, v_drop
         self.v_hi = min(core.rail[-1], control.rail[-1])
 
     def amplitude(self, p_dbm, v, vt, n_scan=60):
@@ -349,18 +353,21 @@ class Harvester:
         return math.tanh(self.k_fb * (v - self.control.rail_for_vt(vt)) / self.v_in)
 
     def vt_rate(self, v, vt):
-        """dVT/dt (V/s) at rail v and VT vt."""
-        x = self.vt_drive(v, vt)
-        return (self.slew_up if x > 0 else self.slew_down) * x
+        """dVT/dt (V/s) at rail v and VT vt: the amplifier's slew, and the power-drop discharge once the
+        rail has fallen V_drop / k under the setpoint."""
+        rate = self.slew * self.vt_drive(v, vt)
+        if vt > 0 and self.k_fb * (self.control.rail_for_vt(0.0) - v) > self.v_drop:
+            rate -= self.discharge
+        return rate
 
     def startup(self, p_dbm, t_end, v0=0.0, vt0=0.0, max_step=None):
         """Rail and VT from (v0, vt0) over t_end at p_dbm: (t, V, VT) arrays.
 
-        C dV/dt = I_pump - V/R_L - I_ctrl(V);  dVT/dt = SR tanh(k (V - V_hold(VT)) / V_in). The clamp's
+        C dV/dt = I_pump - V/R_L - I_ctrl(V);  dVT/dt as vt_rate. The clamp's
         static current makes the rail's equation stiff (milliamperes within millivolts): an implicit
         method (BDF)."""
-        if self.slew_up is None or self.slew_down is None:
-            raise ModelError("start-up needs the loop's slew rates")
+        if self.slew is None or self.discharge is None:
+            raise ModelError("start-up needs the loop's slew and discharge rates")
         v_lo = max(self.core.rail[0], self.control.rail[0])
         vt_hi = self.core.vt[-1]
 

@@ -101,7 +101,7 @@ def test_startup_of_a_constant_current():
     rows = [(va, v, vt, 20e-6, 1 / 2000.0, 0.0) for va, v, vt in
             [(a, r, 0.0) for a in VA for r in RAILS] + [(a, 1.6, t) for a in VA for t in VT]]
     core = bm.CoreTable(rows)
-    h = bm.Harvester(core, idle_control(), match=m, slew_up=1e5, slew_down=1e5)
+    h = bm.Harvester(core, idle_control(), match=m, slew=1e5, discharge=1e7)
     t, v, vt = h.startup(-10.0, 4e-6, max_step=5e-9)
     rc = 100e3 * 10e-12
     t1 = -rc * math.log(1 - 1.0 / (20e-6 * 100e3))
@@ -209,14 +209,27 @@ def test_rail_for_vt_inverts_the_static_curve():
     c = bm.ControlTable([(0.0, 0.0, 0.0), (1.6, 0.0, 0.0), (1.602, 1.5, 0.0), (1.7, 1.6, 0.0),
                          (2.0, 1.8, 0.0)])
     assert c.rail_for_vt(0.75) == pytest.approx(1.601)
-    assert c.rail_for_vt(0.0) == pytest.approx(1.6)
+    assert c.rail_for_vt(0.0) == pytest.approx(1.6, abs=1e-5)
     assert c.rail_for_vt(1.55) == pytest.approx(1.651)
     assert c.rail_for_vt(5.0) == pytest.approx(2.0)
 
 
-def test_vt_rate_is_the_pair_tanh():
-    # rail 20 mV over the rail that holds VT: drive tanh(3/8 x 0.02 / 0.07); under it, the down slew
+def test_rail_for_vt_ignores_a_bump_under_the_band():
+    # a few mV of VT at a low rail (a ramp's leftover) must not move the setpoint down there
+    c = bm.ControlTable([(0.0, 0.0, 0.0), (0.4, 0.03, 0.0), (0.8, 0.0, 0.0), (1.6, 0.0, 0.0),
+                         (1.602, 1.5, 0.0), (2.0, 1.6, 0.0)])
+    assert c.rail_for_vt(0.0) == pytest.approx(1.6, abs=1e-5)
+    assert c.rail_for_vt(0.03) == pytest.approx(1.6 + 0.002 * 0.03 / 1.5)
+
+
+def test_vt_rate_is_the_pair_tanh_and_the_discharge():
+    # rail 20 mV over the rail that holds VT: drive tanh(3/8 x 0.02 / 0.07); 20 mV under it, the same
+    # slew down; 0.2 V under the setpoint (75 mV of VFB, over the 50 mV trip) the discharge as well
     c = bm.ControlTable([(0.0, 0.0, 0.0), (1.6, 0.0, 0.0), (1.602, 1.5, 0.0), (2.0, 1.6, 0.0)])
-    h = bm.Harvester(linear_core(), c, slew_up=2e3, slew_down=5e7)
-    assert h.vt_rate(1.621, 0.75) == pytest.approx(2e3 * math.tanh(0.375 * 0.02 / 0.07), rel=1e-9)
-    assert h.vt_rate(1.581, 0.75) == pytest.approx(-5e7 * math.tanh(0.375 * 0.02 / 0.07), rel=1e-9)
+    h = bm.Harvester(linear_core(), c, slew=2e3, discharge=5e7)
+    x = math.tanh(0.375 * 0.02 / 0.07)
+    assert h.vt_rate(1.621, 0.75) == pytest.approx(2e3 * x, rel=1e-9)
+    assert h.vt_rate(1.581, 0.75) == pytest.approx(-2e3 * x, rel=1e-9)
+    assert h.vt_rate(1.4, 0.75) == pytest.approx(-2e3 * math.tanh(0.375 * 0.201 / 0.07) - 5e7, rel=1e-9)
+    # no discharge below VT 0
+    assert h.vt_rate(1.4, 0.0) == pytest.approx(2e3 * math.tanh(0.375 * (1.4 - c.rail_for_vt(0)) / 0.07))
