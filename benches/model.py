@@ -25,13 +25,16 @@
    rail_min_v and rail_max_v; reg_rail_v, the regulated rail at 0 dBm; p_1v0_dbm, the lowest power at
    which the rail reaches 1.0 V; startup_us from an empty store at -10 dBm (when the rail never gets
    there within 50 us, 50 times the load's R C: no startup_us, and startup_settled_v, the rail it
-   settles at); peak_0dbm_v, the highest rail of a 0 dBm cold start over 1 ms, and where it ends.
+   settles at); peak_0dbm_v, the highest rail of a 0 dBm cold start over 1 ms, and the rail's lowest
+   and highest over its last 200 us (late_min_0dbm_v, late_max_0dbm_v).
 4. At tt only: the whole circuit's equilibrium at -10 dBm by the harvest bench's own code (settle, RF
-   runs, converged search), and agree_mv = |model - transistors| there.
+   runs, converged search), run in a child process beside steps 1 to 3, and agree_mv = |model -
+   transistors| there.
 Every figure is the model's unless its name starts with tr_ (transistors). Any failed run or unreadable result fails the
 bench; the model never reads another bench's result.
 """
 import math
+import multiprocessing
 import os
 import sys
 
@@ -329,15 +332,17 @@ def figures(h, corner):
         out["startup_us"] = t1 * 1e6
     t, v, vt = h.startup(0, T_PEAK)
     out["peak_0dbm_v"] = float(v.max())
-    out["end_0dbm_v"] = float(v[-1])
-    out["end_0dbm_vt_v"] = float(vt[-1])
+    # the rail's span over the run's last 200 us: where the model's loop settles, a few mV about the
+    # regulated rail; where it swings (limit cycle), the swing
+    late = t >= t[-1] - 200e-6
+    out["late_min_0dbm_v"] = float(v[late].min())
+    out["late_max_0dbm_v"] = float(v[late].max())
     np.savetxt(os.path.join(sr.env("SIGNOFF_DIR"), "startup_0dbm.txt"), np.column_stack((t, v, vt)))
     return out
 
 
-def main():
-    corner = sr.env("SIGNOFF_CORNER")
-    hv.PIN_DBM = -10.0     # the port's power where the harvest bench's code runs here (off while settling)
+def model_figures(corner):
+    """Steps 1 to 3: the block runs and the model's figures at this corner."""
     core_path = core_table()
     ctrl_path, slew, discharge = control_table()
     h = bm.Harvester(bm.CoreTable.read(core_path), bm.ControlTable.read(ctrl_path),
@@ -345,11 +350,49 @@ def main():
     out = figures(h, corner)
     out["slew_mv_per_us"] = slew * 1e-3
     out["discharge_v_per_us"] = discharge * 1e-6
-    if corner == "tt":
+    return out
+
+
+def agreement(conn):
+    """The transistors' equilibrium at -10 dBm by the harvest bench's code, in a child process: sends
+    (rail, RF runs) or the error's text."""
+    try:
         v_tr, pts, how = hv.search(-10, hv.evaluator({}))
-        out["tr_rail_m10_v"] = v_tr
-        out["agree_mv"] = abs(out["rail_v_m10"] - v_tr) * 1e3
-        out["tr_rf_runs"] = hv.RF_RUNS[0]
+        conn.send(("ok", v_tr, hv.RF_RUNS[0]))
+    except (sr.SimError, measure.MeasureError) as e:
+        conn.send(("error", str(e), 0))
+    conn.close()
+
+
+def main():
+    corner = sr.env("SIGNOFF_CORNER")
+    hv.PIN_DBM = -10.0     # the port's power where the harvest bench's code runs here (off while settling)
+    # at tt the whole circuit's equilibrium runs beside the block runs (its own ngspice runs, one at a
+    # time, and its own files: harvest's tags, where the control path's are prefixed m)
+    child = None
+    if corner == "tt":
+        ctx = multiprocessing.get_context("fork")
+        recv, send = ctx.Pipe(duplex=False)
+        child = ctx.Process(target=agreement, args=(send,))
+        child.start()
+        send.close()
+    try:
+        out = model_figures(corner)
+    except BaseException:
+        if child is not None and child.is_alive():
+            child.terminate()
+        raise
+    if child is not None:
+        try:
+            status, value, runs = recv.recv()
+        except EOFError:
+            status, value, runs = "error", "the agreement's process ended with no result", 0
+        child.join()
+        if status != "ok":
+            raise sr.SimError("agreement at -10 dBm: %s" % value)
+        out["tr_rail_m10_v"] = value
+        out["agree_mv"] = abs(out["rail_v_m10"] - value) * 1e3
+        out["tr_rf_runs"] = runs
     for k in sorted(out):
         print("%s = %.6g" % (k, out[k]))
 

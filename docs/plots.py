@@ -128,7 +128,7 @@ def loop_gain():
             ax2.semilogx(freq, np.degrees(np.unwrap(np.angle(loop))), style, color=COLOURS[c])
     ax1.axhline(0, color="k", lw=0.6)
     ax1.set_ylabel("|L| (dB)")
-    ax2.set_ylabel("phase of L (deg)")
+    ax2.set_ylabel("phase of L (deg); PM = 180 + phase at |L| = 1")
     ax2.set_xlabel("frequency (Hz)")
     for ax in (ax1, ax2):
         ax.grid(alpha=0.3)

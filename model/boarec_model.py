@@ -45,6 +45,8 @@ V_IN   = 0.07         # the input pair's full-drive input, 2 n U_T (weak inversi
 V_DROP = 0.05         # VFB under VREF at which the power-drop discharge trips (the row vt_drop_trip
                       # holds it to 20 to 80 mV): a model constant, not fitted
 VT_FLOOR = 1e-3       # VT under this is the amplifier at its low rail: V_hold is that of VT_FLOOR
+I_TRIP = 100e-6       # control current over this is the clamp's shunt tripped (the control path draws
+                      # under 5 uA otherwise)
 
 
 class ModelError(ValueError):
@@ -194,7 +196,16 @@ class ControlTable:
         rows = rows[order]
         if np.any(np.diff(rows[:, 0]) <= 0):
             raise ModelError("control table: rails must be distinct")
-        self.rail, self.vt, self.ictrl = rows[:, 0], rows[:, 1], rows[:, 2]
+        self.rail, self.vt = rows[:, 0], rows[:, 1]
+        # The clamp's latched shunt is bistable: a DC sweep of a rail forced through a small resistance
+        # toggles it between its branches above its trip. The model takes the branch it trips onto: from
+        # the first rail where the current passes I_TRIP, the running maximum of the current.
+        ictrl = rows[:, 2].copy()
+        over = np.nonzero(ictrl > I_TRIP)[0]
+        if over.size:
+            k = int(over[0])
+            ictrl[k:] = np.maximum.accumulate(ictrl[k:])
+        self.ictrl = ictrl
 
     @classmethod
     def read(cls, path):
@@ -364,8 +375,9 @@ class Harvester:
         """Rail and VT from (v0, vt0) over t_end at p_dbm: (t, V, VT) arrays.
 
         C dV/dt = I_pump - V/R_L - I_ctrl(V);  dVT/dt as vt_rate. The clamp's
-        static current makes the rail's equation stiff (milliamperes within millivolts): an implicit
-        method (BDF)."""
+        static current makes the rail's equation stiff (milliamperes within millivolts): LSODA, which
+        switches to an implicit method there, with tight tolerances (BDF and LSODA at 1e-6 agreed on the
+        0 dBm start at ff_hot; at 1e-4 they did not)."""
         if self.slew is None or self.discharge is None:
             raise ModelError("start-up needs the loop's slew and discharge rates")
         v_lo = max(self.core.rail[0], self.control.rail[0])
@@ -380,8 +392,8 @@ class Harvester:
                 dvt = 0.0
             return [dv, dvt]
 
-        sol = solve_ivp(rhs, (0.0, t_end), [v0, vt0], method="BDF", first_step=1e-10,
-                        max_step=max_step or t_end / 200, rtol=1e-4, atol=[1e-5, 1e-5])
+        sol = solve_ivp(rhs, (0.0, t_end), [v0, vt0], method="LSODA", first_step=1e-10,
+                        max_step=max_step or 0.2e-6, rtol=1e-6, atol=[1e-7, 1e-7])
         if not sol.success:
             raise ModelError("start-up at %.1f dBm: %s" % (p_dbm, sol.message))
         if np.any(sol.y[0] > self.v_hi + 1e-3) or np.any(sol.y[0] < v_lo - 1e-3):

@@ -233,3 +233,13 @@ def test_vt_rate_is_the_pair_tanh_and_the_discharge():
     assert h.vt_rate(1.4, 0.75) == pytest.approx(-2e3 * math.tanh(0.375 * 0.201 / 0.07) - 5e7, rel=1e-9)
     # no discharge below VT 0
     assert h.vt_rate(1.4, 0.0) == pytest.approx(2e3 * math.tanh(0.375 * (1.4 - c.rail_for_vt(0)) / 0.07))
+
+
+def test_clamp_branch_held_once_tripped():
+    # a sweep that toggles the clamp's latched shunt (25 mA, 16 uA, 25 mA) reads as tripped from the
+    # first rail over 100 uA; under it the current is as given
+    c = bm.ControlTable([(0.0, 0.0, 0.0), (1.70, 1.6, 3e-6), (1.735, 1.66, 25e-3), (1.740, 1.67, 16e-6),
+                         (1.745, 1.67, 25.5e-3), (2.0, 1.8, 30e-3)])
+    assert c.current(1.70) == pytest.approx(3e-6)
+    assert c.current(1.740) == pytest.approx(25e-3)
+    assert c.current(1.7375) == pytest.approx(25e-3)

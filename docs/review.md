@@ -49,3 +49,21 @@ README's results table; "open" where a row or record stays in signoff/pending, w
 | L9 | The equilibrium search can print a false rail. | benches/measure.py: converge (bracket at most 10 mV or net current under 0.2 uA) or raise; search downward below the lowest rail; pytest with the review's pattern (+2.6 uA at 1.6195 V, -1922 uA at 1.8 V, budget spent: must raise). | Met. |
 | L10 | A power drop is not simulated. | tune_switch: a comparator on the bias with a rate lead on its VFB input and hysteresis discharges VT and VA when VFB falls 38 to 62 mV under VREF or the rail falls fast; rows vt_drop_trip, vt_drop_time, vt_fall_time, vt_reg_ratio (`tsw`); whole-circuit drop bench benches/drop.py (`make transients`, docs/transients.md). | The discharge is met at every corner (VT under 0.1 V within 90 to 128 ns, final design); the rail stays at 1.0 V or more at the next 0.5 dB step above the edge at every corner, but not at the harvest bench's own edge power (0.971 V at tt, -5 dBm; 0.511 V at ss_cold, -4.5 dBm at 1/32), whose 200-cycle margin reads 0.4 to 0.75 uA high: open in signoff/pending (power_drop_step, harvest_settling). |
 | L11 | Control-path blocks carry no estimated wire loads. | Estimates (metal2 from the kit's Magic tech file, drawn as kit MIMs) on the nets between blocks (ip/boarec.spice) and inside erramp, sensemux, clamp, railok, tune_switch; the core's come from its extraction. | Met (estimates, until the top level is drawn). |
+
+## Findings of the review of the drawn core
+
+Status as of the make check run of commit 14a1ac5 (signoff figures) and the items' own runs named.
+
+| id | finding | covered by | status |
+|---|---|---|---|
+| M1 | The locked out_of_reach entries were prose. | The lock copied (signoff lock: LOCK PASS); the pending row that called it a tool fault dropped. | Met: function_typ, function, pump_margin (both configurations), efficiency and model_rail_min print as unmet and recorded as out of reach (make check of commit 14a1ac5). |
+| M2 | The stress-safe varactor cost the low-power match. | harvest at -10 and 0 dBm; the model's rail against power and its lowest power for a 1.0 V rail at each corner (p_1v0_dbm, `model` bench). | Open (the match's tuning range is the next design step); figures in the datasheet. |
+| M3 | A cold start at moderate current overshoots 1.8 V. | Not built: the clamp_fast cold sweep 15 to 500 uA. | Open (signoff/pending, clamp_coldstart_sweep). |
+| M4 | The referenced shunt relaxes with the loop attached. | Not built: the hand-over bench. | Open (signoff/pending, clamp_handover). |
+| M5 | The clamp's trip has a 30 mV sigma and no row. | Not built. | Open (signoff/pending, clamp_trip_mismatch). |
+| M6 | The core has no substrate guard. | Not built. | Open (signoff/pending, core_substrate). |
+| M7 | The layout fault is a switch in the product. | Not changed yet. | Open (signoff/pending, layout_fault_switch). |
+| M8 | phase_margin at -5 dBm called unmeasurable where the loop is active. | Not changed yet: the loop bench still fails at -5 dBm at every corner. | Open (signoff/pending, boarec:spec:phase_margin). |
+| M9 | The harvest bench reads its margin before the preset settles. | Not changed yet. | Open (signoff/pending, harvest_settling). |
+| M10 | model_agreement at -10 dBm compares two rails near 0 V. | The model is built (`model` bench; agree_mv at -10 dBm, tt, 7.5 mV); agreement at -5 and 0 dBm not printed yet. | Open (signoff/pending, model_agreement_window). |
+| M11 | CI takes 44 minutes on a quiet machine. | .ci/run prints its wall time; the model bench runs its agreement beside its block runs. | Open (signoff/pending, ci_time). |
