@@ -106,7 +106,7 @@ PITCH = TUB_W + 1.0                   # nwell strip between tubs: 1.0 um (nwell.
 
 
 # ---- Pump diode: gate, drain and p-well tap tied on li -------------------------------------------
-def diode(c, x, y, tie=True):
+def diode(c, x, y):
     """One diode in the tub whose lower-left corner is (x, y). Returns the li x of drain and source and
     the y span of the li (the anode and cathode columns)."""
     yd0, yd1 = y + 0.6, y + 0.6 + W_D
@@ -135,9 +135,8 @@ def diode(c, x, y, tie=True):
     c.rect(LI, xc - 0.165, yd1 + 0.22, xc + 0.165, top)        # gate pad
     # body to drain
     c.rect(LI, x + 0.57, yd1 + 0.22, xd + 0.385, top)
-    if tie:
-        # gate to drain: the diode connection
-        c.rect(LI, xd + 0.215, yd1 + 0.22, xc, top)
+    # gate to drain: the diode connection
+    c.rect(LI, xd + 0.215, yd1 + 0.22, xc, top)
     return xd + 0.3, xs + 0.3
 
 

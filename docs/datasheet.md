@@ -1,14 +1,52 @@
-# Boarec datasheet (drawn core extracted, other blocks schematic)
+# Boarec datasheet
 
-2.4 GHz RF energy-harvesting front end on SKY130: a four-stage Dickson charge pump of diode-connected
-nfet_01v8_lvt devices into a 10 pF on-chip store, regulated by detuning its own input match with a shunt
-MOS varactor bank driven by an error amplifier, and a serial test mode for wafer sort without RF.
+2.4 GHz RF energy-harvesting front end with a self-detuning input match, SKY130.
 
-Every figure below is from the sign-off run named under "Performance": the RF core (pump and varactor
-bank) is simulated from its extracted layout (C only), every other block from its schematic with
-estimated wire loads; nothing here is from the model, which is not built yet.
+Every figure names the run that made it. Two runs stand behind most of them:
 
-## Pins
+- **Run S**: `make check` (the test command that CI runs: build, pytest, `signoff run` on each
+  configuration) in the work tree of commit 14a1ac5, 2026-12-21, 8 cores (2016 s wall, with other
+  simulations beside it). The drawn core is simulated from its extracted layout (C only), every other
+  block from its schematic with estimated wire loads ("extracted" below); the register also in Icarus
+  and through OpenROAD.
+- **Run M**: `signoff sim signoff/boarec.toml model --corner C`, one run a corner, commit 3b2517a: the
+  Python model (model/boarec_model.py, docs/model.md) from block tables that the same run simulates at
+  that corner ("model" below). Its equilibrium figures equal those of run S; its start-up law changed
+  after 14a1ac5.
+
+Corners: tt (typical, 27 C, 1.2 V where a bench forces the rail), ss_cold (slow, 0 C, 1.0 V, resistors and
+capacitors high), ff_hot (fast, 70 C, 1.8 V, resistors and capacitors low).
+
+## 1. Description
+
+Boarec rectifies a 2.4 GHz input into a 10 pF on-chip store, the rail VOUT, which feeds the user's 100 kOhm
+load and every block of the IP. A four-stage Dickson charge pump of diode-connected nfet_01v8_lvt devices,
+each in its own p-well in a deep n-well, does the rectifying. The rail is regulated by detuning the input
+match: above a 1.6 V setpoint an error amplifier raises the bias VT of a shunt accumulation-mode varactor
+bank at RFIN, the series-L match moves off 2.4 GHz and the excess power is reflected instead of burnt. A
+clamp holds the rail while the loop is slower than the store's charging (a cold start or a step to 0 dBm),
+and a power-drop discharge retunes the match at once when the input falls. A serial test register opens
+the loop, forces VT from a tester pin and routes one of four internal nodes to a sense pin, so wafer sort
+runs without RF.
+
+```
+ 50 Ohm port --L (20 nH, Q 10, off chip)--+-- RFIN (pad 50 fF) ------------------+
+                                          |                                      |
+          [varbank] series MIM -- XW (n-well of an accumulation   [pump] 4 stages, 8 lvt diodes, each in
+          pfet; gate on VT, S/D on GND; XW biased from the         its own p-well in a deep n-well --> VOUT
+          pump's node n4, peak clamped into n6)                                                       |
+ VA --Riso--+--------------------------+ VT (MIM bypass)      VOUT --+-- Cstore 10 pF (MIM), 100 kOhm load (user)
+ VFORCE --[force TG]--+                |                             +-- [clamp] rate limiter, armed level shunt,
+            Rpd, the railok pull-down and the fast drop discharge    |   referenced shunt (off in test mode)
+            hold VT at 0 V                                           +-- [divider] res_high_po: VFB 3/8, VCL 11/32, VOK 18/32
+ [erramp] VFB vs VREF -> VA; output stage off unless OK              +-- [bias] beta multiplier + start-up
+          and not OPEN                                               +-- [railok] VOK vs VREF, bias running, hysteresis
+ [sensemux] VT | VFB | VBN (replica) | VA --> SENSE                  +-- [testreg] kit cells; [pin_pulldown] res_high_po
+```
+
+## 2. Pins
+
+The top subcircuit is `boarec` (ip/boarec.spice); its pins are these.
 
 | pin | direction | function |
 |---|---|---|
@@ -18,98 +56,189 @@ estimated wire loads; nothing here is from the model, which is not built yet.
 | VREF | in | 0.6 V reference, fed through about 10 kOhm |
 | TEST | in | test mode when high (the tester supplies VOUT; the clamp's referenced shunt is off); on-chip pull-down |
 | SCK, SDI | in | test register clock and data; on-chip pull-downs |
-| SDO | out | test register's last bit (low unless TEST) |
+| SDO | out | test register's last bit, low unless TEST |
 | VFORCE | in | tester voltage forced onto the varactor bias VT in test mode; on-chip pull-down |
 | SENSE | out | one of VT, VFB, a replica of VBN, VA in test mode, into the tester's 10 MOhm; open in normal mode |
 
-## Test register
+## 3. Operating conditions
 
-Five bits shifted in on SCK's rising edge, first bit first: open, force, sense, sel1, sel0 (sel 0 VT,
-1 VFB, 2 VBN, 3 VA). Cleared while TEST is low; every output low unless TEST. OPEN disables the error
-amplifier's output stage; FORCE (with OPEN) connects VFORCE to VT; sense with sel selects one node for
-SENSE. With TEST low the loop is closed whatever the register holds.
+The specification's ranges, which the corners span, are these.
 
-Power-up in test mode: hold TEST high while the tester raises VOUT. The clamp's level shunt, armed by
-the rail's slew (above about 1 V/us) before OK, does not arm while TEST is high: a ramp of 0 to 1.8 V in
-1 us with OK low leaves the clamp drawing 0.024 / 0.050 / 0.127 uA (tt / ss_cold / ff_hot) 4 us later
-(row clamp_tester, signoff sim signoff/boarec.toml clamp_iv, schematic, one run a corner). With TEST low
-the same ramp arms it, and it draws 2.5 / 1.3 / 4.5 mA from the tester until OK rises and its reset
-clears it.
+| condition | range |
+|---|---|
+| available input power | -10 to 0 dBm at 2.4 GHz from a 50 Ohm port |
+| rail | 1.0 to 1.8 V (held under 1.8 V by the loop and the clamp) |
+| load | 100 kOhm |
+| temperature | 0 to 70 C |
+| reference | 0.6 V through about 10 kOhm |
+| test mode | TEST high, the tester supplying the rail at 1.8 V, SCK at up to 25 MHz |
+| devices | 1.8 V devices of sky130: at most 1.95 V across any two terminals in every mode |
 
-## Performance
+## 4. Electrical characteristics
 
-Run: `.ci/run` on a clean clone of commit 12d0eb8 (2026-12-21), three corners (tt 27 C; ss_cold 0 C,
-res and cap high; ff_hot 70 C, res and cap low); drawn core extracted, other blocks schematic. Rows the
-CI run does not make name their own run.
+Each row at each corner; the source says whether the figure is the model's, a schematic's or from the
+extracted core. Rows marked "spec" are the specification's; the others the project's own.
 
-| parameter | condition | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| equilibrium rail | -10 dBm, 100 kOhm | 0.003 V | 0.001 V | 0.050 V |
-| equilibrium rail | 0 dBm, 100 kOhm, loop closed | 1.600 V | 1.604 V | 1.604 V |
-| efficiency | 0 dBm | 2.56% | 2.57% | 2.57% |
-| loop phase margin | 0 dBm | 96.9 deg | 102.2 deg | 94.8 deg |
-| loop crossover | 0 dBm | 55 kHz | 28 kHz | 25 kHz |
-| loop phase margin | -5 dBm | not measurable: rail 1.226 V, under the setpoint | not measurable: rail 0.200 V | not measurable: rail 1.580 V, VT 0.013 V |
-| control current | 1.2 V rail, RF off, OK high | 1.66 uA | | |
-| core alone, pump current | -10 dBm, 1.0 V rail, VT 0 | 0.145 uA | 0.007 uA | 1.02 uA |
-| detune | 0 dBm, 1.6 V rail, VT 0 to 1.45 V | 9.41 dB | 10.60 dB | 6.72 dB |
-| core, largest device voltage | 0 dBm, rails 1.6 and 1.8 V / rail at 1.95 V | 1.745 / 1.896 V | 1.796 / 1.901 V | 1.753 / 1.904 V |
-| whole circuit, largest MOSFET voltage | 0 dBm, regulation and rail forced at 1.8 V | 1.773 V | 1.772 V | 1.774 V |
-| error amplifier DC gain | 1.6 V rail | 67.4 dB | 66.0 dB | 68.7 dB |
-| error amplifier offset | five seeds, tt | -2.43 to 4.91 mV | | |
-| railok rising threshold | slow ramp | 1.099 V | 1.097 V | 1.107 V |
-| clamp current | 1.6 V, bias running | 0.061 uA | 0.052 uA | 0.140 uA |
-| clamp current, tester power-up | TEST high, 0 to 1.8 V in 1 us, OK low, 4 us later | 0.024 uA | 0.050 uA | 0.127 uA |
-| clamp sink | 2.0 V, bias running | 34553 uA | 35072 uA | 32888 uA |
-| overdrive peak | 0.5 mA into 10 pF from 1.5 V / from 0 V | 1.872 / 1.690 V | 1.866 / 1.705 V | 1.883 / 1.679 V |
-| power-drop discharge | trip below VREF / VFB step to VT under 0.1 V / rail fall (1.5 V/us) to VT under 0.1 V | 50.2 mV / 205 ns / 140 ns | 61.1 mV / 300 ns / 318 ns | 37.8 mV / 144 ns / 112 ns |
-| sense error | test mode, 70 C, 1.8 V, 10 MOhm | 0.46 mV | 0.60 mV | 0.39 mV |
-| test pad pull-down | pin and rail at 1.8 V | 0.42 uA | 0.39 uA | 0.47 uA |
-| bias start-up ratio | fast and slow ramps | 1.0000 | 1.0000 | 1.0017 |
+| parameter | condition | tt | ss_cold | ff_hot | source, run |
+|---|---|---|---|---|---|
+| equilibrium rail (spec: function, function_typ) | -10 dBm, 100 kOhm, loop closed | 0.0034 V | 0.001 V | 0.050 V | extracted, S |
+| pump margin, worst rail to 1.0 V (spec: pump_margin) | -10 dBm | -11.38 uA | -10.84 uA | -11.40 uA | extracted, S |
+| efficiency (spec: efficiency, efficiency_stretch) | -10 dBm | 0.000% | | | extracted, S |
+| equilibrium rail (spec: rail_0dbm) | 0 dBm, loop closed | 1.600 V | 1.604 V | 1.604 V | extracted, S |
+| equilibrium rail, five mismatch seeds (spec: rail_0dbm_mismatch) | 0 dBm | 1.600 to 1.613 V | | | extracted, S |
+| efficiency | 0 dBm | 2.56% | 2.57% | 2.57% | extracted, S |
+| loop phase margin (spec: phase_margin) | 0 dBm | 96.9 deg | 102.2 deg | 94.8 deg | extracted, S |
+| loop crossover | 0 dBm | 55 kHz | 28 kHz | 25 kHz | extracted, S |
+| loop phase margin, five seeds | 0 dBm | 89.7 to 105.6 deg | | | extracted, S |
+| loop phase margin (spec: phase_margin) | -5 dBm | no figure: no regulation, rail 1.226 V | no figure: rail 0.200 V | no figure: rail 1.570 V, VT under 0.1 V | extracted, S |
+| control current (spec: control_current) | 1.2 V rail, OK high | 1.66 uA | | | schematic, S |
+| sense error (spec: sense_error) | test mode, 70 C, 1.8 V, 10 MOhm | 0.46 mV | 0.60 mV | 0.39 mV | schematic, S |
+| bias start-up ratio (spec: bias_startup) | fast and slow ramps | 1.0000 | 1.0000 | 1.0017 | schematic, S |
+| lowest rail, -10 to 0 dBm (spec: model_rail_min) | 1 dB steps | 0.0109 V | 0.0020 V | 0.0595 V | model, M |
+| highest rail, -10 to 0 dBm (spec: model_rail_max) | 1 dB steps | 1.6008 V | 1.6006 V | 1.6011 V | model, M |
+| model against transistors (spec: model_agreement) | -10 dBm | 7.5 mV | | | model and extracted, M |
+| start-up to 1.0 V (spec: startup_stretch) | -10 dBm, empty store | never: settles at 0.011 V | never: 0.002 V | never: 0.059 V | model, M |
+| regulated rail (model_reg_rail, 1.55 to 1.65 V) | 0 dBm | 1.6008 V | 1.6006 V | 1.6011 V | model, M |
+| peak rail, cold start | 0 dBm, empty store | 1.730 V | 1.730 V | 1.670 V | model, M |
+| register bench and reset test (spec: logic_bench) | Icarus, RTL and gate netlist | 0 failures in 153,200 checks | | | S |
+| register slack (spec: logic_slack_slow, _fast) | 25 MHz SCK, 5% derate | slow (ss -40 C 1.60 V) 0.70 ns | | fast (ff -40 C 1.95 V) 0.17 ns | OpenROAD, S |
+| register routing (spec: logic_route) | routed, sky130hd | 0 violations | | | OpenROAD, S |
+| detune (detune_0dbm, at least 9 dB) | 0 dBm, 1.6 V, VT 0 to 1.45 V | 9.41 dB | 10.60 dB | 6.72 dB | extracted, S |
+| core, largest device voltage (core_stress, _od) | 0 dBm, rails 1.6 and 1.8 V / rail at 1.95 V | 1.745 / 1.896 V | 1.796 / 1.901 V | 1.753 / 1.904 V | extracted, S |
+| whole circuit, largest MOSFET / MIM voltage (stress_mos, stress_mim) | 0 dBm, regulation and rail at 1.8 V | 1.773 / 1.773 V | 1.773 / 1.772 V | 1.775 / 1.774 V | extracted, S |
+| error amplifier DC gain (erramp_gain) | 1.6 V rail | 67.4 dB | 66.0 dB | 68.7 dB | schematic, S |
+| error amplifier offset, five seeds (erramp_offset) | 1.6 V rail | -2.43 to 4.91 mV | | | schematic, S |
+| railok rising threshold (railok_rise; five seeds) | slow ramp | 1.099 V (1.099 to 1.124 V) | 1.097 V | 1.107 V | schematic, S |
+| OK with the rail under 1.0 V (railok_low_rail) | slow ramp | 0.008 V | 0.012 V | 0.004 V | schematic, S |
+| VT while OK is low (coldstart_vt) | cold start | 3.8 mV | 4.1 mV | 4.0 mV | schematic, S |
+| test pad pull-down (pin_pulldown_current) | pin and rail at 1.8 V | 0.42 uA | 0.39 uA | 0.47 uA | schematic, S |
+| register outputs, pins open (coldstart_idle) | cold start | 0.02 mV | 0.03 mV | 0.03 mV | schematic, S |
+| bias start-up current once running (startup_release) | | 0.012 nA | 0.009 nA | 0.54 nA | schematic, S |
+| clamp current (clamp_idle) | 1.6 V, bias running | 0.061 uA | 0.052 uA | 0.140 uA | schematic, S |
+| clamp sink (clamp_sink) | 2.0 V, bias running | 34.6 mA | 35.1 mA | 32.9 mA | schematic, S |
+| clamp, tester power-up (clamp_tester) | TEST high, 0 to 1.8 V in 1 us | 0.024 uA | 0.050 uA | 0.127 uA | schematic, S |
+| overdrive peak (overdrive_peak, at most 1.8 V) | 0.5 mA into 10 pF from 1.5 V | 1.872 V | 1.866 V | 1.883 V | schematic, S |
+| overdrive peak, empty store (overdrive_peak_cold) | 0.5 mA from 0 V | 1.690 V | 1.705 V | 1.679 V | schematic, S |
+| power-drop discharge (vt_drop_trip, _time, vt_fall_time) | trip / VFB step / 1.5 V/us rail fall | 50.2 mV / 205 ns / 140 ns | 61.1 mV / 300 ns / 318 ns | 37.8 mV / 144 ns / 112 ns | schematic, S |
+| VT held while OK is low (vt_hold) | VA driven high | 25.0 mV | 27.4 mV | 28.4 mV | schematic, S |
+| VBN shift when sensed (sense_vbn_load) | 70 C, 1.8 V | 0.020 mV | 0.007 mV | 0.085 mV | schematic, S |
+| register read-back errors (sense_readback) | 5 and 1 ns edges | 0 | 0 | 0 | schematic, S |
+| core alone, pump current (pump_current) | -10 dBm, 1.0 V rail, VT 0 | 0.145 uA | 0.007 uA | 1.02 uA | extracted, S |
 
 The equilibrium rail is found by a search on precharged rails that converges (bracket at most 10 mV, or
-net current under 0.2 uA at the printed rail) or fails. The -10 dBm rows are out of reach with the
-fixed rectifier and inductor (docs/rf_budget.md); with the stress-safe varactor the -5 dBm match is off
-too (attempts 4 to 6 there). Efficiency at 0 dBm is low by design: the excess power is reflected by the
-detuned match. The loop's margins are those of the RF benches at 1/32 of a period (docs/time_step.md):
-at 1/16 the pump's current read up to 4 uA low near the operating point, and with it the plant's rail
-conductance G near zero (0.07 uA/V at tt, -0.31 uA/V at one mismatch seed) and the margin at tt 58 deg;
-at 1/32 G is 4.2 / 6.6 / 9.8 uA/V (tt / ss_cold / ff_hot). The loop bench decides stability by Nyquist's
-criterion, so a negative G (an open-loop pole in the right half-plane) is judged, not refused.
+net current under 0.2 uA at the printed rail) or fails. Efficiency at 0 dBm is low by design: the detuned
+match reflects the excess power. The model's start-up (section 9) shows its loop settling within a few
+tens of mV about the regulated rail at tt and ss_cold after 1 ms, and swinging 1.559 to 1.670 V at ff_hot,
+where the transistors' loop bench finds a 94.8 deg margin: the model's loop dynamics after the hand-over
+are not trusted (docs/model.md, section 3; signoff/pending, model_loop_dynamics).
 
-Lowest input power at which the rail settles at 1.0 V or more (harvest bench at its 1/32 step,
-`signoff sim signoff/boarec.toml harvest --corner C --at pin_dbm=P`, one run each on commit ccb0cd7,
-schematic core, 0.5 dB steps): about -5 dBm at tt (1.226 V; 0.858 V at -5.5 dBm), -4.5 dBm at ss_cold
-at the edge (1.000 V with railok's OK low), -6 dBm at ff_hot (1.016 V). The bench's margin over cycles
-100 to 200 reads 0.4 to 0.75 uA high near equilibrium, so where the rail it prints lies near 1.0 V the
-whole circuit settles lower (power drop below; signoff/pending, harvest_settling): take these powers as
-up to 0.5 dB optimistic.
+## 5. Rows out of reach
 
-Power drop (make transients; docs/transients.md, power drop): from regulation at 0 dBm the fast
-discharge takes VT under 0.1 V within 90 to 128 ns at every corner, with the rail at 1.39 to 1.41 V. At
-the next 0.5 dB step above the edge the rail stays at 1.0 V or more and settles: 1.370 V (tt, -4.5 dBm),
-lowest 1.092 V (ss_cold, -4 dBm), lowest 1.186 V (ff_hot, -5.5 dBm) (runs 15, 17, 20, 1/16 step). At the
-harvest bench's edge powers it does not always: 0.971 V settled (tt, -5 dBm, 1/16), 0.511 V at 20 us and
-falling (ss_cold, -4.5 dBm, 1/32).
+With the specification's fixed rectifier (a four-stage pump of lvt diodes) and its Q 10 inductor, the
+-10 dBm function is out of reach: through a Q 10 inductor the port's load line gives 12.5 uA (100 kOhm at
+1.0 V plus control current) only at an RFIN peak of at most 0.536 V, which leaves each diode a peak drop of
+at most 0.41 V, below the lvt diode's constant-current threshold of 0.515 V at tt (docs/rf_budget.md;
+three recorded attempts, docs/rf_attempts/). The stress-safe varactor (design review L4) then costs the
+low-power match more. These rows are run and printed with their best figures:
 
-Area: the drawn core is 7962 um2 (signoff run signoff/core.toml); the whole IP is not drawn.
+| row | bound | best figure (run S or M) |
+|---|---|---|
+| function_typ | at least 1.0 V at -10 dBm, tt | 0.0034 V |
+| function | at least 1.0 V at -10 dBm, every corner | 0.001 V (ss_cold); 0.050 V at ff_hot |
+| pump_margin (boarec and core) | at least 0 uA | -10.84 uA (whole circuit, ss_cold); -11.48 uA (core alone, ff_hot) |
+| efficiency | at least 15% at -10 dBm, tt | 0.000% |
+| model_rail_min | at least 1.0 V, -10 to 0 dBm | 0.0595 V (ff_hot, -10 dBm) |
 
-## Plots
+## 6. Input power for a 1.0 V rail
 
-Generated by docs/plots.py from the sign-off run named above:
+The lowest input power at which the equilibrium rail reaches 1.0 V (model, run M, bisection to 0.01 dB;
+rail against power in section 9):
 
-- docs/harvest_margin.png: pump current less load and control current against the precharged rail, at
-  -10 and 0 dBm, three corners (core extracted). At -10 dBm the margin is negative at every rail; at
-  0 dBm it falls through zero just above the 1.6 V setpoint, where the loop detunes the match.
-- docs/varactor_c.png: the varactor bank alone (schematic, with its series MIM), large-signal
-  capacitance against VT at the -10 and 0 dBm amplitudes, three corners.
-- docs/core_layout.png: the drawn core (layout/plot.py from build/core.gds).
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| lowest power for 1.0 V | -5.47 dBm | -4.40 dBm | -6.41 dBm |
+| rail at -5 dBm | 1.255 V | 0.129 V | 1.578 V |
+| efficiency at -5 dBm | 4.98% | 0.05% | 7.88% |
+
+Against the transistors: at -5 dBm the harvest bench's equilibrium is 1.226 V at tt (loop bench, run S,
+"no regulation at 1.2260 V"); the model gives 1.255 V. The harvest bench's 0.5 dB search on commit ccb0cd7
+(docs/transients.md, power drop) put the edge near -5 dBm (tt), -4.5 dBm (ss_cold) and -6 dBm (ff_hot).
+
+## 7. Test mode
+
+The register is five bits shifted in on SCK's rising edge, first bit first. After five edges:
+
+| bit (shift order) | name | effect with TEST high |
+|---|---|---|
+| 1st (ends in r[4]) | open | OPEN: the error amplifier's output stage off; SDO reads this bit |
+| 2nd (r[3]) | force | FORCE (with open): VFORCE onto VT through the force transmission gate |
+| 3rd (r[2]) | sense | the sense mux on |
+| 4th, 5th (r[1:0]) | sel | 0 VT, 1 VFB, 2 VBN (replica), 3 VA onto SENSE, one-hot |
+
+With TEST low the register is held cleared and every output is low, so the loop is closed whatever the
+register held; every output is gated by TEST as well, so it reads 0 even before the first clear event
+(reset test, run S). A tester's sequence:
+
+1. Hold TEST high, then raise VOUT to 1.8 V (the clamp's level shunt does not arm while TEST is high:
+   0.024 / 0.050 / 0.127 uA at tt / ss_cold / ff_hot 4 us after a 1 us ramp, row clamp_tester, run S).
+2. Shift five bits on SDI with SCK (25 MHz or slower). SDI and TEST may change up to 16 ns (0.4 of the
+   period) after a rising edge of SCK at the pins and then hold until the next one (the flow's
+   constraints, flow/constraint.sdc).
+3. Read SDO before each of the next edges to check the load (0 read-back errors with 5 and 1 ns edges).
+4. Force VT through VFORCE (open and force set) and read SENSE into 10 MOhm: within 0.60 mV of the forced
+   node at 70 C (row sense_error).
+5. Drop TEST: the register clears and the loop closes.
+
+## 8. Area
+
+The drawn core's area is what `signoff run signoff/core.toml` prints (core.area_um2, run S); the blocks
+still schematic are estimates from their devices, as docs/area.py states (`python3 docs/area.py 7962`):
+
+| block | source | area (um2) |
+|---|---|---|
+| core (pump and varactor bank) | drawn | 7962 |
+| divider | estimate (devices 709 um2) | 1418 |
+| bias | estimate (devices 1196 um2) | 2783 |
+| erramp (30 pF Miller MIM) | estimate (devices 15409 um2) | 19559 |
+| tune_switch | estimate (devices 2777 um2) | 5474 |
+| railok | estimate (devices 113 um2) | 239 |
+| clamp | estimate (devices 1694 um2) | 2742 |
+| sensemux | estimate (devices 368 um2) | 1411 |
+| pin_pulldown | estimate (devices 5950 um2) | 11900 |
+| store, 10 pF (four MIM units) | estimate (plates 4956 um2) | 5947 |
+| testreg (kit cells) | cells 181 um2 at 70 % utilisation | 259 |
+| whole IP (sum, no routing) | | 59696 (0.0597 mm2) |
+
+The core is under the architecture's 0.02 mm2; the whole IP's estimate sits at its 0.06 mm2 budget before
+routing, so the top level's floor plan is the next place to look for area (the Miller MIM and the pads'
+pull-down resistors are a half of it).
+
+## 9. Curves
+
+Drawn by docs/plots.py from the runs named (run S for the transistor benches, run M for the model).
+
+Rail and efficiency against input power: the model at each corner (lines) and the harvest bench's
+equilibria on transistors at -10 and 0 dBm (points).
+
+![rail and efficiency](rail_efficiency.png)
+
+Loop gain and phase at 0 dBm: the amplifier's transistor .ac response with its real load, times the plant
+K / (G + s C) that the loop bench measures on transistors. At -5 dBm the loop bench finds no regulation at
+any corner, so there is no curve.
+
+![loop gain](loop_gain.png)
+
+The model's start-up from an empty 10 pF store at 0 dBm (rail and VT: the clamp holds the rail while VT
+slews, about 5 mV/us) and at -10 dBm (the rail settles at a few mV).
+
+![start-up](startup.png)
+
+The harvest bench's margin (pump current less load and control current) against the precharged rail at
+-10 and 0 dBm, and the varactor bank's large-signal C against VT at the -10 and 0 dBm amplitudes.
 
 ![harvest margin](harvest_margin.png)
 ![varactor C](varactor_c.png)
+
+The drawn core (layout/plot.py from build/core.gds).
+
 ![core layout](core_layout.png)
-
-## Not characterised yet
-
-The whole IP's area (only the core is drawn), the model's rail and start-up figures, the test register's
-timing through the flow, mismatch beyond five seeds, noise. See signoff/pending.

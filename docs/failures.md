@@ -306,3 +306,22 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
     sat on one net, which rtl/spice.py named once, leaving SDO with no driver in build/testreg.spice
     (only its wire load to ground: a floating node). Fix: rtl/synth.ys buffers every further port on a
     shared net (insbuf, buf_2 on SDO), and rtl/spice.py fails when two ports share a net.
+
+## The model
+
+63. **The model's VT fell at the discharge's rate on any error under the setpoint** (model bench, tt,
+    commit 14a1ac5: the 0 dBm start's rail wandered 1.61 to 1.63 V with VT drifting down). Cause: the
+    model took its down slew from a rail step 100 mV under the setpoint, which trips the power-drop
+    discharge (67 V/us), and used it for every negative error, so VT slid at the edge of the amplifier's
+    band. Fix (997b94a): the amplifier's own slew both ways, tanh of its input, and the discharge only
+    once VFB is 50 mV under VREF.
+64. **The model's start-up solver returned a wrong trace on the clamp** (ff_hot, commit 997b94a: VT fell
+    while the rail sat over the setpoint). Causes: the control path's DC sweep toggles the clamp's
+    latched shunt between 25 mA and 16 uA at neighbouring rails, so the rail's equation was discontinuous,
+    and BDF at a relative tolerance of 1e-4 stepped over it. Fix (3b2517a): the tripped branch held from
+    the first rail over 100 uA, and LSODA at 1e-6 (BDF and LSODA then agree). The model's loop still
+    swings after the hand-over (signoff/pending, model_loop_dynamics).
+65. **The slew run read no slew** (ff_hot: "VT moved only 0.016 V after the rail step"). Cause: after the
+    rail steps over the setpoint the amplifier's first stage leaves its rail for 100 to 150 us before VT
+    moves; the run lasted 60 us. Fix: 400 us, and the steps placed about the setpoint that the sweep
+    shows, so that a moved setpoint (the divider fault) moves them too.

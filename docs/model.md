@@ -49,6 +49,14 @@ response and divided by the drive at mid-travel.
 - The amplifier's recovery from saturation: in the slew run VT barely moves for the first 100 to 150 us
   while the first stage's output leaves its rail; the model's VT starts to slew at once.
 - railok's hysteresis and its lag on a fast ramp: the control table is the rising branch.
+- The clamp's bistable branches: the DC sweep through the rail's 1 Ohm toggles the latched shunt between
+  them above its trip, and the model takes the tripped branch from the first rail over 100 uA (1.734,
+  1.733 and 1.676 V at tt, ss_cold and ff_hot, against the clamp_iv bench's 1.738 to 1.740 V).
+- The loop's small-signal detail: the model's loop is an integrator on the rail's near-neutral plant,
+  without the amplifier's second stage, its nulling zero or the VT network's pole. After a 0 dBm start
+  its rail swings about the setpoint (1.584 to 1.619 V at tt, 1.559 to 1.670 V at ff_hot over the last
+  200 us of 1 ms) where the transistors' loop bench finds 95 to 102 deg of margin: the model's dynamics
+  after the hand-over are not trusted; its equilibria are static and stand.
 - The pump's own settling (the stage nodes and XW): the tables hold settled currents.
 
 ## 4. Agreement with the transistors

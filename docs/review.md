@@ -62,7 +62,7 @@ Status as of the make check run of commit 14a1ac5 (signoff figures) and the item
 | M4 | The referenced shunt relaxes with the loop attached. | Not built: the hand-over bench. | Open (signoff/pending, clamp_handover). |
 | M5 | The clamp's trip has a 30 mV sigma and no row. | Not built. | Open (signoff/pending, clamp_trip_mismatch). |
 | M6 | The core has no substrate guard. | Not built. | Open (signoff/pending, core_substrate). |
-| M7 | The layout fault is a switch in the product. | Not changed yet. | Open (signoff/pending, layout_fault_switch). |
+| M7 | The layout fault is a switch in the product. | layout/core.py's diode() has no tie parameter; tests/faults/pump_gate_drain.patch deletes the tie's rectangle in a copy (signoff run signoff/core.toml: faults PASS, LVS fails on the copy). | Met. |
 | M8 | phase_margin at -5 dBm called unmeasurable where the loop is active. | Not changed yet: the loop bench still fails at -5 dBm at every corner. | Open (signoff/pending, boarec:spec:phase_margin). |
 | M9 | The harvest bench reads its margin before the preset settles. | Not changed yet. | Open (signoff/pending, harvest_settling). |
 | M10 | model_agreement at -10 dBm compares two rails near 0 V. | The model is built (`model` bench; agree_mv at -10 dBm, tt, 7.5 mV); agreement at -5 and 0 dBm not printed yet. | Open (signoff/pending, model_agreement_window). |
