@@ -1,3 +1,6 @@
+# ==================================================================================================
+# Makefile -- builds what the benches and sign-off read
+# ==================================================================================================
 # Boarec: builds everything that the benches and sign-off read, from source.
 PYTHON ?= python3
 export TMPDIR ?= /tmp
@@ -6,13 +9,13 @@ export TMPDIR ?= /tmp
 
 all: gmid testreg layout
 
-# ---- gm/ID tables of the kit's devices (gmid/) ----
+# ---- gm/ID tables of the kit's devices (gmid/) ---------------------------------------------------
 gmid: build/gmid/done
 build/gmid/done: gmid/sweep.py
 	$(PYTHON) gmid/sweep.py --out build/gmid
 	touch $@
 
-# ---- testreg: RTL to kit cells to SPICE ----
+# ---- testreg: RTL to kit cells to SPICE ----------------------------------------------------------
 # (section: testreg)
 KIT_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 testreg: build/testreg.spice
@@ -52,7 +55,7 @@ mismatch: all
 clean:
 	rm -rf build
 
-# ---- core: the drawn RF core (pump and varactor bank) ----
+# ---- core: the drawn RF core (pump and varactor bank) --------------------------------------------
 # (section: core)
 # layout: the drawn core (layout/core.py, gdstk) as build/core.gds; docs/core_layout.png is redrawn from it by
 # `make core-plot` (committed, not rebuilt in CI).
@@ -78,7 +81,7 @@ bound:
 	done
 # (end section: core)
 
-# ---- transients: whole-circuit runs too long for CI ----
+# ---- transients: whole-circuit runs too long for CI ----------------------------------------------
 # (section: transients)
 # transients: 0 dBm onto an empty store and a -10 to 0 dBm step (benches/overdrive.sp), and a power drop
 # from regulation at 0 dBm (benches/drop.py), at the three locked corners, two runs at a time (the

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==================================================================================================
+# harvest.py -- bench harvest: whole-circuit equilibrium rail at one power
+# ==================================================================================================
 """Bench `harvest`: the whole Boarec circuit on transistors at one input power (pin_dbm), loop closed.
 
 At each precharged rail V (a stiff bench source through 1 Ohm, with the 100 kOhm load beside it):

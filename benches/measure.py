@@ -1,3 +1,6 @@
+# ==================================================================================================
+# measure.py -- measurement code: averages, equilibrium, efficiency, margins
+# ==================================================================================================
 """Measurement code of the Boarec benches: cycle averages, equilibrium search and interpolation,
 efficiency, phase margin.
 

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# netlist.py -- flattener of the project's SPICE netlists
+# ==================================================================================================
 """A small hierarchical flattener of the project's SPICE netlists, for the stress bench.
 
 Reads .subckt definitions from netlist text (the sign-off netlist of the leaf blocks, the parent levels

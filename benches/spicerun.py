@@ -1,3 +1,6 @@
+# ==================================================================================================
+# spicerun.py -- ngspice runs for the command benches
+# ==================================================================================================
 """Runs of ngspice for the command benches: the deck's head from the sign-off environment, one
 batch run a deck in the bench's own folder, and a hard failure on any ngspice error."""
 import os

@@ -1,3 +1,6 @@
+// ==================================================================================================
+// testreg.sv -- test register: five-bit serial register, TEST-gated outputs
+// ==================================================================================================
 // Boarec test register.
 //
 // Five-bit serial register, shifted on the rising edge of SCK from SDI while TEST is high, and held

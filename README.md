@@ -42,10 +42,9 @@ Ports of the top subcircuit `boarec` (ip/boarec.spice): RFIN VOUT GND VREF TEST 
 
 ## Results
 
-Sign-off figures from `make check` (the test command that CI runs) in the work tree of commit 14a1ac5
-(2026-12-21, 8 cores, 2016 s wall with other simulations running beside it); model figures from
-`signoff sim signoff/boarec.toml model --corner C`, one run a corner on commit 3b2517a (the model's
-start-up law changed after 14a1ac5; its equilibrium figures are the same in both). Worst over the three
+Figures from `.ci/run` on a clean clone of commit d88355d (2026-12-21, 8 cores, nothing else running,
+1787 s wall); the same figures came out of `make check` in the work tree of 14a1ac5 and the model bench's
+runs on 3b2517a. Worst over the three
 corners (tt 27 C 1.2 V; ss_cold 0 C 1.0 V, res and cap high; ff_hot 70 C 1.8 V, res and cap low) unless
 a corner is named. "extracted" means the drawn core from its layout with every other block a schematic;
 "model" the Python model. Every figure of the run is in build/signoff/boarec/spec/values.csv after

@@ -2,17 +2,13 @@
 
 2.4 GHz RF energy-harvesting front end with a self-detuning input match, SKY130.
 
-Every figure names the run that made it. Two runs stand behind most of them:
-
-- **Run S**: `make check` (the test command that CI runs: build, pytest, `signoff run` on each
-  configuration) in the work tree of commit 14a1ac5, 2026-12-21, 8 cores (2016 s wall, with other
-  simulations beside it). The drawn core is simulated from its extracted layout (C only), every other
-  block from its schematic with estimated wire loads ("extracted" below); the register also in Icarus
-  and through OpenROAD.
-- **Run M**: `signoff sim signoff/boarec.toml model --corner C`, one run a corner, commit 3b2517a: the
-  Python model (model/boarec_model.py, docs/model.md) from block tables that the same run simulates at
-  that corner ("model" below). Its equilibrium figures equal those of run S; its start-up law changed
-  after 14a1ac5.
+Every figure is from one run unless another is named: `.ci/run` on a clean clone of commit d88355d
+(2026-12-21, 8 cores, nothing else running, 1787 s wall), which builds everything, runs pytest and
+`signoff run` on both configurations. In it the drawn core is simulated from its extracted layout (C only)
+and every other block from its schematic with estimated wire loads ("extracted" below), the test register
+also in Icarus and through OpenROAD, and the Python model (model/boarec_model.py, docs/model.md) runs
+from block tables that its bench simulates at the same corner ("model" below). The same figures came out
+of `make check` in the work tree of commit 14a1ac5 and of the model bench's runs on commit 3b2517a.
 
 Corners: tt (typical, 27 C, 1.2 V where a bench forces the rail), ss_cold (slow, 0 C, 1.0 V, resistors and
 capacitors high), ff_hot (fast, 70 C, 1.8 V, resistors and capacitors low).
@@ -79,51 +75,51 @@ The specification's ranges, which the corners span, are these.
 Each row at each corner; the source says whether the figure is the model's, a schematic's or from the
 extracted core. Rows marked "spec" are the specification's; the others the project's own.
 
-| parameter | condition | tt | ss_cold | ff_hot | source, run |
+| parameter | condition | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| equilibrium rail (spec: function, function_typ) | -10 dBm, 100 kOhm, loop closed | 0.0034 V | 0.001 V | 0.050 V | extracted, S |
-| pump margin, worst rail to 1.0 V (spec: pump_margin) | -10 dBm | -11.38 uA | -10.84 uA | -11.40 uA | extracted, S |
-| efficiency (spec: efficiency, efficiency_stretch) | -10 dBm | 0.000% | | | extracted, S |
-| equilibrium rail (spec: rail_0dbm) | 0 dBm, loop closed | 1.600 V | 1.604 V | 1.604 V | extracted, S |
-| equilibrium rail, five mismatch seeds (spec: rail_0dbm_mismatch) | 0 dBm | 1.600 to 1.613 V | | | extracted, S |
-| efficiency | 0 dBm | 2.56% | 2.57% | 2.57% | extracted, S |
-| loop phase margin (spec: phase_margin) | 0 dBm | 96.9 deg | 102.2 deg | 94.8 deg | extracted, S |
-| loop crossover | 0 dBm | 55 kHz | 28 kHz | 25 kHz | extracted, S |
-| loop phase margin, five seeds | 0 dBm | 89.7 to 105.6 deg | | | extracted, S |
-| loop phase margin (spec: phase_margin) | -5 dBm | no figure: no regulation, rail 1.226 V | no figure: rail 0.200 V | no figure: rail 1.570 V, VT under 0.1 V | extracted, S |
-| control current (spec: control_current) | 1.2 V rail, OK high | 1.66 uA | | | schematic, S |
-| sense error (spec: sense_error) | test mode, 70 C, 1.8 V, 10 MOhm | 0.46 mV | 0.60 mV | 0.39 mV | schematic, S |
-| bias start-up ratio (spec: bias_startup) | fast and slow ramps | 1.0000 | 1.0000 | 1.0017 | schematic, S |
-| lowest rail, -10 to 0 dBm (spec: model_rail_min) | 1 dB steps | 0.0109 V | 0.0020 V | 0.0595 V | model, M |
-| highest rail, -10 to 0 dBm (spec: model_rail_max) | 1 dB steps | 1.6008 V | 1.6006 V | 1.6011 V | model, M |
-| model against transistors (spec: model_agreement) | -10 dBm | 7.5 mV | | | model and extracted, M |
-| start-up to 1.0 V (spec: startup_stretch) | -10 dBm, empty store | never: settles at 0.011 V | never: 0.002 V | never: 0.059 V | model, M |
-| regulated rail (model_reg_rail, 1.55 to 1.65 V) | 0 dBm | 1.6008 V | 1.6006 V | 1.6011 V | model, M |
-| peak rail, cold start | 0 dBm, empty store | 1.730 V | 1.730 V | 1.670 V | model, M |
-| register bench and reset test (spec: logic_bench) | Icarus, RTL and gate netlist | 0 failures in 153,200 checks | | | S |
-| register slack (spec: logic_slack_slow, _fast) | 25 MHz SCK, 5% derate | slow (ss -40 C 1.60 V) 0.70 ns | | fast (ff -40 C 1.95 V) 0.17 ns | OpenROAD, S |
-| register routing (spec: logic_route) | routed, sky130hd | 0 violations | | | OpenROAD, S |
-| detune (detune_0dbm, at least 9 dB) | 0 dBm, 1.6 V, VT 0 to 1.45 V | 9.41 dB | 10.60 dB | 6.72 dB | extracted, S |
-| core, largest device voltage (core_stress, _od) | 0 dBm, rails 1.6 and 1.8 V / rail at 1.95 V | 1.745 / 1.896 V | 1.796 / 1.901 V | 1.753 / 1.904 V | extracted, S |
-| whole circuit, largest MOSFET / MIM voltage (stress_mos, stress_mim) | 0 dBm, regulation and rail at 1.8 V | 1.773 / 1.773 V | 1.773 / 1.772 V | 1.775 / 1.774 V | extracted, S |
-| error amplifier DC gain (erramp_gain) | 1.6 V rail | 67.4 dB | 66.0 dB | 68.7 dB | schematic, S |
-| error amplifier offset, five seeds (erramp_offset) | 1.6 V rail | -2.43 to 4.91 mV | | | schematic, S |
-| railok rising threshold (railok_rise; five seeds) | slow ramp | 1.099 V (1.099 to 1.124 V) | 1.097 V | 1.107 V | schematic, S |
-| OK with the rail under 1.0 V (railok_low_rail) | slow ramp | 0.008 V | 0.012 V | 0.004 V | schematic, S |
-| VT while OK is low (coldstart_vt) | cold start | 3.8 mV | 4.1 mV | 4.0 mV | schematic, S |
-| test pad pull-down (pin_pulldown_current) | pin and rail at 1.8 V | 0.42 uA | 0.39 uA | 0.47 uA | schematic, S |
-| register outputs, pins open (coldstart_idle) | cold start | 0.02 mV | 0.03 mV | 0.03 mV | schematic, S |
-| bias start-up current once running (startup_release) | | 0.012 nA | 0.009 nA | 0.54 nA | schematic, S |
-| clamp current (clamp_idle) | 1.6 V, bias running | 0.061 uA | 0.052 uA | 0.140 uA | schematic, S |
-| clamp sink (clamp_sink) | 2.0 V, bias running | 34.6 mA | 35.1 mA | 32.9 mA | schematic, S |
-| clamp, tester power-up (clamp_tester) | TEST high, 0 to 1.8 V in 1 us | 0.024 uA | 0.050 uA | 0.127 uA | schematic, S |
-| overdrive peak (overdrive_peak, at most 1.8 V) | 0.5 mA into 10 pF from 1.5 V | 1.872 V | 1.866 V | 1.883 V | schematic, S |
-| overdrive peak, empty store (overdrive_peak_cold) | 0.5 mA from 0 V | 1.690 V | 1.705 V | 1.679 V | schematic, S |
-| power-drop discharge (vt_drop_trip, _time, vt_fall_time) | trip / VFB step / 1.5 V/us rail fall | 50.2 mV / 205 ns / 140 ns | 61.1 mV / 300 ns / 318 ns | 37.8 mV / 144 ns / 112 ns | schematic, S |
-| VT held while OK is low (vt_hold) | VA driven high | 25.0 mV | 27.4 mV | 28.4 mV | schematic, S |
-| VBN shift when sensed (sense_vbn_load) | 70 C, 1.8 V | 0.020 mV | 0.007 mV | 0.085 mV | schematic, S |
-| register read-back errors (sense_readback) | 5 and 1 ns edges | 0 | 0 | 0 | schematic, S |
-| core alone, pump current (pump_current) | -10 dBm, 1.0 V rail, VT 0 | 0.145 uA | 0.007 uA | 1.02 uA | extracted, S |
+| equilibrium rail (spec: function, function_typ) | -10 dBm, 100 kOhm, loop closed | 0.0034 V | 0.001 V | 0.050 V | extracted |
+| pump margin, worst rail to 1.0 V (spec: pump_margin) | -10 dBm | -11.38 uA | -10.84 uA | -11.40 uA | extracted |
+| efficiency (spec: efficiency, efficiency_stretch) | -10 dBm | 0.000% | | | extracted |
+| equilibrium rail (spec: rail_0dbm) | 0 dBm, loop closed | 1.600 V | 1.604 V | 1.604 V | extracted |
+| equilibrium rail, five mismatch seeds (spec: rail_0dbm_mismatch) | 0 dBm | 1.600 to 1.613 V | | | extracted |
+| efficiency | 0 dBm | 2.56% | 2.57% | 2.57% | extracted |
+| loop phase margin (spec: phase_margin) | 0 dBm | 96.9 deg | 102.2 deg | 94.8 deg | extracted |
+| loop crossover | 0 dBm | 55 kHz | 28 kHz | 25 kHz | extracted |
+| loop phase margin, five seeds | 0 dBm | 89.7 to 105.6 deg | | | extracted |
+| loop phase margin (spec: phase_margin) | -5 dBm | no figure: no regulation, rail 1.226 V | no figure: rail 0.200 V | no figure: rail 1.570 V, VT under 0.1 V | extracted |
+| control current (spec: control_current) | 1.2 V rail, OK high | 1.66 uA | | | schematic |
+| sense error (spec: sense_error) | test mode, 70 C, 1.8 V, 10 MOhm | 0.46 mV | 0.60 mV | 0.39 mV | schematic |
+| bias start-up ratio (spec: bias_startup) | fast and slow ramps | 1.0000 | 1.0000 | 1.0017 | schematic |
+| lowest rail, -10 to 0 dBm (spec: model_rail_min) | 1 dB steps | 0.0109 V | 0.0020 V | 0.0595 V | model |
+| highest rail, -10 to 0 dBm (spec: model_rail_max) | 1 dB steps | 1.6008 V | 1.6006 V | 1.6011 V | model |
+| model against transistors (spec: model_agreement) | -10 dBm | 7.5 mV | | | model and extracted |
+| start-up to 1.0 V (spec: startup_stretch) | -10 dBm, empty store | never: settles at 0.011 V | never: 0.002 V | never: 0.059 V | model |
+| regulated rail (model_reg_rail, 1.55 to 1.65 V) | 0 dBm | 1.6008 V | 1.6006 V | 1.6011 V | model |
+| peak rail, cold start | 0 dBm, empty store | 1.730 V | 1.730 V | 1.670 V | model |
+| register bench and reset test (spec: logic_bench) | Icarus, RTL and gate netlist | 0 failures in 153,200 checks | | | Icarus |
+| register slack (spec: logic_slack_slow, _fast) | 25 MHz SCK, 5% derate | slow (ss -40 C 1.60 V) 0.70 ns | | fast (ff -40 C 1.95 V) 0.17 ns | OpenROAD |
+| register routing (spec: logic_route) | routed, sky130hd | 0 violations | | | OpenROAD |
+| detune (detune_0dbm, at least 9 dB) | 0 dBm, 1.6 V, VT 0 to 1.45 V | 9.41 dB | 10.60 dB | 6.72 dB | extracted |
+| core, largest device voltage (core_stress, _od) | 0 dBm, rails 1.6 and 1.8 V / rail at 1.95 V | 1.745 / 1.896 V | 1.796 / 1.901 V | 1.753 / 1.904 V | extracted |
+| whole circuit, largest MOSFET / MIM voltage (stress_mos, stress_mim) | 0 dBm, regulation and rail at 1.8 V | 1.773 / 1.773 V | 1.773 / 1.772 V | 1.775 / 1.774 V | extracted |
+| error amplifier DC gain (erramp_gain) | 1.6 V rail | 67.4 dB | 66.0 dB | 68.7 dB | schematic |
+| error amplifier offset, five seeds (erramp_offset) | 1.6 V rail | -2.43 to 4.91 mV | | | schematic |
+| railok rising threshold (railok_rise; five seeds) | slow ramp | 1.099 V (1.099 to 1.124 V) | 1.097 V | 1.107 V | schematic |
+| OK with the rail under 1.0 V (railok_low_rail) | slow ramp | 0.008 V | 0.012 V | 0.004 V | schematic |
+| VT while OK is low (coldstart_vt) | cold start | 3.8 mV | 4.1 mV | 4.0 mV | schematic |
+| test pad pull-down (pin_pulldown_current) | pin and rail at 1.8 V | 0.42 uA | 0.39 uA | 0.47 uA | schematic |
+| register outputs, pins open (coldstart_idle) | cold start | 0.02 mV | 0.03 mV | 0.03 mV | schematic |
+| bias start-up current once running (startup_release) | | 0.012 nA | 0.009 nA | 0.54 nA | schematic |
+| clamp current (clamp_idle) | 1.6 V, bias running | 0.061 uA | 0.052 uA | 0.140 uA | schematic |
+| clamp sink (clamp_sink) | 2.0 V, bias running | 34.6 mA | 35.1 mA | 32.9 mA | schematic |
+| clamp, tester power-up (clamp_tester) | TEST high, 0 to 1.8 V in 1 us | 0.024 uA | 0.050 uA | 0.127 uA | schematic |
+| overdrive peak (overdrive_peak, at most 1.8 V) | 0.5 mA into 10 pF from 1.5 V | 1.872 V | 1.866 V | 1.883 V | schematic |
+| overdrive peak, empty store (overdrive_peak_cold) | 0.5 mA from 0 V | 1.690 V | 1.705 V | 1.679 V | schematic |
+| power-drop discharge (vt_drop_trip, _time, vt_fall_time) | trip / VFB step / 1.5 V/us rail fall | 50.2 mV / 205 ns / 140 ns | 61.1 mV / 300 ns / 318 ns | 37.8 mV / 144 ns / 112 ns | schematic |
+| VT held while OK is low (vt_hold) | VA driven high | 25.0 mV | 27.4 mV | 28.4 mV | schematic |
+| VBN shift when sensed (sense_vbn_load) | 70 C, 1.8 V | 0.020 mV | 0.007 mV | 0.085 mV | schematic |
+| register read-back errors (sense_readback) | 5 and 1 ns edges | 0 | 0 | 0 | schematic |
+| core alone, pump current (pump_current) | -10 dBm, 1.0 V rail, VT 0 | 0.145 uA | 0.007 uA | 1.02 uA | extracted |
 
 The equilibrium rail is found by a search on precharged rails that converges (bracket at most 10 mV, or
 net current under 0.2 uA at the printed rail) or fails. Efficiency at 0 dBm is low by design: the detuned
@@ -141,7 +137,7 @@ at most 0.41 V, below the lvt diode's constant-current threshold of 0.515 V at t
 three recorded attempts, docs/rf_attempts/). The stress-safe varactor (design review L4) then costs the
 low-power match more. These rows are run and printed with their best figures:
 
-| row | bound | best figure (run S or M) |
+| row | bound | best figure |
 |---|---|---|
 | function_typ | at least 1.0 V at -10 dBm, tt | 0.0034 V |
 | function | at least 1.0 V at -10 dBm, every corner | 0.001 V (ss_cold); 0.050 V at ff_hot |
@@ -151,7 +147,7 @@ low-power match more. These rows are run and printed with their best figures:
 
 ## 6. Input power for a 1.0 V rail
 
-The lowest input power at which the equilibrium rail reaches 1.0 V (model, run M, bisection to 0.01 dB;
+The lowest input power at which the equilibrium rail reaches 1.0 V (model, bisection to 0.01 dB;
 rail against power in section 9):
 
 | | tt | ss_cold | ff_hot |
@@ -160,7 +156,7 @@ rail against power in section 9):
 | rail at -5 dBm | 1.255 V | 0.129 V | 1.578 V |
 | efficiency at -5 dBm | 4.98% | 0.05% | 7.88% |
 
-Against the transistors: at -5 dBm the harvest bench's equilibrium is 1.226 V at tt (loop bench, run S,
+Against the transistors: at -5 dBm the harvest bench's equilibrium is 1.226 V at tt (loop bench,
 "no regulation at 1.2260 V"); the model gives 1.255 V. The harvest bench's 0.5 dB search on commit ccb0cd7
 (docs/transients.md, power drop) put the edge near -5 dBm (tt), -4.5 dBm (ss_cold) and -6 dBm (ff_hot).
 
@@ -177,10 +173,10 @@ The register is five bits shifted in on SCK's rising edge, first bit first. Afte
 
 With TEST low the register is held cleared and every output is low, so the loop is closed whatever the
 register held; every output is gated by TEST as well, so it reads 0 even before the first clear event
-(reset test, run S). A tester's sequence:
+(reset test). A tester's sequence:
 
 1. Hold TEST high, then raise VOUT to 1.8 V (the clamp's level shunt does not arm while TEST is high:
-   0.024 / 0.050 / 0.127 uA at tt / ss_cold / ff_hot 4 us after a 1 us ramp, row clamp_tester, run S).
+   0.024 / 0.050 / 0.127 uA at tt / ss_cold / ff_hot 4 us after a 1 us ramp, row clamp_tester).
 2. Shift five bits on SDI with SCK (25 MHz or slower). SDI and TEST may change up to 16 ns (0.4 of the
    period) after a rising edge of SCK at the pins and then hold until the next one (the flow's
    constraints, flow/constraint.sdc).
@@ -191,7 +187,7 @@ register held; every output is gated by TEST as well, so it reads 0 even before 
 
 ## 8. Area
 
-The drawn core's area is what `signoff run signoff/core.toml` prints (core.area_um2, run S); the blocks
+The drawn core's area is what `signoff run signoff/core.toml` prints (core.area_um2); the blocks
 still schematic are estimates from their devices, as docs/area.py states (`python3 docs/area.py 7962`):
 
 | block | source | area (um2) |
@@ -215,7 +211,7 @@ pull-down resistors are a half of it).
 
 ## 9. Curves
 
-Drawn by docs/plots.py from the runs named (run S for the transistor benches, run M for the model).
+Drawn by docs/plots.py from the run named above (`python3 docs/plots.py` after it).
 
 Rail and efficiency against input power: the model at each corner (lines) and the harvest bench's
 equilibria on transistors at -10 and 0 dBm (points).

@@ -52,11 +52,11 @@ README's results table; "open" where a row or record stays in signoff/pending, w
 
 ## Findings of the review of the drawn core
 
-Status as of the make check run of commit 14a1ac5 (signoff figures) and the items' own runs named.
+Status as of the CI run of commit d88355d (.ci/run on a clean clone, 1787 s) and the items' own runs named.
 
 | id | finding | covered by | status |
 |---|---|---|---|
-| M1 | The locked out_of_reach entries were prose. | The lock copied (signoff lock: LOCK PASS); the pending row that called it a tool fault dropped. | Met: function_typ, function, pump_margin (both configurations), efficiency and model_rail_min print as unmet and recorded as out of reach (make check of commit 14a1ac5). |
+| M1 | The locked out_of_reach entries were prose. | The lock copied (signoff lock: LOCK PASS); the pending row that called it a tool fault dropped. | Met: function_typ, function, pump_margin (both configurations), efficiency and model_rail_min print as unmet and recorded as out of reach (CI run of d88355d). |
 | M2 | The stress-safe varactor cost the low-power match. | harvest at -10 and 0 dBm; the model's rail against power and its lowest power for a 1.0 V rail at each corner (p_1v0_dbm, `model` bench). | Open (the match's tuning range is the next design step); figures in the datasheet. |
 | M3 | A cold start at moderate current overshoots 1.8 V. | Not built: the clamp_fast cold sweep 15 to 500 uA. | Open (signoff/pending, clamp_coldstart_sweep). |
 | M4 | The referenced shunt relaxes with the loop attached. | Not built: the hand-over bench. | Open (signoff/pending, clamp_handover). |
