@@ -163,7 +163,8 @@ def run_bench(name, source, floor, work, design, label, defines=()):
     vvp_file = stem + ".vvp"
     warn = ["-Wall"] if label == "rtl" else []   # the kit's models are not our code to lint
     comp = subprocess.run(["iverilog", "-g2012"] + warn + ["-Wno-timescale"] + list(defines)
-                          + ["-o", vvp_file, source] + list(design), capture_output=True, text=True)
+                          + ["-I", os.path.dirname(source), "-o", vvp_file, source] + list(design),
+                          capture_output=True, text=True)
     if comp.stdout or comp.stderr:
         sys.stderr.write(comp.stdout + comp.stderr)
     if comp.returncode != 0 or not os.path.isfile(vvp_file):

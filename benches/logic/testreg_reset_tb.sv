@@ -37,17 +37,7 @@ module testreg_power_up #(parameter int CASE = 1) ();
     int   seed      = 7000 + CASE;   // fixed
     int   falls     = 0;
 
-    function automatic string out_name(input int k);
-        case (k)
-            6: return "SDO";
-            5: return "OPEN";
-            4: return "FORCE";
-            3: return "SEL_VT";
-            2: return "SEL_VFB";
-            1: return "SEL_VBN";
-            default: return "SEL_VA";
-        endcase
-    endfunction
+    `include "testreg_outputs.svh"   // out_name(k): the name of output bit k of {SDO ... SEL_VA}
 
     function automatic logic any4();   // 0, 1, X or Z
         int r;
