@@ -40,6 +40,10 @@ response and divided by the drive at mid-travel.
 - Slew runs: the rail stepped 150 mV over the setpoint that the sweep shows (400 us) and 100 mV under it
   (20 us).
 
+The core table's grid reaches past what the circuit meets in use (an amplitude of 1.5 V on an empty rail,
+VT 1.9 V at the setpoint), so that the model never extrapolates; device voltages at those points are not
+judged, and the stress rows (core_stress, stress_mos, stress_mim) hold the operating states.
+
 ## 3. What the model leaves out
 
 - The pump's harmonics: V_a is RFIN's fundamental, and Y_core the fundamental's admittance.
