@@ -24,7 +24,7 @@ pump -- core pump current and equilibrium with the rail forced
 .csparam pav_w={1e-3*pwr(10, pdbm/10)}
 .include $ROOT/benches/rfport.inc
 xport rfin rfport
-xdut rfin vt vout 0 core
+xdut rfin vt vout 0 0 core
 rvt vt 0 100k
 vrail vs 0 {vr}
 rrail vs vout 10
@@ -95,5 +95,10 @@ end
 if found = 0
   echo "no equilibrium between 0.2 and 1.6 V"
 end
+* the run's CPU time for CI's log, a colon and not a figure: user and system time of this ngspice
+* ($$) in /proc's ticks of 1/100 s
+set cpu = ( `cat /proc/$$/stat` )
+let cpu_s = ($cpu[14] + $cpu[15]) / 100
+echo "cpu_s: $&cpu_s"
 .endc
 .end

@@ -38,7 +38,7 @@ varbank -- varactor C, 0 dBm detune, peak device voltages
 
 * ---- Part 1: the core in its RF harness ----------------------------------------------------------
 xport rfin rfport
-xdut rfin vt vout 0 core
+xdut rfin vt vout 0 0 core
 vth vthf 0 {vth}
 rvt vthf vt 100k
 vrail vs 0 {vr}
@@ -358,5 +358,10 @@ foreach a m10 m5 0
   echo "rev_$a = $&rev"
   let k = k + 1
 end
+* the run's CPU time for CI's log, a colon and not a figure: user and system time of this ngspice
+* ($$) in /proc's ticks of 1/100 s
+set cpu = ( `cat /proc/$$/stat` )
+let cpu_s = ($cpu[14] + $cpu[15]) / 100
+echo "cpu_s: $&cpu_s"
 .endc
 .end

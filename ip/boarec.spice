@@ -18,8 +18,8 @@ XCS3 VOUT GND sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 XCS4 VOUT GND sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
 * ---- RF core -------------------------------------------------------------------------------------
-* Dickson pump and varactor bank on RFIN (the drawn cell)
-Xcore RFIN VT VOUT GND core
+* Dickson pump and varactor bank on RFIN (the drawn cell); its substrate tie SUB joined to GND here
+Xcore RFIN VT VOUT GND GND core
 
 * ---- Control path --------------------------------------------------------------------------------
 Xdiv VOUT VFB VCL VOK GND divider

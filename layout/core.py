@@ -5,14 +5,15 @@
 
     python3 layout/core.py build/core.gds
 
-One top cell `core`, ports labelled on metal: RFIN (metal4 trunk), VT (metal4, the bypass top plate), VOUT
-and GND (metal1). The netlist it must match is ip/core.spice (pump and varbank, their real devices).
+One top cell `core`, ports labelled on metal: RFIN (metal4 trunk), VT (metal4, the bypass top plate),
+VOUT, GND and SUB (metal1). SUB is the substrate tie alone (the p+ taps and guard ring), joined to GND by
+the level above. The netlist it must match is ip/core.spice (pump and varbank, their real devices).
 
 Floorplan (x to the right, y up, um):
 - the pump's eight diodes in one row, stage order left to right (GND -> n1 -> ... -> n7 -> VOUT), each
   nfet_01v8_lvt (W 3.5 / L 0.25) in its own p-well tub, the tubs holes in one n-well ring over a deep n-well
-  on VOUT; each tub's p-tap, the drain and the gate tied on li (the body on the gate-drain, as in the
-  schematic);
+  on VOUT, p+ substrate taps on SUB along the ring's bottom and left; each tub's p-tap, the drain and the
+  gate tied on li (the body on the gate-drain, as in the schematic);
 - the pump's MIM units above: the coupling row (12 x 12 um, n1 n3 n5 n7 on their bottom plates, RFIN on
   top) and over it the storage row (16 x 16 um for n2 and n4, 32 x 16 um for n6, GND on top); node straps
   on metal2 with metal1 jogs;
@@ -20,9 +21,11 @@ Floorplan (x to the right, y up, um):
   series) from n4 to XW, and right of it the well's peak clamp (pfet_01v8_lvt, 2 fingers 10 / 0.35 um,
   source on XW in the middle, drains, gates and its own n-well on n6), then the varactor: two pfet_01v8
   fingers (12 / 2 um) in their own n-well (XW) inside an n-tap guard ring (the well's contact all round),
-  one p+ substrate tap on GND beside it, the series MIM (16 x 16 um, RFIN to XW) at the end of the RFIN
+  a p+ guard ring on SUB round that well, the series MIM (16 x 16 um, RFIN to XW) at the end of the RFIN
   trunk and the VT bypass MIM (40 x 40 um) beside;
-- RFIN: one metal4 trunk, 2 um wide, between the two MIM rows from the coupling units to the series MIM.
+- RFIN: one metal4 trunk, 2 um wide, between the two MIM rows from the coupling units to the series MIM;
+- SUB: metal1 over the taps, broken where a GND column crosses them (the taps' li runs on under it), and
+  one metal2 line over the GND bus from the pump's taps to the varactor's ring.
 Every dimension is on the 5 nm grid; the kit rules behind the main spacings are named beside them. Checked by
 `signoff run signoff/core.toml` (Magic and KLayout DRC, LVS against ip/core.spice, C-only extraction).
 """
@@ -243,7 +246,7 @@ def varactor(c, vx, vy):
     return taps, (xg1 - 0.3, yb + 0.25), gnd, nw
 
 
-# ---- Well clamp and substrate tap ----------------------------------------------------------------
+# ---- Well clamp and substrate taps ---------------------------------------------------------------
 CL_WF, CL_L = 10.0, 0.35              # well clamp: finger width and length (um), two fingers
 
 
@@ -286,14 +289,50 @@ def clamp(c, x, y):
     return (xt + 0.205, yd0 + 0.3), (xsrc + 0.3, yd0 - 0.6)
 
 
-def subtap(c, x, y):
-    """p+ tap on the substrate (GND), 1.0 x 0.29 um, li, mcon to the metal1 bus below it."""
-    c.rect(TAP, x, y, x + 1.0, y + 0.29)
-    c.rect(PSDM, x - 0.125, y - 0.125, x + 1.125, y + 0.415)
-    c.rect(LICON, x + 0.415, y + 0.06, x + 0.585, y + 0.23)
-    c.rect(LI, x + 0.33, y - 0.02, x + 0.67, y + 0.31)
-    c.rect(MCON, x + 0.415, y + 0.06, x + 0.585, y + 0.23)
-    c.rect(MET1, x + 0.34, -1.5, x + 0.66, y + 0.29)
+def strip(c, layer, x0, y0, x1, y1):
+    """A row of 0.17 um cuts (licon or mcon), 0.19 apart, centred in the strip x0..x1, y0..y1 along
+    its longer side; the first cut's corner on the grid, so that every cut is 0.17 wide."""
+    along = x1 - x0 >= y1 - y0
+    a0, a1, b = (x0, x1, (y0 + y1) / 2) if along else (y0, y1, (x0 + x1) / 2)
+    n = int((a1 - a0 - 0.17) // 0.36) + 1
+    ab = snap((a0 + a1 - n * 0.36 + 0.19) / 2)
+    for i in range(n):
+        a = ab + i * 0.36
+        if along:
+            c.rect(layer, a, snap(b - 0.085), a + 0.17, snap(b - 0.085) + 0.17)
+        else:
+            c.rect(layer, snap(b - 0.085), a, snap(b - 0.085) + 0.17, a + 0.17)
+
+
+def sides(x0, y0, x1, y1, t=0.29):
+    """The sides (bottom, top, left, right) of a ring t wide whose outer edge is the box."""
+    return [(x0, y0, x1, y0 + t), (x0, y1 - t, x1, y1), (x0, y0, x0 + t, y1), (x1 - t, y0, x1, y1)]
+
+
+def ptap(c, boxes):
+    """p+ substrate tap (SUB) on each box, 0.29 wide as the wells' n-tap rings: psdm 0.125 beyond it
+    (psd.5a), li 0.17 over it, a row of licons 0.4 clear of its ends (so of a crossing side's row)."""
+    for (a, b, cc, d) in boxes:
+        c.rect(TAP, a, b, cc, d)
+        c.rect(PSDM, a - 0.125, b - 0.125, cc + 0.125, d + 0.125)
+        c.rect(LI, a + 0.06, b + 0.06, cc - 0.06, d - 0.06)
+        if cc - a >= d - b:
+            strip(c, LICON, a + 0.4, b, cc - 0.4, d)
+        else:
+            strip(c, LICON, a, b + 0.4, cc, d - 0.4)
+
+
+def m1strap(c, x0, y0, x1, y1):
+    """metal1 (0.32 wide) over a tap's li, tied to it by a row of mcons 0.4 clear of its ends (so of
+    a crossing side's row)."""
+    if x1 - x0 >= y1 - y0:
+        ym = (y0 + y1) / 2
+        c.rect(MET1, x0, ym - 0.16, x1, ym + 0.16)
+        strip(c, MCON, x0 + 0.4, ym - 0.085, x1 - 0.4, ym + 0.085)
+    else:
+        xm = (x0 + x1) / 2
+        c.rect(MET1, xm - 0.16, y0, xm + 0.16, y1)
+        strip(c, MCON, xm - 0.085, y0 + 0.4, xm + 0.085, y1 - 0.4)
 
 
 # ---- The core cell -------------------------------------------------------------------------------
@@ -396,6 +435,17 @@ def build():
     c.rect(MET4, -0.5, -1.75, 1.5, ys + SW + 2.5)
     c.rect(MET4, -0.5, ys + SW + 0.5, sx[0] + 1.0, ys + SW + 2.5)
     stack(c, 0.5, -1.5)
+    # substrate taps (SUB) along the pump's n-well ring, 0.3 outside it (p+ tap to n-well 0.13): its
+    # bottom and its left, under metal1; none on the top and right, which metal1 can't reach (strap
+    # vias, VOUT). SUB, not GND: Magic counts every p+ area of a node into the first junction on it, so
+    # taps on GND would load the varactor's source (p+ on GND in XW) as a false junction on XW
+    pr = sides(dn[0] - 1.09, dn[1] - 1.09, dn[2] + 1.09, dn[3] + 1.09)
+    ptap(c, [pr[0], pr[2]])
+    xa0 = anode[0]                        # the first anode's GND column crosses the bottom side: metal1
+    m1strap(c, pr[0][0], pr[0][1], xa0 - 0.36, pr[0][3])    # 0.2 clear of it (met1.2 0.14)
+    m1strap(c, xa0 + 0.36, pr[0][1], pr[0][2], pr[0][3])
+    m1strap(c, *pr[2])
+    c.label(MET1, "SUB", (pr[2][0] + pr[2][2]) / 2, (pr[2][1] + pr[2][3]) / 2)
 
     # ---- Varactor well bias resistor (XW to n4) and the well's peak clamp ------------------------
     xr0, yr0, seg, nseg = 41.0, 3.0, 20.0, 2
@@ -422,11 +472,30 @@ def build():
     # ---- Varactor: pfet_01v8, VAR_NF fingers VAR_WF / VAR_L, in its n-well XW --------------------
     vx, vy = 84.0, 4.0
     xw_pts, vt_pt, gnd_pts, nw = varactor(c, vx, vy)
+    # guard ring: p+ substrate tap on SUB round the varactor's well (XW), 0.31 outside it, under metal1
+    # all round but where VT leaves and where the source and drain columns (GND) cross its bottom on
+    # their way to the bus (metal1 0.2 clear of each)
     g = (nw[0] - 0.6, nw[1] - 0.6, nw[2] + 0.6, nw[3] + 0.6)
-    # substrate tie: one p+ tap on the GND bus, left of the varactor's well (the only substrate contact)
-    subtap(c, nw[0] - 3.0, -0.9)
+    gr = sides(*g)
+    ptap(c, gr)
+    cuts = [g[0]] + [v for x in gnd_pts for v in (x - 0.36, x + 0.36)] + [g[2]]
+    for a, b in zip(cuts[::2], cuts[1::2]):
+        m1strap(c, a, gr[0][1], b, gr[0][3])
+    for side in gr[1:3]:
+        m1strap(c, *side)
+    m1strap(c, gr[3][0], gr[3][1], gr[3][2], vt_pt[1] - 0.5)
+    m1strap(c, gr[3][0], vt_pt[1] + 0.5, gr[3][2], gr[3][3])
     for x in gnd_pts:
         c.rect(MET1, x - 0.16, -1.5, x + 0.16, vy)
+    # SUB from the pump's taps to this ring: metal2 down from the pump's bottom side under n2, along over
+    # the GND bus (clear of n4's and n6's lines, which it would load), up to the ring's left side
+    xsub, ysub = nodes["n2"], -1.75
+    xgl = (gr[2][0] + gr[2][2]) / 2
+    c.via(xsub, (pr[0][1] + pr[0][3]) / 2)
+    c.rect(MET2, xsub - 0.15, ysub - 0.15, xsub + 0.15, (pr[0][1] + pr[0][3]) / 2)
+    c.rect(MET2, xsub - 0.15, ysub - 0.15, xgl + 0.15, ysub + 0.15)
+    c.rect(MET2, xgl - 0.15, ysub - 0.15, xgl + 0.15, g[1] + 0.9)
+    c.via(xgl, g[1] + 0.9)
     # XW: the n-taps, the resistor's right end and the series MIM's bottom plate, on metal2
     xr, yr = ends[1]
     c.mcon(xr, yr)
