@@ -118,5 +118,10 @@ foreach l 24 25 26 27 28 29 30
   end
 end
 echo "ibound94w10_ua = $&best94"
+* the run's CPU time for CI's log, a colon and not a figure: user and system time of this ngspice
+* ($$) in /proc's ticks of 1/100 s
+set cpu = ( `cat /proc/$$/stat` )
+let cpu_s = ($cpu[14] + $cpu[15]) / 100
+echo "cpu_s: $&cpu_s"
 .endc
 .end

@@ -72,5 +72,10 @@ echo "vt_cold_mv = $&vt_cold_mv"
 echo "ok_rise_min_v = $&ok_rise_min_v"
 echo "ok_rise_max_v = $&ok_rise_max_v"
 echo "idle_max_v = $&idle_max_v"
+* the run's CPU time for CI's log, a colon and not a figure: user and system time of this ngspice
+* ($$) in /proc's ticks of 1/100 s
+set cpu = ( `cat /proc/$$/stat` )
+let cpu_s = ($cpu[14] + $cpu[15]) / 100
+echo "cpu_s: $&cpu_s"
 .endc
 .end

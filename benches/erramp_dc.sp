@@ -152,5 +152,10 @@ echo "iamp12_ua = $&iamp12_ua"
 echo "iamp16_ua = $&iamp16_ua"
 echo "ibias12_ua = $&ibias12_ua"
 echo "va_leak_na = $&leak_na"
+* the run's CPU time for CI's log, a colon and not a figure: user and system time of this ngspice
+* ($$) in /proc's ticks of 1/100 s
+set cpu = ( `cat /proc/$$/stat` )
+let cpu_s = ($cpu[14] + $cpu[15]) / 100
+echo "cpu_s: $&cpu_s"
 .endc
 .end

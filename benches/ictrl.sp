@@ -43,5 +43,10 @@ if ok_v > 0.5*vend
 else
   echo "ictrl: OK is low at the end of the run: the control path is not all running, no figure"
 end
+* the run's CPU time for CI's log, a colon and not a figure: user and system time of this ngspice
+* ($$) in /proc's ticks of 1/100 s
+set cpu = ( `cat /proc/$$/stat` )
+let cpu_s = ($cpu[14] + $cpu[15]) / 100
+echo "cpu_s: $&cpu_s"
 .endc
 .end

@@ -27,15 +27,25 @@
    there within 50 us, 50 times the load's R C: no startup_us, and startup_settled_v, the rail it
    settles at); peak_0dbm_v, the highest rail of a 0 dBm cold start over 1 ms, and the rail's lowest
    and highest over its last 200 us (late_min_0dbm_v, late_max_0dbm_v).
-4. At tt only: the whole circuit's equilibrium at -10 dBm by the harvest bench's own code (settle, RF
-   runs, converged search), run in a child process beside steps 1 to 3, and agree_mv = |model -
-   transistors| there.
-Every figure is the model's unless its name starts with tr_ (transistors). Any failed run or unreadable result fails the
-bench; the model never reads another bench's result.
+4. At tt only, agreement: the whole circuit's equilibrium by the harvest bench's own code (settle with
+   VT at the control path's DC value at each rail, RF runs, converged search) at -10 dBm (the row's
+   power, where both rails sit at a few mV), -5 dBm (pump-limited, in the window) and 0 dBm (in
+   regulation: VT is the amplifier's DC output at each rail of the search, as in the harvest bench,
+   and the model's VT is the control table's at the same rail). The searches run in child processes,
+   each in its own folder (agree_m10, agree_m5, agree_0): one beside steps 1 to 3, a second once they
+   are done, so that at most two simulations run at once. agree_mv = |model - transistors| at -10 dBm,
+   agree_mv_m5 and agree_mv_0 at -5 and 0 dBm; tr_rail_*_v the transistors' rails, tr_rf_runs_* their
+   RF runs.
+Every figure is the model's unless its name starts with tr_ (transistors). Any failed run or unreadable
+result fails the bench; the model never reads another bench's result. Last line: cpu_s, the bench's
+CPU time (this process and every child and simulation it waited for), a colon and not a figure.
 """
 import math
 import multiprocessing
 import os
+import queue
+import resource
+import signal
 import sys
 
 import numpy as np
@@ -67,6 +77,9 @@ T_SLEW_UP   = 400e-6                 # VT's rise: the amplifier leaves saturatio
 T_SLEW_DOWN = 20e-6                  # VT's fall: the power-drop discharge pulls it down in some 100 ns
 T_START   = 50e-6                    # start-up at -10 dBm (the rail's R_L C is 1 us)
 T_PEAK    = 1e-3                     # 0 dBm cold start: VT slews some mV/us
+AGREE_POWERS = (-10, -5, 0)          # dBm, tt: the row's power, the window (pump-limited), regulation;
+                                     # the searches run in this order (the longest first)
+AGREE_LANES  = 2                     # simulations at once: the block runs and one search, then two
 
 
 def tab(path, columns, rows):
@@ -90,7 +103,7 @@ def core_deck(points):
 .param va=0.1 vr=0 vt=0
 brf src 0 v = {va} * (time < %g ? 0.5*(1 - cos(%.15g*time/%g)) : 1) * sin(%.15g*time)
 rsrc src rfin 1
-xdut rfin vt vout 0 core
+xdut rfin vt vout 0 0 core
 vvt vt 0 {vt}
 vrail vs 0 {vr}
 rrail vs vout 1
@@ -353,53 +366,128 @@ def model_figures(corner):
     return out
 
 
-def agreement(conn):
-    """The transistors' equilibrium at -10 dBm by the harvest bench's code, in a child process: sends
-    (rail, RF runs) or the error's text."""
-    try:
-        v_tr, pts, how = hv.search(-10, hv.evaluator({}))
-        conn.send(("ok", v_tr, hv.RF_RUNS[0]))
-    except (sr.SimError, measure.MeasureError) as e:
-        conn.send(("error", str(e), 0))
-    conn.close()
+def stop(signum, frame):
+    """SIGTERM ends the process by an exception, so that a running ngspice is killed on the way out
+    (subprocess.run kills its child on any exception) and no simulation outlives the bench."""
+    raise SystemExit("model: terminated")
+
+
+def agreement_worker(next_task, results):
+    """A child process: takes the next power of AGREE_POWERS (a shared counter) until none is left, and
+    for each runs the harvest bench's search in its own folder; sends (power, "ok", rail, RF runs) or
+    (power, "error", text, 0) for each."""
+    signal.signal(signal.SIGTERM, stop)
+    top = os.environ["SIGNOFF_DIR"]
+    while True:
+        with next_task.get_lock():
+            k = next_task.value
+            next_task.value += 1
+        if k >= len(AGREE_POWERS):
+            return
+        p = AGREE_POWERS[k]
+        try:
+            d = os.path.join(top, "agree_" + pname(p))
+            os.makedirs(d, exist_ok=True)
+            os.environ["SIGNOFF_DIR"] = d      # the search's files and log (its tags repeat per power)
+            hv.PIN_DBM = float(p)              # the port's power in the RF runs (off while settling)
+            hv.RF_RUNS[0] = 0
+            v_tr, pts, how = hv.search(p, hv.evaluator({}))
+            results.put((p, "ok", v_tr, hv.RF_RUNS[0]))
+        except (sr.SimError, measure.MeasureError, OSError) as e:
+            results.put((p, "error", str(e), 0))
+        finally:
+            os.environ["SIGNOFF_DIR"] = top
+
+
+def agree_figures(out, found):
+    """agree_mv (-10 dBm), agree_mv_m5, agree_mv_0 and the transistors' rails, from found: {power: (rail,
+    RF runs)} with every power of AGREE_POWERS; the model's rails from out (rail_v_m10 ...)."""
+    missing = [p for p in AGREE_POWERS if p not in found]
+    if missing:
+        raise sr.SimError("agreement: no transistor equilibrium at %s dBm"
+                          % ", ".join("%+d" % p for p in missing))
+    for p in AGREE_POWERS:
+        v_tr, runs = found[p]
+        key = "rail_v_" + pname(p)
+        if key not in out:
+            raise sr.SimError("agreement: the model gives no rail at %+d dBm" % p)
+        out["tr_rail_%s_v" % pname(p)] = v_tr
+        out["tr_rf_runs_" + pname(p)] = runs
+        out["agree_mv" if p == -10 else "agree_mv_" + pname(p)] = abs(out[key] - v_tr) * 1e3
+    return out
+
+
+def collect(workers, results, poll=5.0):
+    """The searches' results as {power: (rail, RF runs)}, as they arrive (waiting poll seconds at a
+    time). A search's error fails at once (the caller stops the other searches); what a worker that
+    ended without sending is left out."""
+    found = {}
+    while len(found) < len(AGREE_POWERS):
+        try:
+            p, status, value, runs = results.get(timeout=poll)
+        except queue.Empty:
+            if any(w.is_alive() for w in workers):
+                continue
+            try:
+                p, status, value, runs = results.get(timeout=poll)
+            except queue.Empty:
+                break
+        if status != "ok":
+            raise sr.SimError("agreement at %+d dBm: %s" % (p, value))
+        found[p] = (value, runs)
+    for w in workers:
+        w.join()
+    return found
+
+
+def cpu_seconds():
+    """CPU time (user and system) of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def main():
     corner = sr.env("SIGNOFF_CORNER")
-    hv.PIN_DBM = -10.0     # the port's power where the harvest bench's code runs here (off while settling)
-    # at tt the whole circuit's equilibrium runs beside the block runs (its own ngspice runs, one at a
-    # time, and its own files: harvest's tags, where the control path's are prefixed m)
-    child = None
+    # the port's power in the decks of the harvest bench's code run here: it completes the port's
+    # parameters where the port is off (the control path), and each search sets its own
+    hv.PIN_DBM = -10.0
+    signal.signal(signal.SIGTERM, stop)
+    # at tt the whole circuit's equilibria run beside the block runs: one child at once with steps 1 to
+    # 3, a second when they are done (AGREE_LANES), each child taking the next power until none is left
+    workers = []
     if corner == "tt":
         ctx = multiprocessing.get_context("fork")
-        recv, send = ctx.Pipe(duplex=False)
-        child = ctx.Process(target=agreement, args=(send,))
-        child.start()
-        send.close()
+        next_task = ctx.Value("i", 0)
+        results = ctx.Queue()
+        workers.append(ctx.Process(target=agreement_worker, args=(next_task, results)))
+        workers[0].start()
     try:
         out = model_figures(corner)
+        if workers:
+            for _ in range(AGREE_LANES - 1):
+                with next_task.get_lock():
+                    left = next_task.value < len(AGREE_POWERS)
+                if left:
+                    workers.append(ctx.Process(target=agreement_worker, args=(next_task, results)))
+                    workers[-1].start()
+            agree_figures(out, collect(workers, results))
     except BaseException:
-        if child is not None and child.is_alive():
-            child.terminate()
+        for w in workers:
+            if w.is_alive():
+                w.terminate()
+                w.join()
         raise
-    if child is not None:
-        try:
-            status, value, runs = recv.recv()
-        except EOFError:
-            status, value, runs = "error", "the agreement's process ended with no result", 0
-        child.join()
-        if status != "ok":
-            raise sr.SimError("agreement at -10 dBm: %s" % value)
-        out["tr_rail_m10_v"] = value
-        out["agree_mv"] = abs(out["rail_v_m10"] - value) * 1e3
-        out["tr_rf_runs"] = runs
     for k in sorted(out):
         print("%s = %.6g" % (k, out[k]))
 
 
 if __name__ == "__main__":
+    status = 0
     try:
         main()
     except (sr.SimError, measure.MeasureError, bm.ModelError) as e:
         print("model: %s" % e, file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    print("cpu_s: %.1f" % cpu_seconds())
+    sys.exit(status)

@@ -75,5 +75,10 @@ echo "vout_late_max_v = $&vout_late_max_v"
 let t_ok_us = 1e6*vecmin(time + 10*(1 - okh))
 echo "t_ok_us = $&t_ok_us"
 wrdata overdrive.txt v(vout) v(xdut.vt) v(xdut.ok) v(xdut.va) v(xdut.vbn) v(xdut.xclamp.g) v(xdut.xclamp.b) v(xdut.xclamp.nl) v(xdut.xclamp.h)
+* the run's CPU time for CI's log, a colon and not a figure: user and system time of this ngspice
+* ($$) in /proc's ticks of 1/100 s
+set cpu = ( `cat /proc/$$/stat` )
+let cpu_s = ($cpu[14] + $cpu[15]) / 100
+echo "cpu_s: $&cpu_s"
 .endc
 .end

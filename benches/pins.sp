@@ -43,5 +43,10 @@ let vv[3] = v(lvforce)
 let vpin_max_mv = 1000*vecmax(vv)
 echo "ipd_max_ua = $&ipd_max_ua"
 echo "vpin_max_mv = $&vpin_max_mv"
+* the run's CPU time for CI's log, a colon and not a figure: user and system time of this ngspice
+* ($$) in /proc's ticks of 1/100 s
+set cpu = ( `cat /proc/$$/stat` )
+let cpu_s = ($cpu[14] + $cpu[15]) / 100
+echo "cpu_s: $&cpu_s"
 .endc
 .end

@@ -95,5 +95,10 @@ tran 2n 20u uic
 let okh = v(oks) gt 0.9
 let ok_cold_us = 1e6*vecmin(time + (1 - okh))
 echo "ok_cold_us = $&ok_cold_us"
+* the run's CPU time for CI's log, a colon and not a figure: user and system time of this ngspice
+* ($$) in /proc's ticks of 1/100 s
+set cpu = ( `cat /proc/$$/stat` )
+let cpu_s = ($cpu[14] + $cpu[15]) / 100
+echo "cpu_s: $&cpu_s"
 .endc
 .end

@@ -18,9 +18,10 @@ sense -- test mode: sense error, VBN replica load, register read-back
 * step_edge_ns: the largest time step taken around the SCK edges (checked, not assumed).
 * Tester drivers: ideal sources behind 50 Ohm, logic edges of 5 ns or 1 ns, VFORCE edges of 20 ns;
 * supply behind 1 Ohm; SENSE into 10 MOhm with a 10 pF probe; SDO into a 5 pF probe.
-* Time step: at most 2 ns, and at most 0.1 ns from 0.5 ns before to 7.5 ns after every SCK edge (the
-* breakpoint source vbk, below); a longer step hides the edges and loads the register wrongly (design
-* notes, benches).
+* Time step: fine only around the edges, set by breakpoints (the sources vbkl and vbkv, below): at most
+* 0.1 ns from 0.5 ns before to 7.5 ns after every logic edge (SCK, SDI and TEST; a longer step there
+* hides the edges and loads the register wrongly, design notes, benches), about 1 ns over the 40 ns from
+* every VFORCE step, and at most 20 ns elsewhere, where every input is still and the circuit settles.
 * The whole IP on transistors: every block, the register as kit cells; the erramp's output stage is off
 * in test mode (OPEN), the force TG drives VT, the mux brings the selected node to SENSE.
 
@@ -85,39 +86,68 @@ rvf vf_s vforce 50
 rsense sense 0 10meg
 csense sense 0 10p
 * ---- Time-step breakpoints -----------------------------------------------------------------------
-* Breakpoints (bench only, on a node of its own): a vertex every 0.1 ns from 249.5 to 257.5 ns and from
-* 749.5 to 757.5 ns of every 1 us period, around every SCK edge
-vbk bk 0 pwl(0n 0 249.5n 0 249.6n 1 249.7n 0 249.8n 1 249.9n 0 250.0n 1 250.1n 0 250.2n 1 250.3n 0 
-+ 250.4n 1 250.5n 0 250.6n 1 250.7n 0 250.8n 1 250.9n 0 251.0n 1 251.1n 0 251.2n 1 251.3n 0 251.4n 1 
-+ 251.5n 0 251.6n 1 251.7n 0 251.8n 1 251.9n 0 252.0n 1 252.1n 0 252.2n 1 252.3n 0 252.4n 1 252.5n 0 
-+ 252.6n 1 252.7n 0 252.8n 1 252.9n 0 253.0n 1 253.1n 0 253.2n 1 253.3n 0 253.4n 1 253.5n 0 253.6n 1 
-+ 253.7n 0 253.8n 1 253.9n 0 254.0n 1 254.1n 0 254.2n 1 254.3n 0 254.4n 1 254.5n 0 254.6n 1 254.7n 0 
-+ 254.8n 1 254.9n 0 255.0n 1 255.1n 0 255.2n 1 255.3n 0 255.4n 1 255.5n 0 255.6n 1 255.7n 0 255.8n 1 
-+ 255.9n 0 256.0n 1 256.1n 0 256.2n 1 256.3n 0 256.4n 1 256.5n 0 256.6n 1 256.7n 0 256.8n 1 256.9n 0 
-+ 257.0n 1 257.1n 0 257.2n 1 257.3n 0 257.4n 1 257.5n 0 749.5n 0 749.6n 1 749.7n 0 749.8n 1 749.9n 0 
-+ 750.0n 1 750.1n 0 750.2n 1 750.3n 0 750.4n 1 750.5n 0 750.6n 1 750.7n 0 750.8n 1 750.9n 0 751.0n 1 
-+ 751.1n 0 751.2n 1 751.3n 0 751.4n 1 751.5n 0 751.6n 1 751.7n 0 751.8n 1 751.9n 0 752.0n 1 752.1n 0 
-+ 752.2n 1 752.3n 0 752.4n 1 752.5n 0 752.6n 1 752.7n 0 752.8n 1 752.9n 0 753.0n 1 753.1n 0 753.2n 1 
-+ 753.3n 0 753.4n 1 753.5n 0 753.6n 1 753.7n 0 753.8n 1 753.9n 0 754.0n 1 754.1n 0 754.2n 1 754.3n 0 
-+ 754.4n 1 754.5n 0 754.6n 1 754.7n 0 754.8n 1 754.9n 0 755.0n 1 755.1n 0 755.2n 1 755.3n 0 755.4n 1 
-+ 755.5n 0 755.6n 1 755.7n 0 755.8n 1 755.9n 0 756.0n 1 756.1n 0 756.2n 1 756.3n 0 756.4n 1 756.5n 0 
-+ 756.6n 1 756.7n 0 756.8n 1 756.9n 0 757.0n 1 757.1n 0 757.2n 1 757.3n 0 757.4n 1 757.5n 0 1000n 0) r=0
-rbk bk 0 1meg
+* Bench only, each on a node of its own: PWL sources whose vertices are breakpoints, set in .control
+* (alter) before the run. After a breakpoint ngspice restarts at a tenth of the gap and doubles the step
+* until the next: vertices 0.1 ns apart hold the step under 0.1 ns, 2 ns apart near 1 ns.
+*   vbkl: logic edges: TEST's (1 us) and, in each register phase, each bit's SDI slot (n us) and its
+*         two SCK edges (n + 0.25 and n + 0.75 us): 81 vertices from 0.5 ns before to 7.5 ns after
+*   vbkv: VFORCE steps (9 to 45 us, 64 us): 21 vertices from the step's start to 40 ns after
+vbkl bkl 0 pwl(0 0 1n 0)
+vbkv bkv 0 pwl(0 0 1n 0)
+rbkl bkl 0 1meg
+rbkv bkv 0 1meg
 
 * ---- Integration and runs ------------------------------------------------------------------------
 * Gear integration: with the default trapezoidal rule the kit flip-flops ring on Q and can flip back
 * after a clock edge (design notes, benches)
 .option method=gear
 .control
+* breakpoints (above): the logic windows in time order (TEST, then phases A to D: 5 bits of 3 windows),
+* then the VFORCE windows (the staircase's 37 steps, then 64 us)
+let phase = vector(4)
+let phase[0] = 2u
+let phase[1] = 49u
+let phase[2] = 74u
+let phase[3] = 88u
+let wl = 81
+let nl = (1 + 4*15)*wl
+let tl = vector(2*nl)
+let k = 0
+while k < nl
+  let w = floor(k/wl) - 1
+  let p = floor(w/15)
+  let b = w - 15*p
+  let t = 1u*(w lt 0) + (w ge 0)*(phase[p*(w ge 0)] + floor(b/3)*1u + (b%3 gt 0)*0.25u + (b%3 gt 1)*0.5u)
+  let tl[2*k] = t - 0.5n + (k - (w + 1)*wl)*0.1n
+  let tl[2*k+1] = k%2
+  let k = k + 1
+end
+let wv = 21
+let nv = 38*wv
+let tv = vector(2*nv)
+let k = 0
+while k < nv
+  let w = floor(k/wv)
+  let tv[2*k] = (w lt 37)*(9u + w*1u) + (w eq 37)*64u + (k - w*wv)*2n
+  let tv[2*k+1] = k%2
+  let k = k + 1
+end
+alter @vbkl[pwl] = tl
+alter @vbkv[pwl] = tv
 save v(sense) v(xdut.vt) v(vforce) v(xdut.vbn) v(sdo) v(sck)
-tran 10n 93u 0 2n
+tran 10n 93u 0 20n
 * the step around the SCK edges (checked, not assumed): worst step that starts inside 0.5 ns before to
-* 7.45 ns after each edge
+* 7.45 ns after each of the ten edges of each phase
 let nt = length(time)
 let dt = time[1,nt-1] - time[0,nt-2]
 let t0 = time[0,nt-2]
-let ph4 = (t0 - 0.2495u) / 0.5u
-let inwin = ((ph4 - floor(ph4)) lt 0.0159) * (t0 gt 1u)
+let inwin = 0*t0
+let k = 0
+while k < 4
+  let ph4 = (t0 - phase[k] - 0.2495u) / 0.5u
+  let inwin = inwin + ((ph4 - floor(ph4)) lt 0.0159) * (ph4 ge 0) * (ph4 lt 10)
+  let k = k + 1
+end
 let step_edge_ns = vecmax(dt * inwin) * 1e9
 echo "step_edge_ns = $&step_edge_ns"
 * sense error: the last quarter of each 1 us step of the staircase, steps starting at 8 us
@@ -179,5 +209,10 @@ echo "vbn_shift_hi_mv = $&vbn_shift_hi_mv"
 echo "vbn_shift_lo_mv = $&vbn_shift_lo_mv"
 echo "vbn_drift_mv = $&vbn_drift_mv"
 echo "sense_vbn_err_mv = $&sense_vbn_err_mv"
+* the run's CPU time for CI's log, a colon and not a figure: user and system time of this ngspice
+* ($$) in /proc's ticks of 1/100 s
+set cpu = ( `cat /proc/$$/stat` )
+let cpu_s = ($cpu[14] + $cpu[15]) / 100
+echo "cpu_s: $&cpu_s"
 .endc
 .end

@@ -71,5 +71,10 @@ echo "ibias_ratio = $&ibias_ratio"
 echo "istart_na = $&istart_na"
 echo "iref_na = $&iref_na"
 echo "iinj_peak_na = $&iinj_peak_na"
+* the run's CPU time for CI's log, a colon and not a figure: user and system time of this ngspice
+* ($$) in /proc's ticks of 1/100 s
+set cpu = ( `cat /proc/$$/stat` )
+let cpu_s = ($cpu[14] + $cpu[15]) / 100
+echo "cpu_s: $&cpu_s"
 .endc
 .end

@@ -18,9 +18,11 @@ period (a peak read at most 0.5% low):
        (VT at the amplifier's ceiling); VOUT sits lower by the clamp's current, and is printed.
 Prints the worst per class, vmax_mos_v and vmax_mim_v (over both states), the same per state, the
 operating point, the device counts and rf_runs; the worst devices' names go to the log. A device net
-that was not saved, an unreadable result or a failed run is a failure, never a figure.
+that was not saved, an unreadable result or a failed run is a failure, never a figure. Last line:
+cpu_s, the bench's CPU time (this process and every simulation it waited for), a colon and not a figure.
 """
 import os
+import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -161,9 +163,19 @@ def main():
     print("rf_runs = %d" % hv.RF_RUNS[0])
 
 
+def cpu_seconds():
+    """CPU time (user and system) of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
 if __name__ == "__main__":
+    status = 0
     try:
         main()
     except (sr.SimError, measure.MeasureError) as e:
         print("stress: %s" % e, file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    print("cpu_s: %.1f" % cpu_seconds())
+    sys.exit(status)

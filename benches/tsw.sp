@@ -76,5 +76,10 @@ if fall_ns > 2000
   let fall_ns = 2000
 end
 echo "fall_ns = $&fall_ns"
+* the run's CPU time for CI's log, a colon and not a figure: user and system time of this ngspice
+* ($$) in /proc's ticks of 1/100 s
+set cpu = ( `cat /proc/$$/stat` )
+let cpu_s = ($cpu[14] + $cpu[15]) / 100
+echo "cpu_s: $&cpu_s"
 .endc
 .end

@@ -243,3 +243,64 @@ def test_clamp_branch_held_once_tripped():
     assert c.current(1.70) == pytest.approx(3e-6)
     assert c.current(1.740) == pytest.approx(25e-3)
     assert c.current(1.7375) == pytest.approx(25e-3)
+
+
+# ---- Agreement with the transistors (benches/model.py) -------------------------------------------
+def model_bench():
+    """benches/model.py as a module (by path: the name model is also the model's folder)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_agreement_at_each_power_both_orders():
+    mb = model_bench()
+    # model over the transistors at -10 and 0 dBm, under them at -5 dBm: |difference| in mV each
+    out = {"rail_v_m10": 0.0109, "rail_v_m5": 1.10, "rail_v_0": 1.6006}
+    mb.agree_figures(out, {-10: (0.0034, 11), -5: (1.20, 8), 0: (1.6001, 5)})
+    assert out["agree_mv"] == pytest.approx(7.5, abs=1e-9)
+    assert out["agree_mv_m5"] == pytest.approx(100.0, abs=1e-9)
+    assert out["agree_mv_0"] == pytest.approx(0.5, abs=1e-9)
+    assert (out["tr_rail_m5_v"], out["tr_rf_runs_m5"], out["tr_rail_0_v"]) == (1.20, 8, 1.6001)
+    # the same rails swapped between model and transistors give the same agreement
+    out2 = {"rail_v_m10": 0.0034, "rail_v_m5": 1.20, "rail_v_0": 1.6001}
+    mb.agree_figures(out2, {-10: (0.0109, 11), -5: (1.10, 8), 0: (1.6006, 5)})
+    for k in ("agree_mv", "agree_mv_m5", "agree_mv_0"):
+        assert out2[k] == pytest.approx(out[k], abs=1e-9)
+
+
+def test_agreement_missing_power_fails():
+    mb = model_bench()
+    out = {"rail_v_m10": 0.0109, "rail_v_m5": 1.10, "rail_v_0": 1.6006}
+    with pytest.raises(mb.sr.SimError, match="-5 dBm"):
+        mb.agree_figures(out, {-10: (0.0034, 11), 0: (1.6001, 5)})
+    with pytest.raises(mb.sr.SimError, match="model gives no rail"):
+        mb.agree_figures({"rail_v_m10": 0.0109, "rail_v_0": 1.6}, {-10: (0.0034, 1), -5: (1.2, 1), 0: (1.6, 1)})
+
+
+def _send(results, items):
+    for item in items:
+        results.put(item)
+
+
+def test_collect_errors_and_a_worker_that_sends_nothing():
+    import multiprocessing
+    mb = model_bench()
+    ctx = multiprocessing.get_context("fork")
+    # one search failed: the bench fails and names it
+    q = ctx.Queue()
+    w = ctx.Process(target=_send, args=(q, [(-10, "ok", 0.003, 11), (-5, "error", "no bracket", 0),
+                                            (0, "ok", 1.6, 5)]))
+    w.start()
+    with pytest.raises(mb.sr.SimError, match="-5 dBm: no bracket"):
+        mb.collect([w], q, poll=0.2)
+    # a worker that ended without sending every result: what came is returned, the rest is missing
+    q = ctx.Queue()
+    w = ctx.Process(target=_send, args=(q, [(0, "ok", 1.6, 5)]))
+    w.start()
+    found = mb.collect([w], q, poll=0.2)
+    assert found == {0: (1.6, 5)}
+    with pytest.raises(mb.sr.SimError, match="no transistor equilibrium"):
+        mb.agree_figures({"rail_v_m10": 0.01, "rail_v_m5": 1.1, "rail_v_0": 1.6}, found)
