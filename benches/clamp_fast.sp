@@ -39,11 +39,11 @@ xc rail vcl vref vbn ok 0 0 clamp
 * ---- Runs ----------------------------------------------------------------------------------------
 .control
 * warm, 0.5 mA
-save v(rail) v(vcl) v(vref) v(vbn) v(ok) v(xc.b) v(xc.dp) v(xc.g) v(xc.h) v(xc.hb) v(xc.hr1) v(xc.hx) v(xc.k) v(xc.nl) v(xc.nl1) v(xc.nl2) v(xc.nl3) v(xc.o) v(xc.tb) v(xc.tn) v(xc.ts) v(xc.vbk) v(xc.vbk1)
+save v(rail) v(vcl) v(vref) v(vbn) v(ok) v(xc.b) v(xc.dp) v(xc.g) v(xc.h) v(xc.hb) v(xc.hr1) v(xc.hx) v(xc.k) v(xc.nl) v(xc.nl1) v(xc.nl2) v(xc.nl3) v(xc.o) v(xc.tb) v(xc.br) v(xc.tv) v(xc.okb) v(xc.ts) v(xc.vbk) v(xc.vbk1)
 tran 1n 33u 29u 1n uic
 let vmax = v(rail)
 let vmin = 0*v(rail)
-foreach n vcl vref vbn ok xc.b xc.dp xc.g xc.h xc.hb xc.hr1 xc.hx xc.k xc.nl xc.nl1 xc.nl2 xc.nl3 xc.o xc.tb xc.tn xc.ts xc.vbk xc.vbk1
+foreach n vcl vref vbn ok xc.b xc.dp xc.g xc.h xc.hb xc.hr1 xc.hx xc.k xc.nl xc.nl1 xc.nl2 xc.nl3 xc.o xc.tb xc.br xc.tv xc.okb xc.ts xc.vbk xc.vbk1
   let vmax = vmax + (v($n) - vmax)*(v($n) gt vmax)
   let vmin = vmin + (v($n) - vmin)*(v($n) lt vmin)
 end
@@ -58,7 +58,7 @@ reset
 tran 1n 33u 29u 1n uic
 let vmax = v(rail)
 let vmin = 0*v(rail)
-foreach n vcl vref vbn ok xc.b xc.dp xc.g xc.h xc.hb xc.hr1 xc.hx xc.k xc.nl xc.nl1 xc.nl2 xc.nl3 xc.o xc.tb xc.tn xc.ts xc.vbk xc.vbk1
+foreach n vcl vref vbn ok xc.b xc.dp xc.g xc.h xc.hb xc.hr1 xc.hx xc.k xc.nl xc.nl1 xc.nl2 xc.nl3 xc.o xc.tb xc.br xc.tv xc.okb xc.ts xc.vbk xc.vbk1
   let vmax = vmax + (v($n) - vmax)*(v($n) gt vmax)
   let vmin = vmin + (v($n) - vmin)*(v($n) lt vmin)
 end
@@ -74,7 +74,7 @@ reset
 tran 1n 46u 30u 1n uic
 let vmax = v(rail)
 let vmin = 0*v(rail)
-foreach n vcl vref vbn ok xc.b xc.dp xc.g xc.h xc.hb xc.hr1 xc.hx xc.k xc.nl xc.nl1 xc.nl2 xc.nl3 xc.o xc.tb xc.tn xc.ts xc.vbk xc.vbk1
+foreach n vcl vref vbn ok xc.b xc.dp xc.g xc.h xc.hb xc.hr1 xc.hx xc.k xc.nl xc.nl1 xc.nl2 xc.nl3 xc.o xc.tb xc.br xc.tv xc.okb xc.ts xc.vbk xc.vbk1
   let vmax = vmax + (v($n) - vmax)*(v($n) gt vmax)
   let vmin = vmin + (v($n) - vmin)*(v($n) lt vmin)
 end
@@ -90,7 +90,7 @@ reset
 tran 1n 30u 0 1n uic
 let vmax = v(rail)
 let vmin = 0*v(rail)
-foreach n vcl vref vbn ok xc.b xc.dp xc.g xc.h xc.hb xc.hr1 xc.hx xc.k xc.nl xc.nl1 xc.nl2 xc.nl3 xc.o xc.tb xc.tn xc.ts xc.vbk xc.vbk1
+foreach n vcl vref vbn ok xc.b xc.dp xc.g xc.h xc.hb xc.hr1 xc.hx xc.k xc.nl xc.nl1 xc.nl2 xc.nl3 xc.o xc.tb xc.br xc.tv xc.okb xc.ts xc.vbk xc.vbk1
   let vmax = vmax + (v($n) - vmax)*(v($n) gt vmax)
   let vmin = vmin + (v($n) - vmin)*(v($n) lt vmin)
 end
@@ -105,7 +105,7 @@ reset
 tran 1n 30u 0 1n uic
 let vmax = v(rail)
 let vmin = 0*v(rail)
-foreach n vcl vref vbn ok xc.b xc.dp xc.g xc.h xc.hb xc.hr1 xc.hx xc.k xc.nl xc.nl1 xc.nl2 xc.nl3 xc.o xc.tb xc.tn xc.ts xc.vbk xc.vbk1
+foreach n vcl vref vbn ok xc.b xc.dp xc.g xc.h xc.hb xc.hr1 xc.hx xc.k xc.nl xc.nl1 xc.nl2 xc.nl3 xc.o xc.tb xc.br xc.tv xc.okb xc.ts xc.vbk xc.vbk1
   let vmax = vmax + (v($n) - vmax)*(v($n) gt vmax)
   let vmin = vmin + (v($n) - vmin)*(v($n) lt vmin)
 end
@@ -123,5 +123,10 @@ let spans[3] = $s3
 let spans[4] = $s4
 let worst_span_v = vecmax(spans)
 echo "worst_span_v = $&worst_span_v"
+* the run's CPU time for CI's log, a colon and not a figure: user and system time of this ngspice
+* ($$) in /proc's ticks of 1/100 s
+set cpu = ( `cat /proc/$$/stat` )
+let cpu_s = ($cpu[14] + $cpu[15]) / 100
+echo "cpu_s: $&cpu_s"
 .endc
 .end

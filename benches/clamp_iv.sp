@@ -102,5 +102,10 @@ let it_ua = 1e6*it5
 let itl_ua = 1e6*itl5
 echo "it_ua = $&it_ua"
 echo "itl_ua = $&itl_ua"
+* the run's CPU time for CI's log, a colon and not a figure: user and system time of this ngspice
+* ($$) in /proc's ticks of 1/100 s
+set cpu = ( `cat /proc/$$/stat` )
+let cpu_s = ($cpu[14] + $cpu[15]) / 100
+echo "cpu_s: $&cpu_s"
 .endc
 .end

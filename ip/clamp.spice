@@ -2,14 +2,24 @@
 * clamp -- shunt clamp of the rail against overdrive
 * ==================================================================================================
 * Overdrive: 0 dBm onto an empty store, or a -10 to 0 dBm step: the tuned pump charges the 10 pF store
-* at 20 to 50 V/us, faster than the loop detunes.
+* at 20 to 50 V/us, faster than the loop detunes; after a start, the loop takes tens of us to detune,
+* and the clamp carries what the pump gives beyond the load (up to some 100 uA) until then.
 * Ports: VOUT, the rail; VCL, the divider's 11/32 tap; VREF; VBN (bias); OK (railok); TEST; GND.
-* Three parts share two shunts (MNA, regular nfet W 2, on G; MSB, lvt nfet W 100, on B):
-*  1. Referenced shunt (once OK is high): a comparator of VCL against VREF, tail from VBN (45 nA at tt),
-*     trips at VCL = VREF - 16 mV (VOUT about 1.70 V). Its output drives G, which turns on MNA at once
-*     and, through MNL, pulls the rate limiter's node NL down, so MSB takes the steady current over
-*     (integral action; the rate limiter damps it). Made fast enough for a rail jump by a compensated
-*     VCL tap (CFF) and a rail kick on the tail's gate (CK): no static cost.
+* Four parts:
+*  1. Referenced shunt: a comparator of VCL against VREF (tail from VBN, about 70 nA at tt; before OK a
+*     small tail from VREF, so it works as soon as the rail and VREF are there), trip at VCL = VREF less
+*     about 16 mV (VOUT about 1.70 V; 10 uA at 1.72 to 1.75 V). Its output O drives
+*     a. a linear shunt: a pfet MPR (gate O, source on the rail) into a diode MNRD mirrored 20
+*        times by MSR. The rail's 10 pF is the loop's dominant pole: MPR's source on the rail gives a
+*        proportional term N gm(MPR), crossover I/(n UT C) (about 30 MHz at 70 uA) under the mirror's
+*        pole gm(MNRD)/C(BR) (about 3 times higher), and O, with CO, integrates the rest: a PI
+*        controller whose zero (gm(pair) x 11/32 / CO) lies far below the crossover. It holds the rail
+*        steady at 1.72 to 1.76 V with 60 to 100 uA left to it (clamp_handover).
+*     b. a fast dump: O far down (one regular pfet threshold, past the linear shunt's range) turns on G,
+*        which drives MNA directly and MSB through the integrator NL: this catches a rail jump, and
+*        only a jump.
+*     The tail's gate takes a rail kick (CK) and VCL a compensated tap (CFF), so the comparator is fast
+*     just when the rail jumps, at no static cost.
 *  2. Rate limiter, bias-free: NL is VOUT through 1 MOhm onto 1 pF (tau about 1 us); a regular pfet on
 *     NL opens MSB once VOUT - NL passes its threshold (1.0 to 1.15 V), i.e. on a rail rising faster
 *     than about 1 V/us. At a steady rail NL = VOUT and it is off: it never holds a rail, it slows it.
@@ -20,20 +30,21 @@
 *     1.71 V at 0.5 mA DC over the corners), above railok's rising threshold (about 1.1 V), so the bias
 *     starts and OK rises on the held rail. OK then opens the latch and clears H with a copy of the bias
 *     current (about 25 mV/us), so the level shunt lets go over some 15 us while the referenced shunt
-*     winds its integrator up; the next jump before OK re-arms it. Disarmed (H low, MH off) the path
-*     passes only leakage: no idle current in regulation.
+*     takes over; the next jump before OK re-arms it. Disarmed (H low, MH off) the path passes only
+*     leakage: no idle current in regulation.
 * Idle at 1.6 V, bias running, OK high, rail static: the comparator tail and leakage (clamp_idle row).
 * Test mode: with TEST high the tester supplies the rail (1.8 V) and there is no RF, so the referenced
-* shunt is off (O held high by MPTB against the 45 nA tail): at its 1.70 V trip it would otherwise sink
+* shunt is off (O held high by MPTB against the tail): at its 1.70 V trip it would otherwise sink
 * tens of mA from the tester. The bias-free parts stay: the rate limiter never holds a steady rail, and
 * the level shunt's latch does not arm while TEST is high (MTH; clamp_tester row).
 * Figures behind the sizes and the versions tried: design notes, clamp.
 .subckt clamp VOUT VCL VREF VBN OK TEST GND
 
 * ---- 1. Referenced shunt -------------------------------------------------------------------------
-* comparator tail MT: half of the bias NMOS unit (lvt W 4 L 2); MOK (gate OK) in series, so no static
-* current before OK
-xmt TS VBK TN GND sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* comparator tail MT: 3/4 of the bias NMOS unit (lvt W 6 L 2), about 70 nA at tt and 95 nA at ff_hot,
+* from the moment the bias runs (no OK gate: the shunt must act on a rail that passes its trip before
+* OK, design review M3); with the leakage it sets the idle current (clamp_idle, 0.2 uA at ff_hot)
+xmt TS VBK GND GND sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * rail kick: the tail's gate VBK is VBN through 500 kOhm (two res_high_po units), with about 0.3 pF (CK,
 * MIM 12 x 12 um) from VOUT: a rail step of 0.1 V lifts VBK by about 80 mV for about 0.2 us, and the
 * weak-inversion tail by some 10 times, so the comparator decides in a few ns just when the rail jumps;
@@ -41,46 +52,70 @@ xmt TS VBK TN GND sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 xrk1 VBN  VBK1 GND sky130_fd_pr__res_high_po w=0.35 l=250
 xrk2 VBK1 VBK  GND sky130_fd_pr__res_high_po w=0.35 l=250
 xck VOUT VBK sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xmok TN OK   GND  GND  sky130_fd_pr__nfet_01v8     w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail before OK: a long lvt nfet on VREF (a few nA to tens of nA over the corners; none without VREF),
+* switched by OKB, so that the comparator defines O before the bias runs, from about a 0.7 V rail: O
+* high while VCL is under VREF, as it is on every rising rail whether VREF is fixed or rises with the
+* rail; off once OK is high (no idle cost)
+xmtv TS   VREF TV  GND  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4   ad=0.12 as=0.12 pd=1.41 ps=1.41
+xmkb TV   OKB  TV2 GND  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
+* and by TB, so that a tester's 1.8 V rail with TEST high and OK low draws no tail
+xmkt TV2  TB   GND GND  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
+* OKB = not OK: lvt pfet, so that OKB follows a rail of 0.7 V while OK is low
+xokp OKB  OK   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
+xokn OKB  OK   GND  GND  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
 * TB = not TEST: minimum regular devices, one gate and no static current
 xtbp TB TEST VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
 xtbn TB TEST GND  GND  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.41 ps=1.41
-* boost tail MBT: an lvt nfet on B, MSB's gate: uA while MSB conducts, so the comparator stays fast
-* while the rate limiter or the referenced path hold the rail (it then works from VREF alone)
+* boost tail MBT: an lvt nfet on B, MSB's gate: uA while MSB conducts in a jump, so the comparator stays
+* fast while the rate limiter or the fast dump hold the rail (B stays low in linear regulation, where a
+* tail that grew with the shunt's current would raise the PI zero to the crossover)
 xmbt TS B    GND  GND  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * speed-up CFF: the divider's VCL tap sits behind about 450 kOhm with some 70 fF on it (the pair's gate
 * and the wire), 30 ns, and would lag a 50 V/us rail by over 1 V. CFF (MIM 5 x 5 um, about 54 fF) from
 * the rail onto VCL makes a compensated divider (11/21 of the tap's own capacitance; a little over, so
-* on a fast edge VCL leads its ratio, earlier not later); no DC current; a zero near 6 MHz, far above the
-* loop's crossover
+* on a fast edge VCL leads its ratio, earlier not later); no DC current; a zero near 6 MHz
 xcff VOUT VCL sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * pair (lvt, inputs near 0.6 V, sources near 0.3 V); VCL above VREF less about 16 mV pulls O down: the
 * VCL side is 1.5 times as wide (n UT ln 1.5, 15 to 18 mV from 0 to 70 C), so the trip lies near 1.70 V
 * instead of 1.745 V, 50 mV above the highest regulated rail (1.65 V with offset) and 100 mV under 1.8 V
 xmc1  O    VCL  TS   GND  sky130_fd_pr__nfet_01v8_lvt w=6    l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmc2  DP   VREF TS   GND  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
-* PMOS mirror load
-xmp3  DP   DP   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmp4  O    DP   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58
-* MPOK: O held high while OK is low (regular Vt: an lvt device here leaks tens of nA at ff_hot and holds
-* O up); a boosted comparator can override it (correctly: it then compares)
-xmpok O    OK   VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.41  ps=1.41
-* MPTB: and while TEST is high (TB low): a regular pfet, microamps against the comparator's 45 nA tail
+* PMOS mirror load, W 2 L 2: the mirror's mismatch dominated the trip's spread (30 mV sigma at W 1 L 1);
+* at four times the area the trip spreads 1.709 to 1.769 V over 30 seeds at tt (sigma 16 mV). The pair
+* at four times its area as well slowed O and the fast dump (2.1 V warm peak, design notes, clamp).
+xmp3  DP   DP   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58
+xmp4  O    DP   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58
+* MPTB: O held high while TEST is high (TB low): a regular pfet, microamps against the comparator's tail
 xmptb O    TB   VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.41  ps=1.41
-* gate driver: regular-Vt pfet MPG (off with O one lvt VSG below VOUT), strong once O falls; G pulled
-* down by a short-ish nfet MNG on the rail (tens of uA while G is up, none while G is low), so G follows
-* O within a few ns both ways. G carries no boost tail (design notes, clamp).
+* CO (MIM 3.5 x 3.5 um, about 25 fF) through RC (750 kOhm, three res_high_po units) to GND: the
+* integrator of the linear shunt, its zero gm(pair) x 11/32 / CO near 10 Mrad/s at tt, a decade under the
+* crossover; without it the linear shunt relaxed (a 190 mV sawtooth at ss_cold). RC lifts CO off O above
+* some 10 MHz, so a rail jump still pulls O down in a few ns for the fast dump (with CO straight on O the
+* warm 0.5 mA peak rose from 1.88 to 1.93 V; design notes, clamp)
+xco   O    XCO  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xrc1  XCO  XC1  GND sky130_fd_pr__res_high_po w=0.35 l=250
+xrc2  XC1  XC2  GND sky130_fd_pr__res_high_po w=0.35 l=250
+xrc3  XC2  GND  GND sky130_fd_pr__res_high_po w=0.35 l=250
+* 1a. linear shunt: MPR (regular pfet W/L 4) carries 1/20 of the shunt's current, 5 uA at 100 uA; it
+* needs O about a regular pfet threshold under the rail, and MPG (W/L 13 against MNG) turns G on only
+* once O falls further, so G stays low while the linear shunt regulates. Regular Vt: at rest O sits some
+* 35 mV under the rail, where an lvt MPR leaked 0.1 uA (times 20) at ff_hot. MNRD (regular W 2 L 0.5) is
+* the mirror's diode, MSR (W 40) its 20-fold copy on the rail; regular, so that they leak nothing.
+xmpr  BR   O    VOUT VOUT sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58 as=0.58 pd=4.58   ps=4.58
+xmnrd BR   BR   GND  GND  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58 as=0.58 pd=4.58   ps=4.58
+xmsr  VOUT BR   GND  GND  sky130_fd_pr__nfet_01v8     w=40   l=0.5  ad=11.6 as=11.6 pd=80.58  ps=80.58
+* 1b. fast dump. Gate driver: regular-Vt pfet MPG (off with O one lvt VSG below VOUT), strong once O
+* falls; G pulled down by a short-ish nfet MNG on the rail (tens of uA while G is up, none while G is
+* low), so G follows O within a few ns both ways. G carries no boost tail (design notes, clamp).
 xmpg  G    O    VOUT VOUT sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xmng  G    VOUT GND  GND  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.41  ps=1.41
-* MNL: G integrates the comparator's verdict onto the rate limiter's node NL (part 2): while the rail is
-* above the trip, MNL (L 4) pulls NL down at a few V/us, so the rate limiter's pfet opens the shunt MSB
-* further until the rail falls back; below the trip NL relaxes to VOUT through its 1 MOhm (tau 1 us) and
-* MSB lets go gradually. The rate limiter's own proportional action damps it.
-xmnl  NL   G    GND  GND  sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.12 as=0.12 pd=1.41  ps=1.41
+* MNL: G integrates onto the rate limiter's node NL (part 2): while G is up, MNL (L 4) pulls NL down at
+* a few V/us, so the rate limiter's pfet opens the shunt MSB further until the rail falls back; once G
+* is low NL relaxes to VOUT through its 1 MOhm (tau 1 us) and MSB lets go gradually.
+xmnl  NL   G    GND  GND  sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.12 as=0.12 pd=1.41 ps=1.41
 * MNA: direct shunt on G for the first tens of ns of a jump, before NL has moved: regular nfet, about
-* 0.5 mA at VGS 1.8 V at ss_cold. W 2: the gain from G to the rail's current sets how hard each trip
-* dumps the store; the 0.5 mA peak is carried by the rate limiter and MSB. Between about 60 and 100 uA
-* the rail still relaxes: the shunt has no designed small-signal loop.
+* 0.5 mA at VGS 1.8 V at ss_cold; W 2: each firing dumps the store by some 0.1 V, so it must not fire
+* in steady regulation (1a's range ends before MPG's threshold).
 xmna  VOUT G    GND  GND  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ---- 2. Slew paths -------------------------------------------------------------------------------
@@ -139,11 +174,12 @@ xmsb  VOUT B    GND  GND  sky130_fd_pr__nfet_01v8_lvt w=100  l=0.5  ad=29   as=2
 * Until the block is drawn: each long net a metal2 line 0.3 um wide, 81 aF/um to substrate (design
 * notes, wire-load estimates), drawn as a kit MIM of the same capacitance: 35 um = 2.8 fF (1.0 um
 * square), 50 um = 4 fF (1.23 um), 75 um = 6 fF (1.56 um).
-* B spans the 100 um shunt's fingers and its drivers (75 um); G, NL, H (50 um); VBK (35 um). HB, HX and
-* HR1 join devices of the latch that sit side by side (under 10 um): no estimate.
+* B spans the 100 um shunt's fingers and its drivers (75 um); G, NL, H, BR (50 um); VBK (35 um). HB, HX,
+* HR1, TV and OKB join devices that sit side by side (under 10 um): no estimate; O carries CO.
 xwb  B   GND sky130_fd_pr__cap_mim_m3_1 w=1.56 l=1.56
 xwg  G   GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
 xwnl NL  GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
 xwh  H   GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
 xwk  VBK GND sky130_fd_pr__cap_mim_m3_1 w=1    l=1
+xwbr BR  GND sky130_fd_pr__cap_mim_m3_1 w=1.23 l=1.23
 .ends clamp
