@@ -6,11 +6,12 @@
 
 1. Operating point at 0 dBm, as the loop bench finds it (benches/loop.py: the rail from the harvest
    search, VT solved at that rail until the net current into the rail is under 0.5 uA).
-2. Start state (start_state): the loop bench's runs leave the varactor's well XW at its DC value and the
-   pump's stage nodes at k/8 of the rail; at 0 dBm XW settles some 0.35 V lower within about 40 ns and
-   the pump current with it falls by about 2 uA, so a free-running rail would drift down from that
-   point. Here the stage nodes and XW start where a run at the operating rail ends, and VT is solved
-   again at that rail until the net current is under 0.1 uA (10 mV/us on the 10 pF store).
+2. Start state (start_state): VT is solved again at the operating rail until the net current is under
+   0.1 uA (10 mV/us on the 10 pF store), each RF run settled (harvest.rf_settled) from the settled state
+   of the nearest of the loop bench's runs; the stage nodes and XW then start at the root run's settled
+   means less the restart kick that its own turn-on showed (harvest.Presets), so that the free-running
+   rail starts where the held one settled (from k/8 of the rail and XW at its DC value, XW settles some
+   0.35 V lower within about 40 ns at 0 dBm and the pump current with it falls by about 2 uA).
 3. One transient from that state: the control path's nodes at their solved values, the stage nodes and
    XW preset (.ic), the RF port as in benches/rfport.inc (50 Ohm, 20 nH of Q 10, 50 fF pad, 5-cycle
    turn-on) but written out so that its available power can step: 0 dBm for T_HOLD, then a fall to
@@ -23,7 +24,8 @@ Prints vout_op_v, vt_op_v, xw_op_v and residual_ua (the start state), hold_slope
 slope over the second half of the hold: the start state's drift), vout_min_v (lowest rail after the drop:
 at least 1.0 V is the requirement), vout_end_v (mean over the last 0.2 us), end_slope_v_per_us (over the
 last 0.5 us: a rail still falling there has not shown its lowest value), vt_end_v, vt_discharged (1 if
-VT fell under 0.1 V, the fast discharge's work) and then t_dis_ns (from the start of the fall).
+VT fell under 0.1 V, the fast discharge's work) and then t_dis_ns (from the start of the fall); last
+the line `cpu_s: N` (CPU seconds of the bench and its ngspice runs).
 Writes drop.txt (the rail, VT network, bias, the discharge comparator, OK and XW) in the run's folder.
 The run starts from an operating point with the .ic nodes held (no uic: with uic every other node, the
 clamp's rate-limiter node among them, would start at 0 V, and the clamp would empty the store at once).
@@ -52,9 +54,7 @@ P_HIGH = 0.0      # dBm, the regulated state
 # with the rail held at the operating point, which drifts the free-running rail down before the drop
 # (hold_slope_v_per_us shows it). Gear's rule settles VT but gives a weaker pump. Figures of both: design
 # notes, benches.
-XW = "xcore.xw"   # the varactor's well under xdut (the same name in the schematic and the extracted core)
-CYCLES = 200      # RF cycles of a start-state run (as the harvest bench's), averaged over the last AVG
-AVG = 100
+XW = hv.XW        # the varactor's well (the same name in the schematic and the extracted core)
 ITOL = 0.1e-6     # the start state's net current into the rail: 0.1 uA moves 10 pF at 10 mV/us
 VT_EVALS = 8      # RF runs allowed for the start state's VT
 
@@ -172,54 +172,17 @@ def hold_slope(t, vout, t0, t1):
 
 
 # ---- Start state ---------------------------------------------------------------------------------
-def start_run(v, node, pre, tag):
-    """One RF run at rail v held by the harvest bench's stiff source (harvest.harness), the control path
-    at node, and the pump's stage nodes and the varactor's well XW at pre (name -> V): returns the net
-    current into the rail and the nodes of pre, each the mean of the last AVG cycles."""
-    ics = ["v(xdut.%s)=%.6f" % (n, x) for n, x in node.items()]
-    ics += ["v(%s)=%.6f" % (n, x) for n, x in pre.items()]
-    names = list(pre)
-    text = sr.head("drop: start state, rail %.4f V, VT %.4f V" % (v, node["vt"]))
-    text += hv.harness("Vrail VS 0 DC %.6f" % v, 1.0)
-    text += ".ic " + " ".join(ics) + "\n"
-    vecs = " ".join(["i(vrail)"] + ["v(%s)" % n for n in names])
-    text += """
-.control
-set num_threads=1
-save %s
-tran %g %g 0 %g
-wrdata start_%s.txt %s
-.endc
-.end
-""" % (vecs, PERIOD / (2 * hv.STEP_DIV), CYCLES * PERIOD, PERIOD / hv.STEP_DIV, tag, vecs)
-    sr.run("start_" + tag, text)
-    d = measure.read_columns(os.path.join(sr.env("SIGNOFF_DIR"), "start_%s.txt" % tag), 2 * (len(names) + 1))
-    i = measure.cycle_average(d[:, 0], d[:, 1], PERIOD, AVG)
-    end = {n: measure.cycle_average(d[:, 0], d[:, 2 * k + 3], PERIOD, AVG) for k, n in enumerate(names)}
-    return i, end
-
-
 def start_state(op):
     """The drop run's start state: an equilibrium of the free-running circuit at 0 dBm.
-    The loop bench's operating point leaves the varactor's well XW at its precharged DC value; at 0 dBm
-    its peak clamp pulls it some 0.35 V lower within about 40 ns, the varactor's C rises and the pump
-    current with it falls by about 2 uA, so a free-running rail would drift down from that point. The
-    first run starts XW at 3/4 of the rail; here the stage nodes and XW start at the levels that
-    a run ends at, and VT is solved again at the operating rail until the net current is under ITOL, each
-    run starting them where the last one ended. Returns dict(v, node (VT solved, VA at the loop bench's
-    VA/VT ratio), i_op (the residual), pre (the stage nodes and XW), xw)."""
+    VT is solved again at the operating rail of op (loop.operating_point) until the net current is under
+    ITOL, every run settled from the nearest settled run of the loop bench's (op["presets"]); the stage
+    nodes and XW start at the root run's settled means less its restart kick (harvest.Presets). Returns
+    dict(v, node (VT solved, VA at the loop bench's VA/VT ratio), i_op (the residual), pre (the stage
+    nodes and XW), xw)."""
     v = op["v"]
     node0 = dict(op["node"])
     ratio = node0["va"] / node0["vt"]
-    pre = [dict(hv.pump_precharge(v))]
-    pre[0]["xdut." + XW] = 0.75 * v
-    xwn = "xdut." + XW
-    # the stage nodes at k/8 of the rail and XW at its DC value; a second run from where the first ended
-    for k in range(2):
-        i, end = start_run(v, node0, pre[0], "pre%d" % k)
-        sr.log("start state: VT %.4f V, XW from %.4f V: net current %.3f uA, XW ends at %.4f V"
-               % (node0["vt"], pre[0][xwn], i * 1e6, end[xwn]))
-        pre[0] = end
+    presets = op["presets"]
 
     def state(vt):
         n = dict(node0)
@@ -228,16 +191,16 @@ def start_state(op):
         return n
 
     def current(vt):
-        i, end = start_run(v, state(vt), pre[0], "vt%s" % hv.tag_of(vt))
-        sr.log("start state: VT %.4f V, XW from %.4f V: net current %.3f uA, XW ends at %.4f V"
-               % (vt, pre[0][xwn], i * 1e6, end[xwn]))
-        pre[0] = end
-        return i
+        r = hv.rf_settled(v, state(vt), "st_vt%s" % hv.tag_of(vt), presets=presets, vt_slope=op["slope"]())
+        sr.log("start state: VT %.4f V (%.4f V over the window): net current %.3f uA (%.3f uA at VT %.4f V), "
+               "XW %.4f V" % (vt, r["vt"], r["margin"] * 1e6, r["margin_at"] * 1e6, vt, r["end"][XW]))
+        return r["margin_at"]
 
     x0 = node0["vt"]
     vt, i_op, _ = measure.find_root(current, x0, x0 - 0.01, ITOL, 0.0, op.get("vt_hi", v), max_eval=VT_EVALS,
                                     step_max=0.1)
-    return dict(v=v, node=state(vt), i_op=i_op, pre=pre[0], xw=pre[0][xwn])
+    pre, _ = presets.preset(v, vt)
+    return dict(v=v, node=state(vt), i_op=i_op, pre=pre, xw=pre[XW])
 
 
 # ---- Main ----------------------------------------------------------------------------------------
@@ -277,8 +240,13 @@ def main():
 
 
 if __name__ == "__main__":
+    # the CPU time first, the failure's reason last: sign-off quotes a failing command's last line
     try:
         main()
+        code, reason = 0, None
     except (sr.SimError, measure.MeasureError) as e:
-        print("drop: %s" % e, file=sys.stderr)
-        sys.exit(1)
+        code, reason = 1, "drop: %s" % e
+    print("cpu_s: %.1f" % hv.cpu_seconds(), flush=True)
+    if reason:
+        print(reason, file=sys.stderr, flush=True)
+    sys.exit(code)
