@@ -14,7 +14,7 @@
 *        proportional term N gm(MPR), crossover I/(n UT C) (about 30 MHz at 70 uA) under the mirror's
 *        pole gm(MNRD)/C(BR) (about 3 times higher), and O, with CO, integrates the rest: a PI
 *        controller whose zero (gm(pair) x 11/32 / CO) lies far below the crossover. It holds the rail
-*        steady at 1.72 to 1.76 V with 60 to 100 uA left to it (clamp_handover).
+*        steady at 1.72 to 1.74 V with 60 to 100 uA left to it (clamp_handover).
 *     b. a fast dump: O far down (one regular pfet threshold, past the linear shunt's range) turns on G,
 *        which drives MNA directly and MSB through the integrator NL: this catches a rail jump, and
 *        only a jump.

@@ -31,7 +31,7 @@ from -4 dBm up at tt and ff_hot, and from -3 dBm up at ss_cold.
           pump's node n4, peak clamped into n6)                                                       |
  VA --Riso--+--------------------------+ VT (MIM bypass)      VOUT --+-- Cstore 10 pF (MIM), 100 kOhm load (user)
  VFORCE --[force TG]--+                |                             +-- [clamp] rate limiter, armed level shunt,
-            Rpd, the railok pull-down and the fast drop discharge    |   referenced shunt (off in test mode)
+            Rpd, the railok pull-down and the fast drop discharge    |   referenced shunt, linear and fast (off in test)
             hold VT at 0 V                                           +-- [divider] res_high_po: VFB 3/8, VCL 11/32, VOK 18/32
  [erramp] VFB vs VREF -> VA; output stage off unless OK              +-- [bias] beta multiplier + start-up
           and not OPEN                                               +-- [railok] VOK vs VREF, bias running, hysteresis

@@ -20,8 +20,10 @@ load and every block of the IP. A four-stage Dickson charge pump of diode-connec
 each in its own p-well in a deep n-well, does the rectifying. The rail is regulated by detuning the input
 match: above a 1.6 V setpoint an error amplifier raises the bias VT of a shunt accumulation-mode varactor
 bank at RFIN, the series-L match moves off 2.4 GHz and the excess power is reflected instead of burnt. A
-clamp holds the rail while the loop is slower than the store's charging (a cold start or a step to 0 dBm),
-and a power-drop discharge retunes the match at once when the input falls. A serial test register opens
+clamp holds the rail while the loop is slower than the store's charging (a cold start or a step to 0 dBm):
+a referenced shunt, working from the first volt of a start, regulates the rail linearly at about 1.73 V
+for as long as the pump gives more than the loop has yet detuned, and a fast dump and bias-free rate
+limiter catch a jump; a power-drop discharge retunes the match at once when the input falls. A serial test register opens
 the loop, forces VT from a tester pin and routes one of four internal nodes to a sense pin, so wafer sort
 runs without RF.
 
@@ -33,7 +35,7 @@ runs without RF.
           pump's node n4, peak clamped into n6)                                                       |
  VA --Riso--+--------------------------+ VT (MIM bypass)      VOUT --+-- Cstore 10 pF (MIM), 100 kOhm load (user)
  VFORCE --[force TG]--+                |                             +-- [clamp] rate limiter, armed level shunt,
-            Rpd, the railok pull-down and the fast drop discharge    |   referenced shunt (off in test mode)
+            Rpd, the railok pull-down and the fast drop discharge    |   referenced shunt, linear and fast (off in test)
             hold VT at 0 V                                           +-- [divider] res_high_po: VFB 3/8, VCL 11/32, VOK 18/32
  [erramp] VFB vs VREF -> VA; output stage off unless OK              +-- [bias] beta multiplier + start-up
           and not OPEN                                               +-- [railok] VOK vs VREF, bias running, hysteresis
@@ -115,6 +117,12 @@ extracted core. Rows marked "spec" are the specification's; the others the proje
 | clamp, tester power-up (clamp_tester) | TEST high, 0 to 1.8 V in 1 us | 0.024 uA | 0.050 uA | 0.127 uA | schematic |
 | overdrive peak (overdrive_peak, at most 1.8 V) | 0.5 mA into 10 pF from 1.5 V | 1.872 V | 1.866 V | 1.883 V | schematic |
 | overdrive peak, empty store (overdrive_peak_cold) | 0.5 mA from 0 V | 1.690 V | 1.705 V | 1.679 V | schematic |
+| cold-start peak (clamp_coldstart_peak, at most 1.8 V) | 15 to 500 uA from 0 V, worst | 1.765 V | 1.749 V | 1.735 V | schematic |
+| hand-over peak (clamp_handover_peak, at most 1.8 V) | 60 to 100 uA left to the clamp, loop attached | 1.783 V | 1.794 V | 1.759 V | schematic |
+| hand-over, rail's span (clamp_handover_swing, at most 10 mV) | last 10 us of 38 | 0.001 mV | 0.001 mV | 0.001 mV | schematic |
+| clamp trip, 30 seeds (clamp_trip_mismatch, at most 1.8 V) | 10 uA on a 10 mV/us ramp | 1.709 to 1.769 V | 1.716 to 1.775 V | 1.700 to 1.761 V | schematic |
+| trip over the regulated rail, 30 seeds (clamp_trip_margin, at least 50 mV) | same seed | 101.5 to 167.5 mV | 108.5 to 172.5 mV | 92.5 to 159.5 mV | schematic |
+| varactor well's trough and junction current (well_junction) | 0 dBm, rail 1.6 V, VT 0 | -0.130 V, 0.2 pA | -0.115 V, 0.1 pA | -0.129 V, 10.5 pA | extracted |
 | power-drop discharge (vt_drop_trip, _time, vt_fall_time) | trip / VFB step / 1.5 V/us rail fall | 50.2 mV / 205 ns / 140 ns | 61.1 mV / 300 ns / 318 ns | 37.8 mV / 144 ns / 112 ns | schematic |
 | VT held while OK is low (vt_hold) | VA driven high | 25.0 mV | 27.4 mV | 28.4 mV | schematic |
 | VBN shift when sensed (sense_vbn_load) | 70 C, 1.8 V | 0.020 mV | 0.007 mV | 0.085 mV | schematic |
@@ -198,16 +206,18 @@ still schematic are estimates from their devices, as docs/area.py states (`pytho
 | erramp (30 pF Miller MIM) | estimate (devices 15409 um2) | 19559 |
 | tune_switch | estimate (devices 2777 um2) | 5474 |
 | railok | estimate (devices 113 um2) | 239 |
-| clamp | estimate (devices 1694 um2) | 2742 |
+| clamp | estimate (devices 2004 um2) | 3419 |
 | sensemux | estimate (devices 368 um2) | 1411 |
 | pin_pulldown | estimate (devices 5950 um2) | 11900 |
 | store, 10 pF (four MIM units) | estimate (plates 4956 um2) | 5947 |
 | testreg (kit cells) | cells 181 um2 at 70 % utilisation | 259 |
-| whole IP (sum, no routing) | | 59696 (0.0597 mm2) |
+| whole IP (sum, no routing) | | 60372 (0.0604 mm2) |
 
-The core is under the architecture's 0.02 mm2; the whole IP's estimate sits at its 0.06 mm2 budget before
-routing, so the top level's floor plan is the next place to look for area (the Miller MIM and the pads'
-pull-down resistors are a half of it).
+The core is under the architecture's 0.02 mm2 (its guard ring and substrate taps drawn within the same
+outline); the whole IP's estimate is 0.0604 mm2 against the 0.06 mm2 budget before routing, 0.4k um2 over
+since the clamp's linear shunt, its mirror and the integrator's resistor came in (signoff/pending,
+area_budget), so the top level's floor plan is the next place to look for area (the Miller MIM and the
+pads' pull-down resistors are a half of it).
 
 ## 9. Curves
 

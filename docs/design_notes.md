@@ -219,6 +219,47 @@ schematic, three corners, unless a note names another run (runs outside the benc
   0.2 mA the rail ran to 1.964 V before the latch held (clamp_fast, ss with low passives); 1.792 V with
   the pull-down.
 
+### Second version: the referenced shunt before OK, and a linear shunt (design review M3 to M5)
+
+Runs: scratch decks of the clamp with the control path (the harness of benches/clamp_cold.sp and
+benches/clamp_handover.sp, ngspice on the kit's corners, 1 ns maximum step) and `signoff sim
+signoff/boarec.toml` clamp_iv, clamp_fast, clamp_cold, clamp_handover and clamp_trip, one corner each;
+figures of the final version from commit 6b9f572.
+
+- The relaxation (M4) seen on the first version: with 70 uA left to it from a warm rail, ss_cold, the rail
+  swung 1.62 to 1.83 V at about 12 MHz: the comparator fired G late (O slews over a volt on a 45 nA tail),
+  MNA dumped the store by 0.2 V in a few ns, the comparator let go, and NL, which relaxes to the rail
+  through its 1 MOhm in 1 us, never held MSB on. MNA at W 0.42 gave a 45 mV swing and a 2.18 V warm
+  peak; without MNA a 145 mV swing (the integrator on NL alone, driven by a comparator, is bang-bang
+  too) and a 2.24 V warm peak; a stronger MNL (W/L 1) collapsed the rail to 0.73 V.
+- A linear shunt on B itself (a diode on B mirrored into MSB): steady with 70 uA, but the rate limiter
+  and the level shunt then had to feed the diode and the cold start at 50 to 70 uA ran to 2.23 to 2.58 V
+  (ss_cold). Hence its own diode and mirror (MNRD, MSR), B left as it was.
+- The linear shunt's loop: without a capacitor on O it relaxed (190 to 300 mV at ss_cold); 54 fF on O was
+  steady but slowed the fast dump (warm 0.5 mA peak 2.02 V); the boost tail MBT on B, when B carried the
+  linear shunt, raised the PI zero to the crossover and the rail rang for 2 us after each step; off B's
+  linear use it is harmless. CO through a resistor to O's gate copy (1 MOhm, MPR on the filtered node)
+  was steady but caught the hand-over late (1.84 to 1.93 V at ss_cold); CO straight on O, 13 fF, caught it
+  at 1.745 V but the warm peak rose to 1.91 to 1.93 V; CO through RC to GND (final) keeps both.
+- Before OK: with the tail gated by OK (first version) and O held high by MPOK until OK, 22 uA from an
+  empty store at ss_cold peaked at 1.84 V (railok's bias flag rises 2.7 us after the rail passes
+  1.07 V at ss_cold, so OK came at 3.6 us); an lvt MPOK of L 4 still held O (4 uA at 1.8 V against the
+  tail). Without any hold, an lvt MPR with O floating low sank 40 uA at a 0.7 V rail for 3.5 us, then the
+  rail ran to 2.4 V (ss_cold, 50 uA). The final version gives the comparator a small tail from VREF
+  while OK is low (MTV), so O is defined from about 0.7 V: 22 uA at ss_cold peaks at 1.74 V.
+- Idle: an lvt MPR sat 35 mV into conduction at rest and leaked 0.1 uA, times 20 in MSR: clamp_idle
+  2.33 uA at ff_hot; regular MPR, MNRD and MSR: 0.19 uA, of which the tail (W 6) is 0.1 uA; W 8 gave
+  0.23 uA. The pre-OK tail drew 1.9 uA from a tester's 1.8 V rail at ff_hot until gated by TB.
+- Mismatch (clamp_trip, 30 seeds at tt): mirror W 1 L 1 and pair W 6 / 4 L 1: trip 1.698 to 1.796 V
+  (sigma 25 mV, MT W 4); mirror W 2 L 2: 1.704 to 1.763 V (sigma 15.5 mV); pair at four times its area
+  as well (W 12 / 8, L 2): warm 0.5 mA peak 2.09 to 2.11 V, relaxation at ff_hot; final (mirror W 2 L 2,
+  CO through RC): 1.709 to 1.769 V (sigma 16 mV), margin over the same seed's regulated rail 101.5 to
+  167.5 mV; at ss_cold and ff_hot 1.716 to 1.775 V and 1.700 to 1.761 V.
+- Final figures (signoff sim, tt / ss_cold / ff_hot): worst cold-start peak over 15 to 500 uA 1.765 /
+  1.749 / 1.735 V; hand-over peak 1.783 / 1.794 / 1.759 V with the rail steady (span 0.001 mV over the
+  last 10 us); warm 0.5 mA peak 1.884 / 1.883 / 1.890 V (1.872 / 1.866 / 1.883 V before: unmet, pending);
+  idle 0.092 / 0.076 / 0.194 uA; tester 0.029 / 0.038 / 0.138 uA.
+
 ## railok
 
 - Threshold: with the first cut's 14/32 tap (nominal 1.371 V) the rising threshold measured 1.418 to
@@ -292,11 +333,15 @@ schematic, three corners, unless a note names another run (runs outside the benc
   0.1 ns, hence at most 0.1 ns around every SCK edge. Between the edge windows: with 20 ns one bit of 15
   read back wrong at tt, 70 C once a 0.2 pF MIM on unrelated nets (tune_switch's rate lead) grew to
   0.43 pF; with 5 ns the first load went wrong at ff_hot (CI: sense error 1330 mV, one bit back wrong);
-  with 2 ns all three corners load and read back without error (the sense deck, one corner each).
+  with 2 ns all three corners load and read back without error (the sense deck, one corner each). Now
+  (192a4f8) a 20 ns maximum step with breakpoints every 0.1 ns from 0.5 ns before to 7.5 ns after each
+  SCK edge, each SDI slot and TEST's edge, and every 2 ns for 40 ns after each VFORCE step: every
+  figure as at 2 ns within its noise at the three corners and six crossings, 4 to 4.5 times less CPU.
 - sense, integration: with the default trapezoidal rule the kit flip-flops ring (+-10 mV on Q) and one
   flipped back after a clock edge at tt 70 C (register loaded 11110, VBN sensed), also with a 2 ns step
   limit; with gear the same run loads 11100.
-- loop, rail conductance G: 4.2, 6.6 and 9.8 uA/V at tt, ss_cold and ff_hot at the 1/32 step; at the
+- loop, rail conductance G (plant runs with VT left to Riso and its bypass, before 628aa74, which holds VT:
+  docs/failures.md 77): 4.2, 6.6 and 9.8 uA/V at tt, ss_cold and ff_hot at the 1/32 step; at the
   former 1/16 step it read 0.07 uA/V at tt and -0.31 uA/V at one mismatch seed (Boarec: the RF benches'
   time step). A single 20 mV rail step read 0.5 uA, within the runs' scatter: hence 30 mV either side.
   The VT search took three to five RF runs in the runs recorded (VT_EVALS caps it at nine).

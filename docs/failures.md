@@ -325,3 +325,61 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
     rail steps over the setpoint the amplifier's first stage leaves its rail for 100 to 150 us before VT
     moves; the run lasted 60 us. Fix: 400 us, and the steps placed about the setpoint that the sweep
     shows, so that a moved setpoint (the divider fault) moves them too.
+
+## The clamp's second version (design review M3 to M5) and the core's substrate (M6)
+
+66. **The referenced shunt relaxed with the loop attached** (the hand-over harness on the first version,
+    a current step from a warm rail: 70 uA at ss_cold, the rail 1.62 to 1.83 V at about 12 MHz; 70 and
+    80 uA at ff_hot, 122 and 81 mV of swing). Cause: a comparator driving a bang-bang dump (MNA) and an integrator that leaks to the rail in
+    1 us: each late trip dumped the store by 0.2 V. Fix: a linear shunt (MPR, MNRD, MSR) with the rail's
+    store as the dominant pole and CO as the integrator, regulating before the dump's threshold.
+67. **A slow cold start passed 1.8 V before OK** (clamp_cold, 22 uA at ss_cold, 1.84 V; 70 uA at tt,
+    1.85 V). Cause: the referenced shunt's tail was gated by OK, and railok's bias flag rises 2.7 us after
+    the rail passes its threshold at ss_cold, too slowly a rise to fire the rate limiter's latch. Fix:
+    the tail from VBN with no OK gate, and a small tail from VREF while OK is low.
+68. **The linear shunt sank 40 uA at a 0.7 V rail** (scratch, ss_cold, 50 uA cold: the rail stalled at
+    0.7 V for 3.5 us, then ran to 2.4 V). Cause: before any tail, O floated low and opened MPR. Fix: the
+    tail from VREF before OK, which defines O (high while VCL is under VREF) from about 0.7 V.
+69. **The linear shunt's pfet leaked into its 20-fold mirror** (clamp_iv, ff_hot: clamp_idle 2.33 uA).
+    Cause: at rest O sits 35 mV under the rail, where an lvt MPR conducts 0.1 uA at 70 C. Fix: regular
+    MPR, MNRD and MSR (0.19 uA).
+70. **The pre-OK tail drew from a tester** (clamp_iv, ff_hot: clamp_tester 1.88 uA with TEST high and OK
+    low). Fix: the tail also switched by TB (0.14 uA).
+71. **A DC sweep put the clamp's latch in its other state** (clamp_trip, tt: trip 1.662 V under
+    signoff, 1.70 V when the same deck ran in plain ngspice). Cause: with ngspice's HSPICE-compatible mode
+    the sweep's operating point had the level shunt sinking 25 mA; a latch has two DC solutions. Fix: the
+    trip read on a slow ramp (10 mV/us), as clamp_iv; the regulated rail from a DC sweep of the amplifier,
+    which has one.
+72. **Matching the pair slowed the fast dump** (clamp_fast, tt: pair W 12 / 8 L 2 and mirror W 2 L 4, warm
+    0.5 mA peak 2.09 V, above the 1.95 V rating; a relaxation of 190 mV at ff_hot). Cause: the larger
+    pair's and mirror's capacitance on O and DP against a 45 to 70 nA tail. Fix: the mirror alone at
+    four times its area (it dominated the spread: sigma 25 to 16 mV), and CO through 750 kOhm so that it
+    weighs on O only below some 10 MHz (warm peak 1.93 to 1.88 V).
+73. **The guard ring's taps were extracted as the varactor's source junction** (signoff/core.toml with
+    the p+ ring on GND: the varactor's source 47.5 um2 and 277 um against 19.7 um2 and 85 um; the pump's
+    -10 dBm current at a 1.0 V rail 0.145 to 0.005 uA at tt). Cause: as in entry 19, Magic gives all p+
+    area on a node to the one device with p+ terminals there. Fix: the ring and the substrate taps on
+    their own port SUB, tied to GND at the top (source 19.4 um2, 83 um; 0.127 uA, the ring's own 1.9 fF
+    on XW the rest).
+
+## The harvest and loop benches (design review M8, M9)
+
+74. **The harvest RF run started with the clamp's level shunt armed** (ff_hot, -5 dBm, 1.37 V with OK low:
+    239 uA drawn at the start against 16 uA settled, the -194 uA margin of the review; 0.49 uA at tt,
+    1.0 V). Cause: the RF run's operating point picked the latch's other state. Fix: the clamp's latch and
+    shunt nodes preset from the ramp, and a run fails when its start current differs from the settled
+    state's by more than 0.1 uA.
+75. **ngspice's `meas avg` misread window means by tens of nA, and `stop when time` paused past the
+    time.** Cause: no interpolation at the windows' edges, and a paused run lacks its last point. Fix:
+    windows end on time points forced by a bench source, means from the running integral, the bench's
+    own check authoritative.
+76. **A two-window drift rule passed slow settles** (420 cycles at tt, -5 dBm, 1.0 V; 450 cycles after a
+    0.77 V preset shift). Fix: Aitken's rule on three windows (settled after 160 to 180 cycles, within
+    0.015 to 0.035 uA of 800-cycle runs near equilibrium).
+77. **The loop bench's plant runs did not settle, and VT moved in them** (VT crept about 1 mV every 40
+    cycles; G at 0 dBm +4.2 uA/V at tt, which the 96.9 deg margin rested on). Cause: VT was left to Riso
+    and its bypass, so the amplifier's own slew and the RF's rectified current on the varactor's gate
+    moved it. Fix: VT held by a 1 nF bench capacitor in the plant runs, each run from its own rail's
+    settled state. Result, open: G -8.1 / -14.4 / -17.6 uA/V at tt / ss_cold / ff_hot, an open-loop pole
+    in the right half-plane, and the loop unstable at 0 dBm by the Nyquist count (signoff/pending,
+    phase_margin).

@@ -65,8 +65,10 @@ judged, and the stress rows (core_stress, stress_mos, stress_mim) hold the opera
 
 ## 4. Agreement with the transistors
 
-At tt the bench runs the harvest bench's own equilibrium search (settle, RF runs, converged search) at
--10 dBm and prints agree_mv, the model's rail less the transistors' (the row model_agreement). At -10 dBm
-both rails sit at a few mV (the main function is out of reach), so that figure says little; agreement
-where the rail is in the window (-5 dBm) and in regulation (0 dBm) is listed in signoff/pending until
-it is printed.
+At tt the bench runs the harvest bench's own equilibrium search (settle, settled RF runs, converged
+search) at -10, -5 and 0 dBm, in forked children beside its block runs (two simulations at most), and
+prints agree_mv, agree_mv_m5 and agree_mv_0, the model's rail less the transistors' (rows
+model_agreement, model_agreement_m5 and model_agreement_0dbm, at most 50 mV). At -10 dBm both rails sit at
+a few mV (the main function is out of reach), so that figure says little; at -5 dBm the rail is
+pump-limited in the window, at 0 dBm regulated. At 0 dBm VT is the amplifier's DC output at each rail of
+the search, and the model's VT the control table's. Figures: the datasheet, from the run it names.
