@@ -30,6 +30,31 @@ raising VT: settling at the 1.6 V setpoint lies beyond 30 us; at ff_hot the rail
 within the last microsecond: a relaxation of the referenced shunt (next section, "The rail's sawtooth
 at ff_hot"). The -10 to 0 dBm step on this clamp and the final Riso and lead MIM: next section.
 
+## The clamp's second version: 0 dBm cold start and -10 to 0 dBm step, 30 us, every corner
+
+Runs: the six overdrive runs of `make transients` (`signoff sim transients/boarec_transients.toml
+overdrive --corner C --at plo=0|-10 --at tstop_us=30 -j 1 --samples 0`), started together on one machine,
+on the circuits of commit 6b9f572 (the clamp's second version: the referenced shunt before OK, the linear
+shunt beside the fast dump; the core with its guard ring and substrate taps on SUB; every other block
+schematic; 1/16 of an RF period). About 70 minutes each. Figures as the bench prints them.
+
+| run | corner | peak VOUT | OK high at | rail at 30 us | highest rail in the last us | varactor: well / gate to well / gate | clamp's worst pair |
+|---|---|---|---|---|---|---|---|
+| 0 dBm cold start | tt | 1.727 V | 6.33 us | 1.725 V | 1.727 V | 1.650 / 1.534 / 0.517 V | 1.727 V |
+| 0 dBm cold start | ss_cold | 1.730 V | 8.16 us | 1.722 V | 1.724 V | 1.715 / 1.599 / 0.526 V | 1.730 V |
+| 0 dBm cold start | ff_hot | 1.737 V | 5.95 us | 1.728 V | 1.730 V | 1.569 / 1.426 / 0.526 V | 1.737 V |
+| -10 to 0 dBm step at 1 us | tt | 1.727 V | 7.26 us | 1.725 V | 1.727 V | 1.650 / 1.534 / 0.515 V | 1.727 V |
+| -10 to 0 dBm step at 1 us | ss_cold | 1.730 V | 9.20 us | 1.722 V | 1.724 V | 1.715 / 1.599 / 0.527 V | 1.730 V |
+| -10 to 0 dBm step at 1 us | ff_hot | 1.736 V | 6.91 us | 1.728 V | 1.730 V | 1.568 / 1.425 / 0.522 V | 1.736 V |
+
+Every peak is under 1.8 V and every pair the bench probes under 1.95 V; the clamp's devices, all between
+VOUT and GND, see at most the peak rail. The ff_hot sawtooth of the first version (1.613 to 1.880 V from
+13.6 us on) is gone: the linear shunt holds the rail steady at 1.72 to 1.73 V (the last microsecond within
+2 to 3 mV) while VT rises. No run fails. Not captured: the loop taking the rail down to the 1.6 V setpoint,
+which lies beyond 30 us (VT still rising); whether the loop then holds it (the loop bench now finds the
+0 dBm loop unstable with VT held in its plant runs: signoff/pending, phase_margin) needs a longer run.
+The step is a cold start delayed by 1 us, as before: the -10 dBm rail at 1 us is a few mV.
+
 ## -10 to 0 dBm step, 30 us, final design
 
 Runs: `signoff sim transients/boarec_transients.toml overdrive --corner C --at plo=-10 --at tstop_us=30
