@@ -36,7 +36,8 @@
    are done, so that at most two simulations run at once. agree_mv = |model - transistors| at -10 dBm,
    agree_mv_m5 and agree_mv_0 at -5 and 0 dBm; tr_rail_*_v the transistors' rails, tr_rf_runs_* their
    RF runs.
-Every figure is the model's unless its name starts with tr_ (transistors). Any failed run or unreadable
+Every figure is the model's unless its name starts with tr_ (transistors). A search that does not converge
+leaves its agreement figure out (its row then fails as not measured). Any failed run or unreadable
 result fails the bench; the model never reads another bench's result. Last line: cpu_s, the bench's
 CPU time (this process and every child and simulation it waited for), a colon and not a figure.
 """
@@ -374,8 +375,9 @@ def stop(signum, frame):
 
 def agreement_worker(next_task, results):
     """A child process: takes the next power of AGREE_POWERS (a shared counter) until none is left, and
-    for each runs the harvest bench's search in its own folder; sends (power, "ok", rail, RF runs) or
-    (power, "error", text, 0) for each."""
+    for each runs the harvest bench's search in its own folder; sends (power, "ok", rail, RF runs),
+    (power, "nofig", text, 0) when the search does not converge, or (power, "error", text, 0) when a
+    simulation fails."""
     signal.signal(signal.SIGTERM, stop)
     top = os.environ["SIGNOFF_DIR"]
     while True:
@@ -393,7 +395,9 @@ def agreement_worker(next_task, results):
             hv.RF_RUNS[0] = 0
             v_tr, pts, how = hv.search(p, hv.evaluator({}))
             results.put((p, "ok", v_tr, hv.RF_RUNS[0]))
-        except (sr.SimError, measure.MeasureError, OSError) as e:
+        except measure.MeasureError as e:
+            results.put((p, "nofig", str(e), 0))
+        except (sr.SimError, OSError) as e:
             results.put((p, "error", str(e), 0))
         finally:
             os.environ["SIGNOFF_DIR"] = top
@@ -401,12 +405,17 @@ def agreement_worker(next_task, results):
 
 def agree_figures(out, found):
     """agree_mv (-10 dBm), agree_mv_m5, agree_mv_0 and the transistors' rails, from found: {power: (rail,
-    RF runs)} with every power of AGREE_POWERS; the model's rails from out (rail_v_m10 ...)."""
+    RF runs) or None} with every power of AGREE_POWERS; the model's rails from out (rail_v_m10 ...). A
+    power whose search did not converge (None) gets no figure: its row is then not measured, a failure,
+    while the model's own figures stand (the divider fault moves the regulated rail where the 0 dBm
+    search's budget of rails runs out before its bracket)."""
     missing = [p for p in AGREE_POWERS if p not in found]
     if missing:
         raise sr.SimError("agreement: no transistor equilibrium at %s dBm"
                           % ", ".join("%+d" % p for p in missing))
     for p in AGREE_POWERS:
+        if found[p] is None:
+            continue
         v_tr, runs = found[p]
         key = "rail_v_" + pname(p)
         if key not in out:
@@ -419,8 +428,8 @@ def agree_figures(out, found):
 
 def collect(workers, results, poll=5.0):
     """The searches' results as {power: (rail, RF runs)}, as they arrive (waiting poll seconds at a
-    time). A search's error fails at once (the caller stops the other searches); what a worker that
-    ended without sending is left out."""
+    time). A simulation's error fails at once (the caller stops the other searches); a search that did
+    not converge is None, said on stdout; what a worker that ended without sending is left out."""
     found = {}
     while len(found) < len(AGREE_POWERS):
         try:
@@ -432,6 +441,10 @@ def collect(workers, results, poll=5.0):
                 p, status, value, runs = results.get(timeout=poll)
             except queue.Empty:
                 break
+        if status == "nofig":
+            print("model: agreement at %+d dBm: no figure: %s" % (p, value))
+            found[p] = None
+            continue
         if status != "ok":
             raise sr.SimError("agreement at %+d dBm: %s" % (p, value))
         found[p] = (value, runs)

@@ -304,3 +304,13 @@ def test_collect_errors_and_a_worker_that_sends_nothing():
     assert found == {0: (1.6, 5)}
     with pytest.raises(mb.sr.SimError, match="no transistor equilibrium"):
         mb.agree_figures({"rail_v_m10": 0.01, "rail_v_m5": 1.1, "rail_v_0": 1.6}, found)
+    # a search that did not converge: no figure at that power, the others computed
+    q = ctx.Queue()
+    w = ctx.Process(target=_send, args=(q, [(-10, "ok", 0.003, 11), (0, "nofig", "budget spent", 0),
+                                            (-5, "ok", 1.2, 8)]))
+    w.start()
+    found = mb.collect([w], q, poll=0.2)
+    assert found == {-10: (0.003, 11), 0: None, -5: (1.2, 8)}
+    out = mb.agree_figures({"rail_v_m10": 0.01, "rail_v_m5": 1.1, "rail_v_0": 1.6}, found)
+    assert "agree_mv_0" not in out and "tr_rail_0_v" not in out
+    assert out["agree_mv_m5"] == pytest.approx(100.0, abs=1e-9)
