@@ -17,9 +17,11 @@ through the kit's OpenROAD flow. The datasheet is docs/datasheet.md.
 
 The main function at -10 dBm is out of reach with the specification's fixed rectifier and inductor
 (three recorded attempts, docs/rf_attempts/), and with the stress-safe varactor the rail reaches 1.0 V
-only from -5.5 dBm (tt), -4.4 dBm (ss_cold) and -6.4 dBm (ff_hot) in the model. At 0 dBm the loop holds
-the rail at 1.600 to 1.604 V by detuning (transistors); in the model the rail is regulated at 1.600 V
-from -4 dBm up at tt and ff_hot, and from -3 dBm up at ss_cold.
+only from -5.4 dBm (tt), -4.3 dBm (ss_cold) and -6.3 dBm (ff_hot) in the model. At 0 dBm the rail's
+equilibrium with the control path's DC state is 1.602 to 1.603 V (transistors), but the loop bench finds
+that loop unstable once VT is held in its plant runs (an open-loop pole in the right half-plane; open in
+signoff/pending); the whole-circuit 0 dBm start and step stay at 1.73 V or less through 30 us, held by the
+clamp's linear shunt while VT rises. The clamp holds every start from 15 uA to 0.5 mA under 1.8 V.
 
 ## Block diagram
 
@@ -42,9 +44,10 @@ Ports of the top subcircuit `boarec` (ip/boarec.spice): RFIN VOUT GND VREF TEST 
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit d88355d (2026-12-21, 8 cores, nothing else running,
-1787 s wall); the same figures came out of `make check` in the work tree of 14a1ac5 and the model bench's
-runs on 3b2517a. Worst over the three
+Figures from `.ci/run` on a clean clone of commit d83655a (2026-12-21, 8 cores, nothing else running,
+1261 s wall; its sign-off of boarec ran whole, the fault stage then failed on the model bench, mended
+in the next commit) and the final CI run named in docs/review.md; rows that run outside CI name their own
+runs. Worst over the three
 corners (tt 27 C 1.2 V; ss_cold 0 C 1.0 V, res and cap high; ff_hot 70 C 1.8 V, res and cap low) unless
 a corner is named. "extracted" means the drawn core from its layout with every other block a schematic;
 "model" the Python model. Every figure of the run is in build/signoff/boarec/spec/values.csv after
@@ -52,36 +55,42 @@ a corner is named. "extracted" means the drawn core from its layout with every o
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
-| function_typ: rail at -10 dBm, tt | at least 1.0 V | 0.0034 V | extracted | unmet, recorded out of reach |
-| function: rail at -10 dBm | at least 1.0 V | 0.001 V (ss_cold); 0.0034 tt, 0.050 ff_hot | extracted | unmet, recorded out of reach |
-| pump_margin: -10 dBm, worst rail up to 1.0 V | at least 0 uA | -11.40 uA (ff_hot); -11.38 tt, -10.84 ss_cold | extracted | unmet, recorded out of reach |
+| function_typ: rail at -10 dBm, tt | at least 1.0 V | 0.0022 V | extracted | unmet, recorded out of reach |
+| function: rail at -10 dBm | at least 1.0 V | 0.001 V (ss_cold); 0.0022 tt, 0.045 ff_hot | extracted | unmet, recorded out of reach |
+| pump_margin: -10 dBm, worst rail up to 1.0 V | at least 0 uA | -11.17 uA (tt); -11.01 ss_cold, -11.08 ff_hot | extracted | unmet, recorded out of reach |
 | efficiency at -10 dBm, tt | at least 15% | 0.000% | extracted | unmet, recorded out of reach |
 | efficiency_stretch | 25% (stretch) | 0.000% | extracted | printed |
-| rail_0dbm: rail at 0 dBm, loop closed | at most 1.8 V | 1.604 V (ff_hot); 1.600 tt, 1.604 ss_cold | extracted | met |
-| rail_0dbm_mismatch: five seeds, tt | at most 1.8 V | 1.613 V (1.600 to 1.613) | extracted | met |
-| phase_margin at 0 dBm | at least 55 deg | 94.8 deg (ff_hot); 96.9 tt, 102.2 ss_cold | extracted | met |
-| phase_margin at -5 dBm | at least 55 deg | no figure: the loop bench finds no regulation (rail 1.226 V at tt, VT under 0.1 V) | extracted | open (pending) |
-| control_current, tt, 1.2 V | at most 4 uA | 1.66 uA | schematic | met |
+| rail_0dbm: rail at 0 dBm, loop closed | at most 1.8 V | 1.603 V (ff_hot); 1.602 tt, 1.602 ss_cold | extracted | met |
+| rail_0dbm_mismatch: five seeds, tt | at most 1.8 V | 1.612 V (1.602 to 1.612) | extracted | met |
+| phase_margin at 0 dBm | at least 55 deg | no figure: unstable. With VT held in the plant runs the net current rises with the rail (G -7.3 uA/V at tt): an open-loop pole in the right half-plane; five seeds the same | extracted | unmet (pending; 94.8 to 102.2 deg before, on plant runs in which VT drifted) |
+| phase_margin at -5 dBm | at least 55 deg | no figure: no loop, the rail settles at 1.115 V (tt) with VT at 0 | extracted | unmet (pending) |
+| control_current, tt, 1.2 V | at most 4 uA | 1.68 uA | schematic | met |
 | sense_error, 70 C, 1.8 V | at most 5 mV | 0.60 mV (ss_cold) | schematic | met |
 | bias_startup | 0.9 to 1.1 | 1.0000 to 1.0017 | schematic | met |
-| model_rail_min: -10 to 0 dBm | at least 1.0 V | 0.0020 V (ss_cold, -10 dBm); 0.011 tt, 0.059 ff_hot | model | unmet, recorded out of reach |
+| model_rail_min: -10 to 0 dBm | at least 1.0 V | 0.0019 V (ss_cold, -10 dBm); 0.011 tt, 0.059 ff_hot | model | unmet, recorded out of reach |
 | model_rail_max: -10 to 0 dBm | at most 1.8 V | 1.6011 V (ff_hot) | model | met |
-| model_agreement: -10 dBm, tt | at most 50 mV | 7.5 mV (model 0.0109 V, transistors 0.0034 V) | model and extracted | met |
+| model_agreement: -10 dBm, tt | at most 50 mV | 8.5 mV (model 0.0107 V, transistors 0.0022 V) | model and extracted | met |
+| model_agreement_m5: -5 dBm, tt (project row) | at most 50 mV | 115.7 mV (model 1.230 V, transistors 1.115 V) | model and extracted | unmet (pending) |
+| model_agreement_0dbm: 0 dBm, tt (project row) | at most 50 mV | 1.4 mV | model and extracted | met |
 | startup_stretch: to 1.0 V at -10 dBm | 5 us (stretch) | no figure: the rail settles at 0.011 V (tt) and never reaches 1.0 V | model | printed as not measured |
 | logic_bench | 0 failures | 0 of 153,200 checks (RTL and gate netlist) | Icarus | met |
 | logic_slack_slow, logic_slack_fast | at least 0 ns | 0.70 ns (ss -40 C 1.60 V), 0.17 ns (ff -40 C 1.95 V), 5% derate, 25 MHz SCK | OpenROAD | met |
 | logic_route | 0 violations | 0 | OpenROAD | met |
 | core DRC, LVS, extraction (signoff/core.toml) | zero errors, match | 0 errors, match, 7962 um2 | drawn | met |
-| core pump_margin (signoff/core.toml) | at least 0 uA | -12.49 uA (ss_cold) | extracted | unmet, recorded out of reach |
+| core pump_margin (signoff/core.toml) | at least 0 uA | -12.50 uA (ss_cold) | extracted | unmet, recorded out of reach |
 
 The project's own rows, and the planted faults:
 
 | row | limit | figure | status |
 |---|---|---|---|
 | model_reg_rail: the model's regulated rail at 0 dBm | 1.55 to 1.65 V | 1.6006 to 1.6011 V | met |
-| detune_0dbm (the architecture's budget) | at least 9 dB | 6.72 dB (ff_hot); 9.41 tt, 10.60 ss_cold | unmet at ff_hot |
-| overdrive_peak: 0.5 mA into the store from 1.5 V | at most 1.8 V | 1.883 V (ff_hot) | unmet |
-| pump_current: core alone at -10 dBm, 1.0 V | at least 12.5 uA | 0.007 uA (ss_cold); 0.145 tt, 1.02 ff_hot | unmet, out of reach |
+| clamp_coldstart_peak: 15 to 500 uA from an empty store | at most 1.8 V | 1.765 V (tt); 1.749 ss_cold, 1.735 ff_hot | met |
+| clamp_handover_peak and _swing: 60 to 100 uA left to the clamp, loop attached | at most 1.8 V; at most 10 mV | 1.794 V (ss_cold); span 0.001 mV | met |
+| clamp_trip_mismatch and _margin: 30 seeds, tt | trip at most 1.8 V; at least 50 mV over the regulated rail | 1.709 to 1.769 V; 101.5 to 167.5 mV | met |
+| well_junction_current: the varactor well's junction at 0 dBm | at most 0.1 uA | 10.5 pA (ff_hot; signoff sim on b95cc6b) | met |
+| detune_0dbm (the architecture's budget) | at least 9 dB | 6.78 dB (ff_hot); 9.47 tt, 10.62 ss_cold | unmet at ff_hot |
+| overdrive_peak: 0.5 mA into the store from 1.5 V | at most 1.8 V | 1.890 V (ff_hot) | unmet |
+| pump_current: core alone at -10 dBm, 1.0 V | at least 12.5 uA | 0.003 uA (ss_cold); 0.127 tt, 0.954 ff_hot | unmet, out of reach |
 | core_stress, core_stress_od, stress_mos, stress_mim, overdrive_stress | at most 1.95 V | 1.904 V worst (core with the rail forced at 1.95 V, ff_hot) | met |
 | every other project row (varactor, amplifier, railok, cold start, pads, clamp, sense, power drop) | | see docs/datasheet.md | met |
 | fault: amplifier inputs swapped (tests/faults/amp_inputs_swapped.patch) | must fail erramp_polarity | -1 at every corner | caught |

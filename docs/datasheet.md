@@ -2,13 +2,14 @@
 
 2.4 GHz RF energy-harvesting front end with a self-detuning input match, SKY130.
 
-Every figure is from one run unless another is named: `.ci/run` on a clean clone of commit d88355d
-(2026-12-21, 8 cores, nothing else running, 1787 s wall), which builds everything, runs pytest and
-`signoff run` on both configurations. In it the drawn core is simulated from its extracted layout (C only)
+Every figure is from one run unless another is named: `.ci/run` on a clean clone of commit d83655a
+(2026-12-21, 8 cores, nothing else running, 1261 s wall), which builds everything, runs pytest and
+`signoff run` on both configurations (its boarec sign-off ran whole; its fault stage failed on the model
+bench and stopped CI before signoff/core.toml, whose figures here are those of `signoff run
+signoff/core.toml` on b95cc6b; the final CI run is named in docs/review.md). In it the drawn core is simulated from its extracted layout (C only)
 and every other block from its schematic with estimated wire loads ("extracted" below), the test register
 also in Icarus and through OpenROAD, and the Python model (model/boarec_model.py, docs/model.md) runs
-from block tables that its bench simulates at the same corner ("model" below). The same figures came out
-of `make check` in the work tree of commit 14a1ac5 and of the model bench's runs on commit 3b2517a.
+from block tables that its bench simulates at the same corner ("model" below).
 
 Corners: tt (typical, 27 C, 1.2 V where a bench forces the rail), ss_cold (slow, 0 C, 1.0 V, resistors and
 capacitors high), ff_hot (fast, 70 C, 1.8 V, resistors and capacitors low).
@@ -79,31 +80,32 @@ extracted core. Rows marked "spec" are the specification's; the others the proje
 
 | parameter | condition | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| equilibrium rail (spec: function, function_typ) | -10 dBm, 100 kOhm, loop closed | 0.0034 V | 0.001 V | 0.050 V | extracted |
-| pump margin, worst rail to 1.0 V (spec: pump_margin) | -10 dBm | -11.38 uA | -10.84 uA | -11.40 uA | extracted |
+| equilibrium rail (spec: function, function_typ) | -10 dBm, 100 kOhm, loop closed | 0.0022 V | 0.001 V | 0.045 V | extracted |
+| pump margin, worst rail to 1.0 V (spec: pump_margin) | -10 dBm | -11.17 uA | -11.01 uA | -11.08 uA | extracted |
 | efficiency (spec: efficiency, efficiency_stretch) | -10 dBm | 0.000% | | | extracted |
-| equilibrium rail (spec: rail_0dbm) | 0 dBm, loop closed | 1.600 V | 1.604 V | 1.604 V | extracted |
-| equilibrium rail, five mismatch seeds (spec: rail_0dbm_mismatch) | 0 dBm | 1.600 to 1.613 V | | | extracted |
+| equilibrium rail (spec: rail_0dbm) | 0 dBm, the control path's DC state at each rail | 1.602 V | 1.602 V | 1.603 V | extracted |
+| equilibrium rail, five mismatch seeds (spec: rail_0dbm_mismatch) | 0 dBm | 1.602 to 1.612 V | | | extracted |
 | efficiency | 0 dBm | 2.56% | 2.57% | 2.57% | extracted |
-| loop phase margin (spec: phase_margin) | 0 dBm | 96.9 deg | 102.2 deg | 94.8 deg | extracted |
-| loop crossover | 0 dBm | 55 kHz | 28 kHz | 25 kHz | extracted |
-| loop phase margin, five seeds | 0 dBm | 89.7 to 105.6 deg | | | extracted |
-| loop phase margin (spec: phase_margin) | -5 dBm | no figure: no regulation, rail 1.226 V | no figure: rail 0.200 V | no figure: rail 1.570 V, VT under 0.1 V | extracted |
-| control current (spec: control_current) | 1.2 V rail, OK high | 1.66 uA | | | schematic |
+| loop phase margin (spec: phase_margin) | 0 dBm | no figure: unstable (G -7.3 uA/V with VT held) | no figure: unstable (G -13.2 uA/V) | no figure: unstable (G -17.8 uA/V) | extracted |
+| loop crossover | 0 dBm | 55 kHz | 28 kHz | 25 kHz (the loop bench of 4522cdd, with VT drifting in its plant runs) | extracted |
+| loop phase margin, five seeds (spec: phase_margin_mismatch) | 0 dBm | no figure: every seed unstable | | | extracted |
+| loop phase margin (spec: phase_margin) | -5 dBm | no figure: no loop, rail 1.115 V, VT 0 | no figure: rail 0.070 V, railok low | no figure: rail 1.538 V, VT 0 | extracted |
+| control current (spec: control_current) | 1.2 V rail, OK high | 1.68 uA | | | schematic |
 | sense error (spec: sense_error) | test mode, 70 C, 1.8 V, 10 MOhm | 0.46 mV | 0.60 mV | 0.39 mV | schematic |
 | bias start-up ratio (spec: bias_startup) | fast and slow ramps | 1.0000 | 1.0000 | 1.0017 | schematic |
-| lowest rail, -10 to 0 dBm (spec: model_rail_min) | 1 dB steps | 0.0109 V | 0.0020 V | 0.0595 V | model |
+| lowest rail, -10 to 0 dBm (spec: model_rail_min) | 1 dB steps | 0.0107 V | 0.0019 V | 0.0585 V | model |
 | highest rail, -10 to 0 dBm (spec: model_rail_max) | 1 dB steps | 1.6008 V | 1.6006 V | 1.6011 V | model |
-| model against transistors (spec: model_agreement) | -10 dBm | 7.5 mV | | | model and extracted |
+| model against transistors (spec: model_agreement) | -10 dBm | 8.5 mV | | | model and extracted |
+| model against transistors (model_agreement_m5, _0dbm; at most 50 mV) | -5 / 0 dBm | 115.7 mV (1.230 against 1.115 V) / 1.4 mV | | | model and extracted |
 | start-up to 1.0 V (spec: startup_stretch) | -10 dBm, empty store | never: settles at 0.011 V | never: 0.002 V | never: 0.059 V | model |
 | regulated rail (model_reg_rail, 1.55 to 1.65 V) | 0 dBm | 1.6008 V | 1.6006 V | 1.6011 V | model |
-| peak rail, cold start | 0 dBm, empty store | 1.730 V | 1.730 V | 1.670 V | model |
+| peak rail, cold start | 0 dBm, empty store | 1.710 V | 1.710 V | 1.670 V | model |
 | register bench and reset test (spec: logic_bench) | Icarus, RTL and gate netlist | 0 failures in 153,200 checks | | | Icarus |
 | register slack (spec: logic_slack_slow, _fast) | 25 MHz SCK, 5% derate | slow (ss -40 C 1.60 V) 0.70 ns | | fast (ff -40 C 1.95 V) 0.17 ns | OpenROAD |
 | register routing (spec: logic_route) | routed, sky130hd | 0 violations | | | OpenROAD |
-| detune (detune_0dbm, at least 9 dB) | 0 dBm, 1.6 V, VT 0 to 1.45 V | 9.41 dB | 10.60 dB | 6.72 dB | extracted |
-| core, largest device voltage (core_stress, _od) | 0 dBm, rails 1.6 and 1.8 V / rail at 1.95 V | 1.745 / 1.896 V | 1.796 / 1.901 V | 1.753 / 1.904 V | extracted |
-| whole circuit, largest MOSFET / MIM voltage (stress_mos, stress_mim) | 0 dBm, regulation and rail at 1.8 V | 1.773 / 1.773 V | 1.773 / 1.772 V | 1.775 / 1.774 V | extracted |
+| detune (detune_0dbm, at least 9 dB) | 0 dBm, 1.6 V, VT 0 to 1.45 V | 9.47 dB | 10.62 dB | 6.78 dB | extracted |
+| core, largest device voltage (core_stress, _od) | 0 dBm, rails 1.6 and 1.8 V / rail at 1.95 V | 1.745 / 1.895 V | 1.795 / 1.900 V | 1.753 / 1.904 V | extracted |
+| whole circuit, largest MOSFET / MIM voltage (stress_mos, stress_mim) | 0 dBm, regulation and rail at 1.8 V | 1.771 / 1.771 V | 1.771 / 1.771 V | 1.773 / 1.772 V | extracted |
 | error amplifier DC gain (erramp_gain) | 1.6 V rail | 67.4 dB | 66.0 dB | 68.7 dB | schematic |
 | error amplifier offset, five seeds (erramp_offset) | 1.6 V rail | -2.43 to 4.91 mV | | | schematic |
 | railok rising threshold (railok_rise; five seeds) | slow ramp | 1.099 V (1.099 to 1.124 V) | 1.097 V | 1.107 V | schematic |
@@ -112,22 +114,22 @@ extracted core. Rows marked "spec" are the specification's; the others the proje
 | test pad pull-down (pin_pulldown_current) | pin and rail at 1.8 V | 0.42 uA | 0.39 uA | 0.47 uA | schematic |
 | register outputs, pins open (coldstart_idle) | cold start | 0.02 mV | 0.03 mV | 0.03 mV | schematic |
 | bias start-up current once running (startup_release) | | 0.012 nA | 0.009 nA | 0.54 nA | schematic |
-| clamp current (clamp_idle) | 1.6 V, bias running | 0.061 uA | 0.052 uA | 0.140 uA | schematic |
-| clamp sink (clamp_sink) | 2.0 V, bias running | 34.6 mA | 35.1 mA | 32.9 mA | schematic |
-| clamp, tester power-up (clamp_tester) | TEST high, 0 to 1.8 V in 1 us | 0.024 uA | 0.050 uA | 0.127 uA | schematic |
-| overdrive peak (overdrive_peak, at most 1.8 V) | 0.5 mA into 10 pF from 1.5 V | 1.872 V | 1.866 V | 1.883 V | schematic |
-| overdrive peak, empty store (overdrive_peak_cold) | 0.5 mA from 0 V | 1.690 V | 1.705 V | 1.679 V | schematic |
+| clamp current (clamp_idle) | 1.6 V, bias running | 0.092 uA | 0.076 uA | 0.194 uA | schematic |
+| clamp sink (clamp_sink) | 2.0 V, bias running | 37.3 mA | 37.7 mA | 35.6 mA | schematic |
+| clamp, tester power-up (clamp_tester) | TEST high, 0 to 1.8 V in 1 us | 0.029 uA | 0.038 uA | 0.138 uA | schematic |
+| overdrive peak (overdrive_peak, at most 1.8 V) | 0.5 mA into 10 pF from 1.5 V | 1.884 V | 1.883 V | 1.890 V | schematic |
+| overdrive peak, empty store (overdrive_peak_cold) | 0.5 mA from 0 V | 1.694 V | 1.720 V | 1.676 V | schematic |
 | cold-start peak (clamp_coldstart_peak, at most 1.8 V) | 15 to 500 uA from 0 V, worst | 1.765 V | 1.749 V | 1.735 V | schematic |
 | hand-over peak (clamp_handover_peak, at most 1.8 V) | 60 to 100 uA left to the clamp, loop attached | 1.783 V | 1.794 V | 1.759 V | schematic |
 | hand-over, rail's span (clamp_handover_swing, at most 10 mV) | last 10 us of 38 | 0.001 mV | 0.001 mV | 0.001 mV | schematic |
 | clamp trip, 30 seeds (clamp_trip_mismatch, at most 1.8 V) | 10 uA on a 10 mV/us ramp | 1.709 to 1.769 V | 1.716 to 1.775 V | 1.700 to 1.761 V | schematic |
 | trip over the regulated rail, 30 seeds (clamp_trip_margin, at least 50 mV) | same seed | 101.5 to 167.5 mV | 108.5 to 172.5 mV | 92.5 to 159.5 mV | schematic |
-| varactor well's trough and junction current (well_junction) | 0 dBm, rail 1.6 V, VT 0 | -0.130 V, 0.2 pA | -0.115 V, 0.1 pA | -0.129 V, 10.5 pA | extracted |
+| varactor well's trough and junction current (well_junction; well_junction_current at most 0.1 uA) | 0 dBm, rail 1.6 V, VT 0 | -0.130 V, 0.2 pA | -0.115 V, 0.1 pA | -0.129 V, 10.5 pA | extracted |
 | power-drop discharge (vt_drop_trip, _time, vt_fall_time) | trip / VFB step / 1.5 V/us rail fall | 50.2 mV / 205 ns / 140 ns | 61.1 mV / 300 ns / 318 ns | 37.8 mV / 144 ns / 112 ns | schematic |
 | VT held while OK is low (vt_hold) | VA driven high | 25.0 mV | 27.4 mV | 28.4 mV | schematic |
 | VBN shift when sensed (sense_vbn_load) | 70 C, 1.8 V | 0.020 mV | 0.007 mV | 0.085 mV | schematic |
 | register read-back errors (sense_readback) | 5 and 1 ns edges | 0 | 0 | 0 | schematic |
-| core alone, pump current (pump_current) | -10 dBm, 1.0 V rail, VT 0 | 0.145 uA | 0.007 uA | 1.02 uA | extracted |
+| core alone, pump current (pump_current) | -10 dBm, 1.0 V rail, VT 0 | 0.127 uA | 0.003 uA | 0.954 uA | extracted |
 
 The equilibrium rail is found by a search on precharged rails that converges (bracket at most 10 mV, or
 net current under 0.2 uA at the printed rail) or fails. Efficiency at 0 dBm is low by design: the detuned
@@ -147,9 +149,9 @@ low-power match more. These rows are run and printed with their best figures:
 
 | row | bound | best figure |
 |---|---|---|
-| function_typ | at least 1.0 V at -10 dBm, tt | 0.0034 V |
-| function | at least 1.0 V at -10 dBm, every corner | 0.001 V (ss_cold); 0.050 V at ff_hot |
-| pump_margin (boarec and core) | at least 0 uA | -10.84 uA (whole circuit, ss_cold); -11.48 uA (core alone, ff_hot) |
+| function_typ | at least 1.0 V at -10 dBm, tt | 0.0022 V |
+| function | at least 1.0 V at -10 dBm, every corner | 0.001 V (ss_cold); 0.045 V at ff_hot |
+| pump_margin (boarec and core) | at least 0 uA | -11.17 uA (whole circuit, tt); -11.55 uA (core alone, ff_hot) |
 | efficiency | at least 15% at -10 dBm, tt | 0.000% |
 | model_rail_min | at least 1.0 V, -10 to 0 dBm | 0.0595 V (ff_hot, -10 dBm) |
 
@@ -160,12 +162,13 @@ rail against power in section 9):
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| lowest power for 1.0 V | -5.47 dBm | -4.40 dBm | -6.41 dBm |
-| rail at -5 dBm | 1.255 V | 0.129 V | 1.578 V |
-| efficiency at -5 dBm | 4.98% | 0.05% | 7.88% |
+| lowest power for 1.0 V | -5.38 dBm | -4.35 dBm | -6.28 dBm |
+| rail at -5 dBm | 1.230 V | 0.127 V | 1.576 V |
+| efficiency at -5 dBm | 4.79% | 0.05% | 7.85% |
 
-Against the transistors: at -5 dBm the harvest bench's equilibrium is 1.226 V at tt (loop bench,
-"no regulation at 1.2260 V"); the model gives 1.255 V. The harvest bench's 0.5 dB search on commit ccb0cd7
+Against the transistors: at -5 dBm the harvest search with settled RF runs gives 1.115 V at tt (the model
+bench's own search and the loop bench), 0.070 V at ss_cold and 1.538 V at ff_hot (loop bench); the model gives
+1.230 V at tt, 115.7 mV over (model_agreement_m5, unmet; before the margins were read settled, 1.226 V). The harvest bench's 0.5 dB search on commit ccb0cd7
 (docs/transients.md, power drop) put the edge near -5 dBm (tt), -4.5 dBm (ss_cold) and -6 dBm (ff_hot).
 
 ## 7. Test mode

@@ -380,6 +380,6 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
     cycles; G at 0 dBm +4.2 uA/V at tt, which the 96.9 deg margin rested on). Cause: VT was left to Riso
     and its bypass, so the amplifier's own slew and the RF's rectified current on the varactor's gate
     moved it. Fix: VT held by a 1 nF bench capacitor in the plant runs, each run from its own rail's
-    settled state. Result, open: G -8.1 / -14.4 / -17.6 uA/V at tt / ss_cold / ff_hot, an open-loop pole
+    settled state. Result, open: G -7.3 / -13.2 / -17.8 uA/V at tt / ss_cold / ff_hot (CI of d83655a), an open-loop pole
     in the right half-plane, and the loop unstable at 0 dBm by the Nyquist count (signoff/pending,
     phase_margin).

@@ -63,7 +63,7 @@ Status as of the CI run of commit d88355d (.ci/run on a clean clone, 1787 s) and
 | M5 | The clamp's trip has a 30 mV sigma and no row. | The comparator's mirror at four times its area (the pair at four times too slowed the fast dump: docs/failures.md 72); bench clamp_trip (trip on a slow ramp and the same seed's regulated rail), rows clamp_trip_mismatch and clamp_trip_margin, 30 fixed seeds. | Met: trip 1.709 to 1.769 V at tt (sigma 16 mV), margin 101.5 to 167.5 mV; 1.716 to 1.775 V at ss_cold and 1.700 to 1.761 V at ff_hot (signoff sim, commit 6b9f572). |
 | M6 | The core has no substrate guard. | layout/core.py: a p+ ring round the varactor's well and substrate taps along the pump's deep n-well, on the core's own port SUB, tied to GND at the top (on GND they were extracted as the varactor's junction: docs/failures.md 73); bench well_junction (0 dBm, rail 1.6 V, VT 0, the kit's n-well diode added to the bench). | Met: DRC, LVS, pex pass (signoff run signoff/core.toml, commit b95cc6b; core.area_um2 7962); XW's trough -0.130 / -0.115 / -0.129 V, the junction's peak current 0.2 / 0.1 / 10.5 pA. |
 | M7 | The layout fault is a switch in the product. | layout/core.py's diode() has no tie parameter; tests/faults/pump_gate_drain.patch deletes the tie's rectangle in a copy (signoff run signoff/core.toml: faults PASS, LVS fails on the copy). | Met. |
-| M8 | phase_margin at -5 dBm called unmeasurable where the loop is active. | loop bench: where VT stays under 0.1 V at every rail of the bracket or railok is low, it prints rail_op_v and vt_op_v, states that there is no loop and fails (the row unmet, not unmeasurable); at the edge of regulation K is the one-sided difference. | Open: with settled RF runs no corner regulates at -5 dBm (1.161 / 0.109 / 1.565 V, VT 0): the one-sided K runs only from -4.9 dBm at ff_hot (92.9 deg). With VT held in its plant runs the bench now finds the loop at 0 dBm unstable (signoff/pending, phase_margin, phase_margin_mismatch; docs/failures.md 77). |
+| M8 | phase_margin at -5 dBm called unmeasurable where the loop is active. | loop bench: where VT stays under 0.1 V at every rail of the bracket or railok is low, it prints rail_op_v and vt_op_v, states that there is no loop and fails (the row unmet, not unmeasurable); at the edge of regulation K is the one-sided difference. | Open: with settled RF runs no corner regulates at -5 dBm (1.115 / 0.070 / 1.538 V, VT 0; .ci/run of d83655a): the one-sided K is unit-tested only (scratch runs at ff_hot, -4.9 dBm: 92.9 deg). With VT held in its plant runs the bench now finds the loop at 0 dBm unstable (signoff/pending, phase_margin, phase_margin_mismatch; docs/failures.md 77). |
 | M9 | The harvest bench reads its margin before the preset settles. | harvest bench: each RF run runs until its margin has settled (Aitken's rule on three 40-cycle windows, at most 800 cycles), from the settled state of the nearest earlier run; the clamp's latch and shunt nodes preset from the ramp and the start current checked (the -194 uA was the latch armed in the run's start state: docs/failures.md 74); tests/test_harvest.py. | Met for the bench; the lowest power for 1.0 V and the power-drop runs at it are not rerun (signoff/pending, power_drop_step). |
 | M10 | model_agreement at -10 dBm compares two rails near 0 V. | model bench: the transistors' equilibrium by its own harvest search at -10, -5 and 0 dBm (tt), rows model_agreement_m5 and model_agreement_0dbm. | 0 dBm met (1.4 mV); -5 dBm unmet: 115.7 mV (model 1.230 V, transistors 1.115 V once the harvest search reads settled margins; 29 mV before), cause not found (signoff/pending, model_agreement_m5); figures of the CI run in the datasheet. |
 | M11 | CI takes 44 minutes on a quiet machine. | .ci/run prints its wall time; the model bench runs its agreement beside its block runs. | Open (signoff/pending, ci_time). |
