@@ -44,10 +44,9 @@ Ports of the top subcircuit `boarec` (ip/boarec.spice): RFIN VOUT GND VREF TEST 
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit d83655a (2026-12-21, 8 cores, nothing else running,
-1261 s wall; its sign-off of boarec ran whole, the fault stage then failed on the model bench, mended
-in the next commit) and the final CI run named in docs/review.md; rows that run outside CI name their own
-runs. Worst over the three
+Figures from `.ci/run` on a clean clone of commit 83c79e9 (2026-12-21, 8 cores, nothing else running:
+exit 0, 1238 s wall; the same figures as the run of d83655a, 1261 s, whose fault stage failed on the
+model bench before the mend); rows that run outside CI name their own runs. Worst over the three
 corners (tt 27 C 1.2 V; ss_cold 0 C 1.0 V, res and cap high; ff_hot 70 C 1.8 V, res and cap low) unless
 a corner is named. "extracted" means the drawn core from its layout with every other block a schematic;
 "model" the Python model. Every figure of the run is in build/signoff/boarec/spec/values.csv after
@@ -87,7 +86,7 @@ The project's own rows, and the planted faults:
 | clamp_coldstart_peak: 15 to 500 uA from an empty store | at most 1.8 V | 1.765 V (tt); 1.749 ss_cold, 1.735 ff_hot | met |
 | clamp_handover_peak and _swing: 60 to 100 uA left to the clamp, loop attached | at most 1.8 V; at most 10 mV | 1.794 V (ss_cold); span 0.001 mV | met |
 | clamp_trip_mismatch and _margin: 30 seeds, tt | trip at most 1.8 V; at least 50 mV over the regulated rail | 1.709 to 1.769 V; 101.5 to 167.5 mV | met |
-| well_junction_current: the varactor well's junction at 0 dBm | at most 0.1 uA | 10.5 pA (ff_hot; signoff sim on b95cc6b) | met |
+| well_junction_current: the varactor well's junction at 0 dBm | at most 0.1 uA | 10.5 pA (ff_hot) | met |
 | detune_0dbm (the architecture's budget) | at least 9 dB | 6.78 dB (ff_hot); 9.47 tt, 10.62 ss_cold | unmet at ff_hot |
 | overdrive_peak: 0.5 mA into the store from 1.5 V | at most 1.8 V | 1.890 V (ff_hot) | unmet |
 | pump_current: core alone at -10 dBm, 1.0 V | at least 12.5 uA | 0.003 uA (ss_cold); 0.127 tt, 0.954 ff_hot | unmet, out of reach |

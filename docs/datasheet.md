@@ -2,11 +2,10 @@
 
 2.4 GHz RF energy-harvesting front end with a self-detuning input match, SKY130.
 
-Every figure is from one run unless another is named: `.ci/run` on a clean clone of commit d83655a
-(2026-12-21, 8 cores, nothing else running, 1261 s wall), which builds everything, runs pytest and
-`signoff run` on both configurations (its boarec sign-off ran whole; its fault stage failed on the model
-bench and stopped CI before signoff/core.toml, whose figures here are those of `signoff run
-signoff/core.toml` on b95cc6b; the final CI run is named in docs/review.md). In it the drawn core is simulated from its extracted layout (C only)
+Every figure is from one run unless another is named: `.ci/run` on a clean clone of commit 83c79e9
+(2026-12-21, 8 cores, nothing else running, exit 0, 1238 s wall), which builds everything, runs pytest and
+`signoff run` on both configurations (the same figures as the run of d83655a, whose fault stage failed on
+the model bench before its mend). In it the drawn core is simulated from its extracted layout (C only)
 and every other block from its schematic with estimated wire loads ("extracted" below), the test register
 also in Icarus and through OpenROAD, and the Python model (model/boarec_model.py, docs/model.md) runs
 from block tables that its bench simulates at the same corner ("model" below).
@@ -124,7 +123,7 @@ extracted core. Rows marked "spec" are the specification's; the others the proje
 | hand-over, rail's span (clamp_handover_swing, at most 10 mV) | last 10 us of 38 | 0.001 mV | 0.001 mV | 0.001 mV | schematic |
 | clamp trip, 30 seeds (clamp_trip_mismatch, at most 1.8 V) | 10 uA on a 10 mV/us ramp | 1.709 to 1.769 V | 1.716 to 1.775 V | 1.700 to 1.761 V | schematic |
 | trip over the regulated rail, 30 seeds (clamp_trip_margin, at least 50 mV) | same seed | 101.5 to 167.5 mV | 108.5 to 172.5 mV | 92.5 to 159.5 mV | schematic |
-| varactor well's trough and junction current (well_junction; well_junction_current at most 0.1 uA) | 0 dBm, rail 1.6 V, VT 0 | -0.130 V, 0.2 pA | -0.115 V, 0.1 pA | -0.129 V, 10.5 pA | extracted |
+| varactor well's trough and junction current (well_junction; well_junction_current at most 0.1 uA) | 0 dBm, rail 1.6 V, VT 0 | -0.130 V, 0.18 pA | -0.115 V, 0.12 pA | -0.129 V, 10.5 pA | extracted (troughs: signoff sim on b95cc6b) |
 | power-drop discharge (vt_drop_trip, _time, vt_fall_time) | trip / VFB step / 1.5 V/us rail fall | 50.2 mV / 205 ns / 140 ns | 61.1 mV / 300 ns / 318 ns | 37.8 mV / 144 ns / 112 ns | schematic |
 | VT held while OK is low (vt_hold) | VA driven high | 25.0 mV | 27.4 mV | 28.4 mV | schematic |
 | VBN shift when sensed (sense_vbn_load) | 70 C, 1.8 V | 0.020 mV | 0.007 mV | 0.085 mV | schematic |

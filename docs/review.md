@@ -52,7 +52,7 @@ README's results table; "open" where a row or record stays in signoff/pending, w
 
 ## Findings of the review of the drawn core
 
-Status as of the CI run of commit d88355d (.ci/run on a clean clone, 1787 s) and the items' own runs named.
+Status as of the CI run of commit 83c79e9 (.ci/run on a clean clone, 8 cores, nothing else running: exit 0, 1238 s wall; signoff/boarec.toml SIGNOFF OPEN, 48 of 59 spec items, faults 3 of 3 caught; signoff/core.toml SIGNOFF OPEN, DRC, LVS, pex and its fault pass) and the items' own runs named.
 
 | id | finding | covered by | status |
 |---|---|---|---|
@@ -66,4 +66,4 @@ Status as of the CI run of commit d88355d (.ci/run on a clean clone, 1787 s) and
 | M8 | phase_margin at -5 dBm called unmeasurable where the loop is active. | loop bench: where VT stays under 0.1 V at every rail of the bracket or railok is low, it prints rail_op_v and vt_op_v, states that there is no loop and fails (the row unmet, not unmeasurable); at the edge of regulation K is the one-sided difference. | Open: with settled RF runs no corner regulates at -5 dBm (1.115 / 0.070 / 1.538 V, VT 0; .ci/run of d83655a): the one-sided K is unit-tested only (scratch runs at ff_hot, -4.9 dBm: 92.9 deg). With VT held in its plant runs the bench now finds the loop at 0 dBm unstable (signoff/pending, phase_margin, phase_margin_mismatch; docs/failures.md 77). |
 | M9 | The harvest bench reads its margin before the preset settles. | harvest bench: each RF run runs until its margin has settled (Aitken's rule on three 40-cycle windows, at most 800 cycles), from the settled state of the nearest earlier run; the clamp's latch and shunt nodes preset from the ramp and the start current checked (the -194 uA was the latch armed in the run's start state: docs/failures.md 74); tests/test_harvest.py. | Met for the bench; the lowest power for 1.0 V and the power-drop runs at it are not rerun (signoff/pending, power_drop_step). |
 | M10 | model_agreement at -10 dBm compares two rails near 0 V. | model bench: the transistors' equilibrium by its own harvest search at -10, -5 and 0 dBm (tt), rows model_agreement_m5 and model_agreement_0dbm. | 0 dBm met (1.4 mV); -5 dBm unmet: 115.7 mV (model 1.230 V, transistors 1.115 V once the harvest search reads settled margins; 29 mV before), cause not found (signoff/pending, model_agreement_m5); figures of the CI run in the datasheet. |
-| M11 | CI takes 44 minutes on a quiet machine. | .ci/run prints its wall time; the model bench runs its agreement beside its block runs. | Open (signoff/pending, ci_time). |
+| M11 | CI takes 44 minutes on a quiet machine. | The sense bench's fine step only at its edges (4 to 4.5 times less CPU); the harvest search at 0 dBm from a bracket about the setpoint and with settled, shorter RF runs; the model's agreement searches beside its block runs; .ci/run prints its wall time and each bench's CPU time from its runs' logs (benches/cputime.py). No row, corner or seed dropped; rows were added (clamp_cold, clamp_handover, clamp_trip with 30 seeds, well_junction). | Met: 1238 s wall, 6609 s of CPU over 123 runs (CI run of 83c79e9; 1261 s on d83655a). |
