@@ -8,7 +8,7 @@
 * Four parts:
 *  1. Referenced shunt: a comparator of VCL against VREF (tail from VBN, about 70 nA at tt; before OK a
 *     small tail from VREF, so it works as soon as the rail and VREF are there), trip at VCL = VREF less
-*     about 16 mV (VOUT about 1.70 V; 10 uA at 1.72 to 1.75 V). Its output O drives
+*     about 16 mV (VOUT about 1.70 V; 10 uA at 1.73 to 1.74 V, clamp_iv). Its output O drives
 *     a. a linear shunt: a pfet MPR (gate O, source on the rail) into a diode MNRD mirrored 20
 *        times by MSR. The rail's 10 pF is the loop's dominant pole: MPR's source on the rail gives a
 *        proportional term N gm(MPR), crossover I/(n UT C) (about 30 MHz at 70 uA) under the mirror's
@@ -80,18 +80,17 @@ xcff VOUT VCL sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * instead of 1.745 V, 50 mV above the highest regulated rail (1.65 V with offset) and 100 mV under 1.8 V
 xmc1  O    VCL  TS   GND  sky130_fd_pr__nfet_01v8_lvt w=6    l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmc2  DP   VREF TS   GND  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
-* PMOS mirror load, W 2 L 2: the mirror's mismatch dominated the trip's spread (30 mV sigma at W 1 L 1);
-* at four times the area the trip spreads 1.709 to 1.769 V over 30 seeds at tt (sigma 16 mV). The pair
-* at four times its area as well slowed O and the fast dump (2.1 V warm peak, design notes, clamp).
+* PMOS mirror load, W 2 L 2: the mirror's mismatch dominates the trip's spread, so it alone is at four
+* times the unit area (clamp_trip row); a larger pair would load O and slow the fast dump (design notes,
+* clamp)
 xmp3  DP   DP   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58
 xmp4  O    DP   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58
 * MPTB: O held high while TEST is high (TB low): a regular pfet, microamps against the comparator's tail
 xmptb O    TB   VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.41  ps=1.41
 * CO (MIM 3.5 x 3.5 um, about 25 fF) through RC (750 kOhm, three res_high_po units) to GND: the
 * integrator of the linear shunt, its zero gm(pair) x 11/32 / CO near 10 Mrad/s at tt, a decade under the
-* crossover; without it the linear shunt relaxed (a 190 mV sawtooth at ss_cold). RC lifts CO off O above
-* some 10 MHz, so a rail jump still pulls O down in a few ns for the fast dump (with CO straight on O the
-* warm 0.5 mA peak rose from 1.88 to 1.93 V; design notes, clamp)
+* crossover (the linear shunt needs it to stay steady); RC lifts CO off O above some 10 MHz, so that a
+* rail jump still pulls O down in a few ns for the fast dump (design notes, clamp)
 xco   O    XCO  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xrc1  XCO  XC1  GND sky130_fd_pr__res_high_po w=0.35 l=250
 xrc2  XC1  XC2  GND sky130_fd_pr__res_high_po w=0.35 l=250
@@ -99,8 +98,9 @@ xrc3  XC2  GND  GND sky130_fd_pr__res_high_po w=0.35 l=250
 * 1a. linear shunt: MPR (regular pfet W/L 4) carries 1/20 of the shunt's current, 5 uA at 100 uA; it
 * needs O about a regular pfet threshold under the rail, and MPG (W/L 13 against MNG) turns G on only
 * once O falls further, so G stays low while the linear shunt regulates. Regular Vt: at rest O sits some
-* 35 mV under the rail, where an lvt MPR leaked 0.1 uA (times 20) at ff_hot. MNRD (regular W 2 L 0.5) is
-* the mirror's diode, MSR (W 40) its 20-fold copy on the rail; regular, so that they leak nothing.
+* 35 mV under the rail, where an lvt pfet conducts at 70 C (times 20 in MSR); and it stays off, whatever
+* O does, while the rail is under a regular pfet's threshold. MNRD (regular W 2 L 0.5) is the mirror's
+* diode, MSR (W 40) its 20-fold copy on the rail; regular, so that they leak nothing.
 xmpr  BR   O    VOUT VOUT sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58 as=0.58 pd=4.58   ps=4.58
 xmnrd BR   BR   GND  GND  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58 as=0.58 pd=4.58   ps=4.58
 xmsr  VOUT BR   GND  GND  sky130_fd_pr__nfet_01v8     w=40   l=0.5  ad=11.6 as=11.6 pd=80.58  ps=80.58
