@@ -52,8 +52,7 @@ xmt TS VBK GND GND sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 
 xrk1 VBN  VBK1 GND sky130_fd_pr__res_high_po w=0.35 l=250
 xrk2 VBK1 VBK  GND sky130_fd_pr__res_high_po w=0.35 l=250
 xck VOUT VBK sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* tail before OK: a long lvt nfet on VREF (a few nA to tens of nA over the corners; none without VREF),
-* switched by OKB, so that the comparator defines O before the bias runs, from about a 0.7 V rail: O
+* tail before OK: a long lvt nfet on VREF (weak: W/L 0.1; none without VREF), switched by OKB, so that the comparator defines O before the bias runs, from about a 0.7 V rail: O
 * high while VCL is under VREF, as it is on every rising rail whether VREF is fixed or rises with the
 * rail; off once OK is high (no idle cost)
 xmtv TS   VREF TV  GND  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4   ad=0.12 as=0.12 pd=1.41 ps=1.41
@@ -114,8 +113,8 @@ xmng  G    VOUT GND  GND  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0
 * is low NL relaxes to VOUT through its 1 MOhm (tau 1 us) and MSB lets go gradually.
 xmnl  NL   G    GND  GND  sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.12 as=0.12 pd=1.41 ps=1.41
 * MNA: direct shunt on G for the first tens of ns of a jump, before NL has moved: regular nfet, about
-* 0.5 mA at VGS 1.8 V at ss_cold; W 2: each firing dumps the store by some 0.1 V, so it must not fire
-* in steady regulation (1a's range ends before MPG's threshold).
+* 0.5 mA at VGS 1.8 V at ss_cold; W 2: each firing dumps a tenth of a volt or more from the store, so it
+* must not fire in steady regulation (1a's range ends before MPG's threshold).
 xmna  VOUT G    GND  GND  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ---- 2. Slew paths -------------------------------------------------------------------------------

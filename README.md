@@ -21,7 +21,8 @@ only from -5.4 dBm (tt), -4.3 dBm (ss_cold) and -6.3 dBm (ff_hot) in the model. 
 equilibrium with the control path's DC state is 1.602 to 1.603 V (transistors), but the loop bench finds
 that loop unstable once VT is held in its plant runs (an open-loop pole in the right half-plane; open in
 signoff/pending); the whole-circuit 0 dBm start and step stay at 1.73 V or less through 30 us, held by the
-clamp's linear shunt while VT rises. The clamp holds every start from 15 uA to 0.5 mA under 1.8 V.
+clamp's linear shunt while VT rises. In the clamp's cold-start sweep (constant 15, 22, 30, 50, 70, 100,
+200 and 500 uA into an empty store) every peak is under 1.8 V at every corner.
 
 ## Block diagram
 
