@@ -21,8 +21,10 @@ only from -5.4 dBm (tt), -4.3 dBm (ss_cold) and -6.3 dBm (ff_hot) in the model. 
 equilibrium with the control path's DC state is 1.602 to 1.603 V (transistors), but the loop bench finds
 that loop unstable once VT is held in its plant runs (an open-loop pole in the right half-plane; open in
 signoff/pending); the whole-circuit 0 dBm start and step stay at 1.73 V or less through 30 us, held by the
-clamp's linear shunt while VT rises. In the clamp's cold-start sweep (constant 15, 22, 30, 50, 70, 100,
-200 and 500 uA into an empty store) every peak is under 1.8 V at every corner.
+clamp's linear shunt while VT rises. Past the hand-over the loop does not hold the rail. It cycles between
+the power-drop discharge and the clamp, and on some mismatch samples its peaks pass 1.8 V. In the clamp's
+cold-start sweep (constant 15, 22, 30, 50, 70, 100, 200 and 500 uA into an empty store) every peak is
+under 1.8 V at every corner.
 
 ## Block diagram
 
@@ -60,8 +62,8 @@ a corner is named. "extracted" means the drawn core from its layout with every o
 | pump_margin: -10 dBm, worst rail up to 1.0 V | at least 0 uA | -11.17 uA (tt); -11.01 ss_cold, -11.08 ff_hot | extracted | unmet, recorded out of reach |
 | efficiency at -10 dBm, tt | at least 15% | 0.000% | extracted | unmet, recorded out of reach |
 | efficiency_stretch | 25% (stretch) | 0.000% | extracted | printed |
-| rail_0dbm: rail at 0 dBm, loop closed | at most 1.8 V | 1.603 V (ff_hot); 1.602 tt, 1.602 ss_cold | extracted | met |
-| rail_0dbm_mismatch: five seeds, tt | at most 1.8 V | 1.612 V (1.602 to 1.612) | extracted | met |
+| rail_0dbm: static equilibrium at 0 dBm | at most 1.8 V | 1.603 V (ff_hot); 1.602 tt, 1.602 ss_cold | extracted | met |
+| rail_0dbm_mismatch: static equilibrium, five seeds, tt | at most 1.8 V | 1.612 V (1.602 to 1.612) | extracted | met |
 | phase_margin at 0 dBm | at least 55 deg | no figure: unstable. With VT held in the plant runs the net current rises with the rail (G -7.3 uA/V at tt): an open-loop pole in the right half-plane; five seeds the same | extracted | unmet (pending; 94.8 to 102.2 deg before, on plant runs in which VT drifted) |
 | phase_margin at -5 dBm | at least 55 deg | no figure: no loop, the rail settles at 1.115 V (tt) with VT at 0 | extracted | unmet (pending) |
 | control_current, tt, 1.2 V | at most 4 uA | 1.68 uA | schematic | met |

@@ -23,9 +23,9 @@ bank at RFIN, the series-L match moves off 2.4 GHz and the excess power is refle
 clamp holds the rail while the loop is slower than the store's charging (a cold start or a step to 0 dBm):
 a referenced shunt, working from the first volt of a start, regulates the rail linearly at about 1.73 V
 for as long as the pump gives more than the loop has yet detuned, and a fast dump and bias-free rate
-limiter catch a jump; a power-drop discharge retunes the match at once when the input falls. A serial test register opens
-the loop, forces VT from a tester pin and routes one of four internal nodes to a sense pin, so wafer sort
-runs without RF.
+limiter catch a jump. A power-drop discharge retunes the match at once; it fires when the input falls,
+and at 0 dBm on each cycle of the unstable loop. A serial test register opens the loop, forces VT from a
+tester pin and routes one of four internal nodes to a sense pin, so wafer sort runs without RF.
 
 ```
  50 Ohm port --L (20 nH, Q 10, off chip)--+-- RFIN (pad 50 fF) ------------------+
@@ -65,7 +65,7 @@ The specification's ranges, which the corners span, are these.
 | condition | range |
 |---|---|
 | available input power | -10 to 0 dBm at 2.4 GHz from a 50 Ohm port |
-| rail | 1.0 to 1.8 V (held under 1.8 V by the loop and the clamp) |
+| rail | 1.0 to 1.8 V (at 0 dBm the loop cycles, and its peaks can pass 1.8 V) |
 | load | 100 kOhm |
 | temperature | 0 to 70 C |
 | reference | 0.6 V through about 10 kOhm |
@@ -133,9 +133,10 @@ extracted core. Rows marked "spec" are the specification's; the others the proje
 The equilibrium rail is found by a search on precharged rails that converges (bracket at most 10 mV, or
 net current under 0.2 uA at the printed rail) or fails. Efficiency at 0 dBm is low by design: the detuned
 match reflects the excess power. The model's start-up (section 9) shows its loop settling within a few
-tens of mV about the regulated rail at tt and ss_cold after 1 ms, and swinging 1.559 to 1.670 V at ff_hot,
-where the transistors' loop bench finds a 94.8 deg margin: the model's loop dynamics after the hand-over
-are not trusted (docs/model.md, section 3; signoff/pending, model_loop_dynamics).
+tens of mV about the regulated rail at tt and ss_cold after 1 ms, and swinging 1.559 to 1.670 V at ff_hot.
+The transistors' loop is unstable at 0 dBm (loop phase margin above): past the hand-over it cycles
+between the power-drop discharge and the clamp. The model's loop dynamics after the hand-over are not
+trusted (docs/model.md, section 3; signoff/pending, model_loop_dynamics).
 
 ## 5. Rows out of reach
 
@@ -190,9 +191,12 @@ register held; every output is gated by TEST as well, so it reads 0 even before 
 2. Shift five bits on SDI with SCK (25 MHz or slower). SDI and TEST may change up to 16 ns (0.4 of the
    period) after a rising edge of SCK at the pins and then hold until the next one (the flow's
    constraints, flow/constraint.sdc).
-3. Read SDO before each of the next edges to check the load (0 read-back errors with 5 and 1 ns edges).
-4. Force VT through VFORCE (open and force set) and read SENSE into 10 MOhm: within 0.60 mV of the forced
-   node at 70 C (row sense_error).
+3. Read SDO before each of the next edges to check the load (0 read-back errors with 5 and 1 ns edges,
+   SDO into 5 pF, SCK at 1 MHz; read-back at 25 MHz or into a heavier tester channel was not run).
+4. Force VT through VFORCE (open and force set) and read SENSE into 10 MOhm: within 0.60 mV of VT at
+   70 C (row sense_error). VT itself sits some mV under the VFORCE pin (the force gate works against VT's
+   pull-down), so SENSE compared with the forced voltage, rather than with VT, can miss the 5 mV limit on
+   a good part.
 5. Drop TEST: the register clears and the loop closes.
 
 ## 8. Area

@@ -383,3 +383,13 @@ pending row). Runs are `signoff sim CONFIG BENCH --corner C` on schematics unles
     settled state. Result, open: G -7.3 / -13.2 / -17.8 uA/V at tt / ss_cold / ff_hot (CI of d83655a), an open-loop pole
     in the right half-plane, and the loop unstable at 0 dBm by the Nyquist count (signoff/pending,
     phase_margin).
+78. **The 0 dBm loop does not hold the rail past the hand-over.** Closed-loop runs of the whole circuit at
+    0 dBm that last beyond the 30 us of `make transients` (their decks are not among the project's
+    benches) leave the static equilibrium and cycle: the rail falls, the power-drop discharge snaps VT to
+    0 V, the fully tuned pump drives the warm rail into the clamp, and the clamp holds it while VT climbs
+    back. With the control path's mismatch some samples peak over 1.8 V, always inside the cycle; the
+    start and the first hand-over stay under. Cause: the open-loop right half-plane pole of entry 77 (with
+    VT held, the pump's current rises with the rail; likely XW biased from n4). The project's runs missed
+    it because its whole-circuit transients end at 30 us, before the loop takes the rail from the clamp,
+    and the model's loop is an integrator on the plant. Fix: none yet (signoff/pending, phase_margin and
+    overdrive_transient).

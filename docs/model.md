@@ -59,8 +59,9 @@ judged, and the stress rows (core_stress, stress_mos, stress_mim) hold the opera
 - The loop's small-signal detail: the model's loop is an integrator on the rail's near-neutral plant,
   without the amplifier's second stage, its nulling zero or the VT network's pole. After a 0 dBm start
   its rail swings about the setpoint (1.584 to 1.619 V at tt, 1.559 to 1.670 V at ff_hot over the last
-  200 us of 1 ms) where the transistors' loop bench finds 95 to 102 deg of margin: the model's dynamics
-  after the hand-over are not trusted; its equilibria are static and stand.
+  200 us of 1 ms), while the transistors' loop at 0 dBm is unstable and, past the hand-over, cycles
+  between the power-drop discharge and the clamp: the model's dynamics after the hand-over are not
+  trusted; its equilibria are static and stand.
 - The pump's own settling (the stage nodes and XW): the tables hold settled currents.
 
 ## 4. Agreement with the transistors

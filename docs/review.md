@@ -39,7 +39,7 @@ README's results table; "open" where a row or record stays in signoff/pending, w
 | id | finding | covered by | status |
 |---|---|---|---|
 | L1 | The -10 dBm function is out of reach with the fixed rectifier and inductor; the "ceiling of about 5 uA" was the load line at the landed pump's own amplitude. | Locked out_of_reach on function_typ, function, pump_margin, efficiency, model_rail_min; the records of the three attempts in docs/rf_attempts/; the idealised-pump bound bench `make bound` (benches/bound.sp: 8.70 uA at tt, 7.49 uA at ss 0 C, 7.65 uA at tt with 94 fF at RFIN), restated in docs/rf_budget.md; harvest and pump benches print the best figures. | Open, out of reach (signoff/pending). signoff reads out_of_reach as paths to three attempt records; the locked entries are prose, so those rows end as "can't run" rather than as out-of-reach notes (signoff/pending). |
-| L2 | Phase margin read off the operating point. | `loop` bench: rail from harvest's search, VT solved at that rail with RF on until the net current is under 0.5 uA (residual printed), K by central difference at VT_op and 20 mV either side, margin at the steepest; pytest of the root search (tests/test_measure.py: known root, both slopes, no convergence). Compensation 30 pF / 220 kOhm. The plant's rail conductance may be negative (an open-loop right half-plane pole, one mismatch seed): the sweep starts at 1 mHz and Nyquist's criterion decides stability (tests/test_measure.py, a known right half-plane plant). | Met at 0 dBm, with five mismatch seeds (row phase_margin_mismatch). Open at -5 dBm: the rail no longer reaches the setpoint there with the stress-safe varactor (L4), so there is no loop to measure (signoff/pending, phase_margin). |
+| L2 | Phase margin read off the operating point. | `loop` bench: rail from harvest's search, VT solved at that rail with RF on until the net current is under 0.5 uA (residual printed), K by central difference at VT_op and 20 mV either side, margin at the steepest; pytest of the root search (tests/test_measure.py: known root, both slopes, no convergence). Compensation 30 pF / 220 kOhm. The plant's rail conductance may be negative (an open-loop right half-plane pole, one mismatch seed): the sweep starts at 1 mHz and Nyquist's criterion decides stability (tests/test_measure.py, a known right half-plane plant). | Open at 0 dBm: the loop is unstable; past the hand-over it cycles between the power-drop discharge and the clamp, and on some mismatch samples its peaks pass 1.8 V (signoff/pending, phase_margin). Open at -5 dBm: the rail no longer reaches the setpoint there with the stress-safe varactor (L4), so there is no loop to measure (signoff/pending, phase_margin). |
 | L3 | The clamp's backstop cannot conduct; the referenced shunt is off until OK and too slow. | ip/clamp.spice: bias-free rate limiter (fires above about 1 V/us), an armed level shunt latched while OK is low and released by a copy of the bias current after OK, a referenced shunt with a compensated tap and a kicked tail, no boost tail on its gate (it relaxed with 45 to 100 uA left to it, docs/failures.md 60); TEST holds the latch disarmed (row clamp_tester); `clamp_iv`, `clamp_fast` (1 ns maximum step; 0.5 and 0.2 mA warm and cold, 70 uA warm; rows overdrive_peak, overdrive_peak_cold, overdrive_stress); `make transients` (whole-circuit 0 dBm cold start and -10 to 0 dBm step, 30 us, docs/transients.md). | Partly met: clamp_idle, clamp_sink, clamp_tester, overdrive_peak_cold and overdrive_stress met (worst span 1.858 to 1.913 V at four crossing corners); overdrive_peak (warm, 0.5 mA) about 1.87 to 1.88 V open against 1.8 V after three recorded attempts; the 30 us whole-circuit step at ff_hot swung to 1.880 V on the clamp before its fix, and the step and cold start were not rerun on the final clamp (signoff/pending, overdrive_transient). |
 | L4 | The varactor's gate oxide is overstressed. | Accumulation-mode varactor behind a series MIM, its well biased from n4 through 40 um of res_high_po with a peak clamp into n6 (ip/varbank.spice, ip/pump.spice); rows core_stress, core_stress_od (varbank bench, extracted core, up to a 1.95 V rail) and stress_mos, stress_mim (`stress` bench: every MOSFET's Vgs, Vgd, Vgb, Vds and every MIM of the whole circuit over the RF cycle, in regulation at 0 dBm and with the rail forced at 1.8 V; tests/test_stress.py); the crossings (docs/crossings.md). | Met, at the crossings too (1.974 V at sf 0 C before the well's bias moved to n4, 1.897 V after). Cost: C at VT 0 doubles and the -10 and -5 dBm match moves off (docs/rf_budget.md, attempts 4 to 6); the n4 bias left the plant's rail conductance near zero, negative at one mismatch seed, which the loop holds (docs/failures.md, 57 and 58). |
 | L5 | The SCK edge failure was a bench artefact. | `sense` bench: a breakpoint source holds the step at most 0.1 ns around every SCK edge (0.053 ns printed), 5 ns and 1 ns edges through 50 Ohm, 15 bits read back on SDO; row sense_readback; the datasheet's edge limit removed. | Met. |

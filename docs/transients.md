@@ -50,9 +50,10 @@ schematic; 1/16 of an RF period). About 70 minutes each. Figures as the bench pr
 Every peak is under 1.8 V and every pair the bench probes under 1.95 V; the clamp's devices, all between
 VOUT and GND, see at most the peak rail. The ff_hot sawtooth of the first version (1.613 to 1.880 V from
 13.6 us on) is gone: the linear shunt holds the rail steady at 1.72 to 1.73 V (the last microsecond within
-2 to 3 mV) while VT rises. No run fails. Not captured: the loop taking the rail down to the 1.6 V setpoint,
-which lies beyond 30 us (VT still rising); whether the loop then holds it (the loop bench now finds the
-0 dBm loop unstable with VT held in its plant runs: signoff/pending, phase_margin) needs a longer run.
+2 to 3 mV) while VT rises. No run fails. Not captured: these runs end at 30 us, with VT still rising, before
+the loop takes the rail from the clamp. Past the hand-over the loop does not hold the rail: it cycles
+between the power-drop discharge and the clamp, and on some mismatch samples its peaks pass 1.8 V
+(signoff/pending, phase_margin).
 The step is a cold start delayed by 1 us, as before: the -10 dBm rail at 1 us is a few mV.
 
 ## -10 to 0 dBm step, 30 us, final design
